@@ -1,0 +1,150 @@
+Design review
+=============
+
+The architecture plan went through one round of design review before any
+cell was drawn. The findings came from reading the plan and from hand
+calculation, and each one was answered by a change to the plan without
+easing a requirement. They are listed below as R1 to R11. A second review,
+also a reading of the plan, added three cases, listed as S1 to S3. The
+second review gave no severities, so the ones shown for S1 to S3 are the
+project's own, on the same scale as the first round.
+
+The last column tells you where each finding is checked. Where that part is
+not built yet, the column names the row of the pending list that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - With EN low at 2.625 V, the floating emitter node of sf_buf_1 (about
+       2.25 V at 125 C) lands across the off shut-off FET, beyond the
+       1.65 V NMOS rating.
+     - A cascode NMOS with its gate on VCAS (1.2 V) is placed above every
+       mirror, and EN and EN_N act on the mirror gate instead of a series
+       switch. This is done in sf_buf_1 and sf_bias.
+     - The device-limit bench with EN low at 125 C and 2.625 V and at the ff
+       corner, which is not built yet (``slipflop:spec:nmos_vds_max``,
+       ``slipflop:spec:nmos_vgs_max``, ``slipflop:spec:nmos_vgd_max``).
+   * - R2
+     - high
+     - A clock follower output at about 1.66 V (1.90 V at 2.625 V and
+       125 C) appears directly as the VDS of a plain mirror sink.
+     - The same cascode stack is placed under every follower.
+     - Followers first appear in sf_lat_1, which is not built yet
+       (``slipflop:cell:sf_lat_1``). The device-limit bench will check them
+       in every enabled state.
+   * - R3
+     - high
+     - Releasing RST or SET while CLK is high lets Q change without a clock
+       edge, because the transparent slave passes the master's bit or an
+       unforced master resolves on mismatch.
+     - The override tree forces both the master and the slave.
+     - sf_dffr_1 and sf_dffs_1 are not built yet
+       (``slipflop:cell:sf_dffr_1``, ``slipflop:cell:sf_dffs_1``), nor is
+       the release bench (``slipflop:bench:release``).
+   * - R4
+     - high
+     - A skewed change of SE and SE_N while CLK is high starves the hold
+       pair for about 50 ps at 125 C, which is long enough for the master
+       to lose its bit.
+     - Selects must be stable while CLK is high. Liberty gives every select
+       a setup to the rising edge and a hold to the falling edge.
+     - sf_sdff_1 is not built yet (``slipflop:cell:sf_sdff_1``), nor is the
+       skewed-select bench (``slipflop:bench:select_skew``).
+   * - R5
+     - high
+     - sf_edff_1 used EN low as its hold mode, which also shut off every
+       tree and lost the stored bit.
+     - DE and DE_N pick D or the fed-back Q, and EN only powers the cell
+       down.
+     - sf_edff_1 is not built yet (``slipflop:cell:sf_edff_1``).
+   * - R6
+     - medium
+     - Without stated levels, CMOS-level pins were judged against half of
+       VCC or driven to 2.5 V on thin-oxide gates.
+     - Every CMOS-level input has levels of 0 and 1.2 V, sf_cmos2cml's
+       outputs have their own stated levels, and EN is kept out of every
+       Verilog and Liberty function.
+     - signoff's logic check on sf_buf_1 at tt and ss, with EN held at
+       1.2 V and EN_N at 0 V as bias pins. The other cells with CMOS-level
+       pins are not built yet and are held by their own cell rows.
+   * - R7
+     - medium
+     - ZE and ZE_N sit one VBE below the CML levels, so into a latch input
+       they forward-bias a clock HBT's base-collector junction (0.84 V) or,
+       into CLK, leave the tail stack 0.02 V.
+     - The outputs are named ZE and ZE_N and may drive only a restricted
+       set of inputs. S1 tightens that set.
+     - sf_efdrv_1 and the block flow's own connection check are not built
+       yet (``slipflop:cell:sf_efdrv_1``, ``slipflop:block:ze_check``).
+   * - R8
+     - high
+     - At a strap pitch chosen only for the 10 mV drop budget (about
+       100 um), a 1.2 um Metal1 rail under rows of sf_dff_1 carries about
+       3 mA, far past its current limit.
+     - Straps are placed at most 30 um apart, set by the 0.8 mA per um limit
+       at 125 C, and every cell keeps Metal4 columns free for them.
+     - The rail-current report of the routed block, which is not built yet
+       (``slipflop:block:rail_current``).
+   * - R9
+     - high
+     - Fed only from one end of its 250 um row, sf_lfsr4 sees 80 to 107 mV
+       of VEE drop, and the swing of the far tails falls to about 160 mV at
+       125 C.
+     - The tiling script lands Metal4 straps at most 30 um apart, and the
+       LFSR bench runs on an extraction with wire resistance.
+     - sf_lfsr4 is not built yet (``slipflop:lfsr:rc_tt``,
+       ``slipflop:lfsr:rc_ss``).
+   * - R10
+     - medium
+     - A flip-flop drawing 0.3 uA disabled at tt and 125 C draws about 2 uA
+       on fast silicon at 2.625 V, and no corner covered that case.
+     - The device-limit and disabled-current rows also run at 2.625 V and
+       at an ff corner at 125 C.
+     - Not built yet (``slipflop:spec:disabled_current``,
+       ``slipflop:corner:ff``).
+   * - R11
+     - medium
+     - At -40 C, 2.375 V and the wcs models the top of the tail stack is
+       about 0.59 V, so the stack margin is 0.19 V and not the 0.3 V first
+       stated.
+     - The plan states 0.19 V and counts the cascode as part of the stack.
+     - The headroom study in doc/headroom.rst, which is not built yet
+       (``slipflop:doc:headroom``).
+   * - S1
+     - high
+     - With sf_efdrv_1 driving sf_buf_1 at -40 C and 2.5 V, the buffer's
+       unshielded single-level pair sees about 1.8 V VCE against the 1.4 V
+       limit.
+     - Accepted as a case for the plan. ZE and ZE_N may drive only block
+       ports or a receiver buffer whose input pair is shielded by HBT
+       cascodes with their bases at VCC.
+     - Not built yet (``slipflop:cell:sf_efdrv_1``,
+       ``slipflop:case:s1_efdrv_receiver``).
+   * - S2
+     - high
+     - If RST falls before RST_N rises, neither the override tree nor the
+       clocked tree has current during the gap, so the forced state decays
+       and mismatch decides Q.
+     - RST_N (SET_N) must rise before RST (SET) falls, from a dedicated
+       output order in sf_cmos2cml. A bench releases reset in both clock
+       phases with sf_cmos2cml driving, at worst skew and with mismatch.
+     - Not built yet (``slipflop:case:s2_release_order``).
+   * - S3
+     - medium
+     - The swing bench gives sf_bias and the cell one VEE, so a cell that
+       measures 255 mV there falls to about 242 mV where the block's
+       allowed 10 mV of VEE drop lifts its VEE.
+     - The swing bench is run with the cell's VEE offset by +10 mV and
+       -10 mV from that of sf_bias, against the same 250 to 350 mV band.
+     - Still open (``slipflop:case:s3_vee_offset``).
+
+You can find every open row, including the ones named above, in
+signoff/pending.

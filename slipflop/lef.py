@@ -1,0 +1,197 @@
+# LEF abstracts from cell GDS
+
+import argparse
+import os
+import re
+import sys
+
+import klayout.db as db
+
+from .tech import LAYERS
+from .template import COLUMN, HEIGHT, TemplateError, columns
+
+SITE = "sf_site"
+METALS = ["Metal1", "Metal2", "Metal3"]
+POWER = {"VCC": "POWER", "VEE": "GROUND"}
+BIAS = {"VBIAS", "VCAS"}
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+
+class LefError(ValueError):
+    pass
+
+
+def read_directions(cdl_path, cell):
+    """Return pin -> I, O or B from the cell's *.PININFO line."""
+    if not os.path.isfile(cdl_path):
+        raise LefError(f"{cdl_path}: no such schematic")
+    text = open(cdl_path).read()
+    match = re.search(r"^\.SUBCKT\s+" + re.escape(cell) + r"\s+([^\n]*)\n\*\.PININFO\s+([^\n]*)",
+                      text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise LefError(f"{cdl_path}: no .SUBCKT {cell} followed by a *.PININFO line")
+    ports = match.group(1).split()
+    directions = dict.fromkeys(ports)
+    for item in match.group(2).split():
+        name, _, kind = item.partition(":")
+        if kind not in DIRECTIONS:
+            raise LefError(f"{cdl_path}: pin {item!r} has no direction I, O or B")
+        if name not in directions:
+            raise LefError(f"{cdl_path}: *.PININFO names {name}, which is not a port of {cell}")
+        directions[name] = kind
+    missing = [name for name, kind in directions.items() if kind is None]
+    if missing:
+        raise LefError(f"{cdl_path}: *.PININFO leaves out {', '.join(sorted(missing))}")
+    return directions
+
+
+def read_cell(gds_path):
+    if not os.path.isfile(gds_path):
+        raise LefError(f"{gds_path}: no such layout")
+    layout = db.Layout()
+    try:
+        layout.read(gds_path)
+    except RuntimeError as error:
+        raise LefError(f"{gds_path}: unreadable GDS ({error})")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LefError(f"{gds_path}: expected one top cell, found {len(tops)}")
+    return layout, tops[0]
+
+
+def _region(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def abstract(gds_path, directions):
+    """Return the cell's abstract as a dict: name, width, pins and obstructions."""
+    layout, cell = read_cell(gds_path)
+    dbu = layout.dbu
+    boundary = _region(layout, cell, "prBoundary")
+    if boundary.is_empty():
+        raise LefError(f"{gds_path}: {cell.name} has no prBoundary")
+    box = boundary.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{gds_path}: boundary does not start at the origin")
+    width, height = box.width() * dbu, box.height() * dbu
+    try:
+        columns(round(width, 4))
+    except TemplateError as error:
+        raise LefError(f"{gds_path}: {error}")
+    if abs(height - HEIGHT) > 1e-6:
+        raise LefError(f"{gds_path}: height {height} um is not the row height {HEIGHT} um")
+
+    pins = {}
+    covered = {metal: db.Region() for metal in METALS}
+    for metal in METALS:
+        pin_shapes = _region(layout, cell, metal + ".pin")
+        text_index = layout.find_layer(*LAYERS[metal + ".text"])
+        if text_index is None:
+            continue
+        for shape in cell.shapes(text_index).each():
+            if not shape.is_text():
+                continue
+            name = shape.text.string
+            point = shape.text.trans.disp
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            hit = pin_shapes.interacting(probe)
+            if hit.is_empty():
+                raise LefError(f"{gds_path}: label {name} on {metal} has no {metal}.pin shape under it")
+            pins.setdefault(name, []).extend((metal, r) for r in hit.each())
+            covered[metal] += hit
+
+    unknown = set(pins) - set(directions)
+    if unknown:
+        raise LefError(f"{gds_path}: labelled pins {', '.join(sorted(unknown))} are not in the schematic")
+    missing = set(directions) - set(pins)
+    if missing:
+        raise LefError(f"{gds_path}: schematic pins {', '.join(sorted(missing))} have no label")
+
+    obstructions = []
+    for metal in METALS:
+        rest = _region(layout, cell, metal) - covered[metal]
+        for polygon in rest.decompose_trapezoids_to_region().merged().each():
+            obstructions.append((metal, polygon))
+    return {"name": cell.name, "width": width, "height": height, "dbu": dbu,
+            "pins": pins, "obstructions": obstructions}
+
+
+def _rects(metal, polygon, dbu, pad="      "):
+    lines = []
+    for part in db.Region(polygon).decompose_trapezoids_to_region().each():
+        b = part.bbox()
+        if not part.is_box():
+            raise LefError(f"{metal} shape {part} is not Manhattan")
+        lines.append(f"{pad}RECT {b.left * dbu:.3f} {b.bottom * dbu:.3f} {b.right * dbu:.3f} {b.top * dbu:.3f} ;")
+    return lines
+
+
+def macro(cell, directions, source):
+    dbu = cell["dbu"]
+    lines = [f"# Generated by slipflop/lef.py from {source}; do not edit by hand.",
+             "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {cell['name']}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
+             f"  FOREIGN {cell['name']} 0 0 ;",
+             f"  SIZE {cell['width']:.3f} BY {cell['height']:.3f} ;",
+             "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
+    for name in directions:
+        use = POWER.get(name, "ANALOG" if name in BIAS else "SIGNAL")
+        lines += [f"  PIN {name}", f"    DIRECTION {DIRECTIONS[directions[name]]} ;", f"    USE {use} ;"]
+        if name in POWER:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal, polygon in sorted(cell["pins"][name], key=lambda item: (item[0], item[1].bbox().left)):
+            lines.append(f"      LAYER {metal} ;")
+            lines += _rects(metal, polygon, dbu, "        ")
+        lines += ["    END", f"  END {name}"]
+    lines.append("  OBS")
+    current = None
+    for metal, polygon in cell["obstructions"]:
+        if metal != current:
+            lines.append(f"    LAYER {metal} ;")
+            current = metal
+        lines += _rects(metal, polygon, dbu)
+    lines += ["  END", f"END {cell['name']}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def site():
+    return "\n".join(["# Generated by slipflop/lef.py from the row template; do not edit by hand.",
+                      "VERSION 5.8 ;", "", f"SITE {SITE}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+                      f"  SIZE {COLUMN:.3f} BY {HEIGHT:.3f} ;", f"END {SITE}", "", "END LIBRARY", ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write LEF abstracts from cell GDS")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--cdl", default="cells/{cell}.cdl")
+    parser.add_argument("--site")
+    args = parser.parse_args(argv)
+    os.makedirs(args.out, exist_ok=True)
+    if args.site:
+        with open(args.site, "w") as handle:
+            handle.write(site())
+        print(f"lef: wrote {args.site}")
+    failed = False
+    for path in args.gds:
+        name = os.path.splitext(os.path.basename(path))[0]
+        try:
+            directions = read_directions(args.cdl.format(cell=name), name)
+            text = macro(abstract(path, directions), directions, f"build/gds/{name}.gds")
+        except LefError as error:
+            print(f"lef: {error}", file=sys.stderr)
+            failed = True
+            continue
+        target = os.path.join(args.out, f"{name}.lef")
+        with open(target, "w") as handle:
+            handle.write(text)
+        print(f"lef: wrote {target}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+# The slipflop cell library
+
+from .geometry import Builder, db
+from .template import TemplateError, check_nx, columns
+from .devices import DeviceError
+from .cells import buf
+
+try:
+    from .cells import bias
+except ImportError:
+    bias = None
+
+
+class CellError(ValueError):
+    pass
+
+
+def _buf(builder, params):
+    return buf.draw(builder, nx=check_nx(params.get("nx", 1)))
+
+
+def _bias(builder, params):
+    return bias.draw(builder)
+
+
+CELLS = {
+    "sf_buf_1": (_buf, {"nx": 1}),
+    "sf_bias": (_bias, {}),
+}
+
+
+def parse_params(text):
+    """Parse 'name=value,name=value' into a dict of strings."""
+    params = {}
+    for item in filter(None, (part.strip() for part in (text or "").split(","))):
+        if "=" not in item:
+            raise CellError(f"parameter {item!r} is not of the form name=value")
+        key, value = item.split("=", 1)
+        params[key.strip()] = value.strip()
+    return params
+
+
+def build(name, params=None):
+    """Build cell NAME into a new layout and return the layout."""
+    if name not in CELLS:
+        raise CellError(f"no cell named {name!r}; the library has {', '.join(sorted(CELLS))}")
+    draw, defaults = CELLS[name]
+    params = dict(params or {})
+    unknown = set(params) - set(defaults)
+    if unknown:
+        raise CellError(f"{name} has no parameter {', '.join(sorted(unknown))}")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    cell = layout.create_cell(name)
+    try:
+        width = draw(Builder(layout, cell), params)
+        columns(width)
+    except (TemplateError, DeviceError) as error:
+        raise CellError(f"{name}: {error}") from error
+    return layout
+
+
+def write(layout, path):
+    """Write GDS with plain cells, so it reads without the kit's PCells."""
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(path, options)
