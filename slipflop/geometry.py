@@ -82,6 +82,17 @@ class Builder:
         upper_half_y = max(half + RULES["Mn.c1"], upper_long / 2)
         self.rect(upper, x - upper_half_x, y - upper_half_y, x + upper_half_x, y + upper_half_y)
 
+    def via_turn(self, lower, x, y):
+        """Place one cut from a vertical wire on LOWER to a horizontal wire on the metal above."""
+        cuts = {"Metal2": ("Via2", "Metal3"), "Metal3": ("Via3", "Metal4")}
+        cut, upper = cuts[lower]
+        x, y = snap(x), snap(y)
+        half = RULES["Vn.a"] / 2
+        self.rect(cut, x - half, y - half, x + half, y + half)
+        side, end = half + RULES["Mn.c"], half + RULES["Mn.c1"]
+        self.rect(lower, x - side, y - end, x + side, y + end)
+        self.rect(upper, x - end, y - side, x + end, y + side)
+
     def contact(self, x, y):
         """One Cont with its Metal1 pad; the caller provides the Activ or GatPoly under it."""
         half = RULES["Cnt.a"] / 2

@@ -15,8 +15,18 @@ class CellError(ValueError):
     pass
 
 
+DRAWN_NX = (1,)
+
+
 def _buf(builder, params):
-    return buf.draw(builder, nx=check_nx(params.get("nx", 1)))
+    return buf.draw(builder, nx=_drive(params))
+
+
+def _drive(params):
+    nx = check_nx(params.get("nx", 1))
+    if nx not in DRAWN_NX:
+        raise TemplateError(f"Nx {nx} is a later drive; this release draws Nx {', '.join(map(str, DRAWN_NX))}")
+    return nx
 
 
 def _bias(builder, params):
@@ -40,15 +50,25 @@ def parse_params(text):
     return params
 
 
-def build(name, params=None):
-    """Build cell NAME into a new layout and return the layout."""
+def check_params(name, params):
+    """Raise CellError for an unknown cell, an unknown parameter or a bad value."""
     if name not in CELLS:
         raise CellError(f"no cell named {name!r}; the library has {', '.join(sorted(CELLS))}")
-    draw, defaults = CELLS[name]
-    params = dict(params or {})
-    unknown = set(params) - set(defaults)
+    unknown = set(params) - set(CELLS[name][1])
     if unknown:
         raise CellError(f"{name} has no parameter {', '.join(sorted(unknown))}")
+    try:
+        if "nx" in CELLS[name][1]:
+            _drive(params)
+    except TemplateError as error:
+        raise CellError(f"{name}: {error}") from error
+
+
+def build(name, params=None):
+    """Build cell NAME into a new layout and return the layout."""
+    params = dict(params or {})
+    check_params(name, params)
+    draw = CELLS[name][0]
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"

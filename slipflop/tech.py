@@ -21,6 +21,8 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "Substrate": (40, 0),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "prBoundary": (189, 4),

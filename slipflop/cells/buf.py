@@ -1,6 +1,6 @@
 # sf_buf_1: differential buffer
 
-from .. import devices, frame
+from .. import devices, frame, parts
 from ..frame import track
 from ..tech import RULES
 from ..template import COLUMN, HEIGHT, VBIAS_Y, VCAS_Y
@@ -112,17 +112,9 @@ def draw(b, nx=1):
     b.hwire("Metal1", gx - 0.13, vx + 0.08, route_y, 0.16)
     b.rect("Metal1", vx - 0.08, vy - 0.08, vx + 0.08, route_y + 0.08)
 
-    # substrate rings tied to VEE along their bottom sides and outer edges
-    for device, outer_side in ((left, "left"), (right, "right")):
-        outer, inner = device["ring"]
-        ring_y = (outer.bottom + inner.bottom) / 2
-        x = outer.left + 0.25
-        while x < outer.right - 0.2:
-            b.rect("Cont", x - 0.08, ring_y - 0.08, x + 0.08, ring_y + 0.08)
-            x += 0.36
-        b.hwire("Metal1", outer.left + 0.12, x - 0.36 + 0.13, ring_y, 0.26)
-        edge = outer.left + 0.12 if outer_side == "left" else outer.right - 0.38
-        b.rect("Metal1", edge, 0.3, edge + 0.26, ring_y + 0.13)
+    # substrate rings tied to VEE at the cell's outer edges
+    parts.ring_tie(b, left, "left")
+    parts.ring_tie(b, right, "right")
 
     # emitters: Q1 down to the cascode drains, Q2 over on Metal3
     drains, tail_y = stack["tail"]

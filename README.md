@@ -1,0 +1,32 @@
+# slipflop
+
+slipflop is a library of current-mode logic (CML) flip-flops and support cells for the IHP SG13G2 SiGe BiCMOS process. It ports the current-mode flip-flop of the Rensselaer SiGe FPGA thesis (Chapter 4, basic cell improvement) to the npn13G2 HBT, for radar and other mixed-signal chips that need flip-flops at tens of GHz with a logic swing that holds from -40 to 125 C.
+
+Every cell is drawn by a KLayout Python generator in `slipflop/` that places the kit's own SG13_dev PCells (npn13G2, rppd, sg13_lv_nmos, ptap1) on a common row template, so a cell can be rebuilt from its source and the PDK alone. The user guide is in `doc/`.
+
+## Set-up and use
+
+On a fresh machine these two commands do all set-up:
+
+```
+make          # build every view (GDS, LEF), then sign off
+make test     # run the unit tests of the project's own code
+```
+
+`make` needs `PDK_ROOT` pointing at the process kits (the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`), KLayout, ngspice, Magic and netgen on `PATH`, and the `signoff` command.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every view against the kit's DRC and LVS, re-simulates the cells in ngspice and runs the project's benches (`signoff run signoff/slipflop.toml`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is a row of `signoff/pending`, which lists every figure not met yet and every cell, view, bench and fault of the specification that is not built yet.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| `slipflop/` | cell generators, row template, kit device placement, LEF writer |
+| `cells/` | hand-written CDL schematics, one a cell |
+| `benches/` | SPICE testbenches that signoff runs |
+| `lef/`, `verilog/` | committed views, each made by a named generator or written by hand |
+| `signoff/` | sign-off configuration, specification and the pending list |
+| `doc/` | user guide in reStructuredText |
+| `tests/` | unit tests, with own inputs in `tests/cases/`, outside files in `tests/fixtures/` and deliberate test bugs in `tests/faults/` |
