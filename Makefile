@@ -9,23 +9,25 @@ BUILD := build
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all views gds lef extract verilog signoff test clean
+.PHONY: all views gds lef lef-commit extract signoff test clean
 
 all: views signoff
 
-views: gds lef verilog
+views: gds lef
 
 gds:
 	$(KLAYOUT) -zz -r slipflop/build.py -rd cells="$(CELLS)" -rd out=$(BUILD)/gds
 
+# fresh abstracts go to build/lef; signoff's rebuilt check compares them with lef/
 lef: gds
 	$(PYTHON) -m slipflop.lef --out $(BUILD)/lef --site $(BUILD)/lef/sf_site.lef $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 
+# copy fresh abstracts over the committed ones after a layout change
+lef-commit: lef
+	cp $(BUILD)/lef/*.lef lef/
+
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
-
-verilog:
-	@echo "verilog: committed models in verilog/ are hand-written for cells without timing"
 
 signoff: gds lef
 	signoff run $(CONFIG)

@@ -7,7 +7,7 @@ xbias vbias vcas vcc 0 sf_bias
 vtree vcc top 0
 xload top out 0 rppd w=1u l=2u
 xcascode out vcas tail 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xmirror tail vbias 0 0 sg13_lv_nmos w=16u l=1u ng=8
+xmirror tail vbias 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ XRREP2 replica1 replica2 VEE rppd w=1u l=2u
 XRREP3 replica2 replica_c VEE rppd w=1u l=2u
 XQREP replica_c replica2 replica_e VEE npn13G2 Nx=1 le=0.9u we=0.07u
 XMREPCAS replica_e VCAS replica_s VEE sg13_lv_nmos w=8u l=0.13u ng=4
-XMREPMIR replica_s VBIAS VEE VEE sg13_lv_nmos w=16u l=1u ng=8
+XMREPMIR replica_s VBIAS VEE VEE sg13_lv_nmos w=8u l=0.5u ng=4
 XQSENSE shared replica_c tail VEE npn13G2 Nx=1 le=0.9u we=0.07u
 XQREF drive ref tail VEE npn13G2 Nx=1 le=0.9u we=0.07u
 XRTAIL1 tail tail1 VEE rppd w=1u l=2u
@@ -38,6 +38,6 @@ XRDRIVE2 drive1 drive2 VEE rppd w=1u l=2u
 XRDRIVE3 drive2 drive3 VEE rppd w=1u l=2u
 XRDRIVE4 drive3 drive VEE rppd w=1u l=2u
 XQSHIFT drive drive VBIAS VEE npn13G2 Nx=1 le=0.9u we=0.07u
-XMDIODE VBIAS VBIAS VEE VEE sg13_lv_nmos w=2u l=1u ng=1
-XMCOMP VEE VBIAS VEE VEE sg13_lv_nmos w=16u l=1u ng=8 m=8
+XMDIODE VBIAS VBIAS VEE VEE sg13_lv_nmos w=1u l=0.5u ng=1
+XMCOMP VEE VBIAS VEE VEE sg13_lv_nmos w=24u l=3.5u ng=4
 .ENDS sf_bias

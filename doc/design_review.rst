@@ -30,15 +30,15 @@ not built yet, the column names the row of the pending list that holds it.
        mirror, and EN and EN_N act on the mirror gate instead of a series
        switch. This is done in sf_buf_1 and sf_bias.
      - The device-limit bench with EN low at 125 C and 2.625 V and at the ff
-       corner, which is not built yet (``slipflop:spec:nmos_vds_max``,
-       ``slipflop:spec:nmos_vgs_max``, ``slipflop:spec:nmos_vgd_max``).
+       corner, which is not built yet (``plan:row:nmos_vds_max``,
+       ``plan:row:nmos_vgs_max``, ``plan:row:nmos_vgd_max``).
    * - R2
      - high
      - A clock follower output at about 1.66 V (1.90 V at 2.625 V and
        125 C) appears directly as the VDS of a plain mirror sink.
      - The same cascode stack is placed under every follower.
      - Followers first appear in sf_lat_1, which is not built yet
-       (``slipflop:cell:sf_lat_1``). The device-limit bench will check them
+       (``plan:cell:sf_lat_1``). The device-limit bench will check them
        in every enabled state.
    * - R3
      - high
@@ -47,8 +47,8 @@ not built yet, the column names the row of the pending list that holds it.
        unforced master resolves on mismatch.
      - The override tree forces both the master and the slave.
      - sf_dffr_1 and sf_dffs_1 are not built yet
-       (``slipflop:cell:sf_dffr_1``, ``slipflop:cell:sf_dffs_1``), nor is
-       the release bench (``slipflop:bench:release``).
+       (``plan:cell:sf_dffr_1``, ``plan:cell:sf_dffs_1``), nor is
+       the release bench (``plan:bench:release``).
    * - R4
      - high
      - A skewed change of SE and SE_N while CLK is high starves the hold
@@ -56,15 +56,15 @@ not built yet, the column names the row of the pending list that holds it.
        to lose its bit.
      - Selects must be stable while CLK is high. Liberty gives every select
        a setup to the rising edge and a hold to the falling edge.
-     - sf_sdff_1 is not built yet (``slipflop:cell:sf_sdff_1``), nor is the
-       skewed-select bench (``slipflop:bench:select_skew``).
+     - sf_sdff_1 is not built yet (``plan:cell:sf_sdff_1``), nor is the
+       skewed-select bench (``plan:bench:select_skew``).
    * - R5
      - high
      - sf_edff_1 used EN low as its hold mode, which also shut off every
        tree and lost the stored bit.
      - DE and DE_N pick D or the fed-back Q, and EN only powers the cell
        down.
-     - sf_edff_1 is not built yet (``slipflop:cell:sf_edff_1``).
+     - sf_edff_1 is not built yet (``plan:cell:sf_edff_1``).
    * - R6
      - medium
      - Without stated levels, CMOS-level pins were judged against half of
@@ -83,7 +83,7 @@ not built yet, the column names the row of the pending list that holds it.
      - The outputs are named ZE and ZE_N and may drive only a restricted
        set of inputs. S1 tightens that set.
      - sf_efdrv_1 and the block flow's own connection check are not built
-       yet (``slipflop:cell:sf_efdrv_1``, ``slipflop:block:ze_check``).
+       yet (``plan:cell:sf_efdrv_1``, ``plan:block:ze_check``).
    * - R8
      - high
      - At a strap pitch chosen only for the 10 mV drop budget (about
@@ -92,7 +92,7 @@ not built yet, the column names the row of the pending list that holds it.
      - Straps are placed at most 30 um apart, set by the 0.8 mA per um limit
        at 125 C, and every cell keeps Metal4 columns free for them.
      - The rail-current report of the routed block, which is not built yet
-       (``slipflop:block:rail_current``).
+       (``plan:block:rail_current``).
    * - R9
      - high
      - Fed only from one end of its 250 um row, sf_lfsr4 sees 80 to 107 mV
@@ -100,16 +100,16 @@ not built yet, the column names the row of the pending list that holds it.
        125 C.
      - The tiling script lands Metal4 straps at most 30 um apart, and the
        LFSR bench runs on an extraction with wire resistance.
-     - sf_lfsr4 is not built yet (``slipflop:lfsr:rc_tt``,
-       ``slipflop:lfsr:rc_ss``).
+     - sf_lfsr4 is not built yet (``plan:lfsr:rc_tt``,
+       ``plan:lfsr:rc_ss``).
    * - R10
      - medium
      - A flip-flop drawing 0.3 uA disabled at tt and 125 C draws about 2 uA
        on fast silicon at 2.625 V, and no corner covered that case.
      - The device-limit and disabled-current rows also run at 2.625 V and
        at an ff corner at 125 C.
-     - Not built yet (``slipflop:spec:disabled_current``,
-       ``slipflop:corner:ff``).
+     - Not built yet (``plan:row:disabled_current``,
+       ``plan:corner:ff``).
    * - R11
      - medium
      - At -40 C, 2.375 V and the wcs models the top of the tail stack is
@@ -117,7 +117,7 @@ not built yet, the column names the row of the pending list that holds it.
        stated.
      - The plan states 0.19 V and counts the cascode as part of the stack.
      - The headroom study in doc/headroom.rst, which is not built yet
-       (``slipflop:doc:headroom``).
+       (``plan:doc:headroom``).
    * - S1
      - high
      - With sf_efdrv_1 driving sf_buf_1 at -40 C and 2.5 V, the buffer's
@@ -126,8 +126,8 @@ not built yet, the column names the row of the pending list that holds it.
      - Accepted as a case for the plan. ZE and ZE_N may drive only block
        ports or a receiver buffer whose input pair is shielded by HBT
        cascodes with their bases at VCC.
-     - Not built yet (``slipflop:cell:sf_efdrv_1``,
-       ``slipflop:case:s1_efdrv_receiver``).
+     - Not built yet (``plan:cell:sf_efdrv_1``,
+       ``plan:case:s1_efdrv_receiver``).
    * - S2
      - high
      - If RST falls before RST_N rises, neither the override tree nor the
@@ -136,7 +136,7 @@ not built yet, the column names the row of the pending list that holds it.
      - RST_N (SET_N) must rise before RST (SET) falls, from a dedicated
        output order in sf_cmos2cml. A bench releases reset in both clock
        phases with sf_cmos2cml driving, at worst skew and with mismatch.
-     - Not built yet (``slipflop:case:s2_release_order``).
+     - Not built yet (``plan:case:s2_release_order``).
    * - S3
      - medium
      - The swing bench gives sf_bias and the cell one VEE, so a cell that
@@ -144,7 +144,7 @@ not built yet, the column names the row of the pending list that holds it.
        allowed 10 mV of VEE drop lifts its VEE.
      - The swing bench is run with the cell's VEE offset by +10 mV and
        -10 mV from that of sf_bias, against the same 250 to 350 mV band.
-     - Still open (``slipflop:case:s3_vee_offset``).
+     - Still open (``plan:case:s3_vee_offset``).
 
 You can find every open row, including the ones named above, in
 signoff/pending.

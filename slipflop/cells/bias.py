@@ -4,7 +4,7 @@ from .. import devices, frame, parts
 from ..template import COLUMN, HEIGHT, VBIAS_Y, VCAS_Y
 from .buf import ACTIV_BOTTOM, FINGER, LOAD
 
-WIDTH_COLUMNS = 111
+WIDTH_COLUMNS = 96
 HBT_Y = 7.25
 UNIT_PITCH = 1.4
 UNIT_LEFT = 1.0
@@ -110,7 +110,7 @@ def draw(b):
     parts.ring_tie(b, shift, "left")
 
     # gate capacitor on VBIAS
-    capacitor = devices.nmos(b, "XMCOMP", 29.5, 4.2, 24.0, 5.3, 4)
+    capacitor = devices.nmos(b, "XMCOMP", 29.5, 4.2, 24.0, 3.5, 4)
     parts.to_vee(b, capacitor["S"] + capacitor["D"])
     capacitor_gate = parts.gate_bar(b, capacitor)
     gate_x = capacitor["G"][0].cx

@@ -1,0 +1,99 @@
+Cells
+=====
+
+sf_buf_1
+--------
+
+sf_buf_1 is the differential buffer, Z = A. It is the one-input case of the single-level current tree: one npn13G2 pair (Nx = 1) on two rppd loads (w = 1 um, l = 2 um, about 590 ohm at 27 C), over the tail stack that every tree shares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - level
+     - use
+   * - A, A_N
+     - CML in (VCC, VCC - 0.30 V)
+     - data, true and complement
+   * - Z, Z_N
+     - CML out
+     - Z follows A, Z_N follows A_N
+   * - EN, EN_N
+     - CMOS (0 and 1.2 V)
+     - EN high and EN_N low turn the tree on
+   * - VBIAS, VCAS
+     - bias rails
+     - from sf_bias, gate load only
+   * - VCC, VEE
+     - supply rails
+     - 2.5 V and 0 V
+
+The tail stack, from the emitters down, is a cascode (sg13_lv_nmos w = 8 um, l = 0.13 um, 4 fingers) with its gate on VCAS, and a mirror (w = 8 um, l = 0.5 um, 4 fingers) whose gate is VBIAS through an EN pass switch or VEE through an EN_N pull-down (both w = 1 um, l = 0.5 um). Shutting the mirror off at its gate keeps the switch out of the current path, and the cascode holds the voltage of a floating off tree away from the mirror.
+
+The cell is 30 columns (14.40 um) wide and 241.9 um2 in area. In the sign-off run of this revision (``signoff run signoff/slipflop.toml``) its logic was re-simulated on the extracted netlist at tt and ss with sf_bias as the fixture, and every output settled inside the levels (0 at or below VCC - 0.25 V, 1 at or above VCC - 0.05 V).
+
+sf_bias
+-------
+
+sf_bias makes VBIAS and VCAS for every mirror and cascode in a block. It is one cell per block, 96 columns (46.08 um) wide and 774.1 um2 in area, and it draws about 1.2 mA.
+
+The current is set by a replica loop. A replica tree (three rppd units in series as its load, an npn13G2, and a cascode and mirror exactly like those of the cells) is compared with a tap of a 17-unit rppd divider of VCC. An npn13G2 error pair steers current into a diode-connected npn13G2 and a diode-connected NMOS (one eighth of a mirror), whose gate is VBIAS. The loop settles when the replica load drops 6/17 of VCC, so one cell load of one unit drops 2/17 of VCC (294 mV at 2.5 V). The swing is a fixed fraction of VCC and does not depend on the sheet resistance of rppd or on temperature to first order. VCAS is the divider tap 9 units below VCC (8/17 of VCC, 1.18 V at 2.5 V).
+
+The circuit has no state without current, because the path that feeds the VBIAS diode conducts from VCC alone and the error pair can only take current away from it. This path is its start-up circuit. An NMOS gate capacitor (w = 24 um, l = 3.5 um, 4 fingers) on VBIAS sets the loop's dominant pole. In schematic simulations the phase margin was above 60 degrees with 1 to 40 mirror gates on VBIAS at tt, ss and ff.
+
+These are the figures that the sf_bias bench printed on the extracted netlist in the sign-off run of this revision. The reference tree is one rppd load over a cascode and a mirror of the cells' sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - VCC
+     - VBIAS
+     - VCAS
+     - tree current
+     - swing
+   * - tt
+     - -40 C
+     - 2.375 / 2.625 V
+     - 0.714 / 0.729 V
+     - 1.118 / 1.235 V
+     - 481 / 535 uA
+     - 280.5 / 312.3 mV
+   * - tt
+     - 27 C
+     - 2.375 / 2.625 V
+     - 0.739 / 0.757 V
+     - 1.117 / 1.235 V
+     - 479 / 534 uA
+     - 279.6 / 311.6 mV
+   * - tt
+     - 125 C
+     - 2.375 / 2.625 V
+     - 0.793 / 0.815 V
+     - 1.117 / 1.235 V
+     - 471 / 527 uA
+     - 277.0 / 309.7 mV
+   * - ss
+     - -40 C
+     - 2.375 / 2.625 V
+     - 0.758 / 0.772 V
+     - 1.117 / 1.235 V
+     - 439 / 490 uA
+     - 278.4 / 310.5 mV
+   * - ss
+     - 27 C
+     - 2.375 / 2.625 V
+     - 0.781 / 0.798 V
+     - 1.117 / 1.235 V
+     - 437 / 488 uA
+     - 277.3 / 309.7 mV
+   * - ss
+     - 125 C
+     - 2.375 / 2.625 V
+     - 0.832 / 0.852 V
+     - 1.117 / 1.234 V
+     - 428 / 481 uA
+     - 274.1 / 307.7 mV
+
+The swing spans 274 to 312 mV, inside the 250 to 350 mV band, and most of its spread is the 5 % supply tolerance. This first version has not yet been judged against the buffer's own swing, the device limits or mismatch. Those benches are rows of the pending list.

@@ -17,7 +17,7 @@ make test     # run the unit tests of the project's own code
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every view against the kit's DRC and LVS, re-simulates the cells in ngspice and runs the project's benches (`signoff run signoff/slipflop.toml`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is a row of `signoff/pending`, which lists every figure not met yet and every cell, view, bench and fault of the specification that is not built yet.
+The project needs the `signoff` command, which judges every view against the kit's DRC and LVS, re-simulates the cells in ngspice and runs the project's benches (`signoff run signoff/slipflop.toml`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is a row of `signoff/pending`. That file lists every figure not met yet (rows keyed `slipflop:`) and every cell, view, bench and fault of the specification that is not built yet (rows keyed `plan:`).
 
 ## Layout of the repository
 
