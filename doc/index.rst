@@ -3,10 +3,9 @@ slipflop user guide
 
 slipflop is a library of current-mode logic cells for IHP SG13G2. Each cell is a current tree of npn13G2 pairs on rppd loads, fed by a cascoded sg13_lv_nmos mirror whose gate voltage comes from one sf_bias per block. The cells sit in rows like standard cells and abut on a common template.
 
-.. toctree::
-   :maxdepth: 1
+The guide has these chapters:
 
-   template
-   cells
-   signoff
-   design_review
+- ``template.rst``, the row template that every cell is drawn on
+- ``cells.rst``, the cells of this revision
+- ``signoff.rst``, how the library is signed off and what the pending list holds
+- ``design_review.rst``, the review findings and what covers each
