@@ -2,7 +2,8 @@
 
 KIT ?= $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT ?= klayout
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/slipflop.toml
 CELLS := sf_buf_1 sf_bias
 BUILD := build
@@ -18,8 +19,14 @@ views: gds lef
 gds:
 	$(KLAYOUT) -zz -r slipflop/build.py -rd cells="$(CELLS)" -rd out=$(BUILD)/gds
 
+# project's own Python packages, in a virtual environment of its own
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
 # fresh abstracts go to build/lef; signoff's rebuilt check compares them with lef/
-lef: gds
+lef: gds $(VENV)/ready
 	$(PYTHON) -m slipflop.lef --out $(BUILD)/lef --site $(BUILD)/lef/sf_site.lef $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 
 # copy fresh abstracts over the committed ones after a layout change
@@ -32,7 +39,7 @@ extract: gds
 signoff: gds lef
 	signoff run $(CONFIG)
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 clean:
