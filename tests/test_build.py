@@ -47,3 +47,16 @@ def test_unknown_cell_fails(tmp_path):
     result = run_build(tmp_path, cells="sf_nocell_1")
     assert result.returncode == 1
     assert "no cell named" in result.stderr
+
+
+def test_pcell_library_draws_and_refuses(tmp_path):
+    env = dict(os.environ, KLAYOUT_PATH=os.path.join(KIT, "libs.tech", "klayout"))
+    command = ["klayout", "-zz", "-r", os.path.join(ROOT, "tests", "cases", "pcell_library.py"),
+               "-rd", f"root={ROOT}", "-rd", "nx=1,0,11"]
+    print("running", " ".join(command))
+    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("pcell:")]
+    assert lines[0] == "pcell: nx=1 bbox=(0,-600;14400,17400)"
+    assert lines[1] == "pcell: nx=0 bbox=(0,0;0,0)"
+    assert lines[2] == "pcell: nx=11 bbox=(0,0;0,0)"
+    assert result.stderr.count("outside the whole numbers 1 to 10") == 2
