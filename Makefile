@@ -10,11 +10,11 @@ BUILD := build
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all views gds lef lef-commit extract signoff test clean
+.PHONY: all views gds lef lef-commit benches extract temperature temperature-commit headroom signoff test clean
 
 all: views signoff
 
-views: gds lef
+views: gds lef benches
 
 gds:
 	$(KLAYOUT) -zz -r slipflop/build.py -rd cells="$(CELLS)" -rd out=$(BUILD)/gds
@@ -33,10 +33,27 @@ lef: gds $(VENV)/ready
 lef-commit: lef
 	cp $(BUILD)/lef/*.lef lef/
 
+# bench decks written from the schematics; signoff's rebuilt check compares them with benches/
+benches: $(VENV)/ready
+	$(PYTHON) -m characterize.benches $(CELLS) --out $(BUILD)/benches
+
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
 
-signoff: gds lef
+# swing and tree current against temperature; POINTS picks the temperatures
+POINTS ?= -40 27 125 150
+temperature: extract $(VENV)/ready
+	$(PYTHON) -m characterize.temperature --points "$(POINTS)"
+
+# renew the committed table after a design change
+temperature-commit: extract $(VENV)/ready
+	$(PYTHON) -m characterize.temperature --points "-40 27 125 150" --record none
+	cp $(BUILD)/temperature/temperature.csv $(BUILD)/temperature/temperature.rst doc/
+
+headroom: $(VENV)/ready
+	$(PYTHON) -m characterize.headroom --workers 6
+
+signoff: gds lef benches
 	signoff run $(CONFIG)
 
 test: $(VENV)/ready

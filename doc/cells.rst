@@ -32,6 +32,28 @@ The tail stack, from the emitters down, is a cascode (sg13_lv_nmos w = 8 um, l =
 
 The cell is 30 columns (14.40 um) wide and 241.9 um2 in area. In the sign-off run of this revision (``signoff run signoff/slipflop.toml``) its logic was re-simulated on the extracted netlist at tt and ss with sf_bias as the fixture, and every output settled inside the levels (0 at or below VCC - 0.25 V, 1 at or above VCC - 0.05 V).
 
+.. list-table:: sf_buf_1 in the sign-off run's benches (extracted, -40 to 125 C, 2.375 and 2.625 V)
+   :header-rows: 1
+
+   * - figure
+     - worst
+     - where
+     - limit
+   * - swing, VEE offset -10 to +10 mV
+     - 260.3 to 325.8 mV
+     - ss, 125 C, 2.375 V, +10 mV / tt, -40 C, 2.625 V, -10 mV
+     - 258 to 350 mV
+   * - tree current
+     - 406.7 to 558.4 uA
+     - the same points
+     - 403 to 600 uA
+   * - current with EN low
+     - 0.34 uA
+     - ff, 125 C, 2.625 V
+     - 1 uA
+
+The swing and tree current against temperature, from the same netlists, are in ``temperature.rst``. The device-limit rows take sf_buf_1 and sf_bias together; the worst figures there belong to sf_bias's error pair (VCE 1.30 V at -40 C and 2.625 V).
+
 sf_bias
 -------
 
@@ -96,4 +118,4 @@ These are the figures that the sf_bias bench printed on the extracted netlist in
      - 428 / 481 uA
      - 274.1 / 307.7 mV
 
-The swing spans 274 to 312 mV, inside the 250 to 350 mV band, and most of its spread is the 5 % supply tolerance. This first version has not yet been judged against the buffer's own swing, the device limits or mismatch. Those benches are rows of the pending list.
+The swing spans 274 to 312 mV, inside the 258 to 350 mV band that the headroom study sets, and most of its spread is the 5 % supply tolerance. Mismatch has not been simulated.

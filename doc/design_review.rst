@@ -29,17 +29,21 @@ not built yet, the column names the row of the pending list that holds it.
      - A cascode NMOS with its gate on VCAS (1.2 V) is placed above every
        mirror, and EN and EN_N act on the mirror gate instead of a series
        switch. This is done in sf_buf_1 and sf_bias.
-     - The device-limit bench with EN low at 125 C and 2.625 V and at the ff
-       corner, which is not built yet (``plan:row:nmos_vds_max``,
-       ``plan:row:nmos_vgs_max``, ``plan:row:nmos_vgd_max``).
+     - The device-limit bench (``benches/limits.sp``, rows nmos_vgs_max,
+       nmos_vgd_max and nmos_vds_max) runs every cell with EN low and high,
+       at 2.375 and 2.625 V, -40 to 125 C, at tt, ss and ff. The worst
+       NMOS VDS was 1.38 V (ss, 125 C, 2.625 V) in the sign-off run.
    * - R2
      - high
      - A clock follower output at about 1.66 V (1.90 V at 2.625 V and
        125 C) appears directly as the VDS of a plain mirror sink.
      - The same cascode stack is placed under every follower.
      - Followers first appear in sf_lat_1, which is not built yet
-       (``plan:cell:sf_lat_1``). The device-limit bench will check them
-       in every enabled state.
+       (``plan:cell:sf_lat_1``). The device-limit bench covers every
+       state of every cell, so it will take the followers in when the cell
+       is added to ``characterize/cells.py``. The headroom study's
+       schematic latch tree puts the follower cascodes at 1.43 V VDS at
+       most.
    * - R3
      - high
      - Releasing RST or SET while CLK is high lets Q change without a clock
@@ -108,16 +112,21 @@ not built yet, the column names the row of the pending list that holds it.
        on fast silicon at 2.625 V, and no corner covered that case.
      - The device-limit and disabled-current rows also run at 2.625 V and
        at an ff corner at 125 C.
-     - Not built yet (``plan:row:disabled_current``,
-       ``plan:corner:ff``).
+     - The ff corner of the sign-off configuration, and the rows
+       disabled_current (at 125 C, 2.375 and 2.625 V) and the device
+       limits at every corner. The worst disabled current was 0.34 uA
+       (ff, 2.625 V) in the sign-off run.
    * - R11
      - medium
      - At -40 C, 2.375 V and the wcs models the top of the tail stack is
        about 0.59 V, so the stack margin is 0.19 V and not the 0.3 V first
        stated.
      - The plan states 0.19 V and counts the cascode as part of the stack.
-     - The headroom study in doc/headroom.rst, which is not built yet
-       (``plan:doc:headroom``).
+     - The headroom study (``doc/headroom.rst``). It reproduces the 0.59 V
+       stack top but finds that the cascode and mirror need 0.54 V there,
+       leaving 35 to 50 mV rather than 0.19 V, and that the tail mirror
+       leaves saturation at 2.375 V and high temperature. Both stay open
+       (``plan:case:stack_margin``, ``plan:case:mirror_saturation``).
    * - S1
      - high
      - With sf_efdrv_1 driving sf_buf_1 at -40 C and 2.5 V, the buffer's
@@ -143,8 +152,10 @@ not built yet, the column names the row of the pending list that holds it.
        measures 255 mV there falls to about 242 mV where the block's
        allowed 10 mV of VEE drop lifts its VEE.
      - The swing bench is run with the cell's VEE offset by +10 mV and
-       -10 mV from that of sf_bias, against the same 250 to 350 mV band.
-     - Still open (``plan:case:s3_vee_offset``).
+       -10 mV from that of sf_bias, against the same band.
+     - The swing rows swing_min, swing_max, tail_min and tail_max run at
+       VEE offsets of -10, 0 and +10 mV. The least swing was 260 mV (ss,
+       125 C, 2.375 V, +10 mV) against the 258 mV lower bound.
 
 You can find every open row, including the ones named above, in
 signoff/pending.

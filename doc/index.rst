@@ -7,5 +7,7 @@ The guide has these chapters:
 
 - ``template.rst``, the row template that every cell is drawn on
 - ``cells.rst``, the cells of this revision
+- ``headroom.rst``, the headroom and swing study that sets the swing band and the device limits
+- ``temperature.rst``, swing and tree current from -40 to 150 C (generated)
 - ``signoff.rst``, how the library is signed off and what the pending list holds
 - ``design_review.rst``, the review findings and what covers each

@@ -31,15 +31,45 @@ Corners
      - wcs
      - 2.375 V
      - 125 C
+   * - ff
+     - ff
+     - bcs
+     - 2.625 V
+     - 125 C
 
-Bench rows add their own temperatures and supplies with ``at``, so the bias rows run at -40, 27 and 125 C and at 2.375 and 2.625 V at each corner.
+Bench rows add their own temperatures and supplies with ``at``, so every row runs at -40, 27 and 125 C and at 2.375 and 2.625 V at each corner. The swing band and VCAS are specified at tt and ss, so those rows leave out ff with that reason. The device limits and the disabled current run at all three corners.
 
 How the cells are judged
 ------------------------
 
-CML pins are described to signoff by their levels. Inputs are driven at VCC and VCC - 0.30 V. An output reads 0 at or below VCC - 0.25 V and 1 at or above VCC - 0.05 V, so a swing under the band's 250 mV lower bound fails the logic check. True and complement inputs switch together (``legal = "A ^ A_N"``). EN is held at 1.2 V and EN_N at 0 V as bias pins, so they take part in no function. VBIAS and VCAS come from a fixture that instantiates sf_bias, so every cell is judged with the real reference.
+CML pins are described to signoff by their levels. Inputs are driven at VCC and VCC - 0.30 V. An output reads 0 at or below VCC - 0.25 V and 1 at or above VCC - 0.05 V, so an output that does not switch fails the logic check. The swing rows below hold the band itself. True and complement inputs switch together (``legal = "A ^ A_N"``). EN is held at 1.2 V and EN_N at 0 V as bias pins, so they take part in no function. VBIAS and VCAS come from a fixture that instantiates sf_bias, so every cell is judged with the real reference.
 
 sf_bias has no logic. Its bench, ``benches/sf_bias.sp``, hangs one reference tree (an rppd load, the cascode and the mirror of the cells) on VBIAS and VCAS and prints the drop across the load (``swing``), the tree current (``itail``), VBIAS, VCAS and the supply current. It also ramps VCC from 0 V in 100 ns and prints the swing after 2 us (``startup_swing``), so a reference that does not start reads low.
+
+Benches
+-------
+
+``characterize/benches.py`` writes three decks from the hand-written schematics, and the committed copies in ``benches/`` must equal fresh ones (signoff's rebuilt check). Each deck instantiates one copy of every logic cell in each input state, all on one sf_bias, so a run covers the whole library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - copies
+     - figures and rows
+   * - ``swing.sp``
+     - every state, enabled, with the cells' VEE offset by ``vee_offset`` from sf_bias's
+     - least and greatest swing (258 to 350 mV) and tree current (403 to 600 uA), at VEE offsets of -10, 0 and +10 mV; a stretch row at 150 C
+   * - ``limits.sp``
+     - every state, enabled and disabled, and sf_bias itself
+     - worst npn13G2 VCE (1.4 V), forward VBC (0.4 V) and collector current (3 mA), worst sg13_lv_nmos VGS, VGD and VDS (1.65 V)
+   * - ``disabled.sp``
+     - every state with EN low and EN_N high
+     - the cell's own VCC current, at most 1 uA at 125 C
+
+The VEE offsets are the block's 10 mV drop budget. A cell whose VEE sits 10 mV above sf_bias's gets about 5 % less tail current, so the swing rows hold the band at both offsets.
+
+The faults check plants ``tests/faults/vce_bias.patch`` in a copy. It gives the error pair of sf_bias a longer tail, which lifts one collector so that its VCE passes 1.4 V at -40 C only, and the hbt_vce_max row must fail.
 
 The pending list
 ----------------

@@ -2,10 +2,11 @@
 
 import argparse
 import os
-import re
 import sys
 
 import klayout.db as db
+
+from . import cdl
 
 from .tech import LAYERS
 from .template import COLUMN, HEIGHT, TemplateError, columns
@@ -22,27 +23,11 @@ class LefError(ValueError):
 
 
 def read_directions(cdl_path, cell):
-    """Return pin -> I, O or B from the cell's *.PININFO line."""
-    if not os.path.isfile(cdl_path):
-        raise LefError(f"{cdl_path}: no such schematic")
-    text = open(cdl_path).read()
-    match = re.search(r"^\.SUBCKT\s+" + re.escape(cell) + r"\s+([^\n]*)\n\*\.PININFO\s+([^\n]*)",
-                      text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise LefError(f"{cdl_path}: no .SUBCKT {cell} followed by a *.PININFO line")
-    ports = match.group(1).split()
-    directions = dict.fromkeys(ports)
-    for item in match.group(2).split():
-        name, _, kind = item.partition(":")
-        if kind not in DIRECTIONS:
-            raise LefError(f"{cdl_path}: pin {item!r} has no direction I, O or B")
-        if name not in directions:
-            raise LefError(f"{cdl_path}: *.PININFO names {name}, which is not a port of {cell}")
-        directions[name] = kind
-    missing = [name for name, kind in directions.items() if kind is None]
-    if missing:
-        raise LefError(f"{cdl_path}: *.PININFO leaves out {', '.join(sorted(missing))}")
-    return directions
+    """Return pin -> I, O or B from the cell's *.PININFO line, in port order."""
+    try:
+        return cdl.read(cdl_path, cell).directions
+    except cdl.CdlError as error:
+        raise LefError(str(error)) from error
 
 
 def read_cell(gds_path):

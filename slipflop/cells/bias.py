@@ -199,8 +199,9 @@ def draw(b):
     b.via_turn("Metal2", vcas_x, VCAS_Y)
 
     # divider and tail ends down to VEE
-    for chain, count in (("divider", 17), ("tail", 4)):
-        x, y = resistor_node(chain, count)
+    units = {name: count for name, count, _ in CHAINS}
+    for chain in ("divider", "tail"):
+        x, y = resistor_node(chain, units[chain])
         b.vwire("Metal2", x, 0.0, y, 0.2)
         b.via("Metal1", x, 0.0, pad_long=0.29, upper_long=0.29)
     return width

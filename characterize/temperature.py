@@ -1,0 +1,215 @@
+# Temperature table of the logic cells
+
+import argparse
+import csv
+import os
+import sys
+
+from slipflop import cdl
+
+from . import benches, ngspice
+from .cells import CELLS
+
+POINTS = (-40, 27, 125, 150)
+CORNER_VDD = {"tt": 2.5, "ss": 2.375}
+
+# rppd w=1u l=2u at 27 C, typical: sheet 260 ohm over leff/weff = 2/1.006, plus two 35 ohm heads
+LOAD_OHM = 260.0 * 2.0 / 1.006 + 2 * 35.0
+HAND_TOLERANCE = 0.05
+RECORD_TOLERANCE = 0.01
+NO_CLOCK = "no clock"
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def logic_cells():
+    return [cell for cell, roles in CELLS.items() if not roles.get("bias")]
+
+
+def split_deck(text):
+    """Split a generated bench deck into its circuit and its control lines."""
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
+        end = next(i for i, line in enumerate(lines) if line.strip().lower() == ".endc")
+    except StopIteration:
+        raise TableError("the swing deck has no .control block") from None
+    circuit = [line for line in lines[1:start] if line.strip().lower() != ".end"]
+    control = [line for line in lines[start + 1:end] if not line.strip().lower().startswith("set num_threads")]
+    return "\n".join(circuit), "\n".join(control)
+
+
+def decks(points, corners, netlists, schematics="cells/{cell}.cdl"):
+    cells = logic_cells() + ["sf_bias"]
+    read = {cell: cdl.read(schematics.format(cell=cell), cell) for cell in cells}
+    circuit, control = split_deck(benches.swing(read))
+    includes = []
+    for cell in cells:
+        path = os.path.abspath(netlists.format(cell=cell))
+        if not os.path.isfile(path):
+            raise TableError(f"{path} is missing; run make extract first")
+        includes.append(f".include {path}")
+    figures = tuple(f"{kind}_{cell}" for cell in logic_cells()
+                    for kind in ("swing_min", "swing_max", "tail_min", "tail_max"))
+    result = []
+    for corner in corners:
+        for point in points:
+            header = ngspice.model_lines(corner) + includes + [
+                f".temp {point}", f".param vdd={CORNER_VDD[corner]}", ".param vee_offset=0"]
+            result.append(ngspice.Deck(name=f"temperature/{corner}/{point}",
+                                       circuit="\n".join(header) + "\n" + circuit,
+                                       control=control, figures=figures, timeout=300))
+    return result
+
+
+def rows(results, points, corners):
+    table = []
+    for corner in corners:
+        for point in points:
+            figures = results.get(f"temperature/{corner}/{point}")
+            if figures is None:
+                raise TableError(f"no result for temperature/{corner}/{point}")
+            for cell in logic_cells():
+                clocked = "clock" in CELLS[cell]
+                table.append({
+                    "cell": cell, "corner": corner, "temp": point,
+                    "swing_min_mv": figures[f"swing_min_{cell}"],
+                    "swing_max_mv": figures[f"swing_max_{cell}"],
+                    "tail_min_ua": figures[f"tail_min_{cell}"],
+                    "tail_max_ua": figures[f"tail_max_{cell}"],
+                    "clock_to_q_ps": "" if not clocked else None,
+                    "setup_ps": "" if not clocked else None,
+                    "hold_ps": "" if not clocked else None,
+                    "note": NO_CLOCK if not clocked else "",
+                })
+    return table
+
+
+def hand_check(row, load_ohm=LOAD_OHM, tolerance=HAND_TOLERANCE):
+    """Compare swing with tail current times load; return the relative error or raise."""
+    expected = row["tail_min_ua"] * 1e-6 * load_ohm * 1e3
+    measured = row["swing_min_mv"]
+    if expected <= 0 or measured <= 0:
+        raise TableError(f"{row['cell']} {row['corner']} {row['temp']} C: swing {measured} mV "
+                         f"or current {row['tail_min_ua']} uA is not positive")
+    error = abs(measured - expected) / expected
+    if error > tolerance:
+        raise TableError(f"{row['cell']} {row['corner']} {row['temp']} C: swing {measured:.1f} mV is "
+                         f"{error:.1%} from {row['tail_min_ua']:.1f} uA x {load_ohm:.1f} ohm "
+                         f"= {expected:.1f} mV (limit {tolerance:.0%})")
+    return error
+
+
+def compare_record(table, record_path, tolerance=RECORD_TOLERANCE):
+    """Check every fresh row against the committed table at the same point; return rows compared."""
+    if not os.path.isfile(record_path):
+        raise TableError(f"{record_path}: no committed table to compare with")
+    with open(record_path) as handle:
+        recorded = {(row["cell"], row["corner"], row["temp"]): row for row in csv.DictReader(handle)}
+    compared = 0
+    for row in table:
+        key = (row["cell"], row["corner"], str(row["temp"]))
+        if key not in recorded:
+            raise TableError(f"{record_path}: no row for {key}")
+        for column in ("swing_min_mv", "swing_max_mv", "tail_min_ua", "tail_max_ua"):
+            try:
+                old = float(recorded[key][column])
+            except (KeyError, ValueError):
+                raise TableError(f"{record_path}: {column} of {key} is missing or not a number") from None
+            new = row[column]
+            if abs(new - old) > tolerance * abs(old):
+                raise TableError(f"{key} {column}: {new:.2f} now, {old:.2f} committed "
+                                 f"(more than {tolerance:.0%} apart); rerun make temperature-commit")
+        compared += 1
+    return compared
+
+
+COLUMNS = ["cell", "corner", "temp", "swing_min_mv", "swing_max_mv", "tail_min_ua", "tail_max_ua",
+           "clock_to_q_ps", "setup_ps", "hold_ps", "note"]
+
+
+def write_csv(table, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for row in table:
+            writer.writerow({key: (f"{value:.2f}" if isinstance(value, float) else value)
+                             for key, value in row.items()})
+
+
+def write_rst(table, path, check):
+    lines = [".. Generated by characterize/temperature.py from the extracted netlists; do not edit by hand.",
+             "", "Temperature table", "=================", "",
+             "Each row is one DC run of the generated swing bench on the extracted netlists, with sf_bias as "
+             "the reference, at the corner's own VCC (tt 2.5 V, ss 2.375 V). Swing is the single-ended drop of "
+             "the low output below VCC, over every input state. Cells without a clock have no clock-to-Q, "
+             "setup or hold, and the columns say so.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - cell", "     - corner", "     - temperature", "     - swing (mV)",
+             "     - tree current (uA)", "     - clock-to-Q, setup, hold"]
+    for row in table:
+        swing = f"{row['swing_min_mv']:.1f} to {row['swing_max_mv']:.1f}"
+        tail = f"{row['tail_min_ua']:.1f} to {row['tail_max_ua']:.1f}"
+        timing = row["note"] or f"{row['clock_to_q_ps']}, {row['setup_ps']}, {row['hold_ps']} ps"
+        lines += [f"   * - {row['cell']}", f"     - {row['corner']}", f"     - {row['temp']} C",
+                  f"     - {swing}", f"     - {tail}", f"     - {timing}"]
+    lines += ["", check, ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="temperature table of the logic cells")
+    parser.add_argument("--points", default=os.environ.get("POINTS", " ".join(map(str, POINTS))))
+    parser.add_argument("--corners", default="tt ss")
+    parser.add_argument("--netlists", default="build/extracted/{cell}.spice")
+    parser.add_argument("--work", default="build/temperature")
+    parser.add_argument("--record", default="doc/temperature.csv")
+    parser.add_argument("--workers", type=int)
+    args = parser.parse_args(argv)
+
+    try:
+        points = [int(point) for point in args.points.split()]
+    except ValueError:
+        print(f"temperature: points {args.points!r} are not whole degrees", file=sys.stderr)
+        return 1
+    corners = args.corners.split()
+    unknown = [corner for corner in corners if corner not in CORNER_VDD]
+    if not points or unknown:
+        print(f"temperature: no points, or unknown corners {unknown}", file=sys.stderr)
+        return 1
+
+    try:
+        runs = decks(points, corners, args.netlists)
+        print(f"temperature: {len(runs)} runs at {points} C, corners {corners}")
+        results = ngspice.run_many(runs, args.work, workers=args.workers, report=print)
+        table = rows(results, points, corners)
+
+        # hand calculation at one point: tail current times the load's resistance
+        anchor = next((row for row in table if row["corner"] == "tt" and row["temp"] == 27), None)
+        if anchor is None:
+            raise TableError("the hand check needs the tt, 27 C point")
+        error = hand_check(anchor)
+        check = (f"At tt and 27 C, sf_buf_1's tree current of {anchor['tail_min_ua']:.1f} uA times the load's "
+                 f"{LOAD_OHM:.1f} ohm (rppd w = 1 um, l = 2 um, 260 ohm per square and two 35 ohm heads) "
+                 f"gives {anchor['tail_min_ua'] * LOAD_OHM * 1e-3:.1f} mV against the simulated "
+                 f"{anchor['swing_min_mv']:.1f} mV ({error:.1%} apart).")
+        print(f"temperature: {check}")
+
+        os.makedirs(args.work, exist_ok=True)
+        write_csv(table, os.path.join(args.work, "temperature.csv"))
+        write_rst(table, os.path.join(args.work, "temperature.rst"), check)
+        print(f"temperature: wrote {args.work}/temperature.csv and temperature.rst")
+        if args.record != "none":
+            compared = compare_record(table, args.record)
+            print(f"temperature: {compared} rows agree with {args.record} within {RECORD_TOLERANCE:.0%}")
+    except (TableError, ngspice.NgspiceError, cdl.CdlError, benches.BenchError) as error:
+        print(f"temperature: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+# Headroom study calculations
+
+import os
+import stat
+
+import pytest
+
+from characterize import headroom, ngspice
+from characterize.headroom import Hbt, Nmos, Stack, StudyError, Tree
+from characterize.ngspice import NgspiceError
+
+EXTRACTED = """* test extraction
+.subckt sf_buf_1 A A_N EN EN_N VBIAS VCAS Z Z_N VCC VEE
+X0 tail VCAS mid VEE sg13_lv_nmos w=2u l=0.13u
+X1 mid VCAS tail VEE sg13_lv_nmos w=2u l=0.13u
+X2 mid vg VEE VEE sg13_lv_nmos w=2u l=0.5u
+X3 VEE vg mid VEE sg13_lv_nmos w=2u l=0.5u
+X4 VBIAS EN vg VEE sg13_lv_nmos w=1u l=0.5u
+X5 vg EN_N VEE VEE sg13_lv_nmos w=1u l=0.5u
+X6 VCC Z VEE rppd l=2u w=1u
+X7 VCC Z_N VEE rppd l=2u w=1u
+XQ1 Z_N A tail VEE npn13g2 nx=1
+XQ2 Z A_N tail VEE npn13g2
++ nx=1
+C0 A VEE 1f
+.ends sf_buf_1
+"""
+
+
+def small_tree():
+    tree = Tree(instance="x", outputs=("z", "z_n"))
+    tree.hbts += [Hbt("x.q1", "level 1", "z_n", "a", "x.e"),
+                  Hbt("x.q2", "level 1", "z", "a_n", "x.e")]
+    tree.stacks.append(Stack("tail", "x.e", "x.m", ("x.mc",), ("x.mm",)))
+    tree.nmos += [Nmos("x.mc", "x.e", "x.m"), Nmos("x.mm", "x.m", "0")]
+    return tree
+
+
+def small_figures(a, a_n, z, z_n, emitter=1.65, middle=0.40, cascode_vdss=0.25,
+                  mirror_vdss=0.30):
+    figures = {"v_a": a, "v_a_n": a_n, "v_z": z, "v_z_n": z_n, "v_x_e": emitter,
+               "v_x_m": middle, "vdss_x_mc": cascode_vdss, "vdss_x_mm": mirror_vdss,
+               "ids_x_mc": 0.5e-3}
+    voltages = {"a": "v_a", "a_n": "v_a_n", "z": "v_z", "z_n": "v_z_n", "x.e": "v_x_e",
+                "x.m": "v_x_m"}
+    return figures, voltages
+
+
+@pytest.mark.parametrize("judge, value, limit, status", [
+    (headroom.judge_at_most, 1.4, headroom.VCE_LIMIT, "pass"),
+    (headroom.judge_at_most, 1.4001, headroom.VCE_LIMIT, "miss"),
+    (headroom.judge_at_most, 0.4, headroom.VBC_LIMIT, "pass"),
+    (headroom.judge_at_most, 0.4001, headroom.VBC_LIMIT, "miss"),
+    (headroom.judge_at_most, 1.6501, headroom.NMOS_LIMIT, "miss"),
+    (headroom.judge_at_least, 0.3999, headroom.VBC_LIMIT, "miss"),
+    (headroom.judge_at_least, 0.4, headroom.VBC_LIMIT, "pass"),
+])
+def test_limits_just_past(judge, value, limit, status):
+    print(f"check: {value} against {limit} with {judge.__name__} is {status}")
+    margin, result = judge(value, limit)
+    assert result == status
+    assert abs(margin) == pytest.approx(abs(limit - value), abs=1e-12)
+    assert (margin < 0) == (status == "miss")
+
+
+@pytest.mark.parametrize("swing, status", [
+    (0.2499, "out of band"), (0.25, "in band"), (0.35, "in band"), (0.3501, "out of band")])
+def test_swing_band_edges(swing, status):
+    print(f"check: swing {swing} V is {status}")
+    assert headroom.judge_band(swing, headroom.PLAN_BAND)[1] == status
+
+
+def test_stack_margin_just_below_zero_is_a_miss():
+    print("check: a stack 0.1 mV short of its saturation voltages is a miss")
+    tree = small_tree()
+    figures, voltages = small_figures(2.5, 2.2, 2.5, 2.2, emitter=0.5499, middle=0.35)
+    results = headroom.tree_results(tree, figures, voltages)
+    assert results["tail margin"] == pytest.approx(-0.0001)
+    rows = headroom.tree_rows("t/run", results, headroom.EXTRACTED,
+                              {"v_vbias": 0.7, "v_vcas": 1.2})
+    status = {row.quantity: row.status for row in rows}
+    assert status["tail margin"] == "miss"
+    assert status["tail mirror margin"] == "pass"
+    assert status["level 1 forward VBC"] == "pass"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tree_picks_conducting_device_and_largest_voltages(order):
+    print(f"check: the conducting pair side and the largest VCE are found, order {order}")
+    tree = small_tree()
+    tree.hbts[:] = tree.hbts[::order]
+    figures, voltages = small_figures(a=2.5, a_n=2.2, z=2.5, z_n=2.2)
+    results = headroom.tree_results(tree, figures, voltages)
+    assert results["level 1 base"] == pytest.approx(2.5)
+    assert results["level 1 VBC"] == pytest.approx(0.3)
+    assert results["largest HBT VCE"] == pytest.approx(2.5 - 1.65)
+    assert results["largest HBT VCE device"] == "x.q2"
+    assert results["largest NMOS VDS device"] == "x.mc"
+    assert results["swing"] == pytest.approx(0.3)
+
+    print("check: the same with the input pair the other way round")
+    figures, voltages = small_figures(a=2.2, a_n=2.5, z=2.2, z_n=2.5)
+    results = headroom.tree_results(tree, figures, voltages)
+    assert results["level 1 base"] == pytest.approx(2.5)
+    assert results["largest HBT VCE device"] == "x.q1"
+
+
+def test_tree_with_a_missing_figure_fails():
+    print("check: a node voltage missing from the run fails")
+    figures, voltages = small_figures(2.5, 2.2, 2.5, 2.2)
+    del figures["v_x_m"]
+    with pytest.raises(StudyError):
+        headroom.tree_results(small_tree(), figures, voltages)
+    figures, voltages = small_figures(2.5, 2.2, 2.5, 2.2)
+    del figures["vdss_x_mm"]
+    with pytest.raises(StudyError):
+        headroom.tree_results(small_tree(), figures, voltages)
+
+
+@pytest.mark.parametrize("first, second", [(0.180, 0.184), (0.184, 0.180)])
+def test_band_takes_greatest_switch_and_least_saturation(first, second):
+    print(f"check: the band from 99:1 voltages {first}, {second} and unequal saturation")
+    hot = {"headroom/switch/tt/125": first, "headroom/switch/ss/125": second}
+    saturation = {"headroom/saturation/tt/125": first + 0.3,
+                  "headroom/saturation/ss/125": second + 0.3}
+    (lower, lower_run), (upper, upper_run) = headroom.swing_band(hot, saturation)
+    assert lower == pytest.approx(1.4 * 0.184)
+    assert lower_run == ("headroom/switch/ss/125" if second > first
+                         else "headroom/switch/tt/125")
+    assert upper == pytest.approx(0.480)
+    assert upper_run == ("headroom/saturation/tt/125" if first < second
+                         else "headroom/saturation/ss/125")
+
+
+@pytest.mark.parametrize("points, expected", [
+    ({"run/a": 0.05, "run/b": -0.02}, ("run/b", -0.02)),
+    ({"run/a": -0.02, "run/b": 0.05}, ("run/a", -0.02)),
+])
+def test_worst_margin_in_both_orders(points, expected):
+    print(f"check: the worst of {points} is {expected}")
+    assert headroom.worst(points) == expected
+
+
+@pytest.mark.parametrize("heated, isothermal", [(0.52, 0.48), (0.48, 0.52)])
+def test_saturation_limit_takes_the_lower(heated, isothermal):
+    print(f"check: saturation from {heated} and {isothermal} is 0.48")
+    assert headroom.saturation_limit(heated, isothermal) == 0.48
+
+
+def test_empty_picks_fail():
+    print("check: picking from nothing fails")
+    with pytest.raises(StudyError):
+        headroom.worst({})
+    with pytest.raises(StudyError):
+        headroom.swing_band({}, {"run/a": 0.5})
+
+
+def test_extracted_buffer_is_read_by_connection():
+    print("check: the extracted pair, swapped cascode fingers and mirror fingers are found")
+    tree = headroom.buffer_tree(EXTRACTED, "xbuf", headroom.BUFFER_CONNECTIONS)
+    assert [hbt.path for hbt in tree.hbts] == ["xbuf.xq1", "xbuf.xq2"]
+    assert tree.hbts[1].collector == "z" and tree.hbts[1].emitter == "xbuf.tail"
+    stack = tree.stacks[0]
+    assert stack.top == "xbuf.tail" and stack.middle == "xbuf.mid"
+    assert stack.cascodes == ("xbuf.x0", "xbuf.x1")
+    assert stack.mirrors == ("xbuf.x2", "xbuf.x3")
+    assert len(tree.nmos) == 6
+
+
+@pytest.mark.parametrize("broken", [
+    lambda text: text.replace("X0 tail VCAS mid", "X0 tail VBIAS mid")
+                     .replace("X1 mid VCAS tail", "X1 mid VBIAS tail"),
+    lambda text: text.replace("XQ2 Z A_N tail", "XQ2 Z A_N tail2"),
+    lambda text: text.replace(".subckt sf_buf_1", ".subckt sf_buf_2"),
+    lambda text: text.replace("VCC VEE\n", "VCC VEE EXTRA\n", 1),
+])
+def test_extracted_buffer_that_does_not_fit_fails(broken):
+    print("check: an extraction without the expected pair or stack fails")
+    with pytest.raises(StudyError) as caught:
+        headroom.buffer_tree(broken(EXTRACTED), "xbuf", headroom.BUFFER_CONNECTIONS)
+    print(f"  raised: {caught.value}")
+
+
+def test_collector_current_just_past_tolerance_fails():
+    print("check: a collector current 1.1 % off 0.5 mA fails, 0.9 % passes")
+    headroom.check_current(0.5045e-3, 0.5e-3, 0.01, "collector current", "t/run")
+    with pytest.raises(StudyError):
+        headroom.check_current(0.5055e-3, 0.5e-3, 0.01, "collector current", "t/run")
+
+
+def test_collect_with_a_missing_figure_fails():
+    print("check: a run result without a figure its deck asked for fails")
+    deck = headroom.vbe_deck("headroom/vbe/tt/27", "tt", 27, 30)
+    with pytest.raises(StudyError):
+        headroom.collect([deck], {}, {deck.name: {"vbe": 0.84, "ic": 0.5e-3}})
+
+
+def test_collect_derives_the_band():
+    print("check: the band rows come from the 125 C runs, the worst corner first")
+    decks, results = [], {}
+    for corner, switch, saturation in (("tt", 0.180, 0.48), ("ss", 0.184, 0.49)):
+        switch_deck = headroom.switch_deck(f"headroom/switch/{corner}/125", corner, 125, 30)
+        results[switch_deck.name] = {"full_switch": switch, "total_current": 0.5e-3}
+        saturation_deck = headroom.saturation_deck(f"headroom/saturation/{corner}/125",
+                                                   corner, 125, 30)
+        figures = {name: 1.0 for name in saturation_deck.figures}
+        figures.update(start_heated=0.5e-3, start_isothermal=0.5e-3,
+                       vbc_heated=saturation + 0.04, vbc_isothermal=saturation,
+                       vbe_heated=0.76, vbe_isothermal=0.76)
+        results[saturation_deck.name] = figures
+        decks += [switch_deck, saturation_deck]
+    rows = headroom.collect(decks, {}, results)
+    band = {row.quantity: row for row in rows if row.run == "headroom/band"}
+    lower = band["swing lower bound"]
+    assert lower.value == pytest.approx(1.4 * 0.184)
+    assert lower.status == "miss" and lower.based_on.endswith("headroom/switch/ss/125")
+    assert band["swing upper bound"].value == pytest.approx(0.48)
+    assert band["swing upper bound with the device limit"].value == pytest.approx(0.4)
+
+
+def fake_ngspice(folder, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    return folder
+
+
+@pytest.mark.parametrize("body, kind", [
+    ("echo 'vbe = 0.84'\necho 'ic = 5.0e-04'\necho 'heating = 4.8e+00.1'", "value"),
+    ("echo 'vbe = 0.84'\necho 'ic = 5.0e-04'", "absent"),
+    ("echo 'vbe = 0.84'\necho 'ic = 5.0e-04'\necho 'heating = nan'", "value"),
+    ("echo 'Circuit: * headroom'\nexit 1", "exit"),
+])
+def test_study_deck_with_bad_ngspice_output_fails(tmp_path, monkeypatch, body, kind):
+    print(f"check: a study deck whose ngspice output is bad raises {kind}")
+    bin_folder = fake_ngspice(tmp_path / "bin", body)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    deck = headroom.vbe_deck("headroom/vbe/tt/27", "tt", 27, 30)
+    with pytest.raises(NgspiceError) as caught:
+        ngspice.run(deck, tmp_path / "work")
+    print(f"  raised {caught.value.kind}: {caught.value}")
+    assert caught.value.kind == kind
