@@ -135,8 +135,11 @@ not built yet, the column names the row of the pending list that holds it.
      - Accepted as a case for the plan. ZE and ZE_N may drive only block
        ports or a receiver buffer whose input pair is shielded by HBT
        cascodes with their bases at VCC.
-     - Not built yet (``plan:cell:sf_efdrv_1``,
-       ``plan:case:s1_efdrv_receiver``).
+     - The case holds. ``python3 -m characterize.cases`` drives the
+       extracted sf_buf_1 at VCC - 0.90 V and VCC - 1.20 V (tt, 2.5 V) and
+       reads 1.80 V VCE on the off side at -40 C and 1.65 V at 125 C.
+       sf_efdrv_1 and the receiver are not built yet
+       (``plan:cell:sf_efdrv_1``, ``plan:case:s1_efdrv_receiver``).
    * - S2
      - high
      - If RST falls before RST_N rises, neither the override tree nor the
@@ -145,7 +148,8 @@ not built yet, the column names the row of the pending list that holds it.
      - RST_N (SET_N) must rise before RST (SET) falls, from a dedicated
        output order in sf_cmos2cml. A bench releases reset in both clock
        phases with sf_cmos2cml driving, at worst skew and with mismatch.
-     - Not built yet (``plan:case:s2_release_order``).
+     - Not simulated, because neither sf_dffr_1 nor sf_cmos2cml is drawn
+       yet (``plan:case:s2_release_order``).
    * - S3
      - medium
      - The swing bench gives sf_bias and the cell one VEE, so a cell that
