@@ -5,16 +5,16 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/slipflop.toml
-CELLS := sf_buf_1 sf_bias
+CELLS := sf_buf_1 sf_lat_1 sf_dff_1 sf_bias
 BUILD := build
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all views gds lef lef-commit benches extract temperature temperature-commit headroom signoff test clean
+.PHONY: all views gds lef lef-commit extract temperature temperature-commit toggle toggle-commit headroom signoff test clean
 
 all: views signoff
 
-views: gds lef benches
+views: gds lef
 
 gds:
 	$(KLAYOUT) -zz -r slipflop/build.py -rd cells="$(CELLS)" -rd out=$(BUILD)/gds
@@ -33,10 +33,6 @@ lef: gds $(VENV)/ready
 lef-commit: lef
 	cp $(BUILD)/lef/*.lef lef/
 
-# bench decks written from the schematics; signoff's rebuilt check compares them with benches/
-benches: $(VENV)/ready
-	$(PYTHON) -m characterize.benches $(CELLS) --out $(BUILD)/benches
-
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
 
@@ -50,10 +46,19 @@ temperature-commit: extract $(VENV)/ready
 	$(PYTHON) -m characterize.temperature --points "-40 27 125 150" --record none
 	cp $(BUILD)/temperature/temperature.csv $(BUILD)/temperature/temperature.rst doc/
 
+# divide-by-two toggle rate of sf_dff_1, checked against the committed table
+toggle: extract $(VENV)/ready
+	$(PYTHON) -m characterize.toggle --workers 6
+
+# renew the committed table after a design change
+toggle-commit: extract $(VENV)/ready
+	$(PYTHON) -m characterize.toggle --workers 6 --record none
+	cp $(BUILD)/toggle/toggle.csv $(BUILD)/toggle/toggle.rst doc/
+
 headroom: $(VENV)/ready
 	$(PYTHON) -m characterize.headroom --workers 6
 
-signoff: gds lef benches
+signoff: gds lef extract
 	signoff run $(CONFIG)
 
 test: $(VENV)/ready

@@ -7,18 +7,20 @@ XRDIV2 div1 div2 VEE rppd w=1u l=2u
 XRDIV3 div2 div3 VEE rppd w=1u l=2u
 XRDIV4 div3 div4 VEE rppd w=1u l=2u
 XRDIV5 div4 div5 VEE rppd w=1u l=2u
-XRDIV6 div5 ref VEE rppd w=1u l=2u
-XRDIV7 ref div7 VEE rppd w=1u l=2u
-XRDIV8 div7 div8 VEE rppd w=1u l=2u
-XRDIV9 div8 VCAS VEE rppd w=1u l=2u
-XRDIV10 VCAS div10 VEE rppd w=1u l=2u
-XRDIV11 div10 div11 VEE rppd w=1u l=2u
+XRDIV6 div5 div6 VEE rppd w=1u l=2u
+XRDIV7 div6 ref VEE rppd w=1u l=2u
+XRDIV8 ref div8 VEE rppd w=1u l=2u
+XRDIV9 div8 div9 VEE rppd w=1u l=2u
+XRDIV10 div9 VCAS VEE rppd w=1u l=2u
+XRDIV11 VCAS div11 VEE rppd w=1u l=2u
 XRDIV12 div11 div12 VEE rppd w=1u l=2u
 XRDIV13 div12 div13 VEE rppd w=1u l=2u
 XRDIV14 div13 div14 VEE rppd w=1u l=2u
 XRDIV15 div14 div15 VEE rppd w=1u l=2u
 XRDIV16 div15 div16 VEE rppd w=1u l=2u
-XRDIV17 div16 VEE VEE rppd w=1u l=2u
+XRDIV17 div16 div17 VEE rppd w=1u l=2u
+XRDIV18 div17 div18 VEE rppd w=1u l=2u
+XRDIV19 div18 VEE VEE rppd w=1u l=2u
 XRREP1 VCC replica1 VEE rppd w=1u l=2u
 XRREP2 replica1 replica2 VEE rppd w=1u l=2u
 XRREP3 replica2 replica_c VEE rppd w=1u l=2u

@@ -28,57 +28,57 @@ def logic_cells():
     return [cell for cell, roles in CELLS.items() if not roles.get("bias")]
 
 
-def split_deck(text):
-    """Split a generated bench deck into its circuit and its control lines."""
-    lines = text.splitlines()
-    try:
-        start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
-        end = next(i for i, line in enumerate(lines) if line.strip().lower() == ".endc")
-    except StopIteration:
-        raise TableError("the swing deck has no .control block") from None
-    circuit = [line for line in lines[1:start] if line.strip().lower() != ".end"]
-    control = [line for line in lines[start + 1:end] if not line.strip().lower().startswith("set num_threads")]
-    return "\n".join(circuit), "\n".join(control)
-
-
 def decks(points, corners, netlists, schematics="cells/{cell}.cdl"):
-    cells = logic_cells() + ["sf_bias"]
-    read = {cell: cdl.read(schematics.format(cell=cell), cell) for cell in cells}
-    circuit, control = split_deck(benches.swing(read))
-    includes = []
-    for cell in cells:
+    """Swing-bench copies of every logic cell at each corner and point, on the extracted netlists."""
+    paths = {}
+    for cell in logic_cells() + ["sf_bias"]:
         path = os.path.abspath(netlists.format(cell=cell))
         if not os.path.isfile(path):
             raise TableError(f"{path} is missing; run make extract first")
-        includes.append(f".include {path}")
-    figures = tuple(f"{kind}_{cell}" for cell in logic_cells()
-                    for kind in ("swing_min", "swing_max", "tail_min", "tail_max"))
+        paths[cell] = path
     result = []
     for corner in corners:
         for point in points:
-            header = ngspice.model_lines(corner) + includes + [
-                f".temp {point}", f".param vdd={CORNER_VDD[corner]}", ".param vee_offset=0"]
-            result.append(ngspice.Deck(name=f"temperature/{corner}/{point}",
-                                       circuit="\n".join(header) + "\n" + circuit,
-                                       control=control, figures=figures, timeout=300))
+            header = "\n".join(ngspice.model_lines(corner) + [
+                f".temp {point}", f".param vdd={CORNER_VDD[corner]}", ".param vee_offset=0"])
+            for cell in logic_cells():
+                schematic = cdl.read(schematics.format(cell=cell), cell)
+                for deck in benches.decks("swing", cell, schematic, header, [paths[cell], paths["sf_bias"]], timeout=300):
+                    result.append(ngspice.Deck(name=f"temperature/{corner}/{point}/{deck.name}",
+                                               circuit=deck.circuit, control=deck.control,
+                                               figures=deck.figures, timeout=deck.timeout))
     return result
 
 
-def rows(results, points, corners):
+def gather(results, points, corners):
+    """Combine the copies of each cell at each corner and point."""
+    combined = {}
+    for corner in corners:
+        for point in points:
+            for cell in logic_cells():
+                prefix = f"temperature/{corner}/{point}/swing_{cell}/"
+                copies = [figures for name, figures in results.items() if name.startswith(prefix)]
+                if not copies:
+                    raise TableError(f"no result for {prefix}")
+                combined[(corner, point, cell)] = benches.combine("swing", copies)
+    return combined
+
+
+def rows(combined, points, corners):
     table = []
     for corner in corners:
         for point in points:
-            figures = results.get(f"temperature/{corner}/{point}")
-            if figures is None:
-                raise TableError(f"no result for temperature/{corner}/{point}")
             for cell in logic_cells():
+                figures = combined.get((corner, point, cell))
+                if figures is None:
+                    raise TableError(f"no result for {cell} at {corner}, {point} C")
                 clocked = "clock" in CELLS[cell]
                 table.append({
                     "cell": cell, "corner": corner, "temp": point,
-                    "swing_min_mv": figures[f"swing_min_{cell}"],
-                    "swing_max_mv": figures[f"swing_max_{cell}"],
-                    "tail_min_ua": figures[f"tail_min_{cell}"],
-                    "tail_max_ua": figures[f"tail_max_{cell}"],
+                    "swing_min_mv": figures["swing_min"],
+                    "swing_max_mv": figures["swing_max"],
+                    "tail_min_ua": figures["tail_min"],
+                    "tail_max_ua": figures["tail_max"],
                     "clock_to_q_ps": "" if not clocked else None,
                     "setup_ps": "" if not clocked else None,
                     "hold_ps": "" if not clocked else None,
@@ -184,11 +184,12 @@ def main(argv=None):
     try:
         runs = decks(points, corners, args.netlists)
         print(f"temperature: {len(runs)} runs at {points} C, corners {corners}")
-        results = ngspice.run_many(runs, args.work, workers=args.workers, report=print)
-        table = rows(results, points, corners)
+        results = ngspice.run_many(runs, args.work, workers=args.workers, report=None)
+        table = rows(gather(results, points, corners), points, corners)
 
         # hand calculation at one point: tail current times the load's resistance
-        anchor = next((row for row in table if row["corner"] == "tt" and row["temp"] == 27), None)
+        anchor = next((row for row in table if row["corner"] == "tt" and row["temp"] == 27
+                       and row["cell"] == "sf_buf_1"), None)
         if anchor is None:
             raise TableError("the hand check needs the tt, 27 C point")
         error = hand_check(anchor)

@@ -1,7 +1,7 @@
 # Cell frame: boundary, rails and substrate tap
 
 from . import devices
-from .template import (BIAS_RAIL_WIDTH, HEIGHT, PTAP_INSET, PTAP_WIDTH, RAIL_WIDTH,
+from .template import (BIAS_RAIL_WIDTH, HEIGHT, PTAP_HEIGHT, PTAP_INSET, RAIL_WIDTH,
                        VBIAS_Y, VCAS_Y, columns, COLUMN)
 
 
@@ -15,9 +15,10 @@ def draw(builder, width, bias_rails=True):
     builder.pin("Metal1", "VEE", 0, -half, width, half)
     builder.pin("Metal1", "VCC", 0, HEIGHT - half, width, HEIGHT + half)
 
-    # substrate tap under VEE, with pSD to both edges so abutted cells merge
-    devices.ptap(builder, "tap", PTAP_INSET, -PTAP_WIDTH / 2, width - 2 * PTAP_INSET, PTAP_WIDTH)
-    builder.rect("pSD", 0, -PTAP_WIDTH / 2 - 0.03, width, PTAP_WIDTH / 2 + 0.03)
+    # Substrate tap in the rail's inner half only. A flipped row below mirrors it about the
+    # cell edge, so the two rows' Activ meet there but their contacts never overlap.
+    devices.ptap(builder, "tap", PTAP_INSET, 0.0, width - 2 * PTAP_INSET, PTAP_HEIGHT)
+    builder.rect("pSD", 0, 0.0, width, PTAP_HEIGHT + 0.03)
 
     # bias rails on Metal3
     if bias_rails:

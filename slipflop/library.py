@@ -3,7 +3,7 @@
 from .geometry import Builder, db
 from .template import TemplateError, check_nx, columns
 from .devices import DeviceError
-from .cells import buf
+from .cells import buf, latch
 
 try:
     from .cells import bias
@@ -33,8 +33,20 @@ def _bias(builder, params):
     return bias.draw(builder)
 
 
+def _lat(builder, params):
+    _drive(params)
+    return latch.draw_lat(builder)
+
+
+def _dff(builder, params):
+    _drive(params)
+    return latch.draw_dff(builder)
+
+
 CELLS = {
     "sf_buf_1": (_buf, {"nx": 1}),
+    "sf_lat_1": (_lat, {"nx": 1}),
+    "sf_dff_1": (_dff, {"nx": 1}),
     "sf_bias": (_bias, {}),
 }
 

@@ -10,7 +10,7 @@ VBIAS_Y = 2.10
 VCAS_Y = 2.94
 BIAS_RAIL_WIDTH = 0.42
 
-PTAP_WIDTH = 0.78
+PTAP_HEIGHT = 0.60
 PTAP_INSET = 0.12
 
 # cells draw no Metal4, so every column is free for straps

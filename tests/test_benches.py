@@ -1,4 +1,6 @@
-# Bench decks generated from the schematics
+# Benches run by signoff, one small deck a cell copy
+
+import os
 
 import pytest
 
@@ -7,85 +9,134 @@ from characterize.benches import BenchError
 from slipflop import cdl
 
 
-@pytest.fixture
-def schematics():
-    return {cell: cdl.read(f"cells/{cell}.cdl", cell) for cell in ("sf_buf_1", "sf_bias")}
+def read(cell):
+    return cdl.read(f"cells/{cell}.cdl", cell)
 
 
-def test_limits_deck_covers_every_device_in_every_copy(schematics):
-    text = benches.limits(schematics)
-    print("checked the device-limit deck's coverage")
-    buf = schematics["sf_buf_1"]
-    bias = schematics["sf_bias"]
-    copies = 4
-    assert text.count("xdut") >= copies
-    assert f"let hbt_vce_max_all = vector({2 * copies + len(bias.of_model('npn13G2'))})" in text
-    nmos = len(buf.of_model("sg13_lv_nmos")) * copies + len(bias.of_model("sg13_lv_nmos"))
-    assert f"let nmos_vds_max_all = vector({nmos})" in text
-    assert "@q.xbias.xqsense.qnpn13g2[ic]" in text
-    assert "v(xdut3.tail)" in text and "en_off en_n_off" in text
+def test_limits_cover_every_device_of_a_copy():
+    schematic = read("sf_buf_1")
+    circuit, control = benches.copy_deck("limits", "sf_buf_1", schematic, ({"A": 1}, False))
+    print("checked the device-limit deck of a disabled sf_buf_1")
+    assert "xdut1 a_1 a_n_1 en_off en_n_off vbias vcas z_1 z_n_1 vcc_1 0 sf_buf_1" in circuit
+    assert "let hbt_vce_max_all = vector(2)" in control
+    assert f"let nmos_vds_max_all = vector({len(schematic.of_model('sg13_lv_nmos'))})" in control
+    assert "let hbt_vce_max_all[0] = v(z_n_1)-v(xdut1.tail)" in control
+    assert control.splitlines()[0] == "op"
 
 
-def test_swing_deck_reads_the_low_output_of_each_state(schematics):
-    text = benches.swing(schematics)
-    print("checked which output each state reads")
-    lines = text.splitlines()
-    copy_a0 = lines.index("* copy 1: A=0, enabled")
-    copy_a1 = lines.index("* copy 2: A=1, enabled")
-    assert "va_1 a_1 0 {vdd-0.3}" in lines[copy_a0 + 1]
-    assert "va_2 a_2 0 {vdd}" in lines[copy_a1 + 1]
-    assert "let swing_min_all[0] = (v(vcc)-v(z_1))*1e3" in lines
-    assert "let swing_min_all[1] = (v(vcc)-v(z_n_2))*1e3" in lines
-    assert "vvee_cell vee_cell 0 {vee_offset}" in lines
+def test_limits_of_the_bias_read_its_own_devices():
+    circuit, control = benches.copy_deck("limits", "sf_bias", read("sf_bias"), None)
+    assert "@q.xbias.xqsense.qnpn13g2[ic]*1e3" in control
+    assert "abs(v(vcas)-v(xbias.replica_s))" in control
 
 
-def test_disabled_deck_holds_en_low(schematics):
-    text = benches.disabled(schematics)
-    assert "xdut1 a_1 a_n_1 en_off en_n_off" in text
-    assert "let disabled_current = vecmax(disabled_current_all)" in text
+def test_copies_cover_every_state_on_and_off():
+    assert len(benches.copies("limits", "sf_buf_1")) == 4
+    assert len(benches.copies("limits", "sf_lat_1")) == 6 + 4
+    assert len(benches.copies("limits", "sf_dff_1")) == 8 + 4
+    assert len(benches.copies("swing", "sf_dff_1")) == 8
+    assert all(not enabled for _, enabled in benches.copies("disabled", "sf_dff_1"))
 
 
-def test_cell_without_roles_fails(tmp_path):
-    path = tmp_path / "sf_odd_1.cdl"
-    path.write_text(".SUBCKT sf_odd_1 A VCC VEE\n*.PININFO A:I VCC:B VEE:B\n.ENDS\n")
-    with pytest.raises(BenchError, match="no pin roles"):
-        benches.write(["sf_odd_1"], str(tmp_path / "out"), schematics=str(tmp_path / "{cell}.cdl"))
+def test_swing_reads_the_low_output():
+    schematic = read("sf_buf_1")
+    for state, low in (({"A": 0}, "z_1"), ({"A": 1}, "z_n_1")):
+        circuit, control = benches.copy_deck("swing", "sf_buf_1", schematic, (state, True))
+        print(f"A={state['A']} reads {low}")
+        assert f"let swing_min_all[0] = (v(vcc)-v({low}))*1e3" in control
+        assert "vvee_cell vee_cell 0 {vee_offset}" in circuit
 
 
-def test_missing_schematic_fails(tmp_path):
-    with pytest.raises(cdl.CdlError, match="no such schematic"):
-        benches.write(["sf_buf_1"], str(tmp_path), schematics=str(tmp_path / "{cell}.cdl"))
+def test_held_bits_run_a_transient_from_initial_conditions():
+    state = {"D": 1, "CLK": 0, "M": 1, "S": 0}
+    circuit, control = benches.copy_deck("swing", "sf_dff_1", read("sf_dff_1"), (state, True))
+    assert ".ic v(xdut1.m)=2.5 v(xdut1.m_n)=2.2 v(q_n_1)=2.5 v(q_1)=2.2" in circuit
+    assert control.splitlines()[:2] == benches.SETTLE
+    assert "let swing_min_all[0] = trace[last]" in control
 
 
-def test_schematic_without_transistors_fails(tmp_path):
-    empty = cdl.Subckt("sf_buf_1", ["A", "A_N", "EN", "EN_N", "VBIAS", "VCAS", "Z", "Z_N", "VCC", "VEE"],
-                       {}, [])
+def test_disabled_reads_the_cell_supply():
+    circuit, control = benches.copy_deck("disabled", "sf_lat_1", read("sf_lat_1"),
+                                         ({"D": 0, "CLK": 1}, False))
+    assert "en_off en_n_off" in circuit and "-i(vcc_1)*1e6" in control
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
+def test_combine_takes_the_worst_in_either_order(order):
+    results = [{"swing_min": value, "swing_max": value, "tail_min": value, "tail_max": value}
+               for value in order]
+    combined = benches.combine("swing", results)
+    assert combined == {"swing_min": 1.0, "swing_max": 2.0, "tail_min": 1.0, "tail_max": 2.0}
+    limits = benches.combine("disabled", [{"disabled_current": value} for value in order])
+    assert limits == {"disabled_current": 2.0}
+
+
+def test_combine_without_copies_fails():
+    with pytest.raises(BenchError, match="no copy"):
+        benches.combine("limits", [])
+
+
+def test_bad_kind_or_cell_fails():
+    with pytest.raises(BenchError, match="no bench kind"):
+        benches.copies("noise", "sf_buf_1")
+    with pytest.raises(BenchError, match="has no swing bench"):
+        benches.copies("swing", "sf_bias")
+
+
+def test_schematic_without_transistors_fails():
+    empty = cdl.Subckt("sf_buf_1", read("sf_buf_1").ports, {}, [])
     with pytest.raises(BenchError, match="no npn13G2"):
-        benches.limits({"sf_buf_1": empty})
+        benches.copy_deck("limits", "sf_buf_1", empty, ({"A": 1}, True))
 
 
-def test_port_without_role_fails(schematics):
-    odd = cdl.Subckt("sf_buf_1", schematics["sf_buf_1"].ports + ["SPARE"], {},
-                     schematics["sf_buf_1"].devices)
+def test_port_without_role_fails():
+    schematic = read("sf_buf_1")
+    odd = cdl.Subckt("sf_buf_1", schematic.ports + ["SPARE"], {}, schematic.devices)
     with pytest.raises(BenchError, match="SPARE"):
-        benches.swing({"sf_buf_1": odd})
+        benches.copy_deck("swing", "sf_buf_1", odd, ({"A": 1}, True))
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_pick_takes_the_extreme_in_either_order(tmp_path, order):
-    lines = benches._pick("top", [f"v({node})" for node in order], "vecmax")
-    lines += benches._pick("bottom", [f"v({node})" for node in order], "vecmin")
-    deck = ngspice.Deck(name=f"pick/{''.join(order)}",
-                        circuit="v1 a 0 1.0\nr1 a b 1k\nr2 b 0 3k",
-                        control="op\n" + "\n".join(lines) + "\nprint top bottom",
+@pytest.mark.parametrize("transient", [True, False])
+def test_pick_takes_the_extreme_in_either_order(tmp_path, order, transient):
+    lines = benches._pick("top", [f"v({node})" for node in order], "vecmax", transient)
+    lines += benches._pick("bottom", [f"v({node})" for node in order], "vecmin", transient)
+    analysis = benches.SETTLE if transient else ["op"]
+    deck = ngspice.Deck(name=f"pick/{''.join(order)}{int(transient)}",
+                        circuit="v1 a 0 1.0\nr1 a b 1k\nr2 b 0 3k\nc1 b 0 1f",
+                        control="\n".join(analysis + lines) + "\nprint top bottom",
                         figures=("top", "bottom"), timeout=60)
     figures = ngspice.run(deck, str(tmp_path))
-    print(f"order {order}: {figures}")
+    print(f"order {order}, transient {transient}: {figures}")
     assert figures["top"] == pytest.approx(1.0)
     assert figures["bottom"] == pytest.approx(0.75)
 
 
-def test_committed_decks_are_current(schematics, tmp_path):
-    benches.write(["sf_buf_1", "sf_bias"], str(tmp_path))
-    for kind in benches.KINDS:
-        assert (tmp_path / f"{kind}.sp").read_text() == open(f"benches/{kind}.sp").read(), kind
+def test_command_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert benches.main(["limits", "sf_buf_1"]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_command_with_missing_bias_netlist_fails(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benches.main(["swing", "sf_buf_1", "--bias", str(tmp_path / "none.spice")]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_command_with_garbled_netlist_fails(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=2.5\n")
+    garbled = tmp_path / "cells.spice"
+    garbled.write_text(".subckt sf_buf_1 A\nthis is not a netlist\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = benches.main(["disabled", "sf_buf_1", "--bias", str(garbled)])
+    print("a garbled netlist gives status", status)
+    assert status == 1

@@ -67,15 +67,29 @@ def test_garbled_record_fails(tmp_path):
         temperature.compare_record([row(300.0, 500.0)], str(path))
 
 
-def test_deck_without_control_block_fails():
-    with pytest.raises(TableError, match="no .control"):
-        temperature.split_deck("title\nr1 a 0 1k\n.end\n")
+def test_gather_takes_the_worst_copy_in_either_order():
+    low = {"swing_min": 280.0, "swing_max": 281.0, "tail_min": 500.0, "tail_max": 501.0}
+    high = {"swing_min": 290.0, "swing_max": 291.0, "tail_min": 510.0, "tail_max": 511.0}
+    for first, second in ((low, high), (high, low)):
+        results = {}
+        for cell in temperature.logic_cells():
+            results[f"temperature/tt/27/swing_{cell}/copy1"] = first
+            results[f"temperature/tt/27/swing_{cell}/copy2"] = second
+        combined = temperature.gather(results, [27], ["tt"])
+        print("gathered", combined[("tt", 27, "sf_buf_1")])
+        assert combined[("tt", 27, "sf_buf_1")] == {"swing_min": 280.0, "swing_max": 291.0,
+                                                    "tail_min": 500.0, "tail_max": 511.0}
+
+
+def test_gather_without_copies_fails():
+    with pytest.raises(TableError, match="no result"):
+        temperature.gather({}, [27], ["tt"])
 
 
 def test_cells_without_clock_say_so():
-    results = {"temperature/tt/27": {"swing_min_sf_buf_1": 290.0, "swing_max_sf_buf_1": 291.0,
-                                     "tail_min_sf_buf_1": 500.0, "tail_max_sf_buf_1": 501.0}}
-    table = temperature.rows(results, [27], ["tt"])
+    figures = {"swing_min": 290.0, "swing_max": 291.0, "tail_min": 500.0, "tail_max": 501.0}
+    combined = {("tt", 27, cell): figures for cell in temperature.logic_cells()}
+    table = temperature.rows(combined, [27], ["tt"])
     assert table[0]["note"] == "no clock" and table[0]["clock_to_q_ps"] == ""
 
 

@@ -11,7 +11,7 @@ UNIT_LEFT = 1.0
 TRACKS = {1: 11.34, 2: 11.76, 3: 12.18, 4: 12.60}
 
 # resistor chains in row order: name, units, the end that takes the first unit's entry
-CHAINS = [("replica", 3, "top"), ("divider", 17, "top"), ("drive", 6, "top"), ("tail", 4, "bottom")]
+CHAINS = [("replica", 3, "top"), ("divider", 19, "top"), ("drive", 6, "top"), ("tail", 4, "bottom")]
 
 
 def resistor_row(b):
@@ -185,7 +185,7 @@ def draw(b):
     join(1, [resistor_node("replica", 2), (replica_base, replica["B"][0].cy)])
     join(2, [resistor_node("replica", 3), (replica_collector, replica["C"][0].cy),
              (sense_base, sense["B"][0].cy)])
-    join(1, [resistor_node("divider", 6), (reference_base, reference["B"][0].cy)])
+    join(1, [resistor_node("divider", 7), (reference_base, reference["B"][0].cy)])
     join(2, [resistor_node("drive", 2), (sense_collector, sense["C"][0].cy)])
     join(3, [resistor_node("drive", 6), (reference_collector, reference["C"][0].cy),
              (join_x, shift["C"][0].cy)])
@@ -195,7 +195,7 @@ def draw(b):
 
     # VCAS tap over to the reference ring's far side, then down to its rail
     vcas_x = reference["ring"][0].right - 0.25
-    join(1, [resistor_node("divider", 9), (vcas_x, VCAS_Y)])
+    join(1, [resistor_node("divider", 10), (vcas_x, VCAS_Y)])
     b.via_turn("Metal2", vcas_x, VCAS_Y)
 
     # divider and tail ends down to VEE

@@ -54,10 +54,15 @@ def tail_stack(b, left, mirror_width=8.0, mirror_length=0.5, cascode_width=8.0, 
             "mirror": mirror, "cascode": cascode}
 
 
-def enable_switches(b, left, en_track):
-    """Draw the EN pass switch and the EN_N pull-down; return the VG landing point."""
+def enable_switches(b, left, en_track=None):
+    """Draw the EN pass switch and the EN_N pull-down; return the VG landing point.
+
+    Without en_track the EN_N pin takes the first column right of the pull-down's gate.
+    """
     bottom = 1.6
     pulldown = devices.nmos(b, "MENN", left, bottom, 1.0, 0.5, 1)
+    if en_track is None:
+        en_track = int(pulldown["G"][0].cx / COLUMN + 0.2) + 1
     passgate = devices.nmos(b, "MEN", pulldown["bbox"][0].right + 0.6, bottom, 1.0, 0.5, 1)
 
     # pull-down source to VEE
