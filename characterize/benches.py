@@ -21,6 +21,10 @@ SETTLE = ["tran 2p 300p", "let last = length(time) - 1"]
 
 BIAS_NETLIST = "build/extracted/sf_bias.spice"
 
+# A disabled tree leaves its emitter and tail nodes on leakage alone, and the default 100
+# operating-point iterations were seen to run out on one such copy at ff; allow more.
+CONVERGENCE = ".option itl1=1000"
+
 
 class BenchError(ValueError):
     pass
@@ -174,7 +178,7 @@ def copy_deck(kind, cell, schematic, copy):
     else:
         control += pick("disabled_current", ["-i(vcc_1)*1e6"], "vecmax")
     control.append("print " + " ".join(FIGURES[kind]))
-    return "\n".join(_sources() + body), "\n".join(control)
+    return "\n".join([CONVERGENCE] + _sources() + body), "\n".join(control)
 
 
 def decks(kind, cell, schematic, header, netlists, timeout=600):

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from characterize import ngspice
+from characterize.benches import CONVERGENCE
 from characterize.ngspice import Deck, NgspiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -337,6 +338,7 @@ def buffer_deck(name, corner, temperature, supply, netlist, timeout):
     voltages, expressions = tree_probes(tree)
     expressions.update(v_vbias="v(vbias)", v_vcas="v(vcas)")
     circuit = "\n".join(ngspice.model_lines(corner) + [
+        CONVERGENCE,
         f".include {Path(netlist).resolve()}",
         f".include {BIAS_SCHEMATIC}",
         f".temp {temperature}",
@@ -395,6 +397,7 @@ def latch_deck(name, corner, temperature, supply, phase, timeout):
     high, low = f"{supply}", f"{supply - CML_SWING:.4f}"
     clock, clock_n = (high, low) if phase == "clk-high" else (low, high)
     circuit = "\n".join(ngspice.model_lines(corner) + [
+        CONVERGENCE,
         f".include {LATCH_TREE}",
         f".include {BIAS_SCHEMATIC}",
         f".temp {temperature}",

@@ -59,7 +59,9 @@ sf_bias
 
 sf_bias makes VBIAS and VCAS for every mirror and cascode in a block. It is one cell per block, 96 columns (46.08 um) wide and 774.1 um2 in area, and it draws about 1.2 mA.
 
-The current is set by a replica loop. A replica tree (three rppd units in series as its load, an npn13G2, and a cascode and mirror exactly like those of the cells) is compared with a tap of a 17-unit rppd divider of VCC. An npn13G2 error pair steers current into a diode-connected npn13G2 and a diode-connected NMOS (one eighth of a mirror), whose gate is VBIAS. The loop settles when the replica load drops 6/17 of VCC, so one cell load of one unit drops 2/17 of VCC (294 mV at 2.5 V). The swing is a fixed fraction of VCC and does not depend on the sheet resistance of rppd or on temperature to first order. VCAS is the divider tap 9 units below VCC (8/17 of VCC, 1.18 V at 2.5 V).
+The current is set by a replica loop. A replica tree (three rppd units in series as its load, an npn13G2, and a cascode and mirror exactly like those of the cells) is compared with a tap of a 19-unit rppd divider of VCC. An npn13G2 error pair steers current into a diode-connected npn13G2 and a diode-connected NMOS (one eighth of a mirror), whose gate is VBIAS. The loop settles when the replica load drops 7/19 of VCC, so one cell load of one unit drops 7/57 of VCC (307 mV at 2.5 V). The swing is a fixed fraction of VCC and does not depend on the sheet resistance of rppd or on temperature to first order. VCAS is the divider tap 10 units below VCC (9/19 of VCC, 1.18 V at 2.5 V).
+
+The first version compared the replica with 6/17 of VCC (a cell swing of 2/17 of VCC). The latch and flip-flop, whose tail mirrors sit lower in their stack, then came within 2 mV of the band's lower bound at ss, 125 C and 2.375 V, so the ratio was raised to put the swing nearer the middle of the band.
 
 The circuit has no state without current, because the path that feeds the VBIAS diode conducts from VCC alone and the error pair can only take current away from it. This path is its start-up circuit. An NMOS gate capacitor (w = 24 um, l = 3.5 um, 4 fingers) on VBIAS sets the loop's dominant pole. In schematic simulations the phase margin was above 60 degrees with 1 to 40 mirror gates on VBIAS at tt, ss and ff.
 

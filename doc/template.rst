@@ -20,7 +20,7 @@ Site and rails
    * - VEE rail
      - Metal1, 1.20 um wide, centred on the bottom edge (y = 0)
    * - substrate tap
-     - one ptap1, 0.78 um high, centred under the VEE rail from x = 0.12 um to the width less 0.12 um, with pSD drawn to both cell edges so that abutted taps merge
+     - one ptap1, 0.60 um high, in the inner half of the VEE rail (y = 0 to 0.60 um) from x = 0.12 um to the width less 0.12 um, with pSD drawn from y = -0.03 um across the whole width so that abutted and flipped taps merge
    * - VBIAS rail
      - Metal3, 0.42 um wide, centred 2.10 um above the bottom edge
    * - VCAS rail
@@ -38,11 +38,15 @@ Signal pins are vertical Metal2 segments centred on the 0.48 um column lines ins
 Substrate and devices
 ---------------------
 
-The substrate is VEE. Besides the row tap, each npn13G2 has the substrate ring that its PCell draws. The generator contacts the ring along its bottom side and ties it to the VEE rail with Metal1 down the cell's outer edge. Rings of neighbouring transistors in one cell touch at their pSD edges, which the kit's rules allow. No HBT is more than 10 um from a ptap1.
+The substrate is VEE. Besides the row tap, each npn13G2 has the substrate ring that its PCell draws. The generator contacts every ring along its bottom side, joins the contacts of all rings in one Metal1 strip, and ties the strip to the VEE rail with Metal1 at the cell's two outer edges. Rings of neighbouring transistors in one cell touch at their pSD edges, which the kit's rules allow. No HBT is more than 10 um from a ptap1.
 
-Inside a cell the tail stack (mirror, cascode and enable switches) lies in a band of sg13_lv_nmos just above the VEE rail, the HBTs in the middle, and the rppd loads under the VCC rail. The mirror gates and enable switches sit below the Metal3 bias rails, which reach them with stacked vias.
+Inside a cell the tail stacks (mirror and cascode) and the enable switches lie in a band of sg13_lv_nmos just above the VEE rail, the HBTs in one row in the middle, and the rppd loads under the VCC rail. The mirror gates and enable switches sit below the Metal3 bias rails, which reach them with stacked vias. Metal3 also carries the wiring between transistors: the emitter joins at the height of the emitters, the follower outputs (clock tracks) below them, and the outputs on four tracks between the HBT row and the loads.
 
 Changes from the plan
 ---------------------
 
-The plan's values stand, with two additions that the layout needed. The pSD of the row tap is extended to the cell edges, because two abutted taps that each stop 0.03 um outside their Activ would leave a pSD gap narrower than the 0.31 um rule. The 40-track height was kept although sf_buf_1 alone would fit in about 34 tracks, because the latches need a second row of NMOS stacks for their emitter followers.
+The plan's values stand, with three changes that the layout needed.
+
+- The row tap sits in the rail's inner half only. A tap centred on the cell edge, as first drawn, overlaps the tap of the flipped row below, and where two different cells meet there the two contact patterns fall out of step and merge into contact bars (rules Cnt.b and CntB). With the tap in the inner half, the two rows' Activ meets at the edge but their contacts stay 0.44 um apart.
+- The pSD of the row tap runs the whole cell width, because two abutted taps that each stop 0.03 um outside their Activ would leave a pSD gap narrower than the 0.31 um rule.
+- The 40-track height was kept, although sf_buf_1 alone would fit in about 34 tracks, to leave room in the NMOS band for the follower stacks and enable switches of the larger cells.

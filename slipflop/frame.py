@@ -18,7 +18,7 @@ def draw(builder, width, bias_rails=True):
     # Substrate tap in the rail's inner half only. A flipped row below mirrors it about the
     # cell edge, so the two rows' Activ meet there but their contacts never overlap.
     devices.ptap(builder, "tap", PTAP_INSET, 0.0, width - 2 * PTAP_INSET, PTAP_HEIGHT)
-    builder.rect("pSD", 0, 0.0, width, PTAP_HEIGHT + 0.03)
+    builder.rect("pSD", 0, -0.03, width, PTAP_HEIGHT + 0.03)
 
     # bias rails on Metal3
     if bias_rails:
