@@ -40,19 +40,70 @@ The cell is 30 columns (14.40 um) wide and 241.9 um2 in area. In the sign-off ru
      - where
      - limit
    * - swing, VEE offset -10 to +10 mV
-     - 260.3 to 325.8 mV
+     - 272.8 to 340.6 mV
      - ss, 125 C, 2.375 V, +10 mV / tt, -40 C, 2.625 V, -10 mV
      - 258 to 350 mV
    * - tree current
-     - 406.7 to 558.4 uA
+     - 426.2 to 583.8 uA
      - the same points
      - 403 to 600 uA
    * - current with EN low
-     - 0.34 uA
+     - 0.35 uA
      - ff, 125 C, 2.625 V
      - 1 uA
 
-The swing and tree current against temperature, from the same netlists, are in ``temperature.rst``. The device-limit rows take sf_buf_1 and sf_bias together; the worst figures there belong to sf_bias's error pair (VCE 1.30 V at -40 C and 2.625 V).
+The swing and tree current against temperature, from the same netlists, are in ``temperature.rst``. In the device-limit rows sf_buf_1 reaches 0.91 V VCE (ss, -40 C, 2.625 V) and 1.38 V NMOS VDS on its cascode (ss, 125 C, 2.625 V).
+
+sf_lat_1 and sf_dff_1
+---------------------
+
+sf_lat_1 is a D latch, transparent while CLK is high. Its tree has two HBT levels on one pair of rppd loads: a data pair (bases on D and D_N) and a hold pair (bases cross-coupled to Q and Q_N) share the loads, and a clock pair below them steers the tail current to one or the other. Two emitter followers shift CLK and CLK_N down one VBE to drive the clock pair. Each follower has its own cascode and mirror sink, drawn at 0.4 of a tree's mirror so that it carries about 0.2 mA. The EN switch and EN_N pull-down act on the gates of all three mirrors.
+
+sf_dff_1 is the master-slave flip-flop on the rising edge of CLK: a master latch that is transparent while CLK is low feeds a slave that is transparent while CLK is high. The two latches share the two clock followers, so the cell has two trees and two followers and draws about 1.46 mA (3.6 mW at 2.5 V, tt), inside the 4 mW budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - level
+     - use
+   * - D, D_N
+     - CML in
+     - data
+   * - CLK, CLK_N
+     - CML in
+     - clock
+   * - Q, Q_N
+     - CML out
+     - sf_lat_1: Q follows D while CLK is high; sf_dff_1: Q takes D at the rising edge of CLK
+   * - EN, EN_N, VBIAS, VCAS, VCC, VEE
+     - as sf_buf_1
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - area
+     - HBTs
+     - trees and followers
+   * - sf_lat_1
+     - 113 columns (54.24 um)
+     - 911.2 um2
+     - 8
+     - one tree, two followers
+   * - sf_dff_1
+     - 197 columns (94.56 um)
+     - 1588.6 um2
+     - 14
+     - two trees, two shared followers
+
+The HBTs of a cell stand in one row in this order: the two followers, then for each latch its data pair, clock pair and hold pair. The data pair's emitters and the clock pair's collectors join on Metal3 at the height of the emitters, and so do the hold pair's. The follower outputs run on two Metal3 tracks under the emitters, and Q, Q_N (and the master's M, M_N in sf_dff_1) on the four Metal3 tracks between the HBT row and the loads.
+
+In the sign-off run of this revision both cells kept every row: swing 262.8 to 336.7 mV over the VEE offsets (the least at ss, 125 C, 2.375 V and +10 mV), tree current 412.6 to 577.7 uA, largest VCE 1.23 V, largest NMOS VDS 1.39 V, and 0.61 uA (sf_lat_1) and 0.96 uA (sf_dff_1) with EN low at ff, 125 C and 2.625 V, against the 1 uA limit. The flip-flop's disabled current is the closest of these to its limit.
+
+The divide-by-two toggle rate of sf_dff_1, with Q_N fed back to D and a second flip-flop as its load, is in ``toggle.rst``. On the extracted netlist it is 10.8 GHz at tt and 4.2 GHz at ss, both limited by the 258 mV swing bound; the logic keeps toggling with a smaller swing up to 25.6 GHz and 18.4 GHz. The layout's wiring roughly halves the rate that the schematic gives.
 
 sf_bias
 -------
@@ -80,47 +131,47 @@ These are the figures that the sf_bias bench printed on the extracted netlist in
    * - tt
      - -40 C
      - 2.375 / 2.625 V
-     - 0.714 / 0.729 V
-     - 1.118 / 1.235 V
-     - 481 / 535 uA
-     - 280.5 / 312.3 mV
+     - 0.723 / 0.739 V
+     - 1.125 / 1.243 V
+     - 504 / 560 uA
+     - 293.9 / 326.9 mV
    * - tt
      - 27 C
      - 2.375 / 2.625 V
-     - 0.739 / 0.757 V
-     - 1.117 / 1.235 V
-     - 479 / 534 uA
-     - 279.6 / 311.6 mV
+     - 0.751 / 0.769 V
+     - 1.125 / 1.243 V
+     - 502 / 559 uA
+     - 293.0 / 326.3 mV
    * - tt
      - 125 C
      - 2.375 / 2.625 V
-     - 0.793 / 0.815 V
-     - 1.117 / 1.235 V
-     - 471 / 527 uA
-     - 277.0 / 309.7 mV
+     - 0.809 / 0.830 V
+     - 1.125 / 1.243 V
+     - 494 / 552 uA
+     - 290.2 / 324.4 mV
    * - ss
      - -40 C
      - 2.375 / 2.625 V
-     - 0.758 / 0.772 V
-     - 1.117 / 1.235 V
-     - 439 / 490 uA
-     - 278.4 / 310.5 mV
+     - 0.767 / 0.782 V
+     - 1.125 / 1.243 V
+     - 460 / 513 uA
+     - 291.7 / 325.1 mV
    * - ss
      - 27 C
      - 2.375 / 2.625 V
-     - 0.781 / 0.798 V
-     - 1.117 / 1.235 V
-     - 437 / 488 uA
-     - 277.3 / 309.7 mV
+     - 0.793 / 0.810 V
+     - 1.125 / 1.243 V
+     - 458 / 511 uA
+     - 290.7 / 324.4 mV
    * - ss
      - 125 C
      - 2.375 / 2.625 V
-     - 0.832 / 0.852 V
-     - 1.117 / 1.234 V
-     - 428 / 481 uA
-     - 274.1 / 307.7 mV
+     - 0.848 / 0.868 V
+     - 1.124 / 1.242 V
+     - 449 / 504 uA
+     - 287.2 / 322.4 mV
 
-The swing spans 274 to 312 mV, inside the 258 to 350 mV band that the headroom study sets, and most of its spread is the 5 % supply tolerance. Mismatch has not been simulated.
+The swing spans 287 to 327 mV, inside the 258 to 350 mV band that the headroom study sets, and most of its spread is the 5 % supply tolerance. Mismatch has not been simulated.
 
 Rules for cells not drawn yet
 -----------------------------

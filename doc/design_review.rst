@@ -32,18 +32,16 @@ not built yet, the column names the row of the pending list that holds it.
      - The device-limit bench (``benches/limits.sp``, rows nmos_vgs_max,
        nmos_vgd_max and nmos_vds_max) runs every cell with EN low and high,
        at 2.375 and 2.625 V, -40 to 125 C, at tt, ss and ff. The worst
-       NMOS VDS was 1.38 V (ss, 125 C, 2.625 V) in the sign-off run.
+       NMOS VDS was 1.39 V (ss, 125 C, 2.625 V) in the sign-off run.
    * - R2
      - high
      - A clock follower output at about 1.66 V (1.90 V at 2.625 V and
        125 C) appears directly as the VDS of a plain mirror sink.
      - The same cascode stack is placed under every follower.
-     - Followers first appear in sf_lat_1, which is not built yet
-       (``plan:cell:sf_lat_1``). The device-limit bench covers every
-       state of every cell, so it will take the followers in when the cell
-       is added to ``characterize/cells.py``. The headroom study's
-       schematic latch tree puts the follower cascodes at 1.43 V VDS at
-       most.
+     - The device-limit rows of sf_lat_1 and sf_dff_1, whose followers
+       each have a cascode and mirror sink, in every state with EN high and
+       low. The largest NMOS VDS in them was 1.39 V (ss, 125 C, 2.625 V)
+       in the sign-off run.
    * - R3
      - high
      - Releasing RST or SET while CLK is high lets Q change without a clock
@@ -114,8 +112,8 @@ not built yet, the column names the row of the pending list that holds it.
        at an ff corner at 125 C.
      - The ff corner of the sign-off configuration, and the rows
        disabled_current (at 125 C, 2.375 and 2.625 V) and the device
-       limits at every corner. The worst disabled current was 0.34 uA
-       (ff, 2.625 V) in the sign-off run.
+       limits at every corner. The worst disabled current was 0.96 uA
+       (sf_dff_1, ff, 2.625 V) in the sign-off run.
    * - R11
      - medium
      - At -40 C, 2.375 V and the wcs models the top of the tail stack is
@@ -124,7 +122,7 @@ not built yet, the column names the row of the pending list that holds it.
      - The plan states 0.19 V and counts the cascode as part of the stack.
      - The headroom study (``doc/headroom.rst``). It reproduces the 0.59 V
        stack top but finds that the cascode and mirror need 0.54 V there,
-       leaving 35 to 50 mV rather than 0.19 V, and that the tail mirror
+       leaving 22 to 36 mV rather than 0.19 V, and that the tail mirror
        leaves saturation at 2.375 V and high temperature. Both stay open
        (``plan:case:stack_margin``, ``plan:case:mirror_saturation``).
    * - S1
@@ -157,9 +155,9 @@ not built yet, the column names the row of the pending list that holds it.
        allowed 10 mV of VEE drop lifts its VEE.
      - The swing bench is run with the cell's VEE offset by +10 mV and
        -10 mV from that of sf_bias, against the same band.
-     - The swing rows swing_min, swing_max, tail_min and tail_max run at
-       VEE offsets of -10, 0 and +10 mV. The least swing was 260 mV (ss,
-       125 C, 2.375 V, +10 mV) against the 258 mV lower bound.
+     - The swing rows of every logic cell run at VEE offsets of -10, 0
+       and +10 mV. The least swing was 262.8 mV (sf_dff_1, ss, 125 C,
+       2.375 V, +10 mV) against the 258 mV lower bound.
 
 You can find every open row, including the ones named above, in
 signoff/pending.

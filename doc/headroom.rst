@@ -16,7 +16,7 @@ Run the study from the repository root:
 
 The script first runs ``signoff extract signoff/slipflop.toml sf_buf_1``, so the sf_buf_1 figures belong to the layout in ``build/gds``. Use ``--no-extract`` to keep the netlist that is already in ``build/extracted``. It then spreads 80 ngspice runs over the workers through the runner in ``characterize/ngspice.py``, one ngspice at a time in each worker and one thread in each ngspice. A run that fails stops the study with the run's name and nothing is written. A run fails when ngspice is missing, exits with a non-zero code, prints an error or fatal line, reports a failed measure, leaves a figure out or prints it as something other than a finite number, or is still running after its time-out (120 s by default, ``--timeout``). Two messages are expected and are not errors: the rppd model's "greater than specified by vmax" warnings at high temperature, and the VBIC model's note that its temperature limiting function received NaN, which ngspice prints once, before the analysis, for every deck with an npn13G2.
 
-On this 8-core machine, shared with other work, the study took 11 s on 6 workers including about 2 s of extraction, 8 to 9 s on 6 workers without the extraction, and 38 to 40 s on one worker. The figures were identical on one worker and on six. The figures in this chapter were made from the inputs below. The first lines of the CSV file record the same digests.
+On this 8-core machine, shared with other work, the run reported here took 17 s on 6 workers, extraction included. Earlier runs of the study took 11 s on 6 workers with the extraction, 8 to 9 s without it and 38 to 40 s on one worker, and gave identical figures on one worker and on six. The figures in this chapter were made from the inputs below. The first lines of the CSV file record the same digests.
 
 .. list-table:: Inputs of the run reported here
    :header-rows: 1
@@ -29,12 +29,12 @@ On this 8-core machine, shared with other work, the study took 11 s on 6 workers
      - a122741e5e6453d8
    * - sf_bias schematic
      - ``cells/sf_bias.cdl``
-     - 79cbb6d0ac03b8e0
+     - 83c64343e2cdca0c
    * - latch tree
      - ``characterize/latch_tree.sp``
      - 552f612879085ac7
 
-sf_bias sets VBIAS and VCAS for every tree, so a change to it moves the tail current, VCAS and every stack margin below. Rerun the study after such a change and update this chapter.
+sf_bias sets VBIAS and VCAS for every tree, so a change to it moves the tail current, VCAS and every stack margin below. Its reference now sets the swing at about 7/57 of VCC, which is 307 mV at 2.5 V. Rerun the study after such a change and update this chapter.
 
 Circuits
 --------
@@ -172,9 +172,9 @@ The plan sets the lower bound of the swing at 1.4 times the 99:1 full-switch inp
    upper, with the 0.4 V device limit             400         350        headroom/saturation/tt/125 and the limit
    =============================================  ==========  =========  ========================================
 
-The lower bound misses the plan. 1.4 times the 99:1 input at 125 C is 257.3 mV at ss and 252.3 mV at tt, so the plan's 250 mV lower bound is 7.3 mV too low at ss and 2.3 mV too low at tt. At 150 C the same rule gives 273.0 mV. The upper bound of 350 mV holds. It leaves 50 mV to the 0.4 V device limit and 128 mV to the saturation VBC of 0.478 V at 125 C. No design was changed for this study, so the swing of the cells was not adjusted to the corrected bound.
+The lower bound misses the plan. 1.4 times the 99:1 input at 125 C is 257.3 mV at ss and 252.3 mV at tt, so the plan's 250 mV lower bound is 7.3 mV too low at ss and 2.3 mV too low at tt. At 150 C the same rule gives 273.0 mV. The upper bound of 350 mV holds. It leaves 50 mV to the 0.4 V device limit and 128 mV to the saturation VBC of 0.478 V at 125 C.
 
-The measured swings lie from 267 to 310 mV in sf_buf_1 and from 258 to 307 mV in the latch tree over every run, inside the plan's band. The least swing from -40 to 125 C is 260 mV (``headroom/latch/ss/2.375/125/clk-high``, schematic latch tree), 2.6 mV above the corrected lower bound. At 150 C and 2.375 V the swings of 258 to 271 mV are below the 273 mV that the rule gives there.
+The measured swings lie from 280 to 325 mV in sf_buf_1 and from 270 to 321 mV in the latch tree over every run, inside the plan's band. The least swing from -40 to 125 C is 272 mV (``headroom/latch/ss/2.375/125/clk-high``, schematic latch tree), 14.5 mV above the corrected lower bound. At 150 C and 2.375 V only the latch tree at ss falls below the 273 mV that the rule gives there, with 270 mV (``headroom/latch/ss/2.375/150/clk-high``). The other runs at that point give 276 to 284 mV.
 
 Headroom in sf_buf_1
 --------------------
@@ -186,22 +186,22 @@ sf_buf_1 has one HBT level, so its emitter node is also the top of its tail stac
    ======  =======  =====  =========  ========  =========  ==========  =======================  ==============  ==================  =================
    corner  VCC (V)  T (C)  VBIAS (V)  VCAS (V)  tail (uA)  swing (mV)  emitters, stack top (V)  mirror VDS (V)  cascode VDSsat (V)  mirror VDSsat (V)
    ======  =======  =====  =========  ========  =========  ==========  =======================  ==============  ==================  =================
-   tt      2.375    -40    0.714      1.118     477        278         1.477                    0.347           0.235               0.309
-   tt      2.375    27     0.739      1.117     475        277         1.531                    0.376           0.243               0.366
-   tt      2.375    125    0.793      1.117     466        273         1.618                    0.416           0.267               0.468
-   tt      2.375    150    0.808      1.117     462        271         1.642                    0.426           0.274               0.497
-   tt      2.625    -40    0.729      1.235     533        310         1.723                    0.445           0.243               0.319
-   tt      2.625    27     0.757      1.235     531        309         1.776                    0.473           0.250               0.378
-   tt      2.625    125    0.815      1.235     523        306         1.862                    0.511           0.274               0.483
-   tt      2.625    150    0.831      1.235     519        305         1.885                    0.520           0.282               0.512
-   ss      2.375    -40    0.758      1.117     435        276         1.470                    0.313           0.221               0.300
-   ss      2.375    27     0.781      1.117     432        274         1.524                    0.338           0.229               0.356
-   ss      2.375    125    0.832      1.117     422        269         1.609                    0.375           0.252               0.457
-   ss      2.375    150    0.847      1.117     418        267         1.633                    0.385           0.260               0.485
-   ss      2.625    -40    0.772      1.235     487        308         1.716                    0.410           0.229               0.309
-   ss      2.625    27     0.798      1.235     485        307         1.768                    0.435           0.236               0.367
-   ss      2.625    125    0.852      1.234     477        304         1.853                    0.469           0.260               0.470
-   ss      2.625    150    0.867      1.234     473        302         1.876                    0.478           0.268               0.499
+   tt      2.375    -40    0.723      1.125     500        292         1.475                    0.348           0.240               0.315
+   tt      2.375    27     0.751      1.125     498        290         1.529                    0.377           0.247               0.374
+   tt      2.375    125    0.809      1.125     488        286         1.616                    0.415           0.271               0.479
+   tt      2.375    150    0.826      1.125     484        284         1.639                    0.425           0.279               0.508
+   tt      2.625    -40    0.739      1.243     557        325         1.721                    0.446           0.247               0.325
+   tt      2.625    27     0.769      1.243     556        324         1.774                    0.474           0.255               0.386
+   tt      2.625    125    0.830      1.243     547        321         1.859                    0.510           0.279               0.494
+   tt      2.625    150    0.848      1.243     544        319         1.883                    0.520           0.286               0.523
+   ss      2.375    -40    0.767      1.125     456        289         1.468                    0.314           0.225               0.306
+   ss      2.375    27     0.793      1.125     453        287         1.522                    0.339           0.233               0.364
+   ss      2.375    125    0.848      1.124     442        282         1.607                    0.375           0.256               0.468
+   ss      2.375    150    0.864      1.124     438        280         1.630                    0.385           0.264               0.496
+   ss      2.625    -40    0.782      1.243     510        323         1.714                    0.412           0.233               0.315
+   ss      2.625    27     0.810      1.243     508        322         1.766                    0.435           0.240               0.375
+   ss      2.625    125    0.868      1.242     499        318         1.850                    0.469           0.264               0.481
+   ss      2.625    150    0.884      1.242     495        316         1.873                    0.478           0.272               0.510
    ======  =======  =====  =========  ========  =========  ==========  =======================  ==============  ==================  =================
 
 .. table:: Margins of sf_buf_1 (extracted sf_buf_1, runs headroom/buffer/CORNER/VCC/T)
@@ -209,25 +209,25 @@ sf_buf_1 has one HBT level, so its emitter node is also the top of its tail stac
    ======  =======  =====  ========  ===============  =================  ===================  ==================  ===============  ====================
    corner  VCC (V)  T (C)  VBC (mV)  VBC margin (mV)  stack margin (mV)  cascode margin (mV)  mirror margin (mV)  largest VCE (V)  largest NMOS VDS (V)
    ======  =======  =====  ========  ===============  =================  ===================  ==================  ===============  ====================
-   tt      2.375    -40    278       122              933                894                  38                  0.898            1.130
-   tt      2.375    27     277       123              922                912                  10                  0.844            1.155
-   tt      2.375    125    273       127              883                936                  -53                 0.757            1.202
-   tt      2.375    150    272       128              871                942                  -71                 0.733            1.216
-   tt      2.625    -40    310       90               1161               1035                 126                 0.902            1.278
-   tt      2.625    27     309       90               1148               1053                 95                  0.849            1.303
-   tt      2.625    125    307       93               1105               1077                 28                  0.763            1.351
-   tt      2.625    150    305       95               1091               1083                 8                   0.740            1.365
-   ss      2.375    -40    276       124              949                936                  13                  0.905            1.157
-   ss      2.375    27     274       126              938                956                  -18                 0.851            1.185
-   ss      2.375    125    269       131              900                982                  -82                 0.766            1.234
-   ss      2.375    150    267       133              888                988                  -100                0.742            1.248
-   ss      2.625    -40    308       92               1178               1076                 101                 0.909            1.305
-   ss      2.625    27     307       93               1165               1097                 68                  0.857            1.334
-   ss      2.625    125    304       96               1122               1124                 -1                  0.772            1.384
-   ss      2.625    150    302       98               1109               1130                 -20                 0.749            1.397
+   tt      2.375    -40    292       108              921                888                  33                  0.900            1.127
+   tt      2.375    27     290       110              908                905                  3                   0.846            1.152
+   tt      2.375    125    286       114              866                930                  -64                 0.759            1.201
+   tt      2.375    150    284       116              853                936                  -83                 0.736            1.214
+   tt      2.625    -40    325       75               1148               1028                 121                 0.904            1.275
+   tt      2.625    27     324       76               1134               1046                 88                  0.851            1.300
+   tt      2.625    125    321       79               1087               1070                 17                  0.765            1.349
+   tt      2.625    150    319       80               1073               1076                 -3                  0.742            1.363
+   ss      2.375    -40    289       111              937                929                  8                   0.907            1.155
+   ss      2.375    27     287       113              925                950                  -25                 0.853            1.183
+   ss      2.375    125    282       118              883                976                  -93                 0.768            1.232
+   ss      2.375    150    280       120              870                982                  -112                0.745            1.246
+   ss      2.625    -40    323       77               1166               1069                 97                  0.911            1.302
+   ss      2.625    27     322       78               1151               1090                 61                  0.859            1.331
+   ss      2.625    125    318       82               1105               1117                 -12                 0.775            1.381
+   ss      2.625    150    316       84               1091               1123                 -32                 0.752            1.395
    ======  =======  =====  ========  ===============  =================  ===================  ==================  ===============  ====================
 
-Every HBT limit is met. The forward VBC stays at least 89.6 mV below 0.4 V (``headroom/buffer/tt/2.625/-40``), the largest VCE is 0.909 V (``headroom/buffer/ss/2.625/-40``, the off input transistor), and the largest NMOS VDS is 1.397 V on the cascode (``headroom/buffer/ss/2.625/150``), 253 mV below 1.65 V. The stack margin is 0.87 V or more, because the input pair's emitters sit one VBE below VCC. The mirror margin is negative in 7 of the 16 runs, as low as -100 mV (``headroom/buffer/ss/2.375/150``) and -82 mV within the band temperatures (``headroom/buffer/ss/2.375/125``). See the findings below.
+Every HBT limit is met. The forward VBC stays at least 75.0 mV below 0.4 V (``headroom/buffer/tt/2.625/-40``), the largest VCE is 0.911 V (``headroom/buffer/ss/2.625/-40``, the off input transistor), and the largest NMOS VDS is 1.395 V on the cascode (``headroom/buffer/ss/2.625/150``), 255 mV below 1.65 V. The stack margin is 0.85 V or more, because the input pair's emitters sit one VBE below VCC. The mirror margin is negative in 8 of the 16 runs, as low as -112 mV (``headroom/buffer/ss/2.375/150``) and -93 mV within the band temperatures (``headroom/buffer/ss/2.375/125``). See the findings below.
 
 Headroom in the latch tree
 --------------------------
@@ -239,26 +239,26 @@ The clock-low runs give the same node voltages and level margins as the clock-hi
    ======  =======  =====  ====================  =================  ===============================  =========  ====================  ==========
    corner  VCC (V)  T (C)  level-1 emitters (V)  level-2 bases (V)  level-2 emitters, stack top (V)  tail (uA)  follower, least (uA)  swing (mV)
    ======  =======  =====  ====================  =================  ===============================  =========  ====================  ==========
-   tt      2.375    -40    1.478                 1.500              0.603                            468        238                   272
-   tt      2.375    27     1.532                 1.558              0.716                            464        236                   270
-   tt      2.375    125    1.620                 1.651              0.896                            454        231                   265
-   tt      2.375    150    1.643                 1.676              0.945                            450        230                   264
-   tt      2.625    -40    1.723                 1.746              0.846                            527        266                   307
-   tt      2.625    27     1.777                 1.804              0.957                            525        265                   305
-   tt      2.625    125    1.863                 1.896              1.135                            516        261                   302
-   tt      2.625    150    1.886                 1.921              1.183                            513        259                   300
-   ss      2.375    -40    1.471                 1.494              0.591                            426        217                   269
-   ss      2.375    27     1.525                 1.551              0.702                            421        215                   266
-   ss      2.375    125    1.611                 1.643              0.880                            410        209                   260
-   ss      2.375    150    1.635                 1.668              0.928                            406        208                   258
-   ss      2.625    -40    1.716                 1.741              0.833                            482        243                   305
-   ss      2.625    27     1.769                 1.797              0.942                            479        242                   303
-   ss      2.625    125    1.854                 1.887              1.117                            469        237                   298
-   ss      2.625    150    1.877                 1.912              1.165                            466        236                   296
-   tt      2.5      -40    1.600                 1.623              0.725                            498        252                   290
-   tt      2.5      27     1.654                 1.681              0.836                            495        251                   288
-   tt      2.5      125    1.741                 1.773              1.015                            486        246                   284
-   tt      2.5      150    1.765                 1.798              1.064                            482        245                   283
+   tt      2.375    -40    1.476                 1.498              0.600                            490        249                   285
+   tt      2.375    27     1.530                 1.556              0.712                            486        247                   283
+   tt      2.375    125    1.617                 1.649              0.892                            475        242                   278
+   tt      2.375    150    1.641                 1.674              0.941                            471        240                   276
+   tt      2.625    -40    1.721                 1.745              0.843                            552        278                   321
+   tt      2.625    27     1.775                 1.802              0.954                            549        277                   320
+   tt      2.625    125    1.860                 1.894              1.131                            540        273                   316
+   tt      2.625    150    1.884                 1.919              1.179                            536        271                   314
+   ss      2.375    -40    1.469                 1.493              0.588                            446        227                   282
+   ss      2.375    27     1.523                 1.549              0.698                            441        225                   279
+   ss      2.375    125    1.609                 1.641              0.875                            428        219                   272
+   ss      2.375    150    1.632                 1.665              0.923                            424        217                   270
+   ss      2.625    -40    1.714                 1.739              0.830                            504        254                   319
+   ss      2.625    27     1.767                 1.795              0.939                            501        253                   317
+   ss      2.625    125    1.851                 1.885              1.113                            491        249                   312
+   ss      2.625    150    1.874                 1.910              1.160                            488        247                   310
+   tt      2.5      -40    1.599                 1.622              0.722                            521        264                   304
+   tt      2.5      27     1.652                 1.679              0.833                            518        262                   302
+   tt      2.5      125    1.739                 1.771              1.011                            508        258                   297
+   tt      2.5      150    1.762                 1.796              1.060                            505        256                   296
    ======  =======  =====  ====================  =================  ===============================  =========  ====================  ==========
 
 .. table:: Margins of the latch tree (schematic latch tree, runs headroom/latch/CORNER/VCC/T/clk-high, follower sinks over both phases)
@@ -266,31 +266,31 @@ The clock-low runs give the same node voltages and level margins as the clock-hi
    ======  =======  =====  =======================  =======================  =================  ===================  ==================  ================================  ===============  ====================
    corner  VCC (V)  T (C)  level-1 VBC margin (mV)  level-2 VBC margin (mV)  stack margin (mV)  cascode margin (mV)  mirror margin (mV)  follower-sink mirror margin (mV)  largest VCE (V)  largest NMOS VDS (V)
    ======  =======  =====  =======================  =======================  =================  ===================  ==================  ================================  ===============  ====================
-   tt      2.375    -40    128                      378                      35                 35                   0                   30                                1.175            1.151
-   tt      2.375    27     130                      374                      86                 111                  -26                 1                                 1.116            1.180
-   tt      2.375    125    135                      369                      143                229                  -87                 -64                               1.023            1.234
-   tt      2.375    150    136                      367                      156                261                  -104                -82                               0.997            1.249
-   tt      2.625    -40    93                       377                      263                171                  92                  117                               1.178            1.301
-   tt      2.625    27     94                       373                      309                247                  62                  86                                1.120            1.330
-   tt      2.625    125    98                       367                      360                365                  -5                  17                                1.028            1.384
-   tt      2.625    150    100                      365                      371                396                  -25                 -3                                1.003            1.400
-   ss      2.375    -40    131                      377                      50                 70                   -21                 5                                 1.180            1.180
-   ss      2.375    27     134                      374                      98                 149                  -51                 -27                               1.123            1.212
-   ss      2.375    125    140                      368                      154                267                  -114                -92                               1.031            1.267
-   ss      2.375    150    142                      367                      167                298                  -131                -111                              1.006            1.282
-   ss      2.625    -40    95                       376                      277                207                  70                  94                                1.183            1.330
-   ss      2.625    27     97                       372                      322                285                  37                  59                                1.127            1.362
-   ss      2.625    125    102                      366                      371                403                  -32                 -11                               1.036            1.417
-   ss      2.625    150    104                      365                      382                434                  -51                 -31                               1.012            1.433
-   tt      2.5      -40    110                      377                      149                103                  47                  73                                1.176            1.226
-   tt      2.5      27     112                      374                      197                179                  18                  43                                1.118            1.255
-   tt      2.5      125    116                      368                      251                297                  -46                 -23                               1.025            1.309
-   tt      2.5      150    117                      366                      263                328                  -65                 -43                               1.000            1.325
+   tt      2.375    -40    115                      378                      22                 27                   -6                  24                                1.176            1.150
+   tt      2.375    27     117                      374                      70                 104                  -33                 -7                                1.118            1.179
+   tt      2.375    125    122                      368                      123                221                  -98                 -75                               1.025            1.233
+   tt      2.375    150    124                      367                      136                253                  -117                -95                               0.999            1.248
+   tt      2.625    -40    79                       376                      250                163                  87                  112                               1.179            1.299
+   tt      2.625    27     80                       372                      294                239                  55                  79                                1.122            1.328
+   tt      2.625    125    84                       366                      340                356                  -16                 6                                 1.030            1.383
+   tt      2.625    150    86                       365                      351                387                  -37                 -15                               1.005            1.398
+   ss      2.375    -40    118                      377                      36                 63                   -26                 0                                 1.181            1.178
+   ss      2.375    27     121                      373                      83                 141                  -58                 -34                               1.124            1.210
+   ss      2.375    125    128                      368                      135                259                  -124                -103                              1.033            1.265
+   ss      2.375    150    130                      367                      147                290                  -143                -123                              1.008            1.280
+   ss      2.625    -40    81                       375                      264                198                  65                  89                                1.185            1.327
+   ss      2.625    27     83                       372                      307                277                  30                  52                                1.129            1.359
+   ss      2.625    125    88                       366                      352                394                  -43                 -22                               1.038            1.416
+   ss      2.625    150    90                       365                      362                425                  -63                 -43                               1.014            1.431
+   tt      2.5      -40    96                       377                      136                95                   41                  68                                1.177            1.224
+   tt      2.5      27     98                       373                      182                171                  11                  36                                1.120            1.253
+   tt      2.5      125    103                      367                      232                289                  -57                 -34                               1.027            1.308
+   tt      2.5      150    104                      366                      243                320                  -77                 -55                               1.002            1.323
    ======  =======  =====  =======================  =======================  =================  ===================  ==================  ================================  ===============  ====================
 
-The level-1 forward VBC equals the swing and stays at least 93 mV below 0.4 V (``headroom/latch/tt/2.625/-40/clk-high``). The level-2 forward VBC is only 22 to 35 mV, which leaves at least 365 mV of margin. It is small because the followers run at about half the tail current and so have a smaller VBE than the level-1 pair. The largest VCE is 1.183 V (``headroom/latch/ss/2.625/-40/clk-high``), 217 mV below 1.4 V. It belongs to the follower on the low clock input, and the off level-2 transistor is within 1.2 mV of it in every run. Its collector node floats about half a volt below VCC, where the off pair's leakage and the simulator's gmin set it. The largest NMOS VDS is 1.433 V on the follower cascode (``headroom/latch/ss/2.625/150/clk-high``), 217 mV below 1.65 V.
+The level-1 forward VBC equals the swing and stays at least 79 mV below 0.4 V (``headroom/latch/tt/2.625/-40/clk-high``). The level-2 forward VBC is only 22 to 35 mV, which leaves at least 365 mV of margin. It is small because the followers run at about half the tail current and so have a smaller VBE than the level-1 pair. The largest VCE is 1.185 V (``headroom/latch/ss/2.625/-40/clk-high``), 215 mV below 1.4 V. It belongs to the follower on the low clock input, and the off level-2 transistor is within 1.6 mV of it in every run. Its collector node floats about half a volt below VCC, where the off pair's leakage and the simulator's gmin set it. The largest NMOS VDS is 1.431 V on the follower cascode (``headroom/latch/ss/2.625/150/clk-high``), 219 mV below 1.65 V.
 
-The stack margin is positive in every run. The least is 35 mV at tt, 2.375 V and -40 C (``headroom/latch/tt/2.375/-40/clk-high``). The mirror margin is negative in 11 of the 16 runs at the supply limits, as low as -131 mV (``headroom/latch/ss/2.375/150/clk-high``) and -114 mV within the band temperatures (``headroom/latch/ss/2.375/125/clk-high``). The follower sinks' mirrors fall short in the same way, down to -111 mV.
+The stack margin is positive in every run. The least is 22 mV at tt, 2.375 V and -40 C (``headroom/latch/tt/2.375/-40/clk-high``), and the mirror of that run is already 6 mV short of its VDSsat. The mirror margin is negative in 12 of the 16 runs at the supply limits and in every run at 2.375 V, as low as -143 mV (``headroom/latch/ss/2.375/150/clk-high``) and -124 mV within the band temperatures (``headroom/latch/ss/2.375/125/clk-high``). The follower sinks' mirrors fall short in the same way, down to -123 mV.
 
 Comparison with the plan
 ------------------------
@@ -300,12 +300,12 @@ Comparison with the plan
    =====  ====================  =================  =============  ===================
    T (C)  level-1 emitters (V)  level-2 bases (V)  stack top (V)  off level-2 VCE (V)
    =====  ====================  =================  =============  ===================
-   -40    1.600 (1.60)          1.623 (1.60)       0.725 (0.72)   1.176 (1.18)
-   27     1.654 (1.65)          1.681 (1.66)       0.836 (0.83)   1.118 (1.12)
-   125    1.741 (1.74)          1.773 (1.76)       1.015 (1.01)   1.025 (1.03)
+   -40    1.599 (1.60)          1.622 (1.60)       0.722 (0.72)   1.177 (1.18)
+   27     1.652 (1.65)          1.679 (1.66)       0.833 (0.83)   1.120 (1.12)
+   125    1.739 (1.74)          1.771 (1.76)       1.011 (1.01)   1.027 (1.03)
    =====  ====================  =================  =============  ===================
 
-The level-1 emitters and the largest VCE reproduce the plan's table to within 5 mV, and the top of the stack to within 7 mV. The level-2 bases are 13 to 23 mV higher than in the plan, because the study's followers carry 246 to 252 uA at these points and the plan took the follower's VBE equal to the pair's. The review's figure for the top of the stack at -40 C, 2.375 V and the wcs models is reproduced, at 0.591 V (``headroom/latch/ss/2.375/-40/clk-high``). Its remaining margin is not. By the model's VDSsat, the cascode and the mirror need 0.242 V and 0.300 V there, together 0.542 V rather than the 0.40 V the plan assumed. That leaves 50 mV instead of 0.19 V, and the mirror itself is 21 mV short of its VDSsat.
+The level-1 emitters, the top of the stack and the off level-2 VCE reproduce the plan's table to within 4 mV. The level-2 bases are 11 to 22 mV higher than in the plan, because the study's followers carry 258 to 264 uA at these points and the plan took the follower's VBE equal to the pair's. The review's figure for the top of the stack at -40 C, 2.375 V and the wcs models is reproduced, at 0.588 V (``headroom/latch/ss/2.375/-40/clk-high``). Its remaining margin is not. By the model's VDSsat, the cascode and the mirror need 0.246 V and 0.306 V there, together 0.552 V rather than the 0.40 V the plan assumed. That leaves 36 mV instead of 0.19 V, and the mirror itself is 26 mV short of its VDSsat.
 
 Findings
 --------
@@ -313,8 +313,8 @@ Findings
 The study leaves these limits missed or figures corrected. None of them was fixed here.
 
 - The swing lower bound is 257.3 mV at ss and 252.3 mV at tt (``headroom/switch/ss/125`` and ``headroom/switch/tt/125``), above the plan's 250 mV.
-- The tail mirror is out of saturation by the model's VDSsat in many runs, down to -100 mV in sf_buf_1 (``headroom/buffer/ss/2.375/150``) and -131 mV in the latch tree (``headroom/latch/ss/2.375/150/clk-high``). Even at 27 C it falls short at 2.375 V in the latch tree, by 26 mV at tt and 51 mV at ss. The cause is visible in the node tables. VCAS is a divider tap of VCC (1.117 V at 2.375 V and 1.235 V at 2.625 V) rather than the fixed 1.2 V of the plan, and the mirror's VDSsat grows from about 0.30 V at -40 C to about 0.50 V at 150 C as VBIAS rises. The tail current follows VCC as a result, from 406 to 527 uA in the latch tree, although the swing stays inside the band in every run.
-- The stack margin of the latch tree is 35 to 50 mV at 2.375 V and -40 C, not the 0.19 V of the plan.
+- The tail mirror is out of saturation by the model's VDSsat in many runs, down to -112 mV in sf_buf_1 (``headroom/buffer/ss/2.375/150``) and -143 mV in the latch tree (``headroom/latch/ss/2.375/150/clk-high``). At 2.375 V it falls short in the latch tree at every temperature, by 6 mV at tt and 26 mV at ss even at -40 C. The cause is visible in the node tables. VCAS is the divider tap at 9/19 of VCC (1.125 V at 2.375 V and 1.243 V at 2.625 V) rather than the fixed 1.2 V of the plan, and the mirror's VDSsat grows from about 0.31 V at -40 C to about 0.51 V at 150 C as VBIAS rises. The tail current follows VCC as a result, from 424 to 552 uA in the latch tree, although the swing stays inside the band in every run.
+- The stack margin of the latch tree is 22 to 36 mV at 2.375 V and -40 C, not the 0.19 V of the plan.
 - The plan's first-simulation VBE is 2.4 to 3.2 mV lower than the study's, and its 99:1 figures are confirmed.
 
 What was not run
@@ -322,7 +322,7 @@ What was not run
 
 - The ff corner, and the tt and ss corners at VCC = 2.5 V except for the latch tree at tt.
 - Any tree with EN low or a disabled stack. The off state is left to the device-limit bench.
-- Extracted latches and flip-flops. Only sf_buf_1 and sf_bias are drawn, so the two-level figures come from a schematic with no wiring. The sf_buf_1 extraction holds capacitance only, which does not change a DC operating point.
+- Extracted latches and flip-flops. sf_lat_1 and sf_dff_1 are drawn now, but the two-level figures still come from the schematic latch tree, which has no wiring and follower mirrors of half the tail mirror rather than the cells' 0.4. The sf_buf_1 extraction holds capacitance only, which does not change a DC operating point.
 - A stack with a select switch, as in the split trees of sf_sdff_1 and sf_edff_1. The extra device takes more of the stack margin.
 - sf_efdrv_1 driving sf_buf_1, which the design review asks for. The cell is not drawn yet.
 - Transient runs, mismatch and statistical models. Every figure is a DC operating point or a DC sweep with the corner models.

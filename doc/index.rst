@@ -9,5 +9,6 @@ The guide has these chapters:
 - ``cells.rst``, the cells of this revision
 - ``headroom.rst``, the headroom and swing study that sets the swing band and the device limits
 - ``temperature.rst``, swing and tree current from -40 to 150 C (generated)
+- ``toggle.rst``, the divide-by-two toggle rate of sf_dff_1 (generated)
 - ``signoff.rst``, how the library is signed off and what the pending list holds
 - ``design_review.rst``, the review findings and what covers each
