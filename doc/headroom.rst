@@ -26,7 +26,7 @@ On this 8-core machine, shared with other work, the run reported here took 17 s 
      - sha256 (first 16 digits)
    * - extracted sf_buf_1
      - ``build/extracted/sf_buf_1.spice``
-     - a122741e5e6453d8
+     - 0715929fce08c6af
    * - sf_bias schematic
      - ``cells/sf_bias.cdl``
      - 83c64343e2cdca0c

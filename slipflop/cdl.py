@@ -1,7 +1,6 @@
 # Hand-written CDL schematics
 
 import os
-import re
 
 
 class CdlError(ValueError):

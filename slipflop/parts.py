@@ -1,6 +1,6 @@
 # Pieces shared by the cell generators
 
-from .template import VBIAS_Y, VCAS_Y
+from .template import COLUMN, VBIAS_Y, VCAS_Y, track_x
 
 RAIL_REACH = 0.3
 
@@ -125,3 +125,46 @@ def channel(b, y, points, width=0.2):
         b.via_turn("Metal2", x, y)
         xs.append(x)
     b.hwire("Metal3", min(xs) - 0.145, max(xs) + 0.145, y, width)
+
+
+def enable_switches(b, left, en_track=None):
+    """Draw the EN pass switch and the EN_N pull-down; return the VG landing point.
+
+    Without en_track the EN_N pin takes the first column right of the pull-down's gate.
+    """
+    from . import devices
+
+    bottom = 1.6
+    pulldown = devices.nmos(b, "MENN", left, bottom, 1.0, 0.5, 1)
+    if en_track is None:
+        en_track = int(pulldown["G"][0].cx / COLUMN + 0.2) + 1
+    passgate = devices.nmos(b, "MEN", pulldown["bbox"][0].right + 0.6, bottom, 1.0, 0.5, 1)
+
+    # pull-down source to VEE
+    source = pulldown["S"][0]
+    b.rect("Metal1", source.left, 0.3, source.right, source.bottom + 0.1)
+
+    # pass-gate drain to the VBIAS rail
+    drain = passgate["D"][0]
+    b.via("Metal1", drain.cx, VBIAS_Y, pad_long=0.29, upper_long=0.5)
+    b.via("Metal2", drain.cx, VBIAS_Y, pad_long=0.5)
+
+    # VG joins pull-down drain and pass-gate source above the Activ
+    vg_y = bottom + 1.0 + 0.35
+    join = [pulldown["D"][0], passgate["S"][0]]
+    for column in join:
+        b.rect("Metal1", column.left, column.top - 0.1, column.right, vg_y + 0.08)
+    b.hwire("Metal1", join[0].left, join[1].right, vg_y, 0.16)
+
+    # gates down to contacts, then to their pins
+    contact_y = 1.15
+    pins = {}
+    for name, device, index in (("EN_N", pulldown, en_track), ("EN", passgate, en_track + 1)):
+        gate = device["G"][0]
+        b.rect("GatPoly", gate.left, contact_y - 0.15, gate.right, gate.bottom + 0.01)
+        b.contact(gate.cx, contact_y)
+        x = track_x(index)
+        b.hwire("Metal1", min(gate.cx, x) - 0.13, max(gate.cx, x) + 0.13, contact_y, 0.26)
+        b.via("Metal1", x, contact_y, pad_long=0.29, upper_long=0.29)
+        pins[name] = b.pin("Metal2", name, x - 0.1, contact_y - 0.4, x + 0.1, contact_y + 0.4)
+    return {"vg": (join[0].cx, vg_y), "pins": pins}

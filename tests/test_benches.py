@@ -1,6 +1,5 @@
 # Benches run by signoff, one small deck a cell copy
 
-import os
 
 import pytest
 

@@ -2,7 +2,7 @@
 
 from .. import devices, frame, parts
 from ..template import COLUMN, HEIGHT, VBIAS_Y, VCAS_Y
-from .buf import ACTIV_BOTTOM, FINGER, LOAD
+from .buf import LOAD
 
 WIDTH_COLUMNS = 96
 HBT_Y = 7.25
@@ -74,21 +74,8 @@ def draw(b):
     width = frame.draw(b, WIDTH_COLUMNS * COLUMN)
 
     # replica tree: npn over cascode over mirror, as in every cell
-    mirror = devices.nmos(b, "XMREPMIR", 1.6, ACTIV_BOTTOM, 8.0, 0.5, 4)
-    cascode = devices.nmos(b, "XMREPCAS", mirror["bbox"][0].right + 0.55, ACTIV_BOTTOM, 8.0, 0.13, 4)
-    parts.to_vee(b, mirror["S"])
-    mid_y = ACTIV_BOTTOM + 0.55
-    middle = mirror["D"] + cascode["S"]
-    for column in middle:
-        b.via("Metal1", column.cx, mid_y, pad_long=0.29, upper_long=0.29)
-    b.hwire("Metal2", middle[0].cx - 0.145, middle[-1].cx + 0.145, mid_y, 0.29)
-    mirror_gate = parts.gate_bar(b, mirror)
-    cascode_gate = parts.gate_bar(b, cascode)
-    parts.to_bias_rail(b, mirror["G"][0].cx, mirror_gate[1], "VBIAS")
-    b.hwire("Metal1", mirror["G"][0].cx - 0.13, mirror_gate[0] + 0.13, mirror_gate[1], 0.36)
-    b.via("Metal1", cascode_gate[0], cascode_gate[1], pad_long=0.29, upper_long=0.5)
-    b.via("Metal2", cascode_gate[0], cascode_gate[1], pad_long=0.5)
-    b.rect("Metal3", cascode_gate[0] - 0.145, 2.94, cascode_gate[0] + 0.145, cascode_gate[1] + 0.145)
+    replica_stack = parts.stack(b, 1.6, "XMREP")
+    parts.to_bias_rail(b, *replica_stack["gate"], "VBIAS")
 
     # diode at VBIAS
     diode = devices.nmos(b, "XMDIODE", 12.2, 1.6, 1.0, 0.5, 1)
@@ -118,11 +105,9 @@ def draw(b):
     parts.to_bias_rail(b, gate_x, capacitor_gate[1], "VBIAS")
 
     # replica emitter down to the cascode drains
-    tail_y = ACTIV_BOTTOM + FINGER - 0.45
-    for column in cascode["D"]:
-        b.via("Metal1", column.cx, tail_y, pad_long=0.29, upper_long=0.29)
+    tail_y = replica_stack["drain_y"]
     emitter = replica["E"][0]
-    b.hwire("Metal2", emitter.cx - 0.15, cascode["D"][-1].cx + 0.145, tail_y, 0.29)
+    b.hwire("Metal2", emitter.cx - 0.15, replica_stack["drains"][-1].cx + 0.145, tail_y, 0.29)
     b.vwire("Metal2", emitter.cx, tail_y, emitter.bottom + 0.1, 0.3)
 
     # error pair emitters joined on Metal3

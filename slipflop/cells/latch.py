@@ -3,7 +3,7 @@
 from .. import devices, frame, parts
 from ..frame import track
 from ..template import COLUMN, HEIGHT
-from .buf import LOAD, enable_switches
+from .buf import LOAD
 
 HBT_Y = 7.25
 PITCH = 6.70
@@ -128,6 +128,14 @@ def tree(b, first, names, clocks, outputs, output_tracks, data_pins):
             "loads": load_points}
 
 
+def output_pins(b, tree_parts):
+    """Pin the loads' drops to their channel tracks as the cell's outputs."""
+    for net, (x, y) in tree_parts["loads"].items():
+        track_y = tree_parts["tracks"][net]
+        b.rect("Metal2.pin", x - 0.1, track_y - 0.1, x + 0.1, y)
+        b.label("Metal2", net, x, (track_y + y) / 2)
+
+
 def followers(b):
     """The clock followers in slots 0 and 1, with their pins; return them."""
     qf = devices.npn(b, "XQF", centre(0), HBT_Y)
@@ -167,7 +175,7 @@ def bottom_band(b, qf, qf_n, tails, switch_left, en_track):
         gates.append(tail["gate"])
 
     # enable switches, and VG on one Metal1 route over every mirror gate
-    switches = enable_switches(b, switch_left, en_track)
+    switches = parts.enable_switches(b, switch_left, en_track)
     vx, vy = switches["vg"]
     route_y = gates[0][1] + 0.52
     xs = [x for x, _ in gates] + [vx]
@@ -191,9 +199,7 @@ def draw_lat(b):
     # outputs in the channel, with the loads' drops as the pins
     for net, points in latch["nets"].items():
         parts.channel(b, latch["tracks"][net], points)
-    for net, (x, y) in latch["loads"].items():
-        b.rect("Metal2.pin", x - 0.1, latch["tracks"][net] - 0.1, x + 0.1, y)
-        b.label("Metal2", net, x, (latch["tracks"][net] + y) / 2)
+    output_pins(b, latch)
 
     npns = latch["npns"]
     switch_left = npns[4]["E"][0].cx - 1.0
@@ -223,9 +229,7 @@ def draw_dff(b):
     for tree_parts in (master, slave):
         for net, points in tree_parts["nets"].items():
             parts.channel(b, tree_parts["tracks"][net], points)
-    for net, (x, y) in slave["loads"].items():
-        b.rect("Metal2.pin", x - 0.1, slave["tracks"][net] - 0.1, x + 0.1, y)
-        b.label("Metal2", net, x, (slave["tracks"][net] + y) / 2)
+    output_pins(b, slave)
 
     npns = master["npns"]
     switch_left = npns[4]["E"][0].cx - 1.0
