@@ -13,7 +13,16 @@ make          # build every view (GDS, LEF), then sign off
 make test     # run the unit tests of the project's own code
 ```
 
-`make` needs `PDK_ROOT` pointing at the process kits (the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`), KLayout, ngspice, Magic and netgen on `PATH`, and the `signoff` command.
+`make` needs `PDK_ROOT` pointing at the process kits (the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`), KLayout, ngspice, Magic and netgen on `PATH`, and the `signoff` command. The project's own Python packages go into `build/venv`, which `make` creates.
+
+Reports that are committed, each with the target that renews it:
+
+| target | report |
+| --- | --- |
+| `make temperature-commit` | `doc/temperature.csv` and `.rst`, swing and tree current from -40 to 150 C (`make temperature POINTS="27 125"` checks two points against it) |
+| `make toggle-commit` | `doc/toggle.csv` and `.rst`, the divide-by-two toggle rate of sf_dff_1 (`make toggle` checks it) |
+| `make headroom` | `doc/headroom_data.csv`, the figures of the headroom study in `doc/headroom.rst` |
+| `make lef-commit` | `lef/*.lef`, the cell abstracts |
 
 ## Sign-off
 
@@ -26,6 +35,7 @@ The project needs the `signoff` command, which judges every view against the kit
 | `slipflop/` | cell generators, row template, kit device placement, LEF writer |
 | `cells/` | hand-written CDL schematics, one a cell |
 | `benches/` | SPICE testbenches that signoff runs |
+| `characterize/` | the project's ngspice runner, the benches that signoff runs as commands, the temperature table, toggle rate and headroom study |
 | `lef/`, `verilog/` | committed views, each made by a named generator or written by hand |
 | `signoff/` | sign-off configuration, specification and the pending list |
 | `doc/` | user guide in reStructuredText |
