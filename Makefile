@@ -10,11 +10,11 @@ BUILD := build
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all views gds lef lef-commit extract temperature temperature-commit toggle toggle-commit headroom signoff test clean
+.PHONY: all views gds lef lef-commit extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom signoff test clean
 
 all: views signoff
 
-views: gds lef
+views: gds lef lib verilog
 
 gds:
 	$(KLAYOUT) -zz -r slipflop/build.py -rd cells="$(CELLS)" -rd out=$(BUILD)/gds
@@ -35,6 +35,22 @@ lef-commit: lef
 
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
+
+# Liberty from ngspice on the extracted netlists; signoff's rebuilt check compares build/lib with lib/
+lib: extract $(VENV)/ready
+	$(PYTHON) -m characterize.liberty --out $(BUILD)/lib --work $(BUILD)/lib/runs --workers 6
+
+# copy fresh Liberty over the committed files after a design change
+lib-commit: lib
+	cp $(BUILD)/lib/*.lib lib/
+
+# Verilog models from the committed typical Liberty; the rebuilt check compares build/verilog with verilog/
+verilog: $(VENV)/ready
+	$(PYTHON) -m characterize.verilog --lib lib/slipflop_tt.lib --out $(BUILD)/verilog
+
+# renew the committed models after lib-commit
+verilog-commit: verilog
+	cp $(BUILD)/verilog/*.v verilog/
 
 # swing and tree current against temperature; POINTS picks the temperatures
 POINTS ?= -40 27 125 150
@@ -58,7 +74,7 @@ toggle-commit: extract $(VENV)/ready
 headroom: $(VENV)/ready
 	$(PYTHON) -m characterize.headroom --workers 6
 
-signoff: gds lef extract
+signoff: gds lef extract lib verilog
 	signoff run $(CONFIG)
 
 test: $(VENV)/ready

@@ -108,7 +108,7 @@ def _pick(name, expressions, pick, transient=True):
 FIGURES = {
     "limits": {"hbt_vce_max": max, "hbt_vbc_max": max, "hbt_ic_max": max,
                "nmos_vgs_max": max, "nmos_vgd_max": max, "nmos_vds_max": max},
-    "swing": {"swing_min": min, "swing_max": max, "tail_min": min, "tail_max": max},
+    "swing": {"swing_min": min, "swing_max": max, "tail_min": min, "tail_max": max, "power": max},
     "disabled": {"disabled_current": max},
 }
 
@@ -175,6 +175,7 @@ def copy_deck(kind, cell, schematic, copy):
                             f"+@q.{prefix}.{right.lower()}.qnpn13g2[ic])*1e6")
         control += pick("swing_min", swings, "vecmin") + pick("swing_max", swings, "vecmax")
         control += pick("tail_min", currents, "vecmin") + pick("tail_max", currents, "vecmax")
+        control += pick("power", ["-v(vcc_1)*i(vcc_1)*1e3"], "vecmax")
     else:
         control += pick("disabled_current", ["-i(vcc_1)*1e6"], "vecmax")
     control.append("print " + " ".join(FIGURES[kind]))

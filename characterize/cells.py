@@ -2,7 +2,8 @@
 
 # Inputs and outputs are true and complement pairs. A stored bit names the node pair that
 # holds it and the value it settles to; benches set it with a nodeset, so every state has one
-# operating point. Functions read the settled values.
+# operating point. Functions read the settled values. A latch stores its data pin while the
+# clock is high, a flop on the clock's rising edge.
 CELLS = {
     "sf_buf_1": {
         "inputs": [("A", "A_N")],
@@ -19,6 +20,8 @@ CELLS = {
         "function": {"Q": lambda state: state["S"]},
         "trees": [("XQC", "XQC_N")],
         "clock": "CLK",
+        "data": "D",
+        "storage": "latch",
     },
     "sf_dff_1": {
         "inputs": [("D", "D_N"), ("CLK", "CLK_N")],
@@ -29,6 +32,8 @@ CELLS = {
         "function": {"Q": lambda state: state["S"]},
         "trees": [("XQMC", "XQMC_N"), ("XQSC", "XQSC_N")],
         "clock": "CLK",
+        "data": "D",
+        "storage": "flop",
     },
     "sf_bias": {"bias": True},
 }

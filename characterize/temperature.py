@@ -18,6 +18,7 @@ LOAD_OHM = 260.0 * 2.0 / 1.006 + 2 * 35.0
 HAND_TOLERANCE = 0.05
 RECORD_TOLERANCE = 0.01
 NO_CLOCK = "no clock"
+NOT_MEASURED = "clock timing not measured here yet; see the Liberty files at tt and ss"
 
 
 class TableError(RuntimeError):
@@ -79,10 +80,10 @@ def rows(combined, points, corners):
                     "swing_max_mv": figures["swing_max"],
                     "tail_min_ua": figures["tail_min"],
                     "tail_max_ua": figures["tail_max"],
-                    "clock_to_q_ps": "" if not clocked else None,
-                    "setup_ps": "" if not clocked else None,
-                    "hold_ps": "" if not clocked else None,
-                    "note": NO_CLOCK if not clocked else "",
+                    "clock_to_q_ps": "",
+                    "setup_ps": "",
+                    "hold_ps": "",
+                    "note": NO_CLOCK if not clocked else NOT_MEASURED,
                 })
     return table
 

@@ -62,10 +62,11 @@ def test_disabled_reads_the_cell_supply():
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
 def test_combine_takes_the_worst_in_either_order(order):
-    results = [{"swing_min": value, "swing_max": value, "tail_min": value, "tail_max": value}
-               for value in order]
+    results = [{"swing_min": value, "swing_max": value, "tail_min": value, "tail_max": value,
+                "power": value} for value in order]
     combined = benches.combine("swing", results)
-    assert combined == {"swing_min": 1.0, "swing_max": 2.0, "tail_min": 1.0, "tail_max": 2.0}
+    assert combined == {"swing_min": 1.0, "swing_max": 2.0, "tail_min": 1.0, "tail_max": 2.0,
+                        "power": 2.0}
     limits = benches.combine("disabled", [{"disabled_current": value} for value in order])
     assert limits == {"disabled_current": 2.0}
 

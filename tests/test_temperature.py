@@ -68,8 +68,8 @@ def test_garbled_record_fails(tmp_path):
 
 
 def test_gather_takes_the_worst_copy_in_either_order():
-    low = {"swing_min": 280.0, "swing_max": 281.0, "tail_min": 500.0, "tail_max": 501.0}
-    high = {"swing_min": 290.0, "swing_max": 291.0, "tail_min": 510.0, "tail_max": 511.0}
+    low = {"swing_min": 280.0, "swing_max": 281.0, "tail_min": 500.0, "tail_max": 501.0, "power": 1.0}
+    high = {"swing_min": 290.0, "swing_max": 291.0, "tail_min": 510.0, "tail_max": 511.0, "power": 2.0}
     for first, second in ((low, high), (high, low)):
         results = {}
         for cell in temperature.logic_cells():
@@ -78,7 +78,7 @@ def test_gather_takes_the_worst_copy_in_either_order():
         combined = temperature.gather(results, [27], ["tt"])
         print("gathered", combined[("tt", 27, "sf_buf_1")])
         assert combined[("tt", 27, "sf_buf_1")] == {"swing_min": 280.0, "swing_max": 291.0,
-                                                    "tail_min": 500.0, "tail_max": 511.0}
+                                                    "tail_min": 500.0, "tail_max": 511.0, "power": 2.0}
 
 
 def test_gather_without_copies_fails():

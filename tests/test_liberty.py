@@ -1,0 +1,480 @@
+# Liberty characteriser
+
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from characterize import liberty
+from characterize.liberty import Bench, CharacterisationError, Corner, Search, Wave
+from characterize.verilog import read_liberty
+
+TT = Corner("tt", 2.5, 27)
+
+
+def wave(path, columns):
+    """A wrdata file of these columns, read back."""
+    names = list(columns)
+    rows = zip(*columns.values())
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return liberty.read_wave(path)
+
+
+def edge(times, start, length, before, after):
+    """Flat at BEFORE, a straight ramp from START over LENGTH, then flat at AFTER."""
+    values = []
+    for when in times:
+        share = min(max((when - start) / length, 0.0), 1.0)
+        values.append(before + share * (after - before))
+    return values
+
+
+def grid(end=600e-12, step=1e-12):
+    return [number * step for number in range(int(round(end / step)) + 1)]
+
+
+# waveforms and edges
+
+def test_edge_of_a_straight_ramp(tmp_path):
+    print("check: a 20 ps ramp from 2.5 V to 2.2 V at 200 ps reads 10 ps delay from 200 ps and 12 ps slew")
+    times = grid()
+    read = wave(tmp_path / "w.txt", {"time": times, "v(z)": edge(times, 200e-12, 20e-12, 2.5, 2.2)})
+    delay, slew, rising = liberty.measure_edge(read, "v(z)", 200e-12, 150e-12, 600e-12, "ramp")
+    assert delay == pytest.approx(10e-12, abs=1e-15)
+    assert slew == pytest.approx(12e-12, abs=1e-15)
+    assert not rising
+
+
+@pytest.mark.parametrize("swing, fails", [(0.151, False), (0.149, True)])
+def test_edge_just_past_the_least_swing(tmp_path, swing, fails):
+    print(f"check: an output moving {swing * 1e3:.0f} mV {'fails' if fails else 'passes'} "
+          f"against the {liberty.MIN_SWING * 1e3:.0f} mV limit")
+    times = grid()
+    read = wave(tmp_path / "w.txt", {"time": times, "v(z)": edge(times, 200e-12, 20e-12, 2.5, 2.5 - swing)})
+    if fails:
+        with pytest.raises(CharacterisationError, match="did not switch"):
+            liberty.measure_edge(read, "v(z)", 200e-12, 150e-12, 600e-12, "small")
+    else:
+        liberty.measure_edge(read, "v(z)", 200e-12, 150e-12, 600e-12, "small")
+
+
+@pytest.mark.parametrize("drift, fails", [(0.0019, False), (0.0021, True)])
+def test_output_still_moving_just_past_the_limit(tmp_path, drift, fails):
+    print(f"check: an output drifting {drift * 1e3:.1f} mV in the last 50 ps "
+          f"{'fails' if fails else 'passes'} against {liberty.SETTLED * 1e3:.0f} mV")
+    times = grid()
+    values = edge(times, 200e-12, 20e-12, 2.5, 2.2)
+    values = [value - drift * min(max((when - 550e-12) / 50e-12, 0), 1) for when, value in zip(times, values)]
+    read = wave(tmp_path / "w.txt", {"time": times, "v(z)": values})
+    if fails:
+        with pytest.raises(CharacterisationError, match="still moving"):
+            liberty.measure_edge(read, "v(z)", 200e-12, 150e-12, 600e-12, "drift")
+    else:
+        liberty.measure_edge(read, "v(z)", 200e-12, 150e-12, 600e-12, "drift")
+
+
+@pytest.mark.parametrize("drift, fails", [(0.09e-6, False), (0.11e-6, True)])
+def test_pin_current_still_moving_just_past_the_limit(tmp_path, drift, fails):
+    print(f"check: a pin current drifting {drift * 1e6:.2f} uA at the end {'fails' if fails else 'passes'} "
+          f"against {liberty.SETTLED_PIN * 1e6:.1f} uA")
+    times = grid()
+    current = [-1e-3 if 200e-12 <= when <= 210e-12 else 0.0 for when in times]
+    current = [value + drift * min(max((when - 550e-12) / 50e-12, 0), 1) for when, value in zip(times, current)]
+    read = wave(tmp_path / "w.txt", {"time": times, "i(va)": current})
+    if fails:
+        with pytest.raises(CharacterisationError, match="still moving"):
+            liberty.charge(read, "va", 205e-12, 150e-12, 600e-12, "pin")
+    else:
+        assert liberty.charge(read, "va", 205e-12, 150e-12, 600e-12, "pin") == pytest.approx(11e-15, rel=0.01)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("time v(z)\n" + "0 2.5\n" * 30 + "1e-12 2.5 2.4\n", "values under"),
+    ("time v(z)\n" + "0 2.5\n" * 30 + "1e-12 2,5\n", "not numbers"),
+    ("time v(z)\n" + "0 2.5\n" * 30 + "1e-12 nan\n", "not finite"),
+    ("v(z) time\n" + "0 2.5\n" * 30, "header"),
+    ("time v(z)\n" + "0 2.5\n" * 19, "fewer than"),
+    ("time v(z)\n" + "".join(f"{(30 - number) * 1e-12} 2.5\n" for number in range(30)), "backwards"),
+    ("", "empty"),
+])
+def test_garbled_waveforms_fail(tmp_path, text, reason):
+    print(f"check: a waveform that is garbled ({reason}) fails")
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(CharacterisationError, match=reason):
+        liberty.read_wave(path)
+
+
+def test_twenty_points_pass_and_a_missing_file_fails(tmp_path):
+    print(f"check: {liberty.MIN_POINTS} points read, a missing waveform fails")
+    path = tmp_path / "w.txt"
+    path.write_text("time v(z)\n" + "".join(f"{number * 1e-12} 2.5\n" for number in range(liberty.MIN_POINTS)))
+    assert len(liberty.read_wave(path).time) == liberty.MIN_POINTS
+    with pytest.raises(CharacterisationError, match="no waveform"):
+        liberty.read_wave(tmp_path / "none.txt")
+
+
+def test_an_edge_that_never_crosses_fails(tmp_path):
+    print("check: an output whose 50 % crossing lies outside the window fails")
+    times = grid()
+    read = wave(tmp_path / "w.txt", {"time": times, "v(z)": edge(times, 200e-12, 20e-12, 2.5, 2.2)})
+    with pytest.raises(CharacterisationError, match="still moving|never crossed"):
+        liberty.measure_edge(read, "v(z)", 200e-12, 150e-12, 205e-12, "early end")
+
+
+# worst side state, rise and fall
+
+@pytest.mark.parametrize("values", [[12.0, 15.0], [15.0, 12.0]])
+def test_worst_side_state_in_either_order(values):
+    print(f"check: the slowest of side states {values} is 15")
+    assert liberty.worst(values, "side") == 15.0
+
+
+def test_worst_of_nothing_or_nan_fails():
+    print("check: no side state, or a side state that is not a number, fails")
+    with pytest.raises(CharacterisationError):
+        liberty.worst([], "none")
+    with pytest.raises(CharacterisationError):
+        liberty.worst([1.0, float("nan")], "nan")
+
+
+def arc_results(first, second):
+    """Measured delays of two side states of a two-input cell, each new level, at one point."""
+    results = {}
+    for side, delay in (("B0", first), ("B1", second)):
+        for new in (1, 0):
+            results[("tt", "cell", "arc", "A", side, new, 10, 10)] = {
+                "Z": (delay * 1e-12, 20e-12, bool(new)), "energy": 4e-15}
+    return results
+
+
+@pytest.mark.parametrize("first, second", [(11.0, 14.0), (14.0, 11.0)])
+def test_table_takes_the_slowest_side_state(first, second):
+    print(f"check: side states of {first} and {second} ps give a table entry of 14 ps")
+    family = {"pin": "A", "sides": [{"B": 0}, {"B": 1}]}
+    arc = {"related": "A", "output": "Z"}
+    tables = liberty.arc_tables(arc_results(first, second), ("tt", "cell"), arc, family, [(10, 10)], 2.5)
+    assert tables["cell_rise"][(10, 10)] == pytest.approx(14.0)
+    assert tables["cell_fall"][(10, 10)] == pytest.approx(14.0)
+    print("check: a rising output gives up C VCC^2 of its 10 fF load, a falling one does not")
+    assert tables["rise_power"][(10, 10)] == pytest.approx(2.0 - 10 * 2.5 ** 2)
+    assert tables["fall_power"][(10, 10)] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("rise, fall", [(7.0, 8.0), (8.0, 7.0)])
+def test_pin_capacitance_takes_the_larger_of_rise_and_fall(rise, fall):
+    print(f"check: rise {rise} fF and fall {fall} fF in two side states give 8 fF for each pin")
+    roles = liberty.logic_roles("sf_buf_1")
+    results = {("tt", "sf_buf_1", "capacitance", "A", "none"): {
+        ("A", "rise"): rise * 1e-15, ("A", "fall"): fall * 1e-15,
+        ("A_N", "rise"): fall * 1e-15, ("A_N", "fall"): rise * 1e-15}}
+    found = liberty.capacitances(results, ("tt", "sf_buf_1"), roles)
+    assert max(found["A"]) == pytest.approx(8.0) and max(found["A_N"]) == pytest.approx(8.0)
+    assert found["A"] == pytest.approx((rise, fall))
+
+
+def test_negative_or_missing_capacitance_fails():
+    print("check: a pin with no charge, or a negative one, fails rather than going in as zero")
+    roles = liberty.logic_roles("sf_buf_1")
+    results = {("tt", "sf_buf_1", "capacitance", "A", "none"): {
+        ("A", "rise"): 7e-15, ("A", "fall"): -1e-15, ("A_N", "rise"): 7e-15, ("A_N", "fall"): 7e-15}}
+    with pytest.raises(CharacterisationError, match="capacitance for A"):
+        liberty.capacitances(results, ("tt", "sf_buf_1"), roles)
+    with pytest.raises(CharacterisationError, match="capacitance"):
+        liberty.capacitances({}, ("tt", "sf_buf_1"), roles)
+
+
+@pytest.mark.parametrize("powers", [(1.2e-3, 1.3e-3), (1.3e-3, 1.2e-3)])
+def test_leakage_takes_the_larger_stored_state(powers):
+    print(f"check: stored states drawing {powers} W in one input state give 1.3 mW")
+    results = {("tt", "c", "leakage", "S0"): {"state": {"D": 1}, "power": powers[0]},
+               ("tt", "c", "leakage", "S1"): {"state": {"D": 1}, "power": powers[1]}}
+    assert liberty.leakages(results, ("tt", "c")) == {"D": pytest.approx(1.3e6)}
+
+
+@pytest.mark.parametrize("energies", [(2.0, -3.0), (-3.0, 2.0)])
+def test_hidden_energy_takes_the_larger_state(energies):
+    print(f"check: clock edges of {energies} fJ in two states give a table entry of 2 fJ")
+    results = {}
+    for state, value in zip(("D0", "D1"), energies):
+        for rising in (1, 0):
+            for slew in liberty.SLEWS_PS:
+                results[("tt", "c", "hidden", "CLK", rising, state, slew)] = {"energy": value * 1e-15}
+    tables = liberty.hidden_energy(results, ("tt", "c"), "CLK")
+    assert tables["rise_power"][liberty.SLEWS_PS[0]] == pytest.approx(2.0)
+    print("check: a slew with no run fails")
+    del results[("tt", "c", "hidden", "CLK", 1, "D0", liberty.SLEWS_PS[0])]
+    del results[("tt", "c", "hidden", "CLK", 1, "D1", liberty.SLEWS_PS[0])]
+    with pytest.raises(CharacterisationError, match="every slew"):
+        liberty.hidden_energy(results, ("tt", "c"), "CLK")
+
+
+def test_hidden_edges_leave_the_outputs():
+    print("check: hidden clock edges have data equal to the stored bit, hidden data edges a closed latch")
+    roles = liberty.logic_roles("sf_lat_1")
+    assert all(side["D"] == stored["S"] for side, stored in liberty.hidden_states(roles, "CLK", 1))
+    assert liberty.hidden_states(roles, "D", 1) == [({"CLK": 0}, {"S": 0})]
+    roles = liberty.logic_roles("sf_dff_1")
+    assert [side for side, _ in liberty.hidden_states(roles, "D", 0)] == [{"CLK": 0}, {"CLK": 1}]
+
+
+def test_energy_less_the_static_power_on_each_side_of_the_edge(tmp_path):
+    print("check: 1 mA before and 1.004 mA after an edge, with a 10 fC pulse between, give 25 fJ at 2.5 V")
+    times = grid()
+    current = [-(1e-3 if when < 200e-12 else 1.004e-3) - (1e-3 if 250e-12 <= when < 260e-12 else 0.0)
+               for when in times]
+    read = wave(tmp_path / "w.txt", {"time": times, "i(vvcc)": current})
+    assert liberty.energy(read, 2.5, 200e-12, 150e-12, 600e-12, "pulse") == pytest.approx(25e-15, rel=0.05)
+
+
+def test_zero_leakage_fails():
+    print("check: a state with no static power fails")
+    with pytest.raises(CharacterisationError, match="static power"):
+        liberty.leakages({("tt", "c", "leakage", "S0"): {"state": {"D": 1}, "power": 0.0}}, ("tt", "c"))
+
+
+@pytest.mark.parametrize("value", [0.0, -0.0, float("inf"), float("nan")])
+def test_nothing_is_written_as_zero(value):
+    print(f"check: {value!r} does not go into Liberty")
+    with pytest.raises(CharacterisationError):
+        liberty.figure(value)
+
+
+def test_small_figures_keep_their_value():
+    print("check: 1e-9 goes into Liberty as 1e-09, not as 0")
+    assert liberty.figure(1e-9) == "1e-09"
+
+
+# points between the grid
+
+def flat_tables(value):
+    return {name: {(slew, load): value for slew in (1, 2, 1.5) for load in (1, 2, 1.5)}
+            for name in liberty.TABLES}
+
+
+@pytest.mark.parametrize("base, simulated, misses", [
+    (100.0, 104.9, False), (100.0, 105.4, True), (20.0, 21.99, False), (20.0, 22.01, True)])
+def test_between_points_just_past_five_percent_and_two_ps(base, simulated, misses):
+    print(f"check: a table of {base} ps read at its centre against a run of {simulated} ps "
+          f"{'misses' if misses else 'holds'} (5 % or 2 ps)")
+    tables = flat_tables(base)
+    tables["cell_rise"][(1.5, 1.5)] = simulated
+    found = liberty.between_misses(tables, (1, 2), (1, 2))
+    assert bool(found) == misses
+
+
+def test_interpolation_is_bilinear():
+    print("check: the centre of a 2 by 2 table reads the mean of its corners")
+    table = {(1, 1): 1.0, (1, 2): 3.0, (2, 1): 5.0, (2, 2): 11.0}
+    assert liberty.interpolate(table, (1, 2), (1, 2), 1.5, 1.5) == pytest.approx(5.0)
+    with pytest.raises(CharacterisationError, match="outside"):
+        liberty.interpolate(table, (1, 2), (1, 2), 3, 1.5)
+
+
+# setup and hold
+
+def flop_search(kind="setup", rising=True):
+    bench = Bench("sf_dff_1", TT, Path("none.spice"), Path("none.spice"), "", ())
+    return Search(bench, kind, rising, 10, 10)
+
+
+def capture(tmp_path, delay, stored=1, end=700e-12):
+    """Outputs that hold the other bit, then take STORED DELAY after the clock edge."""
+    times = grid(end)
+    crossing = liberty.CONSTRAINT_EDGE + delay
+    sign = 1 if stored else -1
+    difference = edge(times, crossing - 10e-12, 20e-12, -0.29 * sign, 0.29 * sign)
+    return wave(tmp_path / "w.txt", {"time": times, "v(q)": [2.35 + value / 2 for value in difference],
+                                     "v(q_n)": [2.35 - value / 2 for value in difference]})
+
+
+@pytest.mark.parametrize("delay, passes", [(33.0 * 1.0999, True), (33.0 * 1.1001, False)])
+def test_setup_pushout_just_past_ten_percent(tmp_path, delay, passes):
+    print(f"check: clock to Q of {delay:.3f} ps against 33 ps with early data "
+          f"{'passes' if passes else 'fails'} the {liberty.PUSHOUT:.0%} push-out")
+    search = flop_search()
+    search.reference = 33e-12
+    margin = search.margin(capture(tmp_path, delay * 1e-12), 5e-12)
+    assert (margin is not None and margin <= 0) == passes
+
+
+def test_wrong_bit_is_a_failed_search_step(tmp_path):
+    print("check: a flop that stores the other bit gives no margin, so the step counts as failing")
+    search = flop_search()
+    search.reference = 33e-12
+    assert search.margin(capture(tmp_path, 30e-12, stored=0), 5e-12) is None
+
+
+def test_search_closes_on_the_limit():
+    print("check: bisection and false position close within the resolution on a made-up push-out curve")
+    limit = 7.3e-12
+
+    def margin(offset):
+        if offset < limit - 2e-12:
+            return None
+        return 0.1 * (limit - offset) / (offset - limit + 2.5e-12)
+
+    search = flop_search()
+    search.high_margin, search.low_margin = margin(search.high), margin(search.low)
+    for _ in range(liberty.MAX_ROUNDS):
+        if search.high - search.low <= liberty.RESOLUTION:
+            break
+        offset = search.next_offset()
+        search.update(offset, margin(offset))
+    print(f"  closed at {search.high * 1e12:.3f} ps after {search.steps} steps")
+    assert search.high - search.low <= liberty.RESOLUTION
+    assert limit <= search.high <= limit + liberty.RESOLUTION
+
+
+# inputs
+
+def test_missing_netlist_fails(tmp_path):
+    print("check: a missing netlist, or one without the cell, fails")
+    with pytest.raises(CharacterisationError, match="no netlist"):
+        liberty.netlist_paths(["sf_buf_1"], str(tmp_path / "{cell}.spice"), [])
+    (tmp_path / "sf_buf_1.spice").write_text("* empty\n.subckt other A Z\n.ends\n")
+    with pytest.raises(CharacterisationError, match="no .subckt sf_buf_1"):
+        liberty.subckt_ports(tmp_path / "sf_buf_1.spice", "sf_buf_1")
+    with pytest.raises(CharacterisationError, match="CELL=PATH"):
+        liberty.netlist_paths(["sf_buf_1"], str(tmp_path / "{cell}.spice"), ["sf_buf_1"])
+
+
+def test_ports_continue_over_lines(tmp_path):
+    print("check: .subckt ports that go on over + lines are read in order")
+    path = tmp_path / "cell.spice"
+    path.write_text(".SUBCKT sf_buf_1 A A_N EN\n+ EN_N VBIAS VCAS Z Z_N VCC VEE\n.ENDS\n")
+    assert liberty.subckt_ports(path, "sf_buf_1") == ("A", "A_N", "EN", "EN_N", "VBIAS", "VCAS", "Z", "Z_N",
+                                                      "VCC", "VEE")
+
+
+def test_lef_without_size_fails(tmp_path):
+    print("check: a LEF without the cell's SIZE gives no area and fails")
+    path = tmp_path / "c.lef"
+    path.write_text("MACRO sf_buf_1\n  CLASS CORE ;\nEND sf_buf_1\n")
+    with pytest.raises(CharacterisationError, match="no SIZE"):
+        liberty.lef_area(path, "sf_buf_1")
+    path.write_text("MACRO sf_buf_1\n  SIZE 14.400 BY 16.800 ;\nEND sf_buf_1\n")
+    assert liberty.lef_area(path, "sf_buf_1") == pytest.approx(241.92)
+
+
+@pytest.mark.parametrize("line", [".ic v(q) = two", ".ic q = 2.5", "v(q)=2.5"])
+def test_garbled_rest_file_fails(tmp_path, line):
+    print(f"check: a rest file line {line!r} fails")
+    path = tmp_path / "rest.ic"
+    path.write_text(f"* recorded\n.ic v(vcc) = 2.5\n{line}\n")
+    with pytest.raises(CharacterisationError, match="is not .ic"):
+        liberty.read_rest(path)
+
+
+def test_buffer_function_and_arcs():
+    print("check: sf_buf_1 reads Z = A and Z_N = A_N, each positive unate with one side state")
+    roles = liberty.logic_roles("sf_buf_1")
+    assert liberty.liberty_function(roles, "Z") == "A"
+    assert liberty.liberty_function(roles, "Z_N") == "A_N"
+    arcs = liberty.combinational_arcs("sf_buf_1")
+    assert [(related, output, sense) for related, output, sense, _ in arcs] == [
+        ("A", "Z", "positive_unate"), ("A_N", "Z_N", "positive_unate")]
+    print("check: EN and EN_N are in no function")
+    assert all("EN" not in liberty.liberty_function(roles, pin) for pin in ("Z", "Z_N"))
+
+
+def fake_ngspice(folder, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR | stat.S_IXGRP | stat.S_IXOTH)
+    return folder
+
+
+def project(tmp_path):
+    """A configuration, netlists and a LEF for sf_buf_1, enough to start a characterisation."""
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\nvdd = 2.5\ntemp = 27\n')
+    (tmp_path / "config.toml").write_text(
+        f'include = "{tmp_path / "limits.toml"}"\n[library]\nfixture = "xbias VBIAS VCAS VCC VEE sf_bias"\n')
+    (tmp_path / "sf_buf_1.spice").write_text(".subckt sf_buf_1 A A_N EN EN_N VBIAS VCAS Z Z_N VCC VEE\n.ends\n")
+    (tmp_path / "sf_bias.spice").write_text(".subckt sf_bias VBIAS VCAS VCC VEE\n.ends\n")
+    (tmp_path / "sf_buf_1.lef").write_text("MACRO sf_buf_1\n  SIZE 14.4 BY 16.8 ;\nEND sf_buf_1\n")
+    return ["--config", str(tmp_path / "config.toml"), "--cells", "sf_buf_1", "--corners", "tt",
+            "--netlists", str(tmp_path / "{cell}.spice"), "--fixture-netlist", str(tmp_path / "sf_bias.spice"),
+            "--lef", str(tmp_path / "{cell}.lef"), "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "runs"),
+            "--workers", "2"]
+
+
+def test_garbled_ngspice_output_stops_the_run(tmp_path, monkeypatch, capsys):
+    print("check: an ngspice that writes a garbled waveform stops the characterisation, and no file is written")
+    arguments = project(tmp_path)
+    body = 'echo "points0 = 30"\nprintf "time v(a)\\n0 x\\n" > wave0.txt\necho ".ic v(a) = 1" > rest.ic'
+    folder = fake_ngspice(tmp_path / "bin", body)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    assert liberty.main(arguments) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert "values under" in error or "not numbers" in error
+    assert not (tmp_path / "lib").exists()
+
+
+def test_failed_ngspice_run_stops_the_run(tmp_path, monkeypatch, capsys):
+    print("check: an ngspice that exits with an error stops the characterisation")
+    arguments = project(tmp_path)
+    folder = fake_ngspice(tmp_path / "bin", 'echo "Error: no such subcircuit" >&2\nexit 1')
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    assert liberty.main(arguments) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert "exited with 1" in error
+
+
+def test_missing_netlist_stops_the_run(tmp_path, capsys):
+    print("check: a characterisation without the cell's netlist stops before any run")
+    arguments = project(tmp_path)
+    (tmp_path / "sf_buf_1.spice").unlink()
+    assert liberty.main(arguments) == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+# Liberty text
+
+def made_up_timing():
+    tables = {name: {(slew, load): 10.0 + slew / 10 + load / 5
+                     for slew in liberty.SLEWS_PS for load in liberty.LOADS_FF}
+              for name in liberty.TABLES + liberty.POWERS}
+    arcs = [{"related": "A", "output": "Z", "type": "combinational", "sense": "positive_unate", "tables": tables},
+            {"related": "A_N", "output": "Z_N", "type": "combinational", "sense": "positive_unate",
+             "tables": tables}]
+    pins = [("A", "input"), ("A_N", "input"), ("EN", "input"), ("EN_N", "input"), ("Z", "output"),
+            ("Z_N", "output")]
+    return {"cell": "sf_buf_1", "area": 241.92, "pins": pins, "functions": {"Z": "A", "Z_N": "A_N"},
+            "arcs": arcs, "capacitance": {pin: (7.5, 7.7) for pin, _ in pins[:4]},
+            "leakage": {"!A": 1.25e6, "A": 1.26e6}}
+
+
+def test_liberty_text_says_its_generator_and_reads_back(tmp_path):
+    print("check: the Liberty text names its generator in its first lines and reads back")
+    text = liberty.library_text(TT, [made_up_timing()], "made-up figures")
+    assert "Generated by characterize/liberty.py" in "\n".join(text.splitlines()[:3])
+    path = tmp_path / "t.lib"
+    path.write_text(text)
+    library = read_liberty(path)
+    cell, = library.find("cell")
+    pins = {pin.arguments[0]: pin for pin in cell.find("pin")}
+    assert "function" not in pins["EN"].attributes and "function" not in pins["EN_N"].attributes
+    assert pins["A"].attributes["capacitance"] == "7.7"
+    assert library.attributes["input_threshold_pct_rise"] == "50"
+    assert library.attributes["slew_lower_threshold_pct_rise"] == "20"
+
+
+def test_between_check_names_only_characterised_corners(tmp_path, capsys):
+    print("check: a between-grid check asked for at a corner that is not characterised stops the run")
+    arguments = project(tmp_path) + ["--between", "ss"]
+    assert liberty.main(arguments) == 1
+    assert "not characterised" in capsys.readouterr().err
+
+
+def test_too_many_workers_are_refused(tmp_path, capsys):
+    print(f"check: more than {liberty.MAX_WORKERS} ngspice runs at once are refused")
+    arguments = project(tmp_path)
+    arguments[arguments.index("--workers") + 1] = str(liberty.MAX_WORKERS + 1)
+    assert liberty.main(arguments) == 1
+    assert "ngspice runs at once" in capsys.readouterr().err
