@@ -103,6 +103,54 @@ The HBTs of a cell stand in one row in this order: the two followers, then for e
 
 In the sign-off run of this revision both cells kept every row: swing 262.8 to 336.7 mV over the VEE offsets (the least at ss, 125 C, 2.375 V and +10 mV), tree current 412.6 to 577.7 uA, largest VCE 1.23 V, largest NMOS VDS 1.39 V, and 0.61 uA (sf_lat_1) and 0.96 uA (sf_dff_1) with EN low at ff, 125 C and 2.625 V, against the 1 uA limit. The flip-flop's disabled current is the closest of these to its limit.
 
+.. list-table:: Timing from the Liberty files (10 ps input slew, 10 fF load; setup and hold at 10 ps data and clock slew; rise / fall in ps)
+   :header-rows: 1
+
+   * - cell, corner
+     - delay
+     - setup
+     - hold
+     - input capacitance
+     - power
+   * - sf_buf_1, tt
+     - A to Z 6.6 / 6.6
+     -
+     -
+     - A 8.3 fF
+     - 1.32 mW
+   * - sf_lat_1, tt
+     - D to Q 17.5 / 14.7, CLK to Q 24.0 / 26.2
+     - 15.2 / 15.2
+     - 4.8 / 4.8
+     - D 8.3 fF, CLK 2.8 fF
+     - 2.35 mW
+   * - sf_dff_1, tt
+     - CLK to Q 34.6 / 37.6
+     - 4.3 / 4.7
+     - 5.8 / 5.5
+     - D 8.3 fF, CLK 2.9 fF
+     - 3.64 mW
+   * - sf_buf_1, ss
+     - A to Z 8.0 / 7.8
+     -
+     -
+     - A 9.2 fF
+     - 1.05 mW
+   * - sf_lat_1, ss
+     - D to Q 20.4 / 17.0, CLK to Q 30.3 / 33.3
+     - 15.7 / 15.5
+     - 8.0 / 8.0
+     - D 9.1 fF, CLK 3.1 fF
+     - 1.86 mW
+   * - sf_dff_1, ss
+     - CLK to Q 43.8 / 47.7
+     - 6.6 / 7.2
+     - 13.5 / 13.2
+     - D 9.1 fF, CLK 3.3 fF
+     - 2.88 mW
+
+All of a CML cell's power is static, so the power column is the Liberty leakage of the enabled cell, with sf_bias on a supply of its own. The clock arcs were characterised from rest, which is their slowest case. A clock edge a few nanoseconds earlier shortens clock-to-Q by up to about 4 %, so a hold analysis on an active block sees shorter delays than the tables.
+
 The divide-by-two toggle rate of sf_dff_1, with Q_N fed back to D and a second flip-flop as its load, is in ``toggle.rst``. On the extracted netlist it is 10.8 GHz at tt and 4.2 GHz at ss, both limited by the 258 mV swing bound; the logic keeps toggling with a smaller swing up to 25.6 GHz and 18.4 GHz. The layout's wiring roughly halves the rate that the schematic gives.
 
 sf_bias

@@ -74,9 +74,11 @@ not built yet, the column names the row of the pending list that holds it.
      - Every CMOS-level input has levels of 0 and 1.2 V, sf_cmos2cml's
        outputs have their own stated levels, and EN is kept out of every
        Verilog and Liberty function.
-     - signoff's logic check on sf_buf_1 at tt and ss, with EN held at
-       1.2 V and EN_N at 0 V as bias pins. The other cells with CMOS-level
-       pins are not built yet and are held by their own cell rows.
+     - signoff's logic, liberty and arcs checks on sf_buf_1, sf_lat_1 and
+       sf_dff_1 at tt, ss and ff, with EN held at 1.2 V and EN_N at 0 V as
+       bias pins; EN is in no Verilog or Liberty function. The cells with
+       select, set and reset pins are not built yet and are held by their
+       own cell rows.
    * - R7
      - medium
      - ZE and ZE_N sit one VBE below the CML levels, so into a latch input

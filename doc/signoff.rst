@@ -46,30 +46,37 @@ CML pins are described to signoff by their levels. Inputs are driven at VCC and 
 
 sf_bias has no logic. Its bench, ``benches/sf_bias.sp``, hangs one reference tree (an rppd load, the cascode and the mirror of the cells) on VBIAS and VCAS and prints the drop across the load (``swing``), the tree current (``itail``), VBIAS, VCAS and the supply current. It also ramps VCC from 0 V in 100 ns and prints the swing after 2 us (``startup_swing``), so a reference that does not start reads low.
 
+Liberty and Verilog
+-------------------
+
+``characterize/liberty.py`` characterises the extracted netlists of sf_buf_1, sf_lat_1 and sf_dff_1 in ngspice at tt, ss and ff and writes ``lib/slipflop_CORNER.lib``. Delay thresholds are 50 % and slew thresholds 20 % and 80 %, as shares of each pin's own swing (VCC - 0.30 V to VCC at an input, the settled levels before and after the edge at an output), because a CML pair switches where true and complement cross. ``characterize/verilog.py`` writes the Verilog models from the tt Liberty, with specify delays, setup and hold from its tables. signoff re-simulates every arc, and the rebuilt check compares the committed Liberty and Verilog with fresh ones. A full characterisation takes about 20 minutes on 6 workers.
+
+The ff corner has a Liberty of its own because signoff judges every cell at every corner of the configuration, and a block's hold analysis needs it.
+
 Benches
 -------
 
-``characterize/benches.py`` writes three decks from the hand-written schematics, and the committed copies in ``benches/`` must equal fresh ones (signoff's rebuilt check). Each deck instantiates one copy of every logic cell in each input state, all on one sf_bias, so a run covers the whole library.
+``characterize/benches.py`` is run by signoff as a command, once for each cell, kind, corner and point. It writes one small deck for each copy of the cell in each state from the hand-written schematic, on signoff's netlist of the cell and with sf_bias's extracted netlist from ``build/extracted`` as the reference, and prints the worst figure over the copies. A copy that holds a stored bit (a latch with CLK low, a flip-flop's master or slave) starts a short transient from that bit held by ``.ic``, because a DC operating point of a latch in hold can settle on its unstable balance point.
 
 .. list-table::
    :header-rows: 1
 
-   * - deck
+   * - bench
      - copies
      - figures and rows
-   * - ``swing.sp``
-     - every state, enabled, with the cells' VEE offset by ``vee_offset`` from sf_bias's
-     - least and greatest swing (258 to 350 mV) and tree current (403 to 600 uA), at VEE offsets of -10, 0 and +10 mV; a stretch row at 150 C
-   * - ``limits.sp``
-     - every state, enabled and disabled, and sf_bias itself
+   * - ``swing_CELL``
+     - every state, enabled, with the cell's VEE offset by ``vee_offset`` from sf_bias's
+     - least and greatest swing (258 to 350 mV) and tree current (403 to 600 uA), at VEE offsets of -10, 0 and +10 mV; a stretch row at 150 C; the flip-flop's power (4 mW at 2.5 V)
+   * - ``limits_CELL``
+     - every state, enabled and disabled; for sf_bias, the reference itself
      - worst npn13G2 VCE (1.4 V), forward VBC (0.4 V) and collector current (3 mA), worst sg13_lv_nmos VGS, VGD and VDS (1.65 V)
-   * - ``disabled.sp``
-     - every state with EN low and EN_N high
+   * - ``disabled_CELL``
+     - every input state with EN low and EN_N high
      - the cell's own VCC current, at most 1 uA at 125 C
 
 The VEE offsets are the block's 10 mV drop budget. A cell whose VEE sits 10 mV above sf_bias's gets about 5 % less tail current, so the swing rows hold the band at both offsets.
 
-The faults check plants ``tests/faults/vce_bias.patch`` in a copy. It gives the error pair of sf_bias a longer tail, which lifts one collector so that its VCE passes 1.4 V at -40 C only, and the hbt_vce_max row must fail.
+The faults check plants ``tests/faults/vce_bias.patch`` in a copy. It moves one rppd unit of sf_bias from the VBIAS feed to the error pair's tail, which lifts one collector so that its VCE passes 1.4 V at -40 C only, and the hbt_vce_max_sf_bias row must fail.
 
 The pending list
 ----------------
