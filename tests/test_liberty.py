@@ -1,14 +1,14 @@
 # Liberty characteriser
 
 import os
-import stat
 from pathlib import Path
 
 import pytest
 
 from characterize import liberty
-from characterize.liberty import Bench, CharacterisationError, Corner, Search, Wave
+from characterize.liberty import Bench, CharacterisationError, Corner, Search
 from characterize.verilog import read_liberty
+from support import fake_ngspice
 
 TT = Corner("tt", 2.5, 27)
 
@@ -378,14 +378,6 @@ def test_buffer_function_and_arcs():
         ("A", "Z", "positive_unate"), ("A_N", "Z_N", "positive_unate")]
     print("check: EN and EN_N are in no function")
     assert all("EN" not in liberty.liberty_function(roles, pin) for pin in ("Z", "Z_N"))
-
-
-def fake_ngspice(folder, body):
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR | stat.S_IXGRP | stat.S_IXOTH)
-    return folder
 
 
 def project(tmp_path):

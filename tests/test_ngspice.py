@@ -1,13 +1,13 @@
 # ngspice runner
 
 import os
-import stat
 import time
 
 import pytest
 
 from characterize import ngspice
 from characterize.ngspice import Deck, NgspiceError
+from support import fake_ngspice
 
 DIVIDER = """v1 top 0 1
 r1 top mid 1k
@@ -19,14 +19,6 @@ def divider(name, lower="1k", control=None, figures=("vmid",), timeout=30):
     control = control or "op\nlet vmid = v(mid)\nprint vmid"
     return Deck(name=name, circuit=DIVIDER.format(lower=lower), control=control,
                 figures=figures, timeout=timeout)
-
-
-def fake_ngspice(folder, body):
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR | stat.S_IXGRP | stat.S_IXOTH)
-    return folder
 
 
 def expect_failure(kind, deck, work, **options):

@@ -2,7 +2,6 @@
 
 import math
 import os
-import stat
 import threading
 
 import pytest
@@ -10,6 +9,7 @@ import pytest
 from characterize import ngspice, toggle
 from characterize.ngspice import NgspiceError
 from characterize.toggle import CYCLES, HIGH_HZ, LOW_HZ, STEPS, SWING_MIN_MV, ToggleError
+from support import fake_ngspice
 
 PERIOD = 100e-12
 LEVEL_MV = 290.0
@@ -209,14 +209,6 @@ def test_missing_or_garbled_waveform_fails(tmp_path, text, message):
     print(f"waveform case must raise {message!r}")
     with pytest.raises(ToggleError, match=message):
         toggle.read_waveform(str(path))
-
-
-def fake_ngspice(folder, body):
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR | stat.S_IXGRP | stat.S_IXOTH)
-    return folder
 
 
 WAVE = "printf ' time v(q) v(q_n)\\n' > toggle.dat\nfor t in 0 1 2 3 4 5 6 7 8 9 10 11; do echo \" $t 2.5 2.2\" >> toggle.dat; done"
