@@ -35,6 +35,8 @@ NOMINAL_LOAD_FF = 10
 MIN_SWING = 0.15
 SETTLED = 0.002
 SETTLED_SUPPLY = 5e-6
+SETTLED_HIDDEN = 0.2e-6
+HIDDEN_SPAN = 1e-9
 SETTLED_PIN = 0.1e-6
 SETTLE_WINDOW = 50e-12
 PUSHOUT = 0.10
@@ -57,6 +59,7 @@ CONSTRAINT_EDGE = 300e-12
 RUN_AFTER = 200e-12
 RUN_PER_FF = 5e-12
 CHARGE_AFTER = 200e-12
+HIDDEN_AFTER = 2e-9
 TIMEOUT = 300
 MAX_WORKERS = 6
 
@@ -73,6 +76,11 @@ class Corner:
     name: str
     vdd: float
     temp: float
+    models: str = ""
+
+    @property
+    def process(self):
+        return self.models or self.name
 
 
 @dataclass
@@ -314,7 +322,7 @@ def points_text(points):
 def circuit_lines(bench, stimulus):
     """Models, cell, fixture, supplies, pin sources and loads, set for STIMULUS."""
     corner, roles = bench.corner, logic_roles(bench.cell)
-    lines = ngspice.model_lines(corner.name) + [
+    lines = ngspice.model_lines(corner.process) + [
         f".include {bench.netlist.resolve()}",
         f".include {bench.fixture_netlist.resolve()}",
         f".temp {corner.temp:g}",
@@ -498,13 +506,13 @@ def last_crossing(times, values, level, start, end):
     return found
 
 
-def settled_level(times, values, end, label, limit=SETTLED, unit=("mV", 1e3)):
-    """Mean over the window before END; a level that still moves fails."""
-    samples = window(times, values, end - SETTLE_WINDOW, end)
+def settled_level(times, values, end, label, limit=SETTLED, unit=("mV", 1e3), span=SETTLE_WINDOW):
+    """Mean over the SPAN before END; a level that still moves fails."""
+    samples = window(times, values, end - span, end)
     spread = max(samples) - min(samples)
     if spread > limit:
         raise CharacterisationError(f"{label}: still moving by {spread * unit[1]:.3g} {unit[0]} in the "
-                                    f"{SETTLE_WINDOW * 1e12:.0f} ps before {end * 1e12:.0f} ps "
+                                    f"{span * 1e12:.0f} ps before {end * 1e12:.0f} ps "
                                     f"(limit {limit * unit[1]:.3g} {unit[0]})")
     return sum(samples) / len(samples)
 
@@ -538,12 +546,15 @@ def integral(times, values, start, end, baseline):
     return total
 
 
-def energy(wave, vdd, edge, start, end, label):
-    """Supply energy between START and END beyond the static power before and after EDGE, in J."""
+def energy(wave, vdd, edge, start, end, label, limit=SETTLED_SUPPLY, span=SETTLE_WINDOW):
+    """Supply energy between START and END beyond the static power before and after EDGE, in J.
+
+    The level after the edge is the mean over the SPAN before END, which must not move by more
+    than LIMIT."""
     times, current = wave.time, column(wave, "i(vvcc)")
     before = settled_level(times, current, start, f"{label}: supply current before the edge",
                            SETTLED_SUPPLY, MICROAMPS)
-    after = settled_level(times, current, end, f"{label}: supply current at the end", SETTLED_SUPPLY, MICROAMPS)
+    after = settled_level(times, current, end, f"{label}: supply current at the end", limit, MICROAMPS, span)
     return -vdd * integral(times, current, start, end, lambda when: before if when < edge else after)
 
 
@@ -698,7 +709,7 @@ def hidden_runs(bench):
                     edge = LEAD + ramp(slew) / 2
                     pairs = {other: (bool(level), []) for other, level in side.items()}
                     pairs[pin] = (not new, [(edge, slew)])
-                    end = edge + ramp(slew) / 2 + run_after(NOMINAL_LOAD_FF * 1e-15)
+                    end = edge + ramp(slew) / 2 + HIDDEN_AFTER
                     key = (bench.corner.name, bench.cell, "hidden", pin, new, side_code(side), slew_ps)
                     runs.append(Run(key, name, len(batch.stimuli), hidden_measure(bench, roles, edge, slew, end, name)))
                     batch.stimuli.append(Stimulus(pairs, end=end, stored=stored))
@@ -714,7 +725,9 @@ def hidden_measure(bench, roles, edge, slew, end, label):
             values = window(wave.time, column(wave, f"v({pin.lower()})"), start, end)
             if max(values) - min(values) > MIN_SWING:
                 raise CharacterisationError(f"{label}: {pin} switched on an edge that should leave it")
-        return {"energy": energy(wave, bench.corner.vdd, edge, start, end, label)}
+        # An edge that leaves the outputs moves current between trees whose devices then cool
+        # or warm, so the supply current settles only after about a nanosecond.
+        return {"energy": energy(wave, bench.corner.vdd, edge, start, end, label, SETTLED_HIDDEN, HIDDEN_SPAN)}
     return measure
 
 
@@ -1369,7 +1382,7 @@ def cell_timing(results, found, corner, cell, ports, area, between):
 
 
 def bias_deck(corner, fixture_netlist):
-    lines = ngspice.model_lines(corner.name) + [
+    lines = ngspice.model_lines(corner.process) + [
         f".include {Path(fixture_netlist).resolve()}",
         f".temp {corner.temp:g}",
         f"vvcc vcc 0 {corner.vdd:g}",
@@ -1378,6 +1391,82 @@ def bias_deck(corner, fixture_netlist):
     control = "op\nlet power = -v(vcc) * i(vvcc)\nprint power"
     return ngspice.Deck(name=f"{corner.name}/{BIAS_CELL}/power", circuit="\n".join(lines), control=control,
                         figures=("power",), timeout=TIMEOUT)
+
+
+def rest_states(starts, extra, work, workers, report):
+    """Run each distinct start state once; return its node voltages, its static figures and EXTRA's figures."""
+    unique = {}
+    for bench, stimulus in starts:
+        unique.setdefault(rest_key(bench, stimulus), (bench, rest_stimulus(stimulus)))
+    rest_decks, rest_runs = list(extra), []
+    for key, (bench, stimulus) in unique.items():
+        code = "".join(f"{pin}{int(level)}" for pin, level in key[2]) + \
+            "".join(f"_{bit}{level}" for bit, level in key[3])
+        name = f"{bench.corner.name}/{bench.cell}/rest_{code}"
+        rest_decks.append(rest_deck(bench, name, stimulus))
+        rest_runs.append((key, name, rest_measure(logic_roles(bench.cell), stimulus, name)))
+    report(f"liberty: {len(rest_decks)} rest runs")
+    figures = ngspice.run_many(rest_decks, work, workers=workers, report=report)
+    rests, measured = {}, {}
+    for key, name, measure in rest_runs:
+        measured[key] = measure(read_wave(Path(work) / name / "wave0.txt"))
+        rests[key] = read_rest(Path(work) / name / "rest.ic")
+    return rests, measured, figures
+
+
+def nominal_timing(cells, corners, netlists, fixture_netlist, fixture_of, work, workers, report):
+    """Clock-to-Q, setup and hold of clocked cells at the nominal slew and load, in ps.
+
+    Returns {(corner name, cell): {"clock_to_q": {"rise": ps, "fall": ps}, "setup": {...}, "hold": {...}}},
+    each direction the worse of the output pair's two pins; a direction is that of Q, or of the data pin
+    for setup and hold."""
+    if not Path(fixture_netlist).is_file():
+        raise CharacterisationError(f"{fixture_netlist}: no netlist for the fixture's {BIAS_CELL}; "
+                                    f"run make extract first")
+    benches, batches, runs = [], [], []
+    for corner in corners:
+        for cell in cells:
+            roles = logic_roles(cell)
+            if not roles.get("storage"):
+                raise CharacterisationError(f"{cell} has no clock, so no clock-to-Q, setup or hold")
+            netlist = Path(netlists[cell])
+            bench = Bench(cell, corner, netlist, Path(fixture_netlist), fixture_of(cell), subckt_ports(netlist, cell))
+            benches.append(bench)
+            families, _ = arc_plan(cell)
+            part_batches, part_runs = family_runs(bench, families[roles["clock"]], (NOMINAL_SLEW_PS,),
+                                                  (NOMINAL_LOAD_FF,), False)
+            batches += part_batches
+            runs += part_runs
+    searches = [Search(bench, kind, rising, NOMINAL_SLEW_PS, NOMINAL_SLEW_PS)
+                for bench in benches for kind in ("setup", "hold") for rising in (True, False)]
+
+    starts = [(batch.bench, batch.stimuli[0]) for batch in batches] + \
+        [(search.bench, search.stimulus(search.high)) for search in searches]
+    rests, _, _ = rest_states(starts, [], work, workers, report)
+    report(f"liberty: {len(batches)} clock-to-Q decks")
+    ngspice.run_many([batch_deck(batch, rests) for batch in batches], work, workers=workers, report=report)
+    results = {run.key: run.measure(read_wave(Path(work) / run.deck / f"wave{run.index}.txt")) for run in runs}
+    found = run_searches(searches, rests, work, workers, report)
+
+    timing = {}
+    for bench in benches:
+        roles = logic_roles(bench.cell)
+        name, clock = bench.corner.name, roles["clock"]
+        delays = {"rise": [], "fall": []}
+        for new in (1, 0):
+            measured = results[(name, bench.cell, "arc", clock, "none", new, NOMINAL_SLEW_PS, NOMINAL_LOAD_FF)]
+            for pin in roles["outputs"][0]:
+                delay, _, rising = measured[pin]
+                delays["rise" if rising else "fall"].append(delay * 1e12)
+        entry = {"clock_to_q": {direction: worst(values, f"{name}/{bench.cell} clock-to-Q {direction}")
+                                for direction, values in delays.items()}}
+        for kind in ("setup", "hold"):
+            entry[kind] = {}
+            for rising in (True, False):
+                key = (name, bench.cell, kind, rising, NOMINAL_SLEW_PS, NOMINAL_SLEW_PS)
+                entry[kind]["rise" if rising else "fall"] = found[key] * 1e12
+        timing[(name, bench.cell)] = entry
+    return timing
 
 
 def characterise(cells, corners, netlists, fixture_netlist, fixture_of, lef, work, workers, report, between):
@@ -1405,26 +1494,12 @@ def characterise(cells, corners, netlists, fixture_netlist, fixture_of, lef, wor
     searches = [search for bench in benches for search in constraint_searches(bench)]
 
     # rest states: the leakage states and every state a run starts from
-    starts = {}
-    for bench, stimulus in leakage + [(batch.bench, batch.stimuli[0]) for batch in batches] + \
-            [(search.bench, search.stimulus(search.high)) for search in searches]:
-        starts.setdefault(rest_key(bench, stimulus), (bench, rest_stimulus(stimulus)))
-    rest_decks, rest_runs = list(bias), []
-    for key, (bench, stimulus) in starts.items():
-        code = "".join(f"{pin}{int(level)}" for pin, level in key[2]) + \
-            "".join(f"_{bit}{level}" for bit, level in key[3])
-        name = f"{bench.corner.name}/{bench.cell}/rest_{code}"
-        rest_decks.append(rest_deck(bench, name, stimulus))
-        rest_runs.append((key, name, rest_measure(logic_roles(bench.cell), stimulus, name)))
-    report(f"liberty: {len(rest_decks)} rest runs")
-    figures = ngspice.run_many(rest_decks, work, workers=workers, report=report)
-    rests, results = {}, {}
-    leakage_keys = {rest_key(bench, stimulus) for bench, stimulus in leakage}
-    for key, name, measure in rest_runs:
-        measured = measure(read_wave(Path(work) / name / "wave0.txt"))
-        rests[key] = read_rest(Path(work) / name / "rest.ic")
-        if key in leakage_keys:
-            results[key[:2] + ("leakage",) + key[2:]] = measured
+    starts = leakage + [(batch.bench, batch.stimuli[0]) for batch in batches] + \
+        [(search.bench, search.stimulus(search.high)) for search in searches]
+    rests, measured, figures = rest_states(starts, bias, work, workers, report)
+    results = {}
+    for key in {rest_key(bench, stimulus) for bench, stimulus in leakage}:
+        results[key[:2] + ("leakage",) + key[2:]] = measured[key]
 
     # delays, slews, energy and capacitance
     report(f"liberty: {len(batches)} decks with {len(runs)} transients")

@@ -86,16 +86,45 @@ def test_gather_without_copies_fails():
         temperature.gather({}, [27], ["tt"])
 
 
+TIMING = {"clock_to_q": 38.1, "setup": 4.7, "hold": 5.8}
+
+
 def test_cells_without_clock_say_so():
     figures = {"swing_min": 290.0, "swing_max": 291.0, "tail_min": 500.0, "tail_max": 501.0}
     combined = {("tt", 27, cell): figures for cell in temperature.logic_cells()}
-    table = temperature.rows(combined, [27], ["tt"])
+    timing = {("tt", 27, cell): TIMING for cell in temperature.clocked_cells()}
+    table = temperature.rows(combined, [27], ["tt"], timing)
     assert table[0]["note"] == "no clock" and table[0]["clock_to_q_ps"] == ""
+    clocked = [entry for entry in table if entry["cell"] in temperature.clocked_cells()]
+    assert clocked and all(entry["note"] == "" and entry["setup_ps"] == 4.7 for entry in clocked)
+
+
+def test_clocked_cell_without_timing_fails():
+    figures = {"swing_min": 290.0, "swing_max": 291.0, "tail_min": 500.0, "tail_max": 501.0}
+    combined = {("tt", 27, cell): figures for cell in temperature.logic_cells()}
+    with pytest.raises(TableError, match="no clock timing"):
+        temperature.rows(combined, [27], ["tt"], {})
 
 
 def test_missing_run_fails():
     with pytest.raises(TableError, match="no result"):
-        temperature.rows({}, [27], ["tt"])
+        temperature.rows({}, [27], ["tt"], {})
+
+
+@pytest.mark.parametrize("rise, fall", [(30.0, 34.0), (34.0, 30.0)])
+def test_larger_of_rise_and_fall_in_either_order(rise, fall):
+    assert temperature.larger({"rise": rise, "fall": fall}, "test") == 34.0
+
+
+@pytest.mark.parametrize("pair", [{"rise": 30.0}, {"rise": 30.0, "fall": float("nan")}, {"rise": "30", "fall": 31.0}])
+def test_larger_refuses_a_missing_or_garbled_value(pair):
+    with pytest.raises(TableError, match="not both numbers"):
+        temperature.larger(pair, "test")
+
+
+def test_point_corners_keep_the_process_and_supply():
+    corner = temperature.point_corner("ss", -40)
+    assert (corner.name, corner.process, corner.vdd, corner.temp) == ("ss_tm40", "ss", 2.375, -40.0)
 
 
 @pytest.mark.parametrize("points", ["27 hot", "", "1e3"])
