@@ -1,9 +1,8 @@
 # Benches run by signoff, one small deck a cell copy
 
-
 import pytest
 
-from characterize import benches, ngspice
+from characterize import benches, limits, ngspice
 from characterize.benches import BenchError
 from slipflop import cdl
 
@@ -60,15 +59,86 @@ def test_disabled_reads_the_cell_supply():
     assert "en_off en_n_off" in circuit and "-i(vcc_1)*1e6" in control
 
 
-@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
-def test_combine_takes_the_worst_in_either_order(order):
-    results = [{"swing_min": value, "swing_max": value, "tail_min": value, "tail_max": value,
-                "power": value} for value in order]
-    combined = benches.combine("swing", results)
-    assert combined == {"swing_min": 1.0, "swing_max": 2.0, "tail_min": 1.0, "tail_max": 2.0,
-                        "power": 2.0}
-    limits = benches.combine("disabled", [{"disabled_current": value} for value in order])
-    assert limits == {"disabled_current": 2.0}
+# the side of each figure that the specification bounds, so the worst copy is the least or greatest
+WORST = {
+    "limits": {"hbt_vce_max": "greatest", "hbt_vbc_max": "greatest", "hbt_ic_max": "greatest",
+               "nmos_vgs_max": "greatest", "nmos_vgd_max": "greatest", "nmos_vds_max": "greatest"},
+    "swing": {"swing_min": "least", "swing_max": "greatest", "tail_min": "least",
+              "tail_max": "greatest", "power": "greatest"},
+    "disabled": {"disabled_current": "greatest"},
+}
+
+
+def test_every_figure_has_a_known_worst():
+    assert {kind: set(names) for kind, names in benches.FIGURES.items()} == \
+        {kind: set(names) for kind, names in WORST.items()}
+
+
+@pytest.mark.parametrize("kind", sorted(WORST))
+@pytest.mark.parametrize("order", [(0.76, 1.2), (1.2, 0.76)])
+def test_combine_takes_the_worst_in_either_order(kind, order):
+    # unequal copies, as a disabled and an enabled copy of sf_buf_1 give at 2.625 V
+    results = [{name: value for name in WORST[kind]} for value in order]
+    combined = benches.combine(kind, results)
+    print(f"{kind}, copies in order {order}: {combined}")
+    for name, side in WORST[kind].items():
+        assert combined[name] == (min(order) if side == "least" else max(order)), name
+
+
+@pytest.mark.parametrize("order", [(1.2614e-06, 0.324068), (0.324068, 1.2614e-06)])
+def test_combine_keeps_one_copy_per_figure(order):
+    # each figure takes its own worst copy, never a whole copy's row
+    first = {name: 1.0 for name in WORST["limits"]}
+    second = dict(first)
+    first["hbt_vbc_max"], second["hbt_vbc_max"] = order
+    second["nmos_vgs_max"] = 1.2
+    combined = benches.combine("limits", [first, second])
+    assert combined["hbt_vbc_max"] == 0.324068
+    assert combined["nmos_vgs_max"] == 1.2
+
+
+def test_worst_side_agrees_with_the_specification():
+    # a figure bounded from above must take the greatest copy, one bounded from below the least
+    for kind, names in WORST.items():
+        for name, side in names.items():
+            bounded = limits.KINDS[name]
+            print(f"{name}: spec bounds its {bounded}, bench takes the {side}")
+            assert (bounded == "max") == (side == "greatest"), name
+
+
+def gathered(control, vector):
+    """Expressions gathered into VECTOR, by position, through a trace in a transient."""
+    expressions, trace = {}, None
+    for line in control.splitlines():
+        if line.startswith("let trace = "):
+            trace = line.removeprefix("let trace = ")
+        elif line.startswith(f"let {vector}["):
+            position, expression = line.removeprefix(f"let {vector}[").split("] = ")
+            expressions[int(position)] = trace if expression == "trace[last]" else expression
+    return [expressions[position] for position in sorted(expressions)]
+
+
+@pytest.mark.parametrize("cell", ["sf_buf_1", "sf_lat_1", "sf_dff_1"])
+def test_forward_vbc_is_base_less_collector(cell):
+    schematic = read(cell)
+    state = benches.copies("limits", cell)[0]
+    circuit, control = benches.copy_deck("limits", cell, schematic, state)
+    _, nodes, _ = benches._copy(cell, schematic, 1, *state)
+    expressions = gathered(control, "hbt_vbc_max_all")
+    devices = schematic.of_model("npn13G2")
+    assert len(expressions) == len(devices)
+    for position, device in enumerate(devices):
+        collector, base, _ = (benches._net(nodes, "xdut1", net) for net in device.nets[:3])
+        print(f"{cell} {device.name}: VBC = {base} - {collector}")
+        assert expressions[position] == f"{base}-{collector}"
+        assert base != collector
+
+
+def test_forward_vbc_sense_on_a_known_copy():
+    circuit, control = benches.copy_deck("limits", "sf_buf_1", read("sf_buf_1"), ({"A": 1}, True))
+    # XQ1 has its collector on Z_N and its base on A
+    assert "let hbt_vbc_max_all[0] = v(a_1)-v(z_n_1)" in control
+    assert "let hbt_vce_max_all[0] = v(z_n_1)-v(xdut1.tail)" in control
 
 
 def test_combine_without_copies_fails():
