@@ -10,12 +10,14 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from characterize import ngspice
+from characterize import limits, ngspice
 from characterize.benches import CONVERGENCE
 from characterize.ngspice import Deck, NgspiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 LATCH_TREE = ROOT / "characterize" / "latch_tree.sp"
+LATCH_CELL = ROOT / "cells" / "sf_lat_1.cdl"
+LIMITS = ROOT / limits.LIMITS_FILE
 BIAS_SCHEMATIC = ROOT / "cells" / "sf_bias.cdl"
 EXTRACTED_BUFFER = ROOT / "build" / "extracted" / "sf_buf_1.spice"
 CONFIG = "signoff/slipflop.toml"
@@ -32,13 +34,13 @@ ENABLE_HIGH = 1.2
 TAIL_CURRENT = 0.5e-3
 HBT = "npn13G2 Nx=1 le=0.9u we=0.07u"
 
-VCE_LIMIT = 1.4
-VBC_LIMIT = 0.4
-NMOS_LIMIT = 1.65
 FULL_SWITCH_RATIO = 99
 FULL_SWITCH_FACTOR = 1.4
 SATURATION_DROP = 0.01
-PLAN_BAND = (0.250, 0.350)
+
+# tree devices that the cell has and the study leaves out: the EN switches
+CELL_ONLY = {"xmen", "xmenn"}
+SIZES = ("w", "l", "ng", "nx", "le", "we")
 
 SINGLE = "single device"
 EXTRACTED = "extracted sf_buf_1"
@@ -48,6 +50,24 @@ DERIVED = "derived"
 
 class StudyError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Limits:
+    """Swing band and device limits of the specification, in V."""
+    band: tuple
+    vce: float
+    vbc: float
+    nmos: float
+
+
+def read_limits(path=LIMITS):
+    try:
+        band = limits.band(path)
+        devices = limits.devices(path)
+    except limits.LimitsError as error:
+        raise StudyError(str(error)) from None
+    return Limits(band, devices["vce"], devices["vbc"], devices["nmos"])
 
 
 @dataclass
@@ -390,6 +410,56 @@ def latch_tree(instance="xlatch"):
     return tree
 
 
+def device_sizes(text, name):
+    """Model and size parameters of every device in subcircuit NAME, by lower-case device name."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    devices, inside, found = {}, False, False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = found = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("x"):
+            plain = [word for word in words if "=" not in word]
+            if len(plain) < 3:
+                raise StudyError(f"{name}: device line {line.strip()!r} has no model")
+            sizes = {}
+            for word in words:
+                key, _, value = word.partition("=")
+                if value and key.lower() in SIZES:
+                    sizes[key.lower()] = value.lower()
+            devices[keyword] = (plain[-1].lower(), sizes)
+    if not found:
+        raise StudyError(f"no .subckt {name}")
+    if not devices:
+        raise StudyError(f"{name}: no devices")
+    return devices
+
+
+def tree_differences(tree_text, cell_text):
+    """Where the schematic latch tree leaves sf_lat_1's devices, by device name (its role)."""
+    tree = device_sizes(tree_text, "latch_tree")
+    cell = device_sizes(cell_text, "sf_lat_1")
+    differences = []
+    for name in sorted(set(tree) | (set(cell) - CELL_ONLY)):
+        if name not in cell:
+            differences.append(f"{name} is in the latch tree, not in sf_lat_1")
+        elif name not in tree:
+            differences.append(f"{name} of sf_lat_1 is missing from the latch tree")
+        elif tree[name] != cell[name]:
+            differences.append(f"{name} is {tree[name]} in the latch tree, {cell[name]} in sf_lat_1")
+    return differences
+
+
 def latch_deck(name, corner, temperature, supply, phase, timeout):
     tree = latch_tree()
     voltages, expressions = tree_probes(tree)
@@ -464,7 +534,7 @@ def switch_deck(name, corner, temperature, timeout):
                 figures=("full_switch", "total_current"), timeout=timeout)
 
 
-def saturation_deck(name, corner, temperature, timeout):
+def saturation_deck(name, corner, temperature, timeout, vbc_limit):
     # The base current of each device is trimmed by a fixed number of passes
     # so that IC is 0.5 mA at VBC = 0, then VBC is swept with that current held.
     devices = (("heated", ""), ("isothermal", " selft=0"))
@@ -492,8 +562,8 @@ def saturation_deck(name, corner, temperature, timeout):
             f"let ratio_{label} = i(vc_{label}) / i(vc_{label})[0]",
             f"meas dc vbc_{label} when ratio_{label}={1 - SATURATION_DROP}",
             f"meas dc vbe_{label} find v(b_{label}) when ratio_{label}={1 - SATURATION_DROP}",
-            f"meas dc ratio_limit_{label} find ratio_{label} at={VBC_LIMIT}",
-            f"meas dc substrate_{label} find i(vs_{label}) at={VBC_LIMIT}",
+            f"meas dc ratio_limit_{label} find ratio_{label} at={vbc_limit}",
+            f"meas dc substrate_{label} find i(vs_{label}) at={vbc_limit}",
         ]
         figures += [f"vbc_{label}", f"vbe_{label}", f"ratio_limit_{label}",
                     f"substrate_{label}"]
@@ -544,7 +614,7 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def build_decks(netlist, timeout):
+def build_decks(netlist, timeout, spec):
     decks = []
     studies = {}
     for corner in CORNERS:
@@ -554,7 +624,7 @@ def build_decks(netlist, timeout):
             decks.append(switch_deck(f"headroom/switch/{corner}/{temperature}", corner,
                                      temperature, timeout))
             decks.append(saturation_deck(f"headroom/saturation/{corner}/{temperature}", corner,
-                                         temperature, timeout))
+                                         temperature, timeout, spec.vbc))
     points = [(corner, supply) for corner in CORNERS for supply in SUPPLIES]
     for corner, supply in points:
         for temperature in TEMPERATURES:
@@ -574,7 +644,7 @@ def build_decks(netlist, timeout):
     return decks, studies
 
 
-def tree_rows(name, results, source, figures):
+def tree_rows(name, results, source, figures, spec):
     rows = []
     volts = dict(unit="V", source=source)
     for quantity in ("level 1 emitter", "level 2 base", "level 2 emitter"):
@@ -585,8 +655,8 @@ def tree_rows(name, results, source, figures):
     for level in ("level 1", "level 2"):
         key = f"{level} VBC"
         if key in results:
-            margin, status = judge_at_most(results[key], VBC_LIMIT)
-            rows.append(Row(name, f"{level} forward VBC", results[key], limit=f"<= {VBC_LIMIT}",
+            margin, status = judge_at_most(results[key], spec.vbc)
+            rows.append(Row(name, f"{level} forward VBC", results[key], limit=f"<= {spec.vbc}",
                             margin=margin, status=status, **volts))
     for stack in ("tail", "follower sink", "follower sink complement"):
         if f"{stack} top" not in results:
@@ -601,21 +671,21 @@ def tree_rows(name, results, source, figures):
                         source))
     if "level 2 largest VCE" in results:
         rows.append(Row(name, "level 2 largest VCE", results["level 2 largest VCE"], **volts))
-    margin, status = judge_at_most(results["largest HBT VCE"], VCE_LIMIT)
-    rows.append(Row(name, "largest HBT VCE", results["largest HBT VCE"], limit=f"<= {VCE_LIMIT}",
+    margin, status = judge_at_most(results["largest HBT VCE"], spec.vce)
+    rows.append(Row(name, "largest HBT VCE", results["largest HBT VCE"], limit=f"<= {spec.vce}",
                     margin=margin, status=status, based_on=results["largest HBT VCE device"],
                     **volts))
-    margin, status = judge_at_most(results["largest NMOS VDS"], NMOS_LIMIT)
+    margin, status = judge_at_most(results["largest NMOS VDS"], spec.nmos)
     rows.append(Row(name, "largest NMOS VDS", results["largest NMOS VDS"],
-                    limit=f"<= {NMOS_LIMIT}", margin=margin, status=status,
+                    limit=f"<= {spec.nmos}", margin=margin, status=status,
                     based_on=results["largest NMOS VDS device"], **volts))
-    margin, status = judge_band(results["swing"], PLAN_BAND)
-    rows.append(Row(name, "swing", results["swing"], limit=f"{PLAN_BAND[0]} to {PLAN_BAND[1]}",
+    margin, status = judge_band(results["swing"], spec.band)
+    rows.append(Row(name, "swing", results["swing"], limit=f"{spec.band[0]} to {spec.band[1]}",
                     margin=margin, status=status, **volts))
     return rows
 
 
-def collect(decks, studies, results):
+def collect(decks, studies, results, spec):
     rows = []
     full_switch_hot = {}
     saturation_points = {}
@@ -645,36 +715,36 @@ def collect(decks, studies, results):
                 rows.append(Row(name, f"saturation VBC, {label}", vbc, "V", SINGLE))
                 rows.append(Row(name, f"VCE at saturation VBC, {label}",
                                 figures[f"vbe_{label}"] - vbc, "V", SINGLE))
-                rows.append(Row(name, f"IC ratio at VBC {VBC_LIMIT} V, {label}",
+                rows.append(Row(name, f"IC ratio at VBC {spec.vbc} V, {label}",
                                 figures[f"ratio_limit_{label}"], "", SINGLE))
-                rows.append(Row(name, f"substrate current at VBC {VBC_LIMIT} V, {label}",
+                rows.append(Row(name, f"substrate current at VBC {spec.vbc} V, {label}",
                                 abs(figures[f"substrate_{label}"]) * 1e9, "nA", SINGLE))
             limit = saturation_limit(figures["vbc_heated"], figures["vbc_isothermal"])
-            margin, status = judge_at_least(limit, VBC_LIMIT)
+            margin, status = judge_at_least(limit, spec.vbc)
             rows.append(Row(name, "saturation VBC", limit, "V", SINGLE,
-                            limit=f">= {VBC_LIMIT}", margin=margin,
-                            status="supports" if status == "pass" else "below plan limit"))
+                            limit=f">= {spec.vbc}", margin=margin,
+                            status="supports" if status == "pass" else "below the VBC limit"))
             temperature = int(name.split("/")[3])
             if temperature in BAND_TEMPERATURES:
                 saturation_points[name] = limit
         else:
             tree, voltages, source = studies[name]
-            rows += tree_rows(name, tree_results(tree, figures, voltages), source, figures)
+            rows += tree_rows(name, tree_results(tree, figures, voltages), source, figures, spec)
 
     # bound the swing band
     (lower, lower_run), (upper, upper_run) = swing_band(full_switch_hot, saturation_points)
-    margin, status = judge_at_most(lower, PLAN_BAND[0])
+    margin, status = judge_at_most(lower, spec.band[0])
     rows.append(Row("headroom/band", "swing lower bound", lower, "V", DERIVED,
-                    limit=f"<= plan {PLAN_BAND[0]}", margin=margin, status=status,
+                    limit=f"<= spec {spec.band[0]}", margin=margin, status=status,
                     based_on=f"{FULL_SWITCH_FACTOR} x {lower_run}"))
-    margin, status = judge_at_least(upper, PLAN_BAND[1])
+    margin, status = judge_at_least(upper, spec.band[1])
     rows.append(Row("headroom/band", "swing upper bound", upper, "V", DERIVED,
-                    limit=f">= plan {PLAN_BAND[1]}", margin=margin, status=status,
+                    limit=f">= spec {spec.band[1]}", margin=margin, status=status,
                     based_on=upper_run))
-    margin, status = judge_at_least(min(upper, VBC_LIMIT), PLAN_BAND[1])
+    margin, status = judge_at_least(min(upper, spec.vbc), spec.band[1])
     rows.append(Row("headroom/band", "swing upper bound with the device limit",
-                    min(upper, VBC_LIMIT), "V", DERIVED, limit=f">= plan {PLAN_BAND[1]}",
-                    margin=margin, status=status, based_on=f"{upper_run} and {VBC_LIMIT} V"))
+                    min(upper, spec.vbc), "V", DERIVED, limit=f">= spec {spec.band[1]}",
+                    margin=margin, status=status, based_on=f"{upper_run} and {spec.vbc} V"))
 
     # pick the worst margins at the supply limits
     for source in (EXTRACTED, SCHEMATIC):
@@ -729,29 +799,41 @@ def main(argv=None):
             extract_buffer()
         if not Path(args.netlist).is_file():
             raise StudyError(f"{args.netlist} is missing; run signoff extract first")
+        spec = read_limits()
+
+        # hold the schematic tree to the latch cell's devices
+        differences = tree_differences(LATCH_TREE.read_text(), LATCH_CELL.read_text())
+        if differences:
+            raise StudyError("the latch tree has drifted from sf_lat_1: " + "; ".join(differences))
+
         inputs = {label: f"{shown(path)} sha256 {file_digest(path)}" for label, path in (
             ("extracted sf_buf_1", args.netlist),
             ("sf_bias schematic", BIAS_SCHEMATIC),
             ("latch tree", LATCH_TREE),
+            ("sf_lat_1 schematic", LATCH_CELL),
+            ("limits", LIMITS),
         )}
+        inputs["band and device limits"] = (f"swing {spec.band[0]} to {spec.band[1]} V, "
+                                            f"VCE {spec.vce} V, forward VBC {spec.vbc} V, "
+                                            f"NMOS {spec.nmos} V")
         for label, value in inputs.items():
             print(f"headroom: {label}: {value}", flush=True)
 
         # run every deck
-        decks, studies = build_decks(args.netlist, args.timeout)
+        decks, studies = build_decks(args.netlist, args.timeout, spec)
         print(f"headroom: {len(decks)} runs on {args.workers} workers", flush=True)
         results = ngspice.run_many(decks, args.work, workers=args.workers,
                                    report=lambda line: print(line, flush=True))
 
         # judge the figures and write them
-        rows = collect(decks, studies, results)
+        rows = collect(decks, studies, results, spec)
         elapsed = time.monotonic() - start
         inputs["runs"] = f"{len(decks)} on {args.workers} workers, {elapsed:.0f} s"
         write_rows(args.out, rows, inputs)
-    except (NgspiceError, StudyError) as error:
+    except (NgspiceError, StudyError, OSError) as error:
         print(f"headroom: failed: {error}", file=sys.stderr)
         return 1
-    misses = [row for row in rows if row.status in ("miss", "out of band", "below plan limit")]
+    misses = [row for row in rows if row.status in ("miss", "out of band", "below the VBC limit")]
     print(f"headroom: wrote {len(rows)} figures to {args.out}, {len(misses)} outside a limit "
           f"or band, {elapsed:.0f} s")
     return 0

@@ -30,7 +30,7 @@ xmm mid vbias vee vee sg13_lv_nmos w=8u l=0.5u ng=4
 
 * follower sinks
 xmfc clk_shift vcas follower_mid vee sg13_lv_nmos w=4u l=0.13u ng=2
-xmfm follower_mid vbias vee vee sg13_lv_nmos w=4u l=0.5u ng=2
+xmfm follower_mid vbias vee vee sg13_lv_nmos w=3.2u l=0.5u ng=2
 xmfc_n clk_shift_n vcas follower_mid_n vee sg13_lv_nmos w=4u l=0.13u ng=2
-xmfm_n follower_mid_n vbias vee vee sg13_lv_nmos w=4u l=0.5u ng=2
+xmfm_n follower_mid_n vbias vee vee sg13_lv_nmos w=3.2u l=0.5u ng=2
 .ends latch_tree

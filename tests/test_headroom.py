@@ -46,14 +46,82 @@ def small_figures(a, a_n, z, z_n, emitter=1.65, middle=0.40, cascode_vdss=0.25,
     return figures, voltages
 
 
+# the specification's own figures, as the study reads them
+SPEC = headroom.read_limits()
+
+LIMITS_FILE = """
+[[spec]]
+name = "swing_min"
+figure = "swing_a.swing_min"
+min = 258
+[[spec]]
+name = "swing_max"
+figure = "swing_a.swing_max"
+max = 350
+[[spec]]
+name = "vce"
+figure = "limits_a.hbt_vce_max"
+max = 1.4
+[[spec]]
+name = "vbc"
+figure = "limits_a.hbt_vbc_max"
+max = 0.4
+[[spec]]
+name = "ic"
+figure = "limits_a.hbt_ic_max"
+max = 3
+[[spec]]
+name = "vgs"
+figure = "limits_a.nmos_vgs_max"
+max = 1.65
+[[spec]]
+name = "vgd"
+figure = "limits_a.nmos_vgd_max"
+max = 1.65
+[[spec]]
+name = "vds"
+figure = "limits_a.nmos_vds_max"
+max = 1.65
+"""
+
+
+def test_limits_come_from_the_specification(tmp_path):
+    print("check: the band and device limits are the limits file's")
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS_FILE.replace("min = 258", "min = 261").replace("max = 1.4", "max = 1.3"))
+    spec = headroom.read_limits(path)
+    assert spec.band == (0.261, 0.35)
+    assert (spec.vce, spec.vbc, spec.nmos) == (1.3, 0.4, 1.65)
+    print(f"  committed specification: {SPEC}")
+    assert SPEC.band[0] == 0.258
+
+
+@pytest.mark.parametrize("broken", [
+    lambda text: "",
+    lambda text: text.replace("max = 1.4", "max = \"high\""),
+    lambda text: text.replace('figure = "limits_a.nmos_vds_max"\nmax = 1.65',
+                              'figure = "limits_a.nmos_vds_max"\nmax = 1.5'),
+    lambda text: text + "[[spec\n",
+])
+def test_limits_file_missing_or_garbled_fails(tmp_path, broken):
+    print("check: a limits file without a clear bound stops the study")
+    path = tmp_path / "limits.toml"
+    path.write_text(broken(LIMITS_FILE))
+    with pytest.raises(StudyError) as caught:
+        headroom.read_limits(path)
+    print(f"  raised: {caught.value}")
+    with pytest.raises(StudyError):
+        headroom.read_limits(tmp_path / "none.toml")
+
+
 @pytest.mark.parametrize("judge, value, limit, status", [
-    (headroom.judge_at_most, 1.4, headroom.VCE_LIMIT, "pass"),
-    (headroom.judge_at_most, 1.4001, headroom.VCE_LIMIT, "miss"),
-    (headroom.judge_at_most, 0.4, headroom.VBC_LIMIT, "pass"),
-    (headroom.judge_at_most, 0.4001, headroom.VBC_LIMIT, "miss"),
-    (headroom.judge_at_most, 1.6501, headroom.NMOS_LIMIT, "miss"),
-    (headroom.judge_at_least, 0.3999, headroom.VBC_LIMIT, "miss"),
-    (headroom.judge_at_least, 0.4, headroom.VBC_LIMIT, "pass"),
+    (headroom.judge_at_most, 1.4, SPEC.vce, "pass"),
+    (headroom.judge_at_most, 1.4001, SPEC.vce, "miss"),
+    (headroom.judge_at_most, 0.4, SPEC.vbc, "pass"),
+    (headroom.judge_at_most, 0.4001, SPEC.vbc, "miss"),
+    (headroom.judge_at_most, 1.6501, SPEC.nmos, "miss"),
+    (headroom.judge_at_least, 0.3999, SPEC.vbc, "miss"),
+    (headroom.judge_at_least, 0.4, SPEC.vbc, "pass"),
 ])
 def test_limits_just_past(judge, value, limit, status):
     print(f"check: {value} against {limit} with {judge.__name__} is {status}")
@@ -64,10 +132,10 @@ def test_limits_just_past(judge, value, limit, status):
 
 
 @pytest.mark.parametrize("swing, status", [
-    (0.2499, "out of band"), (0.25, "in band"), (0.35, "in band"), (0.3501, "out of band")])
+    (0.2579, "out of band"), (0.258, "in band"), (0.35, "in band"), (0.3501, "out of band")])
 def test_swing_band_edges(swing, status):
     print(f"check: swing {swing} V is {status}")
-    assert headroom.judge_band(swing, headroom.PLAN_BAND)[1] == status
+    assert headroom.judge_band(swing, SPEC.band)[1] == status
 
 
 def test_stack_margin_just_below_zero_is_a_miss():
@@ -77,7 +145,7 @@ def test_stack_margin_just_below_zero_is_a_miss():
     results = headroom.tree_results(tree, figures, voltages)
     assert results["tail margin"] == pytest.approx(-0.0001)
     rows = headroom.tree_rows("t/run", results, headroom.EXTRACTED,
-                              {"v_vbias": 0.7, "v_vcas": 1.2})
+                              {"v_vbias": 0.7, "v_vcas": 1.2}, SPEC)
     status = {row.quantity: row.status for row in rows}
     assert status["tail margin"] == "miss"
     assert status["tail mirror margin"] == "pass"
@@ -192,30 +260,69 @@ def test_collect_with_a_missing_figure_fails():
     print("check: a run result without a figure its deck asked for fails")
     deck = headroom.vbe_deck("headroom/vbe/tt/27", "tt", 27, 30)
     with pytest.raises(StudyError):
-        headroom.collect([deck], {}, {deck.name: {"vbe": 0.84, "ic": 0.5e-3}})
+        headroom.collect([deck], {}, {deck.name: {"vbe": 0.84, "ic": 0.5e-3}}, SPEC)
 
 
-def test_collect_derives_the_band():
-    print("check: the band rows come from the 125 C runs, the worst corner first")
+@pytest.mark.parametrize("hot, status", [(0.1842, "pass"), (0.1844, "miss")])
+def test_collect_derives_the_band(hot, status):
+    print(f"check: a 99:1 input of {hot} V at ss and 125 C gives a lower bound that is a {status}")
     decks, results = [], {}
-    for corner, switch, saturation in (("tt", 0.180, 0.48), ("ss", 0.184, 0.49)):
+    for corner, switch, saturation in (("tt", 0.180, 0.48), ("ss", hot, 0.49)):
         switch_deck = headroom.switch_deck(f"headroom/switch/{corner}/125", corner, 125, 30)
         results[switch_deck.name] = {"full_switch": switch, "total_current": 0.5e-3}
         saturation_deck = headroom.saturation_deck(f"headroom/saturation/{corner}/125",
-                                                   corner, 125, 30)
+                                                   corner, 125, 30, SPEC.vbc)
         figures = {name: 1.0 for name in saturation_deck.figures}
         figures.update(start_heated=0.5e-3, start_isothermal=0.5e-3,
                        vbc_heated=saturation + 0.04, vbc_isothermal=saturation,
                        vbe_heated=0.76, vbe_isothermal=0.76)
         results[saturation_deck.name] = figures
         decks += [switch_deck, saturation_deck]
-    rows = headroom.collect(decks, {}, results)
+    rows = headroom.collect(decks, {}, results, SPEC)
     band = {row.quantity: row for row in rows if row.run == "headroom/band"}
     lower = band["swing lower bound"]
-    assert lower.value == pytest.approx(1.4 * 0.184)
-    assert lower.status == "miss" and lower.based_on.endswith("headroom/switch/ss/125")
+    assert lower.value == pytest.approx(1.4 * hot)
+    assert lower.limit == "<= spec 0.258"
+    assert lower.status == status and lower.based_on.endswith("headroom/switch/ss/125")
     assert band["swing upper bound"].value == pytest.approx(0.48)
     assert band["swing upper bound with the device limit"].value == pytest.approx(0.4)
+
+
+def test_latch_tree_holds_the_cell_device_sizes():
+    print("check: the schematic latch tree has sf_lat_1's devices and sizes, by name")
+    differences = headroom.tree_differences(headroom.LATCH_TREE.read_text(),
+                                            headroom.LATCH_CELL.read_text())
+    assert differences == []
+
+
+@pytest.mark.parametrize("change, found", [
+    (("xmfm follower_mid vbias vee vee sg13_lv_nmos w=3.2u",
+      "xmfm follower_mid vbias vee vee sg13_lv_nmos w=4u"), "xmfm is"),
+    (("xmfc_n clk_shift_n vcas follower_mid_n vee sg13_lv_nmos w=4u l=0.13u ng=2",
+      "xmfc_n clk_shift_n vcas follower_mid_n vee sg13_lv_nmos w=4u l=0.13u ng=1"), "xmfc_n is"),
+    (("xqc data_e clk_shift tail vee npn13G2 Nx=1", "xqc data_e clk_shift tail vee npn13G2 Nx=2"),
+     "xqc is"),
+    (("xrq_n vcc q_n vee rppd w=1u l=2u", "xrq_n vcc q_n vee rppd w=1u l=2.1u"), "xrq_n is"),
+    (("xmm mid vbias vee vee sg13_lv_nmos", "xmm mid vbias vee vee sg13_hv_nmos"), "xmm is"),
+    (("xqh_n q hold_n hold_e vee npn13G2 Nx=1 le=0.9u we=0.07u\n", ""), "xqh_n of sf_lat_1"),
+    (("xqf vcc clk", "xqextra vcc clk"), "xqextra is in the latch tree"),
+])
+def test_latch_tree_that_leaves_the_cell_fails(change, found):
+    print(f"check: a latch tree changed by {change} is caught")
+    text = headroom.LATCH_TREE.read_text()
+    assert change[0] in text
+    differences = headroom.tree_differences(text.replace(change[0], change[1], 1),
+                                            headroom.LATCH_CELL.read_text())
+    print(f"  found: {differences}")
+    assert any(found in line for line in differences)
+
+
+@pytest.mark.parametrize("text", ["", "* nothing\n", ".subckt latch_tree a b\n.ends\n",
+                                  ".subckt latch_tree a b\nxq a\n.ends\n"])
+def test_latch_tree_missing_or_garbled_fails(text):
+    print(f"check: a latch tree of {text!r} fails")
+    with pytest.raises(StudyError):
+        headroom.tree_differences(text, headroom.LATCH_CELL.read_text())
 
 
 def fake_ngspice(folder, body):
