@@ -12,11 +12,13 @@ Run the study from the repository root:
 
 .. code-block:: sh
 
-   python3 -m characterize.headroom --workers 6
+   make headroom
 
-The script first runs ``signoff extract signoff/slipflop.toml sf_buf_1``, so the sf_buf_1 figures belong to the layout in ``build/gds``. Use ``--no-extract`` to keep the netlist that is already in ``build/extracted``. It then spreads 80 ngspice runs over the workers through the runner in ``characterize/ngspice.py``, one ngspice at a time in each worker and one thread in each ngspice. A run that fails stops the study with the run's name and nothing is written. A run fails when ngspice is missing, exits with a non-zero code, prints an error or fatal line, reports a failed measure, leaves a figure out or prints it as something other than a finite number, or is still running after its time-out (120 s by default, ``--timeout``). Two messages are expected and are not errors: the rppd model's "greater than specified by vmax" warnings at high temperature, and the VBIC model's note that its temperature limiting function received NaN, which ngspice prints once, before the analysis, for every deck with an npn13G2.
+This runs ``python -m characterize.headroom --workers 6`` in the project's virtual environment. On a machine shared with other work, give fewer workers (``build/venv/bin/python -m characterize.headroom --workers 2``). The script first runs ``signoff extract signoff/slipflop.toml sf_buf_1``, so the sf_buf_1 figures belong to the layout in ``build/gds``. Use ``--no-extract`` to keep the netlist that is already in ``build/extracted``. It then spreads 80 ngspice runs over the workers through the runner in ``characterize/ngspice.py``, one ngspice at a time in each worker and one thread in each ngspice. A run that fails stops the study with the run's name and nothing is written. A run fails when ngspice is missing, exits with a non-zero code, prints an error or fatal line, reports a failed measure, leaves a figure out or prints it as something other than a finite number, or is still running after its time-out (120 s by default, ``--timeout``). Two messages are expected and are not errors: the rppd model's "greater than specified by vmax" warnings at high temperature, and the VBIC model's note that its temperature limiting function received NaN, which ngspice prints once, before the analysis, for every deck with an npn13G2.
 
-On this 8-core machine, shared with other work, the run reported here took 17 s on 6 workers, extraction included. Earlier runs of the study took 11 s on 6 workers with the extraction, 8 to 9 s without it and 38 to 40 s on one worker, and gave identical figures on one worker and on six. The figures in this chapter were made from the inputs below. The first lines of the CSV file record the same digests.
+The swing band and the device limits come from the specification's own rows in ``signoff/slipflop.limits.toml``, and the study stops if those rows are missing or disagree with each other. It also stops if a device of the latch tree has a name, model or size that differs from its counterpart in the sf_lat_1 schematic.
+
+The figures in this chapter come from the run of 2026-12-20, ``build/venv/bin/python -m characterize.headroom --workers 2``, which took 39 s on this 8-core machine, extraction included. Earlier runs of the study took 11 to 20 s on 6 workers and 38 to 40 s on one worker, and gave identical figures on one worker and on six. The first lines of the CSV file record the inputs below, the limits read and the run time.
 
 .. list-table:: Inputs of the run reported here
    :header-rows: 1
@@ -32,7 +34,13 @@ On this 8-core machine, shared with other work, the run reported here took 17 s 
      - 83c64343e2cdca0c
    * - latch tree
      - ``characterize/latch_tree.sp``
-     - 552f612879085ac7
+     - 27a2eececfb5f539
+   * - sf_lat_1 schematic
+     - ``cells/sf_lat_1.cdl``
+     - 3ff51448778f2aff
+   * - specification
+     - ``signoff/slipflop.limits.toml``
+     - bb554e1a535015d0
 
 sf_bias sets VBIAS and VCAS for every tree, so a change to it moves the tail current, VCAS and every stack margin below. Its reference now sets the swing at about 7/57 of VCC, which is 307 mV at 2.5 V. Rerun the study after such a change and update this chapter.
 
@@ -63,9 +71,9 @@ Circuits
 
 CORNER is ``tt`` (mos_tt, hbt_typ, res_typ, cap_typ) or ``ss`` (mos_ss, hbt_wcs, res_wcs, cap_wcs). T is -40, 27, 125 or 150 C, and VCC is 2.375 or 2.625 V. PHASE is ``clk-high`` (data pair conducting) or ``clk-low`` (hold pair conducting). The latch tree also runs at tt and VCC = 2.5 V, for comparison with the plan.
 
-The latch tree is a schematic written for this study. Its level-1 data pair and hold pair share one pair of rppd loads (w = 1 um, l = 2 um, as in the cells). The level-2 clock pair sits under them, and its bases are driven through two npn13G2 emitter followers. The tail is a cascode (w = 8 um, l = 0.13 um, ng = 4) on VCAS over a mirror (w = 8 um, l = 0.5 um, ng = 4) on VBIAS. Each follower sink is a cascode (w = 4 um, l = 0.13 um, ng = 2) over a mirror (w = 4 um, l = 0.5 um, ng = 2), which makes about half the tail current. The hold pair's bases are driven at the held CML levels instead of from the outputs, so the operating point is unique. The tree has no EN switch and no select switch.
+The latch tree is a schematic written for this study. Its level-1 data pair and hold pair share one pair of rppd loads (w = 1 um, l = 2 um, as in the cells). The level-2 clock pair sits under them, and its bases are driven through two npn13G2 emitter followers. The tail is a cascode (w = 8 um, l = 0.13 um, ng = 4) on VCAS over a mirror (w = 8 um, l = 0.5 um, ng = 4) on VBIAS. Each follower sink is a cascode (w = 4 um, l = 0.13 um, ng = 2) over a mirror (w = 3.2 um, l = 0.5 um, ng = 2), which makes about 0.4 of the tail current. Every device has the name, model and size of its counterpart in the sf_lat_1 schematic. The hold pair's bases are driven at the held CML levels instead of from the outputs, so the operating point is unique. The tree has no EN switch, so its mirror gates take VBIAS directly, and no select switch.
 
-The margins are defined as follows. Voltages are taken at the device terminals.
+The margins are defined as follows. Voltages are taken at the device terminals, and the limits are the specification's.
 
 .. list-table:: Quantities and limits
    :header-rows: 1
@@ -96,7 +104,7 @@ The margins are defined as follows. Voltages are taken at the device terminals.
      - at least 0
    * - swing
      - difference of the two output voltages
-     - 250 mV to 350 mV
+     - 258 mV to 350 mV
 
 Note that the mirror's VDS is set by VCAS less the cascode's VGS, not by the tree above it. A large stack margin can therefore hide a mirror that is out of saturation, and you should read the mirror margin as well.
 
@@ -162,19 +170,19 @@ The plan sets the lower bound of the swing at 1.4 times the 99:1 full-switch inp
 
 .. table:: Swing band (derived from the single-device runs named)
 
-   =============================================  ==========  =========  ========================================
-   bound                                          study (mV)  plan (mV)  from
-   =============================================  ==========  =========  ========================================
-   lower, 1.4 times the 99:1 input at 125 C, ss   257.3       250        headroom/switch/ss/125
-   lower, the same at tt                          252.3       250        headroom/switch/tt/125
-   lower at 150 C (stretch), ss                   273.0       none       headroom/switch/ss/150
-   upper, least saturation VBC from -40 to 125 C  478         350        headroom/saturation/tt/125
-   upper, with the 0.4 V device limit             400         350        headroom/saturation/tt/125 and the limit
-   =============================================  ==========  =========  ========================================
+   =============================================  ==========  ===================  ========================================
+   bound                                          study (mV)  specification (mV)   from
+   =============================================  ==========  ===================  ========================================
+   lower, 1.4 times the 99:1 input at 125 C, ss   257.3       258                  headroom/switch/ss/125
+   lower, the same at tt                          252.3       258                  headroom/switch/tt/125
+   lower at 150 C (stretch), ss                   273.0       258                  headroom/switch/ss/150
+   upper, least saturation VBC from -40 to 125 C  478         350                  headroom/saturation/tt/125
+   upper, with the 0.4 V device limit             400         350                  headroom/saturation/tt/125 and the limit
+   =============================================  ==========  ===================  ========================================
 
-The lower bound misses the plan. 1.4 times the 99:1 input at 125 C is 257.3 mV at ss and 252.3 mV at tt, so the plan's 250 mV lower bound is 7.3 mV too low at ss and 2.3 mV too low at tt. At 150 C the same rule gives 273.0 mV. The upper bound of 350 mV holds. It leaves 50 mV to the 0.4 V device limit and 128 mV to the saturation VBC of 0.478 V at 125 C.
+The specification's lower bound of 258 mV holds. 1.4 times the 99:1 input at 125 C is 257.3 mV at ss and 252.3 mV at tt, so 258 mV leaves 0.7 mV at ss. The plan's first figure of 250 mV was 7.3 mV too low at ss. At 150 C the same rule gives 273.0 mV, above the 258 mV that the stretch rows apply there. The upper bound of 350 mV holds. It leaves 50 mV to the 0.4 V device limit and 128 mV to the saturation VBC of 0.478 V at 125 C.
 
-The measured swings lie from 280 to 325 mV in sf_buf_1 and from 270 to 321 mV in the latch tree over every run, inside the plan's band. The least swing from -40 to 125 C is 272 mV (``headroom/latch/ss/2.375/125/clk-high``, schematic latch tree), 14.5 mV above the corrected lower bound. At 150 C and 2.375 V only the latch tree at ss falls below the 273 mV that the rule gives there, with 270 mV (``headroom/latch/ss/2.375/150/clk-high``). The other runs at that point give 276 to 284 mV.
+The measured swings lie from 280 to 325 mV in sf_buf_1 and from 270 to 321 mV in the latch tree over every run, inside the specification's band. The least swing from -40 to 125 C is 272 mV (``headroom/latch/ss/2.375/125/clk-high``, schematic latch tree), 14 mV above the lower bound. At 150 C and 2.375 V only the latch tree at ss falls below the 273 mV that the rule gives there, with 270 mV (``headroom/latch/ss/2.375/150/clk-high``). The other runs at that point give 276 to 284 mV.
 
 Headroom in sf_buf_1
 --------------------
@@ -239,26 +247,26 @@ The clock-low runs give the same node voltages and level margins as the clock-hi
    ======  =======  =====  ====================  =================  ===============================  =========  ====================  ==========
    corner  VCC (V)  T (C)  level-1 emitters (V)  level-2 bases (V)  level-2 emitters, stack top (V)  tail (uA)  follower, least (uA)  swing (mV)
    ======  =======  =====  ====================  =================  ===============================  =========  ====================  ==========
-   tt      2.375    -40    1.476                 1.498              0.600                            490        249                   285
-   tt      2.375    27     1.530                 1.556              0.712                            486        247                   283
-   tt      2.375    125    1.617                 1.649              0.892                            475        242                   278
-   tt      2.375    150    1.641                 1.674              0.941                            471        240                   276
-   tt      2.625    -40    1.721                 1.745              0.843                            552        278                   321
-   tt      2.625    27     1.775                 1.802              0.954                            549        277                   320
-   tt      2.625    125    1.860                 1.894              1.131                            540        273                   316
-   tt      2.625    150    1.884                 1.919              1.179                            536        271                   314
-   ss      2.375    -40    1.469                 1.493              0.588                            446        227                   282
-   ss      2.375    27     1.523                 1.549              0.698                            441        225                   279
-   ss      2.375    125    1.609                 1.641              0.875                            428        219                   272
-   ss      2.375    150    1.632                 1.665              0.923                            424        217                   270
-   ss      2.625    -40    1.714                 1.739              0.830                            504        254                   319
-   ss      2.625    27     1.767                 1.795              0.939                            501        253                   317
-   ss      2.625    125    1.851                 1.885              1.113                            491        249                   312
-   ss      2.625    150    1.874                 1.910              1.160                            488        247                   310
-   tt      2.5      -40    1.599                 1.622              0.722                            521        264                   304
-   tt      2.5      27     1.652                 1.679              0.833                            518        262                   302
-   tt      2.5      125    1.739                 1.771              1.011                            508        258                   297
-   tt      2.5      150    1.762                 1.796              1.060                            505        256                   296
+   tt      2.375    -40    1.476                 1.504              0.607                            490        198                   285
+   tt      2.375    27     1.530                 1.563              0.720                            486        198                   283
+   tt      2.375    125    1.617                 1.658              0.901                            475        196                   278
+   tt      2.375    150    1.641                 1.683              0.950                            471        195                   276
+   tt      2.625    -40    1.721                 1.752              0.850                            552        220                   321
+   tt      2.625    27     1.775                 1.810              0.961                            549        221                   320
+   tt      2.625    125    1.860                 1.903              1.140                            540        219                   316
+   tt      2.625    150    1.884                 1.929              1.188                            537        218                   314
+   ss      2.375    -40    1.469                 1.499              0.595                            446        180                   282
+   ss      2.375    27     1.523                 1.557              0.706                            441        180                   279
+   ss      2.375    125    1.609                 1.650              0.884                            429        178                   272
+   ss      2.375    150    1.632                 1.675              0.933                            425        177                   270
+   ss      2.625    -40    1.714                 1.746              0.837                            504        200                   319
+   ss      2.625    27     1.767                 1.803              0.947                            501        201                   317
+   ss      2.625    125    1.851                 1.895              1.122                            491        200                   312
+   ss      2.625    150    1.874                 1.920              1.170                            488        199                   310
+   tt      2.5      -40    1.599                 1.628              0.728                            522        209                   304
+   tt      2.5      27     1.652                 1.687              0.840                            519        209                   302
+   tt      2.5      125    1.739                 1.781              1.020                            508        208                   297
+   tt      2.5      150    1.762                 1.806              1.069                            505        207                   296
    ======  =======  =====  ====================  =================  ===============================  =========  ====================  ==========
 
 .. table:: Margins of the latch tree (schematic latch tree, runs headroom/latch/CORNER/VCC/T/clk-high, follower sinks over both phases)
@@ -266,31 +274,31 @@ The clock-low runs give the same node voltages and level margins as the clock-hi
    ======  =======  =====  =======================  =======================  =================  ===================  ==================  ================================  ===============  ====================
    corner  VCC (V)  T (C)  level-1 VBC margin (mV)  level-2 VBC margin (mV)  stack margin (mV)  cascode margin (mV)  mirror margin (mV)  follower-sink mirror margin (mV)  largest VCE (V)  largest NMOS VDS (V)
    ======  =======  =====  =======================  =======================  =================  ===================  ==================  ================================  ===============  ====================
-   tt      2.375    -40    115                      378                      22                 27                   -6                  24                                1.176            1.150
-   tt      2.375    27     117                      374                      70                 104                  -33                 -7                                1.118            1.179
-   tt      2.375    125    122                      368                      123                221                  -98                 -75                               1.025            1.233
-   tt      2.375    150    124                      367                      136                253                  -117                -95                               0.999            1.248
-   tt      2.625    -40    79                       376                      250                163                  87                  112                               1.179            1.299
-   tt      2.625    27     80                       372                      294                239                  55                  79                                1.122            1.328
-   tt      2.625    125    84                       366                      340                356                  -16                 6                                 1.030            1.383
-   tt      2.625    150    86                       365                      351                387                  -37                 -15                               1.005            1.398
-   ss      2.375    -40    118                      377                      36                 63                   -26                 0                                 1.181            1.178
-   ss      2.375    27     121                      373                      83                 141                  -58                 -34                               1.124            1.210
-   ss      2.375    125    128                      368                      135                259                  -124                -103                              1.033            1.265
-   ss      2.375    150    130                      367                      147                290                  -143                -123                              1.008            1.280
-   ss      2.625    -40    81                       375                      264                198                  65                  89                                1.185            1.327
-   ss      2.625    27     83                       372                      307                277                  30                  52                                1.129            1.359
-   ss      2.625    125    88                       366                      352                394                  -43                 -22                               1.038            1.416
-   ss      2.625    150    90                       365                      362                425                  -63                 -43                               1.014            1.431
-   tt      2.5      -40    96                       377                      136                95                   41                  68                                1.177            1.224
-   tt      2.5      27     98                       373                      182                171                  11                  36                                1.120            1.253
-   tt      2.5      125    103                      367                      232                289                  -57                 -34                               1.027            1.308
-   tt      2.5      150    104                      366                      243                320                  -77                 -55                               1.002            1.323
+   tt      2.375    -40    115                      372                      28                 33                   -5                  53                                1.170            1.128
+   tt      2.375    27     117                      367                      78                 111                  -33                 23                                1.111            1.157
+   tt      2.375    125    122                      359                      133                230                  -97                 -43                               1.016            1.211
+   tt      2.375    150    124                      357                      145                262                  -116                -62                               0.990            1.225
+   tt      2.625    -40    79                       370                      256                169                  87                  143                               1.173            1.276
+   tt      2.625    27     80                       365                      302                246                  55                  111                               1.114            1.305
+   tt      2.625    125    84                       357                      350                365                  -16                 41                                1.020            1.358
+   tt      2.625    150    85                       355                      361                397                  -36                 21                                0.995            1.373
+   ss      2.375    -40    118                      370                      43                 69                   -26                 29                                1.175            1.157
+   ss      2.375    27     121                      366                      91                 149                  -58                 -4                                1.117            1.190
+   ss      2.375    125    128                      359                      144                268                  -124                -72                               1.024            1.244
+   ss      2.375    150    130                      357                      157                299                  -143                -90                               0.999            1.259
+   ss      2.625    -40    81                       368                      271                205                  65                  120                               1.178            1.305
+   ss      2.625    27     83                       363                      315                285                  30                  85                                1.121            1.337
+   ss      2.625    125    88                       356                      362                404                  -42                 13                                1.029            1.392
+   ss      2.625    150    90                       354                      372                435                  -63                 -7                                1.004            1.407
+   tt      2.5      -40    96                       371                      142                101                  41                  98                                1.171            1.202
+   tt      2.5      27     98                       366                      190                179                  11                  67                                1.112            1.231
+   tt      2.5      125    103                      358                      241                298                  -57                 -1                                1.018            1.284
+   tt      2.5      150    104                      356                      253                329                  -76                 -21                               0.993            1.299
    ======  =======  =====  =======================  =======================  =================  ===================  ==================  ================================  ===============  ====================
 
-The level-1 forward VBC equals the swing and stays at least 79 mV below 0.4 V (``headroom/latch/tt/2.625/-40/clk-high``). The level-2 forward VBC is only 22 to 35 mV, which leaves at least 365 mV of margin. It is small because the followers run at about half the tail current and so have a smaller VBE than the level-1 pair. The largest VCE is 1.185 V (``headroom/latch/ss/2.625/-40/clk-high``), 215 mV below 1.4 V. It belongs to the follower on the low clock input, and the off level-2 transistor is within 1.6 mV of it in every run. Its collector node floats about half a volt below VCC, where the off pair's leakage and the simulator's gmin set it. The largest NMOS VDS is 1.431 V on the follower cascode (``headroom/latch/ss/2.625/150/clk-high``), 219 mV below 1.65 V.
+The level-1 forward VBC equals the swing and stays at least 79 mV below 0.4 V (``headroom/latch/tt/2.625/-40/clk-high``). The level-2 forward VBC is only 28 to 46 mV, which leaves at least 354 mV of margin. It is small because the followers run at about 0.4 of the tail current and so have a smaller VBE than the level-1 pair. The largest VCE is 1.178 V (``headroom/latch/ss/2.625/-40/clk-high``), 222 mV below 1.4 V. It belongs to the follower on the low clock input, and the off level-2 transistor is within 2 mV of it in every run. Its collector node floats about half a volt below VCC, where the off pair's leakage and the simulator's gmin set it. The largest NMOS VDS is 1.407 V on the follower cascode (``headroom/latch/ss/2.625/150/clk-high``), 243 mV below 1.65 V.
 
-The stack margin is positive in every run. The least is 22 mV at tt, 2.375 V and -40 C (``headroom/latch/tt/2.375/-40/clk-high``), and the mirror of that run is already 6 mV short of its VDSsat. The mirror margin is negative in 12 of the 16 runs at the supply limits and in every run at 2.375 V, as low as -143 mV (``headroom/latch/ss/2.375/150/clk-high``) and -124 mV within the band temperatures (``headroom/latch/ss/2.375/125/clk-high``). The follower sinks' mirrors fall short in the same way, down to -123 mV.
+The stack margin is positive in every run. The least is 28 mV at tt, 2.375 V and -40 C (``headroom/latch/tt/2.375/-40/clk-high``), and the mirror of that run is already 5 mV short of its VDSsat. The mirror margin is negative in 12 of the 16 runs at the supply limits and in every run at 2.375 V, as low as -143 mV (``headroom/latch/ss/2.375/150/clk-high``) and -124 mV within the band temperatures (``headroom/latch/ss/2.375/125/clk-high``). At 2.625 V it is negative from 125 C, by 16 mV at tt and 42 mV at ss. The follower sinks' mirrors fall short at 2.375 V from 125 C at tt and from 27 C at ss (at ss -4 mV at 27 C, -72 mV at 125 C and -90 mV at 150 C) and at ss, 2.625 V and 150 C (-7 mV).
 
 Comparison with the plan
 ------------------------
@@ -300,21 +308,21 @@ Comparison with the plan
    =====  ====================  =================  =============  ===================
    T (C)  level-1 emitters (V)  level-2 bases (V)  stack top (V)  off level-2 VCE (V)
    =====  ====================  =================  =============  ===================
-   -40    1.599 (1.60)          1.622 (1.60)       0.722 (0.72)   1.177 (1.18)
-   27     1.652 (1.65)          1.679 (1.66)       0.833 (0.83)   1.120 (1.12)
-   125    1.739 (1.74)          1.771 (1.76)       1.011 (1.01)   1.027 (1.03)
+   -40    1.599 (1.60)          1.628 (1.60)       0.728 (0.72)   1.171 (1.18)
+   27     1.652 (1.65)          1.687 (1.66)       0.840 (0.83)   1.112 (1.12)
+   125    1.739 (1.74)          1.781 (1.76)       1.020 (1.01)   1.018 (1.03)
    =====  ====================  =================  =============  ===================
 
-The level-1 emitters, the top of the stack and the off level-2 VCE reproduce the plan's table to within 4 mV. The level-2 bases are 11 to 22 mV higher than in the plan, because the study's followers carry 258 to 264 uA at these points and the plan took the follower's VBE equal to the pair's. The review's figure for the top of the stack at -40 C, 2.375 V and the wcs models is reproduced, at 0.588 V (``headroom/latch/ss/2.375/-40/clk-high``). Its remaining margin is not. By the model's VDSsat, the cascode and the mirror need 0.246 V and 0.306 V there, together 0.552 V rather than the 0.40 V the plan assumed. That leaves 36 mV instead of 0.19 V, and the mirror itself is 26 mV short of its VDSsat.
+The level-1 emitters reproduce the plan's table to within 2 mV, and the top of the stack and the off level-2 VCE to within 12 mV. The level-2 bases are 21 to 28 mV higher than in the plan, because the study's followers carry 208 to 209 uA at these points and the plan took the follower's VBE equal to the pair's. The review's figure for the top of the stack at -40 C, 2.375 V and the wcs models is reproduced, at 0.595 V (``headroom/latch/ss/2.375/-40/clk-high``). Its remaining margin is not. By the model's VDSsat, the cascode and the mirror need 0.246 V and 0.306 V there, together 0.551 V rather than the 0.40 V the plan assumed. That leaves 43 mV instead of 0.19 V, and the mirror itself is 26 mV short of its VDSsat.
 
 Findings
 --------
 
 The study leaves these limits missed or figures corrected. None of them was fixed here.
 
-- The swing lower bound is 257.3 mV at ss and 252.3 mV at tt (``headroom/switch/ss/125`` and ``headroom/switch/tt/125``), above the plan's 250 mV.
-- The tail mirror is out of saturation by the model's VDSsat in many runs, down to -112 mV in sf_buf_1 (``headroom/buffer/ss/2.375/150``) and -143 mV in the latch tree (``headroom/latch/ss/2.375/150/clk-high``). At 2.375 V it falls short in the latch tree at every temperature, by 6 mV at tt and 26 mV at ss even at -40 C. The cause is visible in the node tables. VCAS is the divider tap at 9/19 of VCC (1.125 V at 2.375 V and 1.243 V at 2.625 V) rather than the fixed 1.2 V of the plan, and the mirror's VDSsat grows from about 0.31 V at -40 C to about 0.51 V at 150 C as VBIAS rises. The tail current follows VCC as a result, from 424 to 552 uA in the latch tree, although the swing stays inside the band in every run.
-- The stack margin of the latch tree is 22 to 36 mV at 2.375 V and -40 C, not the 0.19 V of the plan.
+- The swing lower bound is 257.3 mV at ss and 252.3 mV at tt (``headroom/switch/ss/125`` and ``headroom/switch/tt/125``). The specification's 258 mV covers it, and the plan's 250 mV did not.
+- The tail mirror is out of saturation by the model's VDSsat in many runs, down to -112 mV in sf_buf_1 (``headroom/buffer/ss/2.375/150``) and -143 mV in the latch tree (``headroom/latch/ss/2.375/150/clk-high``). At 2.375 V it falls short in the latch tree at every temperature, by 5 mV at tt and 26 mV at ss even at -40 C, and in sf_buf_1 from 27 C at ss (-25 mV) and from 125 C at tt. At 2.625 V it falls short from 125 C (sf_buf_1 at ss -12 mV, the latch tree -16 mV at tt and -42 mV at ss). The follower sinks' mirrors fall short at 2.375 V from 27 C at ss and from 125 C at tt, down to -72 mV at 125 C and -90 mV at 150 C. The cause is visible in the node tables. VCAS is the divider tap at 9/19 of VCC (1.125 V at 2.375 V and 1.243 V at 2.625 V) rather than the fixed 1.2 V of the plan, and the mirror's VDSsat grows from about 0.31 V at -40 C to about 0.51 V at 150 C as VBIAS rises. The tail current follows VCC as a result, from 425 to 552 uA in the latch tree, although the swing stays inside the band in every run.
+- The stack margin of the latch tree is 28 to 43 mV at 2.375 V and -40 C, not the 0.19 V of the plan.
 - The plan's first-simulation VBE is 2.4 to 3.2 mV lower than the study's, and its 99:1 figures are confirmed.
 
 What was not run
@@ -322,7 +330,7 @@ What was not run
 
 - The ff corner, and the tt and ss corners at VCC = 2.5 V except for the latch tree at tt.
 - Any tree with EN low or a disabled stack. The off state is left to the device-limit bench.
-- Extracted latches and flip-flops. sf_lat_1 and sf_dff_1 are drawn now, but the two-level figures still come from the schematic latch tree, which has no wiring and follower mirrors of half the tail mirror rather than the cells' 0.4. The sf_buf_1 extraction holds capacitance only, which does not change a DC operating point.
+- Extracted latches and flip-flops. sf_lat_1 and sf_dff_1 are drawn now, but the two-level figures still come from the schematic latch tree. It has the devices and sizes of the sf_lat_1 schematic, without its wiring or EN switches. The sf_buf_1 extraction holds capacitance only, which does not change a DC operating point.
 - A stack with a select switch, as in the split trees of sf_sdff_1 and sf_edff_1. The extra device takes more of the stack margin.
 - sf_efdrv_1 driving sf_buf_1, which the design review asks for. The cell is not drawn yet.
 - Transient runs, mismatch and statistical models. Every figure is a DC operating point or a DC sweep with the corner models.
