@@ -224,15 +224,11 @@ def extracted_cell(cell):
 
 
 def copy_nodes(copy, ports):
-    """Node of every port of one copy; each copy has its own supply, VEE and enable sources."""
+    """Node of every port of one copy, so that each pin has a source of its own to read."""
     nodes = {}
     for port in ports:
-        if port == "vcc":
-            nodes[port] = f"vcc{copy.index}"
-        elif port == "vee":
-            nodes[port] = f"vee{copy.index}"
-        elif port in ("vbias", "vcas"):
-            nodes[port] = f"c{copy.index}_{port}"
+        if port in ("vcc", "vee"):
+            nodes[port] = f"{port}{copy.index}"
         else:
             nodes[port] = f"c{copy.index}_{port}"
     return nodes
