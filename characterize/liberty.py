@@ -57,7 +57,8 @@ CONSTRAINT_EDGE = 300e-12
 RUN_AFTER = 200e-12
 RUN_PER_FF = 5e-12
 CHARGE_AFTER = 200e-12
-TIMEOUT = 300
+# time points per analysis; the longest stimulus, about 1.5 ns, needs some 2000 at MAX_STEP
+MAX_POINTS = 20000
 MAX_WORKERS = 6
 
 NOMINAL = NOMINAL_SLEW_PS * 1e-12
@@ -362,7 +363,7 @@ def rest_deck(bench, name, stimulus):
     control = [f"tran 1p {stimulus.end:.6e} 0 {MAX_STEP:.3e}", "set wr_singlescale", "set wr_vecnames",
                f"wrdata wave0.txt {vectors}", "wrnodev rest.ic", "let points0 = length(time)", "print points0"]
     return ngspice.Deck(name=name, circuit="\n".join(lines), control="\n".join(control),
-                        figures=("points0",), timeout=TIMEOUT)
+                        figures=("points0",), points=MAX_POINTS)
 
 
 def read_rest(path):
@@ -416,7 +417,7 @@ def deck(bench, name, stimuli, rest):
                     f"print points{number}",
                     "destroy all"]
     return ngspice.Deck(name=name, circuit="\n".join(lines), control="\n".join(control),
-                        figures=tuple(f"points{number}" for number in range(len(stimuli))), timeout=TIMEOUT)
+                        figures=tuple(f"points{number}" for number in range(len(stimuli))), points=MAX_POINTS)
 
 
 # waveforms
@@ -1377,7 +1378,7 @@ def bias_deck(corner, fixture_netlist):
     ]
     control = "op\nlet power = -v(vcc) * i(vvcc)\nprint power"
     return ngspice.Deck(name=f"{corner.name}/{BIAS_CELL}/power", circuit="\n".join(lines), control=control,
-                        figures=("power",), timeout=TIMEOUT)
+                        figures=("power",), points=MAX_POINTS)
 
 
 def characterise(cells, corners, netlists, fixture_netlist, fixture_of, lef, work, workers, report, between):

@@ -29,6 +29,7 @@ ERROR_LINE = re.compile(r"^\s*error\b|:\s*error\b", re.IGNORECASE)
 FATAL_LINE = re.compile(r"\bfatal\b", re.IGNORECASE)
 FAILED_LINE = re.compile(r"\bfailed\b", re.IGNORECASE)
 ABORTED_LINE = re.compile(r"\baborted\b|timestep too small", re.IGNORECASE)
+INTERRUPTED_LINE = re.compile(r"simulation interrupted|pause requested", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)\s*$")
 RUN_PART = re.compile(r"^[A-Za-z0-9_.+-]+$")
 
@@ -47,13 +48,25 @@ class NgspiceError(RuntimeError):
         return f"{prefix}{self.message}"
 
 
+# Every analysis is cut off after this many time points (or sweep points) by a breakpoint,
+# and ngspice bounds the iterations of each point by its own counts (itl1, itl2, itl4,
+# gminsteps, srcsteps), which a deck may raise but not remove.
+POINTS = 100000
+
+# Wall-clock guard for a process that hangs outside every count, for example in a model's
+# own code or on a read. Counts cannot bound that, so it stays at half the 60-minute CI budget,
+# which no run that the counts allow comes near, and a hung run is still reported in CI.
+HUNG_SECONDS = 1800
+
+
 @dataclass(frozen=True)
 class Deck:
     name: str
     circuit: str
     control: str
     figures: tuple
-    timeout: int = 120
+    points: int = POINTS
+    timeout: int = HUNG_SECONDS
 
 
 def kit_path(pdk_root=None):
@@ -108,6 +121,7 @@ def deck_text(deck):
         "",
         ".control",
         "set num_threads=1",
+        f"stop after {deck.points}",
         deck.control.rstrip(),
         ".endc",
         "",
@@ -161,14 +175,25 @@ def check_output(text, run=None):
                 continue
             raise NgspiceError(f"ngspice reported: {line.strip()}", kind="measure", run=run)
     for line in lines:
+        if INTERRUPTED_LINE.search(line):
+            raise NgspiceError(f"ngspice reported: {line.strip()}; the analysis needed more "
+                               "time points than its limit", kind="limit", run=run)
+    for line in lines:
         if FATAL_LINE.search(line):
             raise NgspiceError(f"ngspice reported: {line.strip()}", kind="fatal", run=run)
         if ERROR_LINE.search(line) or ABORTED_LINE.search(line):
             raise NgspiceError(f"ngspice reported: {line.strip()}", kind="error", run=run)
 
 
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 1
+
+
 def run(deck, work, ngspice="ngspice", pdk_root=None):
-    if not isinstance(deck.timeout, int) or isinstance(deck.timeout, bool) or deck.timeout < 1:
+    if not whole(deck.points):
+        raise NgspiceError(f"time-point limit {deck.points!r} is not a whole number from 1",
+                           kind="deck", run=deck.name)
+    if not whole(deck.timeout):
         raise NgspiceError(f"time-out {deck.timeout!r} is not a whole number of seconds",
                            kind="deck", run=deck.name)
 
@@ -191,16 +216,16 @@ def run(deck, work, ngspice="ngspice", pdk_root=None):
     shutil.copyfile(spiceinit, folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck_text(deck))
 
-    # run ngspice in its own process group
+    # run ngspice in its own process group, with no input to wait on after a breakpoint
     process = subprocess.Popen([executable, "-b", "deck.sp"], cwd=folder, env=environment,
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                               start_new_session=True)
+                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, start_new_session=True)
     try:
         stdout, stderr = process.communicate(timeout=deck.timeout)
     except subprocess.TimeoutExpired:
         os.killpg(process.pid, signal.SIGKILL)
         process.communicate()
-        raise NgspiceError(f"no result after {deck.timeout} s, ngspice was stopped",
+        raise NgspiceError(f"no result after {deck.timeout} s, so ngspice hung and was stopped",
                            kind="timeout", run=deck.name) from None
     output = stdout.decode(errors="replace")
     errors = stderr.decode(errors="replace")

@@ -90,37 +90,56 @@ def rows(combined, points, corners):
 
 def hand_check(row, load_ohm=LOAD_OHM, tolerance=HAND_TOLERANCE):
     """Compare swing with tail current times load; return the relative error or raise."""
-    expected = row["tail_min_ua"] * 1e-6 * load_ohm * 1e3
-    measured = row["swing_min_mv"]
+    import math
+
+    where = f"{row['cell']} {row['corner']} {row['temp']} C"
+    measured, tail = row["swing_min_mv"], row["tail_min_ua"]
+    for name, value in (("swing", measured), ("current", tail), ("load", load_ohm)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TableError(f"{where}: {name} {value!r} is not a finite number")
+    expected = tail * 1e-6 * load_ohm * 1e3
     if expected <= 0 or measured <= 0:
-        raise TableError(f"{row['cell']} {row['corner']} {row['temp']} C: swing {measured} mV "
-                         f"or current {row['tail_min_ua']} uA is not positive")
+        raise TableError(f"{where}: swing {measured} mV or current {tail} uA is not positive")
     error = abs(measured - expected) / expected
-    if error > tolerance:
-        raise TableError(f"{row['cell']} {row['corner']} {row['temp']} C: swing {measured:.1f} mV is "
-                         f"{error:.1%} from {row['tail_min_ua']:.1f} uA x {load_ohm:.1f} ohm "
-                         f"= {expected:.1f} mV (limit {tolerance:.0%})")
+    if not error <= tolerance:
+        raise TableError(f"{where}: swing {measured:.1f} mV is {error:.1%} from {tail:.1f} uA x "
+                         f"{load_ohm:.1f} ohm = {expected:.1f} mV (limit {tolerance:.0%})")
     return error
 
 
 def compare_record(table, record_path, tolerance=RECORD_TOLERANCE):
     """Check every fresh row against the committed table at the same point; return rows compared."""
+    import math
+
     if not os.path.isfile(record_path):
         raise TableError(f"{record_path}: no committed table to compare with")
-    with open(record_path) as handle:
-        recorded = {(row["cell"], row["corner"], row["temp"]): row for row in csv.DictReader(handle)}
+
+    # read the record, refusing a point that appears twice
+    recorded = {}
+    with open(record_path, newline="") as handle:
+        for line, entry in enumerate(csv.DictReader(handle), start=2):
+            key = (entry.get("cell"), entry.get("corner"), entry.get("temp"))
+            if key in recorded:
+                raise TableError(f"{record_path}, line {line}: {key} appears twice")
+            recorded[key] = entry
+
+    columns = ("swing_min_mv", "swing_max_mv", "tail_min_ua", "tail_max_ua")
     compared = 0
     for row in table:
         key = (row["cell"], row["corner"], str(row["temp"]))
         if key not in recorded:
             raise TableError(f"{record_path}: no row for {key}")
-        for column in ("swing_min_mv", "swing_max_mv", "tail_min_ua", "tail_max_ua"):
+        for column in columns:
             try:
                 old = float(recorded[key][column])
-            except (KeyError, ValueError):
+            except (KeyError, TypeError, ValueError):
                 raise TableError(f"{record_path}: {column} of {key} is missing or not a number") from None
             new = row[column]
-            if abs(new - old) > tolerance * abs(old):
+            if not math.isfinite(old):
+                raise TableError(f"{record_path}: {column} of {key} is {old}, not a finite number")
+            if not isinstance(new, (int, float)) or not math.isfinite(new):
+                raise TableError(f"{key} {column}: this run gave {new!r}, not a finite number")
+            if not abs(new - old) <= tolerance * abs(old):
                 raise TableError(f"{key} {column}: {new:.2f} now, {old:.2f} committed "
                                  f"(more than {tolerance:.0%} apart); rerun make temperature-commit")
         compared += 1

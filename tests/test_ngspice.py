@@ -1,7 +1,6 @@
 # ngspice runner
 
 import os
-import time
 
 import pytest
 
@@ -39,7 +38,7 @@ def test_divider_returns_its_figure(tmp_path):
     assert (folder / ".spiceinit").is_file()
     text = (folder / "deck.sp").read_text()
     assert text.startswith("* runner/good\n")
-    assert "\n.control\nset num_threads=1\n" in text
+    assert f"\n.control\nset num_threads=1\nstop after {ngspice.POINTS}\n" in text
 
 
 def test_model_lines_name_the_kit_sections():
@@ -150,16 +149,54 @@ def test_non_finite_value(tmp_path, value):
     expect_failure("value", divider("runner/nan", control=control), tmp_path)
 
 
-def test_time_out(tmp_path):
-    print("check: a transient that runs past a 1 s time-out is stopped and raises")
+def test_point_limit_stops_a_long_transient(tmp_path):
+    print("check: a transient of 1e12 steps stops at a limit of 1000 time points and raises")
     control = "tran 1p 1 0 1p\nlet vmid = v(mid)\nprint vmid"
-    deck = Deck(name="runner/slow", circuit=DIVIDER.format(lower="1k") + "c1 mid 0 1n\n",
-                control=control, figures=("vmid",), timeout=1)
-    start = time.monotonic()
+    deck = Deck(name="runner/long", circuit=DIVIDER.format(lower="1k") + "c1 mid 0 1n\n",
+                control=control, figures=("vmid",), points=1000)
+    expect_failure("limit", deck, tmp_path)
+
+
+def test_point_limit_just_past_the_count(tmp_path):
+    circuit = DIVIDER.format(lower="1k") + "c1 mid 0 1n\n"
+    control = "tran 1n 300n 0 1n\nlet steps = length(time)\nprint steps"
+    free = ngspice.run(Deck(name="runner/count", circuit=circuit, control=control, figures=("steps",)),
+                       tmp_path)
+    steps = int(free["steps"])
+    print(f"check: a transient of {steps} points passes at a limit of {steps} and fails at {steps - 1}")
+    deck = Deck(name="runner/exact", circuit=circuit, control=control, figures=("steps",), points=steps)
+    assert ngspice.run(deck, tmp_path) == {"steps": steps}
+    deck = Deck(name="runner/short", circuit=circuit, control=control, figures=("steps",), points=steps - 1)
+    expect_failure("limit", deck, tmp_path)
+
+
+def test_point_limit_holds_for_each_analysis(tmp_path):
+    print("check: a second, longer transient in one deck meets the limit on its own")
+    circuit = DIVIDER.format(lower="1k") + "c1 mid 0 1n\n"
+    control = "tran 1n 100n 0 1n\ntran 1n 300n 0 1n\nlet vmid = v(mid)\nprint vmid"
+    expect_failure("limit", Deck(name="runner/second", circuit=circuit, control=control,
+                                 figures=("vmid",), points=200), tmp_path)
+
+
+def test_hung_ngspice_is_stopped(tmp_path, monkeypatch):
+    print("check: an ngspice that hangs past its guard is stopped and raises")
+    marker = tmp_path / "hung.pid"
+    bin_folder = fake_ngspice(tmp_path / "bin", f"echo $$ > {marker}\nexec sleep 600")
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    deck = Deck(name="runner/hung", circuit=DIVIDER.format(lower="1k"), control="op",
+                figures=(), timeout=1)
     expect_failure("timeout", deck, tmp_path)
-    elapsed = time.monotonic() - start
-    print(f"  stopped after {elapsed:.1f} s")
-    assert elapsed < 10
+    pid = int(marker.read_text())
+    print(f"  process {pid} is gone: {not os.path.exists(f'/proc/{pid}')}")
+    assert not os.path.exists(f"/proc/{pid}")
+
+
+@pytest.mark.parametrize("points", [0, 1.5, "5", True])
+def test_point_limit_must_be_a_whole_count(tmp_path, points):
+    print(f"check: time-point limit {points!r} is refused")
+    deck = Deck(name="runner/badcount", circuit=DIVIDER.format(lower="1k"), control="op",
+                figures=(), points=points)
+    expect_failure("deck", deck, tmp_path)
 
 
 @pytest.mark.parametrize("timeout", [0, 1.5, "5", True])

@@ -107,3 +107,52 @@ def test_missing_netlist_fails(tmp_path):
     status = temperature.main(["--points", "27", "--corners", "tt", "--record", "none",
                                "--netlists", str(tmp_path / "{cell}.spice"), "--work", str(tmp_path)])
     assert status == 1
+
+
+@pytest.mark.parametrize("swing, tail", [(float("nan"), 500.0), (293.0, float("nan")),
+                                         (float("inf"), 500.0), (293.0, float("inf")),
+                                         (float("-inf"), 500.0)])
+def test_hand_check_refuses_non_finite_figures(swing, tail):
+    print(f"hand check with swing {swing} mV and current {tail} uA")
+    with pytest.raises(TableError, match="not a finite number"):
+        temperature.hand_check(row(swing, tail))
+
+
+def test_hand_check_refuses_a_non_finite_load():
+    with pytest.raises(TableError, match="not a finite number"):
+        temperature.hand_check(row(293.0, 500.0), load_ohm=float("nan"))
+
+
+def write_rows(path, values):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(temperature.COLUMNS)
+        for swing_min, swing_max, tail_min, tail_max in values:
+            writer.writerow(["sf_buf_1", "tt", "27", swing_min, swing_max, tail_min, tail_max,
+                             "", "", "", "no clock"])
+    return str(path)
+
+
+@pytest.mark.parametrize("garbage", [("nan", "nan", "inf", "nan"), ("300", "300", "500", "inf"),
+                                     ("300", "-inf", "500", "500"), ("nan", "300", "500", "500")])
+def test_record_with_nan_or_inf_fails(tmp_path, garbage):
+    print(f"committed row {garbage}")
+    record = write_rows(tmp_path / "t.csv", [garbage])
+    with pytest.raises(TableError, match="not a finite number"):
+        temperature.compare_record([row(300.0, 500.0)], record)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_fresh_row_with_nan_or_inf_fails(tmp_path, value):
+    record = write_record(tmp_path / "t.csv", [row(300.0, 500.0)])
+    with pytest.raises(TableError, match="not a finite number"):
+        temperature.compare_record([row(value, 500.0)], record)
+
+
+@pytest.mark.parametrize("order", [(("300", "300", "500", "500"), ("900", "900", "900", "900")),
+                                   (("900", "900", "900", "900"), ("300", "300", "500", "500"))])
+def test_duplicate_record_rows_fail_in_either_order(tmp_path, order):
+    print(f"committed rows {order}")
+    record = write_rows(tmp_path / "t.csv", order)
+    with pytest.raises(TableError, match="appears twice"):
+        temperature.compare_record([row(300.0, 500.0)], record)
