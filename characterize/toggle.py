@@ -9,17 +9,19 @@ import sys
 import threading
 import time
 from bisect import bisect_left, bisect_right
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
-from . import ngspice
+from slipflop import cdl
+
+from . import benches, limits, ngspice
+from .verilog import LibertyError, read_liberty, table_entry
 
 CELL = "sf_dff_1"
 CORNERS = {"tt": (2.5, 27), "ss": (2.375, 125)}
 SWING = 0.30
 CMOS_HIGH = 1.2
 
-# pass mark: the swing band's lower bound, with a dead band for counting crossings
-SWING_MIN_MV = 258.0
+# dead band for counting crossings; the pass mark is the swing band's lower bound
 HYSTERESIS_MV = 20.0
 
 # pulse clock and search; the logic search asks only for a clean toggle
@@ -42,6 +44,18 @@ SWEEP_TOLERANCE = 1.25
 # The two clock followers have mirrors of 3.2 um against 8 um for a tree, so the cell
 # draws 2.8 tree currents in all.
 TAIL_UNITS = 2 + 2 * 3.2 / 8
+
+# second methods at tt: the swing bench's tree current, the waveform's own half-periods
+# of Q, and the committed typical Liberty at one table entry
+TAIL_TOLERANCE = 0.10
+LOBE_TOLERANCE_MV = 1.0
+LIBERTY = "lib/slipflop_tt.lib"
+LIBERTY_SLEW_PS = 10
+LIBERTY_LOAD_FF = 10
+LIBERTY_RATIO = 1.4
+
+# time points per run: 100 a clock period is asked for, and edges may take ten times that
+POINTS_MARGIN = 10
 
 RECORD_TOLERANCE = 0.02
 MAX_RUNS = 4
@@ -72,6 +86,8 @@ class Point:
     run: str
     cycles: tuple
     supply_ma: float
+    wave: tuple = ()
+    edges: tuple = ()
 
     @property
     def passes(self):
@@ -197,14 +213,18 @@ def control(stop, step, average=None):
     return "\n".join(lines)
 
 
+def point_limit(stop, step):
+    return POINTS_MARGIN * (math.ceil(stop / step) + 2)
+
+
 def point_deck(name, corner, frequency, netlist, bias):
     vdd = CORNERS[corner][0]
     clock, edges = pulse_clock(frequency, vdd)
     figures = ("points", "supply")
-    text = control(edges[-1], 1.0 / (frequency * POINTS_PER_PERIOD),
-                   average=(edges[SETTLE], edges[SETTLE + CYCLES]))
+    step = 1.0 / (frequency * POINTS_PER_PERIOD)
+    text = control(edges[-1], step, average=(edges[SETTLE], edges[SETTLE + CYCLES]))
     deck = ngspice.Deck(name=name, circuit=circuit(corner, netlist, bias, clock), control=text,
-                        figures=figures, timeout=900)
+                        figures=figures, points=point_limit(edges[-1], step))
     return deck, edges[SETTLE:]
 
 
@@ -212,7 +232,8 @@ def sweep_deck(name, netlist, bias):
     vdd = CORNERS["tt"][0]
     clock, edges = sweep_clock(vdd)
     deck = ngspice.Deck(name=name, circuit=circuit("tt", netlist, bias, clock),
-                        control=control(edges[-1], SWEEP_STEP_S), figures=("points",), timeout=1800)
+                        control=control(edges[-1], SWEEP_STEP_S), figures=("points",),
+                        points=point_limit(edges[-1], SWEEP_STEP_S))
     return deck, edges[SETTLE:]
 
 
@@ -220,13 +241,23 @@ def sweep_deck(name, netlist, bias):
 
 def read_waveform(path):
     """Time and Q - Q_N in mV from a wrdata file."""
+    times, q, q_n = read_columns(path)
+    return times, difference_mv(q, q_n)
+
+
+def difference_mv(q, q_n):
+    return [(high - low) * 1e3 for high, low in zip(q, q_n)]
+
+
+def read_columns(path):
+    """Time, Q and Q_N in volts from a wrdata file."""
     if not os.path.isfile(path):
         raise ToggleError(f"{path}: ngspice wrote no waveform")
     with open(path, errors="replace") as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines or tuple(word.lower() for word in lines[0]) != WAVE_COLUMNS:
         raise ToggleError(f"{path}: header is not {' '.join(WAVE_COLUMNS)}")
-    times, values = [], []
+    times, highs, lows = [], [], []
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(WAVE_COLUMNS):
             raise ToggleError(f"{path}, line {number}: {len(words)} columns, expected {len(WAVE_COLUMNS)}")
@@ -239,10 +270,11 @@ def read_waveform(path):
         if times and moment < times[-1]:
             raise ToggleError(f"{path}, line {number}: time runs backwards")
         times.append(moment)
-        values.append((q - q_n) * 1e3)
+        highs.append(q)
+        lows.append(q_n)
     if len(times) < 10:
         raise ToggleError(f"{path}: only {len(times)} points")
-    return times, values
+    return times, highs, lows
 
 
 def crossings(times, values, hysteresis=HYSTERESIS_MV):
@@ -263,7 +295,7 @@ def crossings(times, values, hysteresis=HYSTERESIS_MV):
     return result
 
 
-def judge_cycles(times, values, edges, threshold=SWING_MIN_MV, hysteresis=HYSTERESIS_MV):
+def judge_cycles(times, values, edges, threshold, hysteresis=HYSTERESIS_MV):
     """Judge the clock cycles between edges[0] and edges[-2]; the last window bounds the last swing."""
     if len(edges) < 3:
         raise ToggleError("the judge needs at least three clock edges")
@@ -352,6 +384,8 @@ class Bench:
     bias: str
     work: str
     slots: threading.Semaphore
+    swing_min_mv: float
+    schematic: str = f"cells/{CELL}.cdl"
     ngspice_name: str = "ngspice"
     report: object = print
 
@@ -359,36 +393,36 @@ class Bench:
         with self.slots:
             figures = ngspice.run(deck, self.work, ngspice=self.ngspice_name)
         wave = ngspice.run_folder(self.work, deck.name) / WAVE_FILE
-        times, values = read_waveform(str(wave))
+        times, q, q_n = read_columns(str(wave))
         if figures["points"] != len(times):
             raise ToggleError(f"{deck.name}: ngspice reports {figures['points']:.0f} points, "
                               f"{WAVE_FILE} holds {len(times)}")
-        return figures, times, values
+        return figures, times, q, q_n
 
 
-def judge_run(name, times, values, edges, threshold=SWING_MIN_MV):
+def judge_run(name, times, values, edges, threshold):
     try:
         return judge_cycles(times, values, edges, threshold)
     except ToggleError as error:
         raise ToggleError(f"{name}: {error}") from None
 
 
-def measure_point(bench, name, corner, frequency, threshold=SWING_MIN_MV):
+def measure_point(bench, name, corner, frequency, threshold):
     deck, edges = point_deck(name, corner, frequency, bench.netlist, bench.bias)
-    figures, times, values = bench.simulate(deck)
-    cycles = tuple(judge_run(name, times, values, edges, threshold))
+    figures, times, q, q_n = bench.simulate(deck)
+    cycles = tuple(judge_run(name, times, difference_mv(q, q_n), edges, threshold))
     if len(cycles) != CYCLES:
         raise ToggleError(f"{name}: judged {len(cycles)} cycles, expected {CYCLES}")
     supply = -figures["supply"] * 1e3
     if supply <= 0:
         raise ToggleError(f"{name}: cell current {supply:.4f} mA is not positive")
-    return Point(corner, frequency, name, cycles, supply)
+    return Point(corner, frequency, name, cycles, supply, (times, q, q_n), tuple(edges))
 
 
 def search(bench, corner, logic=False):
     points = {}
     folder = f"toggle/{corner}/logic" if logic else f"toggle/{corner}"
-    threshold = HYSTERESIS_MV if logic else SWING_MIN_MV
+    threshold = HYSTERESIS_MV if logic else bench.swing_min_mv
 
     # judge one frequency
     def passes(frequency, label):
@@ -421,11 +455,177 @@ def sweep_rate(name, cycles, edges):
 def sweep(bench):
     name = "toggle/tt/sweep"
     deck, edges = sweep_deck(name, bench.netlist, bench.bias)
-    _, times, values = bench.simulate(deck)
-    frequency, failed = sweep_rate(name, judge_run(name, times, values, edges), edges)
+    _, times, q, q_n = bench.simulate(deck)
+    cycles = judge_run(name, times, difference_mv(q, q_n), edges, bench.swing_min_mv)
+    frequency, failed = sweep_rate(name, cycles, edges)
     bench.report(f"toggle: {name} passes up to {frequency / 1e9:.3f} GHz, "
                  f"fails at cycle {failed.index + SETTLE}: {failed.reason}")
     return frequency, name
+
+
+# second methods
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def dc_tail(bench, corner="tt"):
+    """Least and greatest tree current in mA from the swing bench of the cell at the corner."""
+    vdd, temp = CORNERS[corner]
+    header = "\n".join(ngspice.model_lines(corner) + [f".temp {temp}", f".param vdd={vdd}",
+                                                       ".param vee_offset=0"])
+    schematic = cdl.read(bench.schematic, CELL)
+    results = []
+    for deck in benches.decks("swing", CELL, schematic, header, [bench.netlist, bench.bias]):
+        deck = replace(deck, name=f"toggle/{corner}/dc/{deck.name}", timeout=ngspice.HUNG_SECONDS)
+        with bench.slots:
+            results.append(ngspice.run(deck, bench.work, ngspice=bench.ngspice_name))
+    combined = benches.combine("swing", results)
+    bench.report(f"toggle: toggle/{corner}/dc swing bench, tree current {combined['tail_min']:.1f} "
+                 f"to {combined['tail_max']:.1f} uA")
+    return combined["tail_min"] / 1e3, combined["tail_max"] / 1e3
+
+
+def check_tail(tail_ma, bench_ma, tolerance=TAIL_TOLERANCE):
+    """Hold the toggle run's tree current against each bound of the swing bench's; return the worst error."""
+    if not finite(tail_ma) or tail_ma <= 0:
+        raise ToggleError(f"tree current {tail_ma!r} mA from the toggle run is not a positive number")
+    worst = 0.0
+    for bound in bench_ma:
+        if not finite(bound) or bound <= 0:
+            raise ToggleError(f"tree current {bound!r} mA from the swing bench is not a positive number")
+        error = abs(tail_ma - bound) / bound
+        if not error <= tolerance:
+            raise ToggleError(f"tree current {tail_ma:.4f} mA (cell current over {TAIL_UNITS:g}) is "
+                              f"{error:.1%} from the swing bench's {bound:.4f} mA (limit {tolerance:.0%})")
+        worst = max(worst, error)
+    return worst
+
+
+def lobe_swing_mv(times, q, q_n, start, end, hysteresis=HYSTERESIS_MV):
+    """Least peak of Q - Q_N over the whole half-periods of Q between START and END."""
+    lobes, peak, side = [], 0.0, 0
+    for moment, high, low in zip(times, q, q_n):
+        if not start <= moment <= end:
+            continue
+        difference = (high - low) * 1e3
+        here = 1 if difference >= hysteresis else -1 if difference <= -hysteresis else 0
+        if here and here != side:
+            if side:
+                lobes.append(peak)
+            peak, side = 0.0, here
+        if side:
+            peak = max(peak, side * difference)
+
+    # the first half-period began before START, and the last runs past END
+    whole = lobes[1:]
+    if not whole:
+        raise ToggleError(f"Q does not toggle between {start:.3e} and {end:.3e} s")
+    return min(whole), len(whole)
+
+
+def check_swing(point, tolerance=LOBE_TOLERANCE_MV):
+    """Hold the judge's least swing against the waveform's own half-periods; return the second figure."""
+    if not point.wave or len(point.edges) < 3:
+        raise ToggleError(f"{point.run}: no waveform kept for the swing check")
+    times, q, q_n = point.wave
+    second, count = lobe_swing_mv(times, q, q_n, point.edges[0], point.edges[-1])
+    if count != len(point.cycles):
+        raise ToggleError(f"{point.run}: {count} half-periods of Q against {len(point.cycles)} judged cycles")
+    first = point.least_swing_mv
+    if not (finite(first) and finite(second) and abs(first - second) <= tolerance):
+        raise ToggleError(f"{point.run}: least swing {first:.2f} mV from the judge, {second:.2f} mV from the "
+                          f"half-periods of Q (limit {tolerance:g} mV)")
+    return second
+
+
+def crossing_after(times, values, level, start, end, rising):
+    """First time in START to END at which the signal passes LEVEL in the given sense."""
+    for index in range(max(bisect_left(times, start), 1), len(times)):
+        if times[index - 1] > end:
+            break
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            return times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
+    return None
+
+
+def q_transitions(times, q, edges):
+    """Mean 20-80 % transition of the single-ended Q, rising and falling, between its levels at the clock edges."""
+    found = {True: [], False: []}
+    for index in range(len(edges) - 2):
+        start, end = edges[index], edges[index + 1]
+        before, after = value_at(times, q, start), value_at(times, q, end)
+        rising = after > before
+        low, high = (crossing_after(times, q, before + share * (after - before), start, end, rising)
+                     for share in (0.2, 0.8))
+        if low is None or high is None or abs(after - before) < HYSTERESIS_MV * 1e-3:
+            raise ToggleError(f"cycle {index}: Q does not pass from {before:.3f} to {after:.3f} V "
+                              "inside the clock period")
+        found[rising].append(high - low)
+    if not found[True] or not found[False]:
+        raise ToggleError("the Q transitions need Q to rise and to fall")
+    return {rising: sum(values) / len(values) for rising, values in found.items()}
+
+
+def liberty_q(path=LIBERTY, slew_ps=LIBERTY_SLEW_PS, load_ff=LIBERTY_LOAD_FF):
+    """Clock-to-Q delays and Q transitions in ps of the cell's CLK to Q arc at one table entry."""
+    try:
+        library = read_liberty(path)
+        cells = library.find("cell", CELL)
+        pins = cells[0].find("pin", "Q") if len(cells) == 1 else []
+        timings = [timing for timing in (pins[0].find("timing") if len(pins) == 1 else [])
+                   if timing.attributes.get("related_pin") == "CLK"
+                   and timing.attributes.get("timing_type") == "rising_edge"]
+        if len(timings) != 1:
+            raise ToggleError(f"{path}: no single rising_edge arc from CLK to Q of {CELL}")
+        figures = {}
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            tables = timings[0].find(name)
+            if len(tables) != 1:
+                raise ToggleError(f"{path}: {CELL} CLK to Q has {len(tables)} {name} tables")
+            figures[name] = table_entry(library, tables[0], slew_ps, load_ff, f"{path} {CELL} Q {name}")
+    except LibertyError as error:
+        raise ToggleError(str(error)) from None
+    return figures
+
+
+def check_liberty(clock_to_q_ps, transitions_ps, library, ratio=LIBERTY_RATIO):
+    """Hold clock-to-Q and each Q transition against the Liberty entry; return (label, toggle, Liberty) rows."""
+    # The rising and falling delays of the entry lie within 10 % of each other, so a swapped
+    # sense would not show in them; the transitions differ by more than the ratio and show it.
+    pairs = [("clock-to-Q", clock_to_q_ps, max(library["cell_rise"], library["cell_fall"])),
+             ("Q rising transition", transitions_ps[True], library["rise_transition"]),
+             ("Q falling transition", transitions_ps[False], library["fall_transition"])]
+    for label, measured, expected in pairs:
+        if not (finite(measured) and finite(expected) and measured > 0 and expected > 0):
+            raise ToggleError(f"{label}: {measured!r} ps from the toggle run or {expected!r} ps from "
+                              "the Liberty file is not a positive number")
+        if not 1 / ratio <= measured / expected <= ratio:
+            raise ToggleError(f"{label}: {measured:.2f} ps in the toggle run, {expected:.2f} ps in the "
+                              f"Liberty file, a ratio of {measured / expected:.3f} (limit {ratio:g})")
+    return pairs
+
+
+def second_methods(point, tail_range, library):
+    """Every second-method check of the reference point; return the text for the report."""
+    tail = point.supply_ma / TAIL_UNITS
+    tail_error = check_tail(tail, tail_range)
+    lobe = check_swing(point)
+    times, q, _ = point.wave
+    transitions = {rising: value * 1e12 for rising, value in q_transitions(times, q, point.edges).items()}
+    pairs = check_liberty(point.clock_to_q_ps, transitions, library)
+    lines = [
+        f"The tree current of {tail:.3f} mA, the cell current over {TAIL_UNITS:g}, is {tail_error:.1%} from "
+        f"the swing bench's {tail_range[0]:.3f} to {tail_range[1]:.3f} mA on the same netlist at tt "
+        f"(limit {TAIL_TOLERANCE:.0%}).",
+        f"The least swing of {point.least_swing_mv:.2f} mV is found again as {lobe:.2f} mV from the "
+        f"half-periods of Q - Q_N in the same waveform (limit {LOBE_TOLERANCE_MV:g} mV).",
+        f"Against the Liberty entry at {LIBERTY_SLEW_PS} ps and {LIBERTY_LOAD_FF} fF: " + ", ".join(
+            f"{label} {measured:.1f} ps against {expected:.1f} ps" for label, measured, expected in pairs) +
+        f" (limit a ratio of {LIBERTY_RATIO:g} either way).",
+    ]
+    return lines
 
 
 # table
@@ -479,7 +679,7 @@ def write_csv(table, path):
                              for key, value in row.items()})
 
 
-def write_rst(table, path, netlist, check):
+def write_rst(table, path, netlist, check, swing_min_mv, methods):
     lines = [".. Generated by characterize/toggle.py; do not edit by hand.", "",
              "Toggle rate", "===========", "",
              f"The toggle rate is measured on {CELL} wired as a divide-by-two, with Q_N fed back to D and Q to "
@@ -489,7 +689,7 @@ def write_rst(table, path, netlist, check):
              "(2.375 V, 125 C).", "",
              f"Every run lets the divider settle for {SETTLE} clock cycles and then judges the next {CYCLES} one "
              "by one. A cycle passes when Q - Q_N crosses zero exactly once in it, so that Q runs at half the "
-             f"clock rate, and when Q - Q_N then reaches at least {SWING_MIN_MV:.0f} mV, the lower bound of the "
+             f"clock rate, and when Q - Q_N then reaches at least {swing_min_mv:.0f} mV, the lower bound of the "
              "swing band. For a settled pair this difference equals the single-ended swing. A crossing counts "
              f"only when the difference passes from beyond -{HYSTERESIS_MV:.0f} mV to beyond "
              f"{HYSTERESIS_MV:.0f} mV or back, so that small disturbances near zero are not taken for toggles.", "",
@@ -521,6 +721,17 @@ def write_rst(table, path, netlist, check):
               "toggle rate a long way. Compare the swing with the pass mark before you rely on the toggle rate "
               "of a corner.", "",
               "Second estimate", "---------------", "", check, "",
+              "Second methods", "--------------", "",
+              "The figures that sign-off does not simulate again are each held against a second method at tt "
+              "on every run, and the run fails when one is outside its limit. The tree current comes from the "
+              f"swing bench of {CELL} (a DC run of every logic state), the least swing from the half-periods "
+              "of Q - Q_N in the waveform, found without the clock edges, and clock-to-Q from the committed "
+              f"typical Liberty file ({LIBERTY}). The Liberty entry is taken at {LIBERTY_SLEW_PS} ps and "
+              f"{LIBERTY_LOAD_FF} fF, while the divider's clock edges take {0.6 * EDGE / LOW_HZ * 1e12:.0f} ps "
+              "from 20 to 80% and Q carries two D inputs, so the limit is a ratio either way. The 20-80% "
+              "transitions of Q are held as well, because they differ between the two senses by more than "
+              "that ratio and so show a swapped rising and falling edge, which the delays alone cannot.", "",
+              ] + [f"* {line}" for line in methods] + ["",
               "Regenerating", "------------", "",
               "``make toggle`` repeats the runs and fails when any figure is more than "
               f"{RECORD_TOLERANCE:.0%} from doc/toggle.csv or comes from another netlist. ``make toggle-commit`` "
@@ -533,9 +744,17 @@ def compare_record(table, record_path, tolerance=RECORD_TOLERANCE):
     """Check every fresh figure against the committed table; return the count compared."""
     if not os.path.isfile(record_path):
         raise ToggleError(f"{record_path}: no committed table to compare with")
+
+    # read the record, refusing a figure that appears twice
     with open(record_path, newline="") as handle:
         lines = [line for line in handle if not line.startswith("#")]
-        recorded = {(row.get("corner"), row.get("figure")): row for row in csv.DictReader(lines)}
+    recorded = {}
+    for row in csv.DictReader(lines):
+        key = (row.get("corner"), row.get("figure"))
+        if key in recorded:
+            raise ToggleError(f"{record_path}: {key} appears twice")
+        recorded[key] = row
+
     compared = 0
     for row in table:
         key = (row["corner"], row["figure"])
@@ -548,7 +767,11 @@ def compare_record(table, record_path, tolerance=RECORD_TOLERANCE):
             old = float(recorded[key]["value"])
         except (KeyError, TypeError, ValueError):
             raise ToggleError(f"{record_path}: value of {key} is missing or not a number") from None
-        if abs(row["value"] - old) > tolerance * abs(old):
+        if not finite(old):
+            raise ToggleError(f"{record_path}: value of {key} is {old}, not a finite number")
+        if not finite(row["value"]):
+            raise ToggleError(f"{key}: this run gave {row['value']!r}, not a finite number")
+        if not abs(row["value"] - old) <= tolerance * abs(old):
             raise ToggleError(f"{key}: {row['value']:.3f} now, {old:.3f} committed (more than "
                               f"{tolerance:.0%} apart); rerun make toggle-commit")
         compared += 1
@@ -562,6 +785,9 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt ss")
     parser.add_argument("--work", default="build/toggle")
     parser.add_argument("--record", default="doc/toggle.csv")
+    parser.add_argument("--liberty", default=LIBERTY)
+    parser.add_argument("--limits", default=limits.LIMITS_FILE)
+    parser.add_argument("--schematic", default=f"cells/{CELL}.cdl")
     parser.add_argument("--workers", type=int, default=MAX_RUNS)
     args = parser.parse_args(argv)
 
@@ -580,19 +806,24 @@ def main(argv=None):
         for path in (args.netlist, args.bias):
             if not os.path.isfile(path):
                 raise ToggleError(f"{path} is missing; run make extract first")
+        swing_min_mv = limits.band(args.limits)[0] * 1e3
+        library = liberty_q(args.liberty)
         print(f"toggle: {CELL} from {args.netlist}, corners {corners}, {STEPS} steps from "
-              f"{LOW_HZ / 1e9:g} to {HIGH_HZ / 1e9:g} GHz, {workers} runs at once")
+              f"{LOW_HZ / 1e9:g} to {HIGH_HZ / 1e9:g} GHz, pass mark {swing_min_mv:g} mV, {workers} runs at once")
 
-        # search each corner and sweep tt, each a chain of runs sharing the ngspice slots
-        bench = Bench(args.netlist, args.bias, args.work, threading.BoundedSemaphore(workers))
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1 + 2 * len(corners)) as pool:
+        # search each corner, sweep tt and run the swing bench, each a chain of runs sharing the ngspice slots
+        bench = Bench(args.netlist, args.bias, args.work, threading.BoundedSemaphore(workers), swing_min_mv,
+                      schematic=args.schematic)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2 + 2 * len(corners)) as pool:
             swept = pool.submit(sweep, bench)
+            direct = pool.submit(dc_tail, bench)
             searches = {(corner, logic): pool.submit(search, bench, corner, logic)
                         for logic in (False, True) for corner in corners}
             results = {corner: searches[corner, False].result() for corner in corners}
             for corner in corners:
                 results[corner]["logic"] = searches[corner, True].result()["passing"]
             sweep_result = swept.result()
+            tail_range = direct.result()
 
         # compare the search with the sweep at tt
         found = results["tt"]["passing"]
@@ -606,15 +837,22 @@ def main(argv=None):
                  f"beyond {SWEEP_TOLERANCE:g} either way, which a factor of two in the search cannot pass.")
         print(f"toggle: {check}")
 
+        # hold the figures that sign-off does not simulate against their second methods
+        methods = second_methods(results["tt"]["reference"], tail_range, library)
+        for corner in corners:
+            check_swing(results[corner]["passing"])
+        for line in methods:
+            print(f"toggle: {line}")
+
         table = rows(results, sweep_result, args.netlist)
         os.makedirs(args.work, exist_ok=True)
         write_csv(table, os.path.join(args.work, "toggle.csv"))
-        write_rst(table, os.path.join(args.work, "toggle.rst"), args.netlist, check)
+        write_rst(table, os.path.join(args.work, "toggle.rst"), args.netlist, check, swing_min_mv, methods)
         print(f"toggle: wrote {args.work}/toggle.csv and toggle.rst")
         if args.record != "none":
             compared = compare_record(table, args.record)
             print(f"toggle: {compared} figures agree with {args.record} within {RECORD_TOLERANCE:.0%}")
-    except (ToggleError, ngspice.NgspiceError) as error:
+    except (ToggleError, ngspice.NgspiceError, limits.LimitsError, cdl.CdlError, benches.BenchError) as error:
         print(f"toggle: {error}", file=sys.stderr)
         return 1
     print(f"toggle: done in {time.monotonic() - started:.0f} s")
