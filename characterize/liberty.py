@@ -57,7 +57,7 @@ CONSTRAINT_EDGE = 300e-12
 RUN_AFTER = 200e-12
 RUN_PER_FF = 5e-12
 CHARGE_AFTER = 200e-12
-# time points per analysis; the longest stimulus, about 1.5 ns, needs some 2000 at MAX_STEP
+# time points per analysis, well above the 500 at MAX_STEP of the longest stimulus (about 1 ns) and its edges
 MAX_POINTS = 20000
 MAX_WORKERS = 6
 

@@ -608,24 +608,20 @@ def check_liberty(clock_to_q_ps, transitions_ps, library, ratio=LIBERTY_RATIO):
 
 
 def second_methods(point, tail_range, library):
-    """Every second-method check of the reference point; return the text for the report."""
+    """Every second-method check of the reference point; return (figure, run, second method, limit) rows."""
     tail = point.supply_ma / TAIL_UNITS
-    tail_error = check_tail(tail, tail_range)
+    check_tail(tail, tail_range)
     lobe = check_swing(point)
     times, q, _ = point.wave
     transitions = {rising: value * 1e12 for rising, value in q_transitions(times, q, point.edges).items()}
     pairs = check_liberty(point.clock_to_q_ps, transitions, library)
-    lines = [
-        f"The tree current of {tail:.3f} mA, the cell current over {TAIL_UNITS:g}, is {tail_error:.1%} from "
-        f"the swing bench's {tail_range[0]:.3f} to {tail_range[1]:.3f} mA on the same netlist at tt "
-        f"(limit {TAIL_TOLERANCE:.0%}).",
-        f"The least swing of {point.least_swing_mv:.2f} mV is found again as {lobe:.2f} mV from the "
-        f"half-periods of Q - Q_N in the same waveform (limit {LOBE_TOLERANCE_MV:g} mV).",
-        f"Against the Liberty entry at {LIBERTY_SLEW_PS} ps and {LIBERTY_LOAD_FF} fF: " + ", ".join(
-            f"{label} {measured:.1f} ps against {expected:.1f} ps" for label, measured, expected in pairs) +
-        f" (limit a ratio of {LIBERTY_RATIO:g} either way).",
-    ]
-    return lines
+    found = [("tree current", f"{tail:.3f} mA", f"{tail_range[0]:.3f} to {tail_range[1]:.3f} mA, swing bench",
+              f"{TAIL_TOLERANCE:.0%} of each"),
+             ("least swing", f"{point.least_swing_mv:.2f} mV", f"{lobe:.2f} mV, half-periods of Q - Q_N",
+              f"{LOBE_TOLERANCE_MV:g} mV")]
+    found += [(label, f"{measured:.1f} ps", f"{expected:.1f} ps, Liberty", f"ratio {LIBERTY_RATIO:g}")
+              for label, measured, expected in pairs]
+    return found
 
 
 # table
@@ -730,8 +726,12 @@ def write_rst(table, path, netlist, check, swing_min_mv, methods):
               f"{LIBERTY_LOAD_FF} fF, while the divider's clock edges take {0.6 * EDGE / LOW_HZ * 1e12:.0f} ps "
               "from 20 to 80% and Q carries two D inputs, so the limit is a ratio either way. The 20-80% "
               "transitions of Q are held as well, because they differ between the two senses by more than "
-              "that ratio and so show a swapped rising and falling edge, which the delays alone cannot.", "",
-              ] + [f"* {line}" for line in methods] + ["",
+              "that ratio and so show a swapped rising and falling edge, which the delays alone cannot. "
+              "The swing check also runs on the run at the toggle rate of each corner.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - figure", "     - toggle run", "     - second method", "     - limit",
+              ] + [line for figure, measured, second, limit in methods
+                   for line in (f"   * - {figure}", f"     - {measured}", f"     - {second}", f"     - {limit}")] + ["",
               "Regenerating", "------------", "",
               "``make toggle`` repeats the runs and fails when any figure is more than "
               f"{RECORD_TOLERANCE:.0%} from doc/toggle.csv or comes from another netlist. ``make toggle-commit`` "
@@ -841,8 +841,8 @@ def main(argv=None):
         methods = second_methods(results["tt"]["reference"], tail_range, library)
         for corner in corners:
             check_swing(results[corner]["passing"])
-        for line in methods:
-            print(f"toggle: {line}")
+        for figure, measured, second, limit in methods:
+            print(f"toggle: {figure} {measured} against {second} (limit {limit})")
 
         table = rows(results, sweep_result, args.netlist)
         os.makedirs(args.work, exist_ok=True)
