@@ -182,7 +182,7 @@ def copy_deck(kind, cell, schematic, copy):
     return "\n".join([CONVERGENCE] + _sources() + body), "\n".join(control)
 
 
-def decks(kind, cell, schematic, header, netlists, timeout=600):
+def decks(kind, cell, schematic, header, netlists):
     """Runner decks for every copy of one bench, with the header's models and the netlists."""
     includes = [f".include {os.path.abspath(path)}" for path in netlists]
     result = []
@@ -190,7 +190,7 @@ def decks(kind, cell, schematic, header, netlists, timeout=600):
         circuit, control = copy_deck(kind, cell, schematic, copy)
         result.append(ngspice.Deck(name=f"{kind}_{cell}/copy{index}",
                                    circuit="\n".join([header.rstrip()] + includes) + "\n" + circuit,
-                                   control=control, figures=tuple(FIGURES[kind]), timeout=timeout))
+                                   control=control, figures=tuple(FIGURES[kind])))
     return result
 
 

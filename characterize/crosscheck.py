@@ -336,7 +336,7 @@ def operating_point_deck(name, cell, point, copies):
     for start in range(0, len(names), 8):
         control.append("print " + " ".join(names[start:start + 8]))
     deck = ngspice.Deck(name=name, circuit="\n".join(lines), control="\n".join(control),
-                        figures=tuple(names), timeout=120)
+                        figures=tuple(names))
     return deck, probes, layout
 
 
@@ -411,7 +411,7 @@ def own_enable_capacitance(work, cell, point):
                     f"print c{index}"]
         names.append(f"c{index}")
     deck = ngspice.Deck(name=f"crosscheck/enable_{cell}", circuit="\n".join(lines),
-                        control="\n".join(control), figures=tuple(names), timeout=120)
+                        control="\n".join(control), figures=tuple(names))
     figures = ngspice.run(deck, work)
     return simpson([figures[name] for name in names], EN_STEP)
 

@@ -351,7 +351,7 @@ BUFFER_CONNECTIONS = {"a": "a", "a_n": "a_n", "en": "en", "en_n": "en_n", "vbias
                       "vcas": "vcas", "z": "z", "z_n": "z_n", "vcc": "vcc", "vee": "0"}
 
 
-def buffer_deck(name, corner, temperature, supply, netlist, timeout):
+def buffer_deck(name, corner, temperature, supply, netlist):
     text = Path(netlist).read_text()
     tree = buffer_tree(text, "xbuf", BUFFER_CONNECTIONS)
     ports, _ = parse_subckt(text, "sf_buf_1")
@@ -371,7 +371,7 @@ def buffer_deck(name, corner, temperature, supply, netlist, timeout):
         "xbuf " + " ".join(BUFFER_CONNECTIONS[port] for port in ports) + " sf_buf_1",
     ])
     deck = Deck(name=name, circuit=circuit, control=probe_control(expressions),
-                figures=tuple(expressions), timeout=timeout)
+                figures=tuple(expressions))
     return deck, tree, voltages
 
 
@@ -460,7 +460,7 @@ def tree_differences(tree_text, cell_text):
     return differences
 
 
-def latch_deck(name, corner, temperature, supply, phase, timeout):
+def latch_deck(name, corner, temperature, supply, phase):
     tree = latch_tree()
     voltages, expressions = tree_probes(tree)
     expressions.update(v_vbias="v(vbias)", v_vcas="v(vcas)")
@@ -482,13 +482,13 @@ def latch_deck(name, corner, temperature, supply, phase, timeout):
         "xlatch d d_n hold hold_n clk clk_n q q_n vbias vcas vcc 0 latch_tree",
     ])
     deck = Deck(name=name, circuit=circuit, control=probe_control(expressions),
-                figures=tuple(expressions), timeout=timeout)
+                figures=tuple(expressions))
     return deck, tree, voltages
 
 
 # single devices
 
-def vbe_deck(name, corner, temperature, timeout):
+def vbe_deck(name, corner, temperature):
     circuit = "\n".join(ngspice.model_lines(corner) + [
         f".temp {temperature}",
         f"iin 0 b {TAIL_CURRENT}",
@@ -503,10 +503,10 @@ def vbe_deck(name, corner, temperature, timeout):
         "print vbe ic heating",
     ])
     return Deck(name=name, circuit=circuit, control=control,
-                figures=("vbe", "ic", "heating"), timeout=timeout)
+                figures=("vbe", "ic", "heating"))
 
 
-def switch_deck(name, corner, temperature, timeout):
+def switch_deck(name, corner, temperature):
     supply = PLAN_SUPPLY
     circuit = "\n".join(ngspice.model_lines(corner) + [
         f".temp {temperature}",
@@ -531,10 +531,10 @@ def switch_deck(name, corner, temperature, timeout):
         "meas dc total_current find total at=0.2",
     ])
     return Deck(name=name, circuit=circuit, control=control,
-                figures=("full_switch", "total_current"), timeout=timeout)
+                figures=("full_switch", "total_current"))
 
 
-def saturation_deck(name, corner, temperature, timeout, vbc_limit):
+def saturation_deck(name, corner, temperature, vbc_limit):
     # The base current of each device is trimmed by a fixed number of passes
     # so that IC is 0.5 mA at VBC = 0, then VBC is swept with that current held.
     devices = (("heated", ""), ("isothermal", " selft=0"))
@@ -568,7 +568,7 @@ def saturation_deck(name, corner, temperature, timeout, vbc_limit):
         figures += [f"vbc_{label}", f"vbe_{label}", f"ratio_limit_{label}",
                     f"substrate_{label}"]
     return Deck(name=name, circuit="\n".join(circuit), control="\n".join(control),
-                figures=tuple(figures), timeout=timeout)
+                figures=tuple(figures))
 
 
 # derived figures
@@ -614,31 +614,28 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def build_decks(netlist, timeout, spec):
+def build_decks(netlist, spec):
     decks = []
     studies = {}
     for corner in CORNERS:
         for temperature in TEMPERATURES:
-            decks.append(vbe_deck(f"headroom/vbe/{corner}/{temperature}", corner, temperature,
-                                  timeout))
+            decks.append(vbe_deck(f"headroom/vbe/{corner}/{temperature}", corner, temperature))
             decks.append(switch_deck(f"headroom/switch/{corner}/{temperature}", corner,
-                                     temperature, timeout))
+                                     temperature))
             decks.append(saturation_deck(f"headroom/saturation/{corner}/{temperature}", corner,
-                                         temperature, timeout, spec.vbc))
+                                         temperature, spec.vbc))
     points = [(corner, supply) for corner in CORNERS for supply in SUPPLIES]
     for corner, supply in points:
         for temperature in TEMPERATURES:
             name = f"headroom/buffer/{corner}/{supply}/{temperature}"
-            deck, tree, voltages = buffer_deck(name, corner, temperature, supply, netlist,
-                                               timeout)
+            deck, tree, voltages = buffer_deck(name, corner, temperature, supply, netlist)
             decks.append(deck)
             studies[name] = (tree, voltages, EXTRACTED)
     for corner, supply in points + [("tt", PLAN_SUPPLY)]:
         for temperature in TEMPERATURES:
             for phase in PHASES:
                 name = f"headroom/latch/{corner}/{supply}/{temperature}/{phase}"
-                deck, tree, voltages = latch_deck(name, corner, temperature, supply, phase,
-                                                  timeout)
+                deck, tree, voltages = latch_deck(name, corner, temperature, supply, phase)
                 decks.append(deck)
                 studies[name] = (tree, voltages, SCHEMATIC)
     return decks, studies
@@ -787,7 +784,6 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc" / "headroom_data.csv"))
     parser.add_argument("--work", default=str(ROOT / "build" / "headroom"))
     parser.add_argument("--workers", type=int, default=ngspice.default_workers())
-    parser.add_argument("--timeout", type=int, default=120, help="seconds per ngspice run")
     parser.add_argument("--netlist", default=str(EXTRACTED_BUFFER))
     parser.add_argument("--no-extract", action="store_true",
                         help="use the extracted netlist as it is")
@@ -820,7 +816,7 @@ def main(argv=None):
             print(f"headroom: {label}: {value}", flush=True)
 
         # run every deck
-        decks, studies = build_decks(args.netlist, args.timeout, spec)
+        decks, studies = build_decks(args.netlist, spec)
         print(f"headroom: {len(decks)} runs on {args.workers} workers", flush=True)
         results = ngspice.run_many(decks, args.work, workers=args.workers,
                                    report=lambda line: print(line, flush=True))

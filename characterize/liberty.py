@@ -60,7 +60,8 @@ RUN_AFTER = 200e-12
 RUN_PER_FF = 5e-12
 CHARGE_AFTER = 200e-12
 HIDDEN_AFTER = 2e-9
-TIMEOUT = 300
+# time points per analysis, well above the 1150 at MAX_STEP of the longest stimulus (2.3 ns) and its edges
+MAX_POINTS = 20000
 MAX_WORKERS = 6
 
 NOMINAL = NOMINAL_SLEW_PS * 1e-12
@@ -370,7 +371,7 @@ def rest_deck(bench, name, stimulus):
     control = [f"tran 1p {stimulus.end:.6e} 0 {MAX_STEP:.3e}", "set wr_singlescale", "set wr_vecnames",
                f"wrdata wave0.txt {vectors}", "wrnodev rest.ic", "let points0 = length(time)", "print points0"]
     return ngspice.Deck(name=name, circuit="\n".join(lines), control="\n".join(control),
-                        figures=("points0",), timeout=TIMEOUT)
+                        figures=("points0",), points=MAX_POINTS)
 
 
 def read_rest(path):
@@ -424,7 +425,7 @@ def deck(bench, name, stimuli, rest):
                     f"print points{number}",
                     "destroy all"]
     return ngspice.Deck(name=name, circuit="\n".join(lines), control="\n".join(control),
-                        figures=tuple(f"points{number}" for number in range(len(stimuli))), timeout=TIMEOUT)
+                        figures=tuple(f"points{number}" for number in range(len(stimuli))), points=MAX_POINTS)
 
 
 # waveforms
@@ -1390,7 +1391,7 @@ def bias_deck(corner, fixture_netlist):
     ]
     control = "op\nlet power = -v(vcc) * i(vvcc)\nprint power"
     return ngspice.Deck(name=f"{corner.name}/{BIAS_CELL}/power", circuit="\n".join(lines), control=control,
-                        figures=("power",), timeout=TIMEOUT)
+                        figures=("power",), points=MAX_POINTS)
 
 
 def rest_states(starts, extra, work, workers, report):

@@ -258,7 +258,7 @@ def test_collector_current_just_past_tolerance_fails():
 
 def test_collect_with_a_missing_figure_fails():
     print("check: a run result without a figure its deck asked for fails")
-    deck = headroom.vbe_deck("headroom/vbe/tt/27", "tt", 27, 30)
+    deck = headroom.vbe_deck("headroom/vbe/tt/27", "tt", 27)
     with pytest.raises(StudyError):
         headroom.collect([deck], {}, {deck.name: {"vbe": 0.84, "ic": 0.5e-3}}, SPEC)
 
@@ -268,10 +268,10 @@ def test_collect_derives_the_band(hot, status):
     print(f"check: a 99:1 input of {hot} V at ss and 125 C gives a lower bound that is a {status}")
     decks, results = [], {}
     for corner, switch, saturation in (("tt", 0.180, 0.48), ("ss", hot, 0.49)):
-        switch_deck = headroom.switch_deck(f"headroom/switch/{corner}/125", corner, 125, 30)
+        switch_deck = headroom.switch_deck(f"headroom/switch/{corner}/125", corner, 125)
         results[switch_deck.name] = {"full_switch": switch, "total_current": 0.5e-3}
         saturation_deck = headroom.saturation_deck(f"headroom/saturation/{corner}/125",
-                                                   corner, 125, 30, SPEC.vbc)
+                                                   corner, 125, SPEC.vbc)
         figures = {name: 1.0 for name in saturation_deck.figures}
         figures.update(start_heated=0.5e-3, start_isothermal=0.5e-3,
                        vbc_heated=saturation + 0.04, vbc_isothermal=saturation,
@@ -343,7 +343,7 @@ def test_study_deck_with_bad_ngspice_output_fails(tmp_path, monkeypatch, body, k
     print(f"check: a study deck whose ngspice output is bad raises {kind}")
     bin_folder = fake_ngspice(tmp_path / "bin", body)
     monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
-    deck = headroom.vbe_deck("headroom/vbe/tt/27", "tt", 27, 30)
+    deck = headroom.vbe_deck("headroom/vbe/tt/27", "tt", 27)
     with pytest.raises(NgspiceError) as caught:
         ngspice.run(deck, tmp_path / "work")
     print(f"  raised {caught.value.kind}: {caught.value}")
