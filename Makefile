@@ -7,10 +7,11 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/slipflop.toml
 CELLS := sf_buf_1 sf_lat_1 sf_dff_1 sf_bias
 BUILD := build
+JOBS ?= $(shell nproc)
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all views gds lef lef-commit extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom signoff test clean
+.PHONY: all views gds lef lef-commit extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom cases crosscheck checks signoff test clean
 
 all: views signoff
 
@@ -73,6 +74,18 @@ toggle-commit: extract $(VENV)/ready
 
 headroom: $(VENV)/ready
 	$(PYTHON) -m characterize.headroom --workers 6
+
+# the second review's first case must still reproduce on the extracted buffer
+cases: extract $(VENV)/ready
+	$(PYTHON) -m characterize.cases --workers 2
+
+# second methods for the bench figures that signoff does not measure itself
+crosscheck: extract $(VENV)/ready
+	$(PYTHON) -m characterize.crosscheck
+
+# the project's own checks beside signoff, as CI runs them
+checks: cases crosscheck toggle
+	$(MAKE) temperature POINTS="27 125"
 
 signoff: gds lef extract lib verilog
 	signoff run $(CONFIG)
