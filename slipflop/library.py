@@ -90,7 +90,25 @@ def build(name, params=None):
         columns(width)
     except (TemplateError, DeviceError) as error:
         raise CellError(f"{name}: {error}") from error
+    own_subcell_names(layout, cell)
     return layout
+
+
+def own_subcell_names(layout, top):
+    """Prefix every sub-cell with the top cell's name.
+
+    The kit's PCell variants come out as ptap1, nmos, nmos$1 and so on in every
+    cell, with contents that differ from cell to cell. A block that streams in
+    several cells' GDS would merge the equal names into one, so each is renamed.
+    """
+    taken = {cell.name for cell in layout.each_cell()}
+    for index in top.called_cells():
+        sub = layout.cell(index)
+        name = f"{top.name}_{sub.name.replace('$', '_')}"
+        if name in taken:
+            raise CellError(f"{top.name}: sub-cell name {name} is taken twice")
+        taken.add(name)
+        sub.name = name
 
 
 def write(layout, path):
