@@ -17,6 +17,8 @@ GENERATOR = "characterize/liberty.py"
 LIBRARY = "slipflop"
 CELL_ORDER = ("sf_buf_1", "sf_lat_1", "sf_dff_1", "sf_bias")
 BIAS_CELL = "sf_bias"
+BIAS_PINS = ("VBIAS", "VCAS")
+SUPPLIES = {"VCC": "primary_power", "VEE": "primary_ground"}
 
 # Thresholds are shares of each pin's own swing: an input's from VCC - 0.30 V to VCC, an
 # output's from its settled level before the edge to its settled level after it.
@@ -43,6 +45,9 @@ BETWEEN_PCT = 5.0
 BETWEEN_PS = 2.0
 MIN_POINTS = 20
 ENABLE_STEP = 0.1
+BIAS_STEP = 0.02
+BIAS_SETTLE = 10e-9
+BIAS_SETTLED = 0.02
 
 # constraint searches, offsets in seconds
 SEARCH_RANGE = (-40e-12, 60e-12)
@@ -94,6 +99,7 @@ class Stimulus:
     load: float = NOMINAL_LOAD_FF * 1e-15
     stored: dict = field(default_factory=dict)
     steps: dict = field(default_factory=dict)
+    probes: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -319,7 +325,8 @@ def circuit_lines(bench, stimulus):
         f".include {bench.fixture_netlist.resolve()}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
-        "xdut " + " ".join(port.lower() for port in bench.ports) + f" {bench.cell}",
+        "xdut " + " ".join(f"{port.lower()}_pin" if port in stimulus.probes else port.lower()
+                           for port in bench.ports) + f" {bench.cell}",
         f"vvcc vcc 0 {corner.vdd:g}",
         "vvee vee 0 0",
     ]
@@ -330,6 +337,8 @@ def circuit_lines(bench, stimulus):
     outputs = [pin for pair in roles["outputs"] for pin in pair]
     for pin in outputs:
         lines.append(f"c{pin.lower()} {pin.lower()} 0 {stimulus.load:.6e}")
+    for pin, points in stimulus.probes.items():
+        lines.append(f"vprobe_{pin.lower()} {pin.lower()}_pin {pin.lower()} pwl({points_text(points)})")
     fixture_nodes = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", bench.fixture.upper()))
     loose = [port for port in bench.ports
              if port not in {"VCC", "VEE", *sources, *outputs} and port.upper() not in fixture_nodes]
@@ -338,6 +347,7 @@ def circuit_lines(bench, stimulus):
     lines.append(".option method=gear")
     vectors = [f"v({pin.lower()})" for pin in sources] + ["v(vcc)"] + [f"v({pin.lower()})" for pin in outputs]
     vectors += ["i(vvcc)"] + [f"i(v{pin.lower()})" for pin in sources]
+    vectors += [f"i(vprobe_{pin.lower()})" for pin in stimulus.probes]
     return lines, " ".join(vectors)
 
 
@@ -798,6 +808,51 @@ def enable_measure(pin, first, second, half, label):
     return measure
 
 
+def bias_runs(bench):
+    """A small step on each bias pin of the cell, from a source in series with the pin.
+
+    sf_bias holds VBIAS and VCAS in the fixture, so the step goes on a source between the fixture's
+    net and the cell's pin. Its current is the cell's own pin charge, without sf_bias's output
+    capacitance, and the cell stays at the bias it runs at. A step on the fixture's net would have
+    to override sf_bias and would count the reference's own capacitance as well. The mirror gates
+    charge through the EN switch, which is barely on at the VBIAS level, so the window is long.
+    """
+    roles = logic_roles(bench.cell)
+    batches, runs = [], []
+    half = ramp(NOMINAL) / 2
+    first = LEAD + half
+    second = first + half + BIAS_SETTLE + half
+    points = [(0.0, 0.0), (first - half, 0.0), (first + half, BIAS_STEP),
+              (second - half, BIAS_STEP), (second + half, 0.0)]
+    for pin in BIAS_PINS:
+        pairs = {name: (True, []) for name in true_inputs(roles)}
+        stored = {bit: 1 for bit in roles.get("stored", {})}
+        name = f"{bench.corner.name}/{bench.cell}/capacitance_{pin}"
+        batches.append(Batch(bench, name, [Stimulus(pairs, end=second + half + BIAS_SETTLE, stored=stored,
+                                                    probes={pin: points})]))
+        runs.append(Run((bench.corner.name, bench.cell, "bias", pin), name, 0,
+                        bias_measure(pin, first, second, half, name)))
+    return batches, runs
+
+
+def bias_measure(pin, first, second, half, label):
+    def measure(wave):
+        source = f"vprobe_{pin.lower()}"
+        current = column(wave, f"i({source})")
+        values = []
+        for edge in (first, second):
+            start, end = edge - half, edge + half + BIAS_SETTLE
+            peak = max(abs(value) for value in window(wave.time, current, start, end))
+            left = abs(value_at(wave.time, current, end))
+            if not peak or left > BIAS_SETTLED * peak:
+                raise CharacterisationError(f"{label}: {pin} current still {left * 1e6:.3g} uA "
+                                            f"{BIAS_SETTLE * 1e9:g} ns after the step, against a peak of "
+                                            f"{peak * 1e6:.3g} uA")
+            values.append(abs(charge(wave, source, edge, start, end, f"{label}: {pin}")) / BIAS_STEP)
+        return {"capacitance": max(values)}
+    return measure
+
+
 REST_TIME = 300e-12
 
 
@@ -1202,6 +1257,8 @@ def library_header(corner, sources):
         "",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
+        f"  voltage_map (VCC, {corner.vdd:g});",
+        "  voltage_map (VEE, 0);",
         '  time_unit : "1ps";',
         '  voltage_unit : "1V";',
         '  current_unit : "1uA";',
@@ -1309,6 +1366,8 @@ def cell_lines(timing):
     elif timing.get("storage") == "flop":
         lines += ["    ff (IQ, IQN) {", f'      next_state : "{timing["data"]}";',
                   f'      clocked_on : "{timing["clock"]}";', "    }"]
+    for supply, kind in SUPPLIES.items():
+        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};", f"      pg_type : {kind};", "    }"]
     for pin, direction in timing["pins"]:
         lines += pin_lines(timing, pin, direction)
     return lines + ["  }"]
@@ -1324,9 +1383,9 @@ def library_text(corner, timings, sources):
 # characterisation
 
 def logic_pins(ports, roles):
-    inputs = [pin for pair in roles["inputs"] for pin in pair] + list(roles["enable"])
+    inputs = [pin for pair in roles["inputs"] for pin in pair] + list(roles["enable"]) + list(BIAS_PINS)
     outputs = [pin for pair in roles["outputs"] for pin in pair]
-    missing = [pin for pin in inputs + outputs if pin not in ports]
+    missing = [pin for pin in inputs + outputs + list(SUPPLIES) if pin not in ports]
     if missing:
         raise CharacterisationError(f"the netlist has no port {', '.join(missing)}")
     return [(port, "input" if port in inputs else "output") for port in ports if port in inputs + outputs]
@@ -1354,8 +1413,8 @@ def cell_timing(results, found, corner, cell, ports, area, between):
                                         f"{len(misses)} points between the grid miss by more than "
                                         f"{BETWEEN_PCT:g} % and {BETWEEN_PS:g} ps: {listed}")
     capacitance = capacitances(results, prefix, roles)
-    for pin in roles["enable"]:
-        value = results[prefix + ("enable", pin)]["capacitance"] * 1e15
+    for pin in roles["enable"] + BIAS_PINS:
+        value = results[prefix + ("enable" if pin in roles["enable"] else "bias", pin)]["capacitance"] * 1e15
         if value <= 0:
             raise CharacterisationError(f"{corner.name}/{cell}: no positive capacitance for {pin}")
         capacitance[pin] = (value, value)
@@ -1397,7 +1456,7 @@ def characterise(cells, corners, netlists, fixture_netlist, fixture_of, lef, wor
             families, _ = arc_plan(cell)
             parts = [family_runs(bench, family, SLEWS_PS, LOADS_FF, corner.name in between)
                      for family in families.values()]
-            parts += [hidden_runs(bench), capacitance_runs(bench), enable_runs(bench)]
+            parts += [hidden_runs(bench), capacitance_runs(bench), enable_runs(bench), bias_runs(bench)]
             for part_batches, part_runs in parts:
                 batches += part_batches
                 runs += part_runs

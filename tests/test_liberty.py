@@ -1,5 +1,6 @@
 # Liberty characteriser
 
+import math
 import os
 from pathlib import Path
 
@@ -470,3 +471,105 @@ def test_too_many_workers_are_refused(tmp_path, capsys):
     arguments[arguments.index("--workers") + 1] = str(liberty.MAX_WORKERS + 1)
     assert liberty.main(arguments) == 1
     assert "ngspice runs at once" in capsys.readouterr().err
+
+
+# bias and supply pins
+
+def bias_wave(tmp_path, first_fc, second_fc, left_share=0.0):
+    """Probe current of a step up and a step down, each a decaying pulse carrying the given charge."""
+    half = liberty.ramp(liberty.NOMINAL) / 2
+    first = liberty.LEAD + half
+    second = first + half + liberty.BIAS_SETTLE + half
+    end = second + half + liberty.BIAS_SETTLE
+    times = grid(end, 5e-12)
+    tau = liberty.BIAS_SETTLE / 20
+    current = []
+    for when in times:
+        value = 0.0
+        for edge, charge in ((first, first_fc), (second, -second_fc)):
+            if when >= edge:
+                value -= charge * 1e-15 / tau * math.exp(-(when - edge) / tau)
+        current.append(value)
+
+    # a current that is left at the end of a window
+    for edge, charge in ((first, first_fc), (second, -second_fc)):
+        stop = edge + half + liberty.BIAS_SETTLE
+        peak = charge * 1e-15 / tau
+        current = [value - left_share * peak if stop - 400e-12 <= when <= stop + 5e-12 else value
+                   for when, value in zip(times, current)]
+    return wave(tmp_path / "w.txt", {"time": times, "i(vprobe_vbias)": current}), first, second, half
+
+
+@pytest.mark.parametrize("first_fc, second_fc", [(1.0, 0.8), (0.8, 1.0)])
+def test_bias_capacitance_takes_the_larger_step(tmp_path, first_fc, second_fc):
+    print(f"check: steps carrying {first_fc} and {second_fc} fC over {liberty.BIAS_STEP * 1e3:g} mV read as the larger")
+    read, first, second, half = bias_wave(tmp_path, first_fc, second_fc)
+    measured = liberty.bias_measure("VBIAS", first, second, half, "bias")(read)
+    assert measured["capacitance"] == pytest.approx(1e-15 / liberty.BIAS_STEP, rel=0.01)
+
+
+@pytest.mark.parametrize("share, fails", [(0.018, False), (0.022, True)])
+def test_bias_current_left_just_past_the_limit(tmp_path, share, fails):
+    print(f"check: a probe current still at {share * 100:g} % of its peak at the end "
+          f"{'fails' if fails else 'passes'} against {liberty.BIAS_SETTLED * 100:g} %")
+    read, first, second, half = bias_wave(tmp_path, 1.0, 1.0, left_share=share)
+    measure = liberty.bias_measure("VBIAS", first, second, half, "bias")
+    if fails:
+        with pytest.raises(CharacterisationError, match="current still"):
+            measure(read)
+    else:
+        assert measure(read)["capacitance"] > 0
+
+
+def test_bias_probe_missing_fails(tmp_path):
+    print("check: a waveform without the probe current fails")
+    read, first, second, half = bias_wave(tmp_path, 1.0, 1.0)
+    read.columns["i(vprobe_vcas)"] = read.columns.pop("i(vprobe_vbias)")
+    with pytest.raises(CharacterisationError, match="vprobe_vbias"):
+        liberty.bias_measure("VBIAS", first, second, half, "bias")(read)
+
+
+def test_bias_step_goes_on_a_source_in_series_with_the_pin(tmp_path):
+    print("check: the cell's VBIAS port sits behind a probe source on the fixture's net, and VCAS stays on it")
+    bench = Bench("sf_buf_1", TT, tmp_path / "sf_buf_1.spice", tmp_path / "sf_bias.spice",
+                  "xbias VBIAS VCAS vcc_bias VEE sf_bias",
+                  ("A", "A_N", "EN", "EN_N", "VBIAS", "VCAS", "Z", "Z_N", "VCC", "VEE"))
+    batches, runs = liberty.bias_runs(bench)
+    assert [run.key[2:] for run in runs] == [("bias", "VBIAS"), ("bias", "VCAS")]
+    lines, vectors = liberty.circuit_lines(bench, batches[0].stimuli[0])
+    assert "xdut a a_n en en_n vbias_pin vcas z z_n vcc vee sf_buf_1" in lines
+    probe, = [line for line in lines if line.startswith("vprobe_")]
+    assert probe.startswith("vprobe_vbias vbias_pin vbias pwl(")
+    assert "i(vprobe_vbias)" in vectors.split()
+    print("check: the probe steps by the stated amount and returns")
+    levels = [float(value) for value in probe.split("pwl(")[1].rstrip(")").split()[1::2]]
+    assert levels == [0, 0, liberty.BIAS_STEP, liberty.BIAS_STEP, 0]
+
+
+@pytest.mark.parametrize("missing", ["VBIAS", "VCAS", "VCC", "VEE"])
+def test_netlist_without_a_bias_or_supply_port_fails(missing):
+    print(f"check: a netlist of sf_buf_1 without {missing} fails")
+    ports = [port for port in ("A", "A_N", "EN", "EN_N", "VBIAS", "VCAS", "Z", "Z_N", "VCC", "VEE")
+             if port != missing]
+    with pytest.raises(CharacterisationError, match=missing):
+        liberty.logic_pins(ports, liberty.logic_roles("sf_buf_1"))
+
+
+def test_bias_and_supply_pins_in_the_liberty(tmp_path):
+    print("check: VBIAS and VCAS are inputs with their capacitance, VCC and VEE pg_pins on a voltage_map")
+    ports = ("A", "A_N", "EN", "EN_N", "VBIAS", "VCAS", "Z", "Z_N", "VCC", "VEE")
+    timing = made_up_timing()
+    timing["pins"] = liberty.logic_pins(ports, liberty.logic_roles("sf_buf_1"))
+    timing["capacitance"].update(VBIAS=(52.0, 52.0), VCAS=(8.3, 8.3))
+    path = tmp_path / "t.lib"
+    path.write_text(liberty.library_text(TT, [timing], "made-up figures"))
+    library = read_liberty(path)
+    assert library.complex["voltage_map"] == [["VCC", "2.5"], ["VEE", "0"]]
+    cell, = library.find("cell")
+    pins = {pin.arguments[0]: pin.attributes for pin in cell.find("pin")}
+    assert list(pins) == ["A", "A_N", "EN", "EN_N", "VBIAS", "VCAS", "Z", "Z_N"]
+    assert pins["VBIAS"] == {"direction": "input", "capacitance": "52"}
+    assert pins["VCAS"] == {"direction": "input", "capacitance": "8.3"}
+    supplies = {pin.arguments[0]: pin.attributes for pin in cell.find("pg_pin")}
+    assert supplies == {"VCC": {"voltage_name": "VCC", "pg_type": "primary_power"},
+                        "VEE": {"voltage_name": "VEE", "pg_type": "primary_ground"}}
