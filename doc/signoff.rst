@@ -53,7 +53,7 @@ Liberty and Verilog
 
 The ff corner has a Liberty of its own because signoff judges every cell at every corner of the configuration, and a block's hold analysis needs it.
 
-Every pin of a cell's schematic and LEF is in its Liberty and its model, so a block keeps its bias nets through link. VCC and VEE are ``pg_pin`` groups on a ``voltage_map``. VBIAS and VCAS are inputs of the logic cells and outputs of sf_bias, which has no function and no arcs. The capacitance of VBIAS and VCAS is measured with a 20 mV step on a source in series with the pin, while sf_bias holds the net, so it counts the cell's own gates only. Allow 10 ns for the step, because the mirror gates charge through the EN switch (VBIAS of sf_buf_1 is about 53 fF at tt). The models take the kit's convention and have no supply ports, except when ``USE_POWER_PINS`` is defined, as it is for a power-aware netlist. The model of sf_bias leaves VBIAS and VCAS undriven.
+Every pin of a cell's schematic and LEF is in its Liberty and its model, so a block keeps its bias nets through link. VCC and VEE are ``pg_pin`` groups on a ``voltage_map``. VBIAS and VCAS are inputs of the logic cells and outputs of sf_bias, which has no function and no arcs. The capacitance of VBIAS and VCAS is the charge that a 20 mV step on a source in series with the pin draws within 10 ns, while sf_bias holds the net, so it counts the cell's own gates only. The mirror gates charge through the EN switch, which is barely on at the VBIAS level, and keep taking charge long after 10 ns (a time constant near 50 ns in sf_dff_1 at ss). That slow part is left out, so VBIAS of sf_buf_1 reads 53 fF at tt and 20 fF at ss. The models take the kit's convention and have no supply ports, except when ``USE_POWER_PINS`` is defined, as it is for a power-aware netlist. The model of sf_bias leaves VBIAS and VCAS undriven.
 
 Benches
 -------

@@ -475,14 +475,14 @@ def test_too_many_workers_are_refused(tmp_path, capsys):
 
 # bias and supply pins
 
-def bias_wave(tmp_path, first_fc, second_fc, left_share=0.0):
+def bias_wave(tmp_path, first_fc, second_fc, drift=0.0):
     """Probe current of a step up and a step down, each a decaying pulse carrying the given charge."""
     half = liberty.ramp(liberty.NOMINAL) / 2
     first = liberty.LEAD + half
-    second = first + half + liberty.BIAS_SETTLE + half
-    end = second + half + liberty.BIAS_SETTLE
+    second = first + half + liberty.BIAS_WINDOW + half
+    end = second + half + liberty.BIAS_WINDOW
+    tau = liberty.BIAS_WINDOW / 20
     times = grid(end, 5e-12)
-    tau = liberty.BIAS_SETTLE / 20
     current = []
     for when in times:
         value = 0.0
@@ -491,12 +491,10 @@ def bias_wave(tmp_path, first_fc, second_fc, left_share=0.0):
                 value -= charge * 1e-15 / tau * math.exp(-(when - edge) / tau)
         current.append(value)
 
-    # a current that is left at the end of a window
-    for edge, charge in ((first, first_fc), (second, -second_fc)):
-        stop = edge + half + liberty.BIAS_SETTLE
-        peak = charge * 1e-15 / tau
-        current = [value - left_share * peak if stop - 400e-12 <= when <= stop + 5e-12 else value
-                   for when, value in zip(times, current)]
+    # a current still moving at the end of the first window
+    stop = first + half + liberty.BIAS_WINDOW
+    current = [value + drift * min(max((when - stop + 50e-12) / 50e-12, 0), 1) if when <= stop else value
+               for when, value in zip(times, current)]
     return wave(tmp_path / "w.txt", {"time": times, "i(vprobe_vbias)": current}), first, second, half
 
 
@@ -508,14 +506,14 @@ def test_bias_capacitance_takes_the_larger_step(tmp_path, first_fc, second_fc):
     assert measured["capacitance"] == pytest.approx(1e-15 / liberty.BIAS_STEP, rel=0.01)
 
 
-@pytest.mark.parametrize("share, fails", [(0.018, False), (0.022, True)])
-def test_bias_current_left_just_past_the_limit(tmp_path, share, fails):
-    print(f"check: a probe current still at {share * 100:g} % of its peak at the end "
-          f"{'fails' if fails else 'passes'} against {liberty.BIAS_SETTLED * 100:g} %")
-    read, first, second, half = bias_wave(tmp_path, 1.0, 1.0, left_share=share)
+@pytest.mark.parametrize("drift, fails", [(0.09e-6, False), (0.11e-6, True)])
+def test_bias_current_still_moving_just_past_the_limit(tmp_path, drift, fails):
+    print(f"check: a probe current moving {drift * 1e6:.2f} uA at the end of its window "
+          f"{'fails' if fails else 'passes'} against {liberty.SETTLED_PIN * 1e6:.1f} uA")
+    read, first, second, half = bias_wave(tmp_path, 1.0, 1.0, drift=drift)
     measure = liberty.bias_measure("VBIAS", first, second, half, "bias")
     if fails:
-        with pytest.raises(CharacterisationError, match="current still"):
+        with pytest.raises(CharacterisationError, match="still moving"):
             measure(read)
     else:
         assert measure(read)["capacitance"] > 0
