@@ -1,8 +1,8 @@
 # Pin roles of the cells, for benches and characterisation
 
 # Inputs and outputs are true and complement pairs. A stored bit names the node pair that
-# holds it and the value it settles to; benches set it with a nodeset, so every state has one
-# operating point. Functions read the settled values. A latch stores its data pin while the
+# holds it and the value it settles to; benches hold it with .ic and run a short transient,
+# so every state settles on the bit meant. Functions read the settled values. A latch stores its data pin while the
 # clock is high, a flop on the clock's rising edge.
 CELLS = {
     "sf_buf_1": {

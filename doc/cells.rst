@@ -226,5 +226,5 @@ Rules for cells not drawn yet
 
 Two cases from the second reading of the plan bind cells that are not drawn yet, and they stand here so that the cells are drawn to them.
 
-- sf_efdrv_1: ZE and ZE_N sit one VBE below the CML levels, which puts the single-level pair of sf_buf_1 at about 1.8 V VCE (1.80 V at -40 C and 1.65 V at 125 C in ``python3 -m characterize.cases``). They may drive only block ports or a receiver buffer whose input pair is shielded by HBT cascodes with their bases at VCC.
+- sf_efdrv_1: ZE and ZE_N sit one VBE below the CML levels, which puts the single-level pair of sf_buf_1 at about 1.8 V VCE (1.80 V at -40 C and 1.66 V at 125 C in ``make cases``). They may drive only block ports or a receiver buffer whose input pair is shielded by HBT cascodes with their bases at VCC.
 - sf_dffr_1, sf_dffs_1 and sf_cmos2cml: RST_N (SET_N) must rise before RST (SET) falls. sf_cmos2cml makes that order with an output of its own, and a bench releases reset in both clock phases with sf_cmos2cml driving, at worst skew and with mismatch.

@@ -29,7 +29,8 @@ not built yet, the column names the row of the pending list that holds it.
      - A cascode NMOS with its gate on VCAS (1.2 V) is placed above every
        mirror, and EN and EN_N act on the mirror gate instead of a series
        switch. This is done in sf_buf_1 and sf_bias.
-     - The device-limit bench (``benches/limits.sp``, rows nmos_vgs_max,
+     - The device-limit bench (``limits_CELL``, run by signoff as
+       ``python3 -m characterize.benches limits CELL``, rows nmos_vgs_max,
        nmos_vgd_max and nmos_vds_max) runs every cell with EN low and high,
        at 2.375 and 2.625 V, -40 to 125 C, at tt, ss and ff. The worst
        NMOS VDS was 1.39 V (ss, 125 C, 2.625 V) in the sign-off run.
@@ -135,9 +136,11 @@ not built yet, the column names the row of the pending list that holds it.
      - Accepted as a case for the plan. ZE and ZE_N may drive only block
        ports or a receiver buffer whose input pair is shielded by HBT
        cascodes with their bases at VCC.
-     - The case holds. ``python3 -m characterize.cases`` drives the
-       extracted sf_buf_1 at VCC - 0.90 V and VCC - 1.20 V (tt, 2.5 V) and
-       reads 1.80 V VCE on the off side at -40 C and 1.65 V at 125 C.
+     - The case holds. ``make cases`` drives the extracted sf_buf_1 at
+       VCC - 0.90 V and VCC - 1.20 V (tt, 2.5 V) and reads 1.80 V VCE on
+       the off side at -40 C and 1.66 V at 125 C. It fails once the largest
+       VCE at -40 C no longer passes the 1.4 V limit, so CI reports when
+       the case stops reproducing.
        sf_efdrv_1 and the receiver are not built yet
        (``plan:cell:sf_efdrv_1``, ``plan:case:s1_efdrv_receiver``).
    * - S2

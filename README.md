@@ -23,6 +23,10 @@ Reports that are committed, each with the target that renews it:
 | `make toggle-commit` | `doc/toggle.csv` and `.rst`, the divide-by-two toggle rate of sf_dff_1 (`make toggle` checks it) |
 | `make headroom` | `doc/headroom_data.csv`, the figures of the headroom study in `doc/headroom.rst` |
 | `make lef-commit` | `lef/*.lef`, the cell abstracts |
+| `make lib-commit` | `lib/slipflop_tt.lib`, `_ss.lib` and `_ff.lib`, the Liberty files from the project's characteriser |
+| `make verilog-commit` | `verilog/*.v`, the Verilog models, made from the committed typical Liberty (run it after `lib-commit`) |
+
+`make checks` runs the project's own checks beside signoff, as CI does: the second review's first case (`make cases`), the second methods for the bench figures (`make crosscheck`), the toggle table (`make toggle`) and the temperature table at 27 and 125 C.
 
 ## Sign-off
 
@@ -39,4 +43,4 @@ The project needs the `signoff` command, which judges every view against the kit
 | `lef/`, `verilog/` | committed views, each made by a named generator or written by hand |
 | `signoff/` | sign-off configuration, specification and the pending list |
 | `doc/` | user guide in reStructuredText |
-| `tests/` | unit tests, with own inputs in `tests/cases/`, outside files in `tests/fixtures/` and deliberate test bugs in `tests/faults/` |
+| `tests/` | unit tests, with own inputs in `tests/cases/` and deliberate test bugs in `tests/faults/`; files from elsewhere would go in `tests/fixtures/`, and there are none yet |
