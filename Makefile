@@ -39,7 +39,7 @@ extract: gds
 
 # Liberty from ngspice on the extracted netlists; signoff's rebuilt check compares build/lib with lib/
 lib: extract $(VENV)/ready
-	$(PYTHON) -m characterize.liberty --out $(BUILD)/lib --work $(BUILD)/lib/runs --workers 6
+	$(PYTHON) -m characterize.liberty --out $(BUILD)/lib --work $(BUILD)/lib/runs --workers $(JOBS)
 
 # copy fresh Liberty over the committed files after a design change
 lib-commit: lib
@@ -73,7 +73,7 @@ toggle-commit: extract $(VENV)/ready
 	cp $(BUILD)/toggle/toggle.csv $(BUILD)/toggle/toggle.rst doc/
 
 headroom: $(VENV)/ready
-	$(PYTHON) -m characterize.headroom --workers 6
+	$(PYTHON) -m characterize.headroom --workers $(JOBS)
 
 # the second review's first case must still reproduce on the extracted buffer
 cases: extract $(VENV)/ready

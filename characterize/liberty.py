@@ -27,8 +27,8 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
 # table indices, in ps and fF
-SLEWS_PS = (3, 6, 10, 16, 24, 33, 45, 60)
-LOADS_FF = (1, 4, 10, 18, 30, 45, 60)
+SLEWS_PS = (3, 6, 10, 16, 33, 60)
+LOADS_FF = (1, 4, 10, 30, 60)
 CONSTRAINT_SLEWS_PS = (10, 40)
 NOMINAL_SLEW_PS = 10
 NOMINAL_LOAD_FF = 10
@@ -66,7 +66,7 @@ CHARGE_AFTER = 200e-12
 HIDDEN_AFTER = 2e-9
 # time points per analysis, well above the 1150 at MAX_STEP of the longest stimulus (2.3 ns) and its edges
 MAX_POINTS = 20000
-MAX_WORKERS = 6
+MAX_WORKERS = os.cpu_count() or 1
 
 NOMINAL = NOMINAL_SLEW_PS * 1e-12
 MICROAMPS = ("uA", 1e6)
@@ -1607,7 +1607,7 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef/{cell}.lef")
     parser.add_argument("--out", default="lib")
     parser.add_argument("--work", default="build/lib/runs")
-    parser.add_argument("--workers", type=int, default=6)
+    parser.add_argument("--workers", type=int, default=MAX_WORKERS)
     parser.add_argument("--between", help="corners whose tables are checked between grid points; default: all")
     args = parser.parse_args(argv)
 
