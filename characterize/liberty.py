@@ -63,8 +63,8 @@ CONSTRAINT_EDGE = 300e-12
 RUN_AFTER = 200e-12
 RUN_PER_FF = 5e-12
 CHARGE_AFTER = 200e-12
-HIDDEN_AFTER = 2e-9
-# time points per analysis, well above the 1150 at MAX_STEP of the longest stimulus (2.3 ns) and its edges
+HIDDEN_AFTER = 3e-9
+# time points per analysis, well above the 1650 at MAX_STEP of the longest stimulus (3.3 ns) and its edges
 MAX_POINTS = 20000
 MAX_WORKERS = os.cpu_count() or 1
 
@@ -712,9 +712,10 @@ def hidden_runs(bench):
     for pin in (roles["clock"], roles["data"]):
         for new in (1, 0):
             for side, stored in hidden_states(roles, pin, new):
-                name = f"{bench.corner.name}/{bench.cell}/hidden_{pin}_{new}_{side_code(side)}"
-                batch = Batch(bench, name, [])
                 for slew_ps in SLEWS_PS:
+                    # one deck a slew, because these runs are long
+                    name = f"{bench.corner.name}/{bench.cell}/hidden_{pin}_{new}_{side_code(side)}_s{number(slew_ps)}"
+                    batch = Batch(bench, name, [])
                     slew = slew_ps * 1e-12
                     edge = LEAD + ramp(slew) / 2
                     pairs = {other: (bool(level), []) for other, level in side.items()}
@@ -723,7 +724,7 @@ def hidden_runs(bench):
                     key = (bench.corner.name, bench.cell, "hidden", pin, new, side_code(side), slew_ps)
                     runs.append(Run(key, name, len(batch.stimuli), hidden_measure(bench, roles, edge, slew, end, name)))
                     batch.stimuli.append(Stimulus(pairs, end=end, stored=stored))
-                batches.append(batch)
+                    batches.append(batch)
     return batches, runs
 
 

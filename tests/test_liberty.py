@@ -230,16 +230,18 @@ def test_energy_less_the_static_power_on_each_side_of_the_edge(tmp_path):
     assert liberty.energy(read, 2.5, 200e-12, 150e-12, 600e-12, "pulse") == pytest.approx(25e-15, rel=0.05)
 
 
-@pytest.mark.parametrize("tail, fails", [(0.5e-6, False), (0.9e-6, True)])
-def test_hidden_energy_waits_for_the_current_to_settle(tmp_path, tail, fails):
-    print(f"check: a supply current that decays by {tail * 1e6:g} uA with 1 ns time constant after an edge")
+@pytest.mark.parametrize("share, fails", [(0.95, False), (1.05, True)])
+def test_hidden_energy_waits_for_the_current_to_settle(tmp_path, share, fails):
     import math
-    times = grid(end=2.4e-9, step=5e-12)
-    current = [-1e-3 - (tail * math.exp(-(when - 200e-12) / 1e-9) if when >= 200e-12 else 0.0) for when in times]
+    after, span, tau = liberty.HIDDEN_AFTER, liberty.HIDDEN_SPAN, 1e-9
+    limit = liberty.SETTLED_HIDDEN / (math.exp(-(after - span) / tau) - math.exp(-after / tau))
+    tail = share * limit
+    print(f"check: a supply current that decays by {tail * 1e6:.3g} uA with 1 ns time constant after an edge")
+    times = grid(end=after + 400e-12, step=5e-12)
+    current = [-1e-3 - (tail * math.exp(-(when - 200e-12) / tau) if when >= 200e-12 else 0.0) for when in times]
     read = wave(tmp_path / "w.txt", {"time": times, "i(vvcc)": current})
-    end = 200e-12 + liberty.HIDDEN_AFTER
-    measure = lambda: liberty.energy(read, 2.5, 200e-12, 150e-12, end, "tail", liberty.SETTLED_HIDDEN,
-                                     liberty.HIDDEN_SPAN)
+    end = 200e-12 + after
+    measure = lambda: liberty.energy(read, 2.5, 200e-12, 150e-12, end, "tail", liberty.SETTLED_HIDDEN, span)
     if fails:
         with pytest.raises(CharacterisationError, match="still moving"):
             measure()
