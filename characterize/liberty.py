@@ -27,8 +27,11 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
 # table indices, in ps and fF
-SLEWS_PS = (3, 6, 10, 16, 33, 60)
-LOADS_FF = (1, 4, 10, 30, 60)
+SLEWS_PS = (3, 6, 10, 16, 24, 33, 45, 60)
+LOADS_FF = (1, 10, 18, 30, 45, 60)
+# An input edge that leaves the outputs needs a 3 ns run to settle, and its energy hardly
+# depends on slew, so it is taken at the two ends of the slew index only.
+PIN_ENERGY_SLEWS_PS = (3, 60)
 CONSTRAINT_SLEWS_PS = (10, 40)
 NOMINAL_SLEW_PS = 10
 NOMINAL_LOAD_FF = 10
@@ -712,7 +715,7 @@ def hidden_runs(bench):
     for pin in (roles["clock"], roles["data"]):
         for new in (1, 0):
             for side, stored in hidden_states(roles, pin, new):
-                for slew_ps in SLEWS_PS:
+                for slew_ps in PIN_ENERGY_SLEWS_PS:
                     # one deck a slew, because these runs are long
                     name = f"{bench.corner.name}/{bench.cell}/hidden_{pin}_{new}_{side_code(side)}_s{number(slew_ps)}"
                     batch = Batch(bench, name, [])
@@ -752,7 +755,7 @@ def hidden_energy(results, prefix, pin):
         slew = key[6]
         tables[name][slew] = max(tables[name].get(slew, -math.inf), measured["energy"] * 1e15)
     for name, table in tables.items():
-        if sorted(table) != sorted(SLEWS_PS):
+        if sorted(table) != sorted(PIN_ENERGY_SLEWS_PS):
             raise CharacterisationError(f"{'/'.join(prefix)}: no {name} of {pin} at every slew")
     return tables
 
@@ -1306,7 +1309,7 @@ def library_header(corner, sources):
         "  }",
         "  power_lut_template (edge_energy_template) {",
         "    variable_1 : input_transition_time;",
-        f"    index_1 ({index(SLEWS_PS)});",
+        f"    index_1 ({index(PIN_ENERGY_SLEWS_PS)});",
         "  }",
         "  lu_table_template (constraint_template) {",
         "    variable_1 : constrained_pin_transition;",
@@ -1329,7 +1332,7 @@ def pin_lines(timing, pin, direction):
         if pin in timing.get("hidden", {}):
             lines += ["      internal_power () {"]
             for name in POWERS:
-                values = ", ".join(figure(timing["hidden"][pin][name][slew]) for slew in SLEWS_PS)
+                values = ", ".join(figure(timing["hidden"][pin][name][slew]) for slew in PIN_ENERGY_SLEWS_PS)
                 lines += [f"        {name} (edge_energy_template) {{", f'          values ("{values}");',
                           "        }"]
             lines.append("      }")

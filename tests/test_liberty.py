@@ -201,13 +201,13 @@ def test_hidden_energy_takes_the_larger_state(energies):
     results = {}
     for state, value in zip(("D0", "D1"), energies):
         for rising in (1, 0):
-            for slew in liberty.SLEWS_PS:
+            for slew in liberty.PIN_ENERGY_SLEWS_PS:
                 results[("tt", "c", "hidden", "CLK", rising, state, slew)] = {"energy": value * 1e-15}
     tables = liberty.hidden_energy(results, ("tt", "c"), "CLK")
-    assert tables["rise_power"][liberty.SLEWS_PS[0]] == pytest.approx(2.0)
+    assert tables["rise_power"][liberty.PIN_ENERGY_SLEWS_PS[0]] == pytest.approx(2.0)
     print("check: a slew with no run fails")
-    del results[("tt", "c", "hidden", "CLK", 1, "D0", liberty.SLEWS_PS[0])]
-    del results[("tt", "c", "hidden", "CLK", 1, "D1", liberty.SLEWS_PS[0])]
+    del results[("tt", "c", "hidden", "CLK", 1, "D0", liberty.PIN_ENERGY_SLEWS_PS[0])]
+    del results[("tt", "c", "hidden", "CLK", 1, "D1", liberty.PIN_ENERGY_SLEWS_PS[0])]
     with pytest.raises(CharacterisationError, match="every slew"):
         liberty.hidden_energy(results, ("tt", "c"), "CLK")
 

@@ -65,7 +65,7 @@ def storage_timing(cell, storage, setup, hold):
                  "tables": tables(5)},
                 {"related": "D", "output": "Q_N", "type": "combinational", "sense": "negative_unate",
                  "tables": tables(6)}] + arcs
-    energy = {name: {slew: 1.5 for slew in liberty.SLEWS_PS} for name in liberty.POWERS}
+    energy = {name: {slew: 1.5 for slew in liberty.PIN_ENERGY_SLEWS_PS} for name in liberty.POWERS}
     return {"cell": cell, "area": 900.0, "pins": pins(names), "functions": {"Q": "IQ", "Q_N": "IQN"},
             "arcs": arcs, "capacitance": capacitance(names), "leakage": {"CLK & D": 2.2e6},
             "storage": storage, "clock": "CLK", "data": "D", "constraints": constraints,
