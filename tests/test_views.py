@@ -20,8 +20,6 @@ NETLIST = os.path.join(ROOT, "tests", "cases", "every_cell.v")
 TOP = "every_cell"
 CELLS = tuple(library.CELLS)
 BIAS_NETS = ("vbias", "vcas")
-COMMITTED_REASON = ("the committed lib/ and verilog/ predate the bias and supply pins and the sf_bias model; "
-                    "they pass once renewed from a full characterisation")
 
 
 def tool(name):
@@ -251,7 +249,6 @@ def test_a_pin_left_out_of_the_liberty_is_caught(tmp_path):
         check_sta(lib, tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason=COMMITTED_REASON)
 def test_committed_views_link_a_block(tmp_path):
     print("check: the committed typical Liberty and models serve a netlist that uses every cell")
     check_views(os.path.join(ROOT, "lib", "slipflop_tt.lib"), os.path.join(ROOT, "verilog"), tmp_path)
