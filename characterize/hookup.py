@@ -1,6 +1,7 @@
 # Hook-up study of sf_bias
 
 import argparse
+import concurrent.futures
 import csv
 import datetime
 import math
@@ -52,6 +53,12 @@ DEFAULT_WORKERS = 2
 
 # A disabled tree leaves its emitter node on leakage alone; allow the operating point more iterations.
 OPTIONS = [".option itl1=1000", ".option method=gear"]
+
+# A run whose time step collapses (seen at ss, in sf_bias's loop about a nanosecond after an EN
+# edge) is repeated once with a five times shorter greatest step, under a run name of its own, so
+# the table shows which runs needed it.
+RETRY_STEP = 0.1e-9
+RETRY_SUFFIX = "_fine"
 
 ORDERS = {
     "together": ("wake", 0.0, 0.0),
@@ -316,6 +323,64 @@ def saved_figures(work, deck):
     return ngspice.parse_figures(output, deck.figures, run=deck.name)
 
 
+def retried(deck):
+    """DECK with the shorter greatest step, under a run name of its own."""
+    step = f" 0 {MAX_STEP:.3e}"
+    if deck.control.count(step) != 1:
+        raise HookupError(f"{deck.name}: no single transient with a {MAX_STEP:.3e} s greatest step to repeat")
+    return ngspice.Deck(name=f"{deck.name}{RETRY_SUFFIX}", circuit=deck.circuit,
+                        control=deck.control.replace(step, f" 0 {RETRY_STEP:.3e}"), figures=deck.figures,
+                        points=deck.points, timeout=deck.timeout)
+
+
+def stopped_short(work, name):
+    folder = ngspice.run_folder(work, name)
+    try:
+        text = (folder / "ngspice.err").read_text(errors="replace") + (folder / "ngspice.out").read_text(errors="replace")
+    except OSError:
+        return False
+    return "timestep too small" in text.lower()
+
+
+def run_one(deck, work):
+    """Figures and run name of DECK, repeated once with the finer step if its time step collapsed."""
+    try:
+        return ngspice.run(deck, work), deck.name
+    except ngspice.NgspiceError:
+        if not stopped_short(work, deck.name):
+            raise
+    again = retried(deck)
+    return ngspice.run(again, work), again.name
+
+
+def earlier_run(work, deck):
+    """Figures and run name of an earlier run of DECK, or of its repeat if the first stopped short."""
+    try:
+        return saved_figures(work, deck), deck.name
+    except ngspice.NgspiceError:
+        if not stopped_short(work, deck.name):
+            raise
+    again = retried(deck)
+    return saved_figures(work, again), again.name
+
+
+def run_all(decks, work, workers):
+    """Run DECKS, WORKERS at a time with one ngspice thread each; figures and run name by deck name."""
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        pending = {pool.submit(run_one, deck, work): deck.name for deck in decks}
+        try:
+            for future in concurrent.futures.as_completed(pending):
+                figures, name = future.result()
+                results[pending[future]] = (figures, name)
+                print(f"hookup: {name} done ({len(results)} of {len(decks)})", flush=True)
+        except BaseException:
+            for future in pending:
+                future.cancel()
+            raise
+    return results
+
+
 def inside(times, values, start, end):
     return [value for when, value in zip(times, values) if start <= when <= end]
 
@@ -476,7 +541,7 @@ def fanout_rows(corner, found, band, tails):
                      "vcas_dip_mv": (found[1]["v(vcas)"] - figures["v(vcas)"]) * 1e3,
                      "tree_ua": tree, "tree_shift_pct": (tree / reference - 1) * 100,
                      "swing_min_mv": swing, "swing_max_mv": swing, "in_band": "yes" if passed else "no",
-                     "run": f"hookup/{corner.name}/fanout{count}"})
+                     "run": figures.get("run", f"hookup/{corner.name}/fanout{count}")})
     return rows
 
 
@@ -527,6 +592,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=DEFAULT_WORKERS)
     parser.add_argument("--measure-only", action="store_true",
                         help="measure the runs already in --work without running ngspice")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the runs in --work whose deck is unchanged and run only the others")
     args = parser.parse_args(argv)
 
     if not 1 <= args.workers <= MAX_WORKERS:
@@ -561,11 +628,17 @@ def main(argv=None):
         sizes = {deck.name: sum(line.endswith(f" {CELL}") for line in deck.circuit.splitlines())
                  + (1 if "/ss/" in deck.name else 0) for deck in decks}
         decks.sort(key=lambda deck: -sizes[deck.name])
-        if args.measure_only:
-            results = {deck.name: saved_figures(args.work, deck) for deck in decks}
-        else:
-            results = ngspice.run_many(decks, args.work, workers=args.workers,
-                                       report=lambda text: print(f"hookup: {text}"))
+        results = {}
+        if args.measure_only or args.reuse:
+            for deck in decks:
+                try:
+                    results[deck.name] = earlier_run(args.work, deck)
+                except (HookupError, ngspice.NgspiceError):
+                    if args.measure_only:
+                        raise
+            print(f"hookup: {len(results)} runs taken from {args.work} unchanged")
+        fresh = [deck for deck in decks if deck.name not in results]
+        results.update(run_all(fresh, args.work, args.workers))
 
         # measure and judge
         rows, worse = [], {}
@@ -573,16 +646,18 @@ def main(argv=None):
             found = {}
             for count in FANOUT:
                 name = f"hookup/{corner.name}/fanout{count}"
-                found[count] = measure_fanout(load_wave(args.work, name, results[name], FANOUT_VECTORS), name)
+                figures, folder = results[name]
+                found[count] = measure_fanout(load_wave(args.work, folder, figures, FANOUT_VECTORS), folder)
+                found[count]["run"] = folder
             corner_rows = fanout_rows(corner, found, band, tails)
             events = {}
             for plan_corner, case, order, count, overlap, name in plans:
                 if plan_corner != corner:
                     continue
-                wave = load_wave(args.work, name, results[name])
-                event = measure_event(wave, ORDERS[order][0], name, tails[0])
+                figures, folder = results[name]
+                event = measure_event(load_wave(args.work, folder, figures), ORDERS[order][0], folder, tails[0])
                 events[order, count] = event
-                corner_rows.append(event_row(case, order, count, RUNNING, overlap, event, band, name))
+                corner_rows.append(event_row(case, order, count, RUNNING, overlap, event, band, folder))
             for kind in ("wake", "sleep"):
                 pair = [(order, events[order, SEQUENCE_CELLS]) for order in ORDERS
                         if order != "together" and ORDERS[order][0] == kind]

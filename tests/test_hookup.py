@@ -405,3 +405,40 @@ def test_decks_hold_every_cell_and_the_held_bits(tmp_path):
 def test_main_refuses_too_many_workers(capsys):
     assert hookup.main(["--workers", str(hookup.MAX_WORKERS + 1)]) == 1
     assert "workers" in capsys.readouterr().err
+
+
+# repeat of a collapsed time step
+
+STEP_DECK = ngspice.Deck(name="hookup/fake", circuit="r1 a 0 1k",
+                         control=f"tran 1e-10 3e-7 0 {hookup.MAX_STEP:.3e}\nprint points", figures=("points",))
+COLLAPSE = (f"if grep -q ' 0 {hookup.RETRY_STEP:.3e}' deck.sp; then echo 'points = 60'; exit 0; fi\n"
+            "echo 'doAnalyses: TRAN:  Timestep too small; time = 2.16e-08' >&2\n"
+            "echo 'Error: incomplete or empty netlist' >&2\nexit 1")
+
+
+def test_repeat_takes_the_finer_step_and_a_name_of_its_own():
+    again = hookup.retried(STEP_DECK)
+    assert again.name == "hookup/fake" + hookup.RETRY_SUFFIX and again.circuit == STEP_DECK.circuit
+    assert f" 0 {hookup.RETRY_STEP:.3e}" in again.control and f" 0 {hookup.MAX_STEP:.3e}" not in again.control
+    with pytest.raises(HookupError, match="no single transient"):
+        hookup.retried(ngspice.Deck(name="hookup/op", circuit="r1 a 0 1k", control="op", figures=("points",)))
+
+
+def test_collapsed_step_is_repeated_once(tmp_path, monkeypatch):
+    bin_folder = fake_ngspice(tmp_path / "bin", COLLAPSE)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    figures, name = hookup.run_one(STEP_DECK, str(tmp_path / "work"))
+    assert figures == {"points": 60.0} and name.endswith(hookup.RETRY_SUFFIX)
+    assert hookup.earlier_run(str(tmp_path / "work"), STEP_DECK) == (figures, name)
+
+
+@pytest.mark.parametrize("body, message", [
+    ("echo 'Error: no such model' >&2\nexit 1", "no such model"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small' >&2\nexit 1", "exited with 1"),
+])
+def test_other_failures_or_a_second_collapse_fail(tmp_path, monkeypatch, body, message):
+    bin_folder = fake_ngspice(tmp_path / "bin", body)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    with pytest.raises(NgspiceError, match=message):
+        hookup.run_one(STEP_DECK, str(tmp_path / "work"))
+    assert not (tmp_path / "work" / "hookup" / "fake_fine").exists() or "Timestep" in body
