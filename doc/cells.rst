@@ -221,6 +221,187 @@ These are the figures that the sf_bias bench printed on the extracted netlist in
 
 The swing spans 287 to 327 mV, inside the 258 to 350 mV band that the headroom study sets, and most of its spread is the 5 % supply tolerance. Mismatch has not been simulated.
 
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - use
+   * - VBIAS
+     - output
+     - 0.72 to 0.87 V, rising with temperature (table above)
+     - mirror gate voltage of every tree and follower, passed to the mirror gates by each cell's EN switch; gate load only
+   * - VCAS
+     - output
+     - 9/19 of VCC (1.12 to 1.24 V)
+     - cascode gate voltage of every tree and follower; gate load only
+   * - VCC
+     - supply
+     - 2.5 V (2.375 to 2.625 V)
+     - feeds the divider, the replica tree and the loop, about 1.2 mA
+   * - VEE
+     - supply
+     - 0 V
+     - return and substrate, on the same grid as the cells' VEE
+
+Connect VEE to the block's VEE grid and not through a long rail of its own, because a VEE difference between sf_bias and a cell moves that cell's tail current by about half a percent per millivolt.
+
+Hooking up a block
+~~~~~~~~~~~~~~~~~~
+
+You place one sf_bias in a block and tie its VBIAS and VCAS to the VBIAS and VCAS pins of every cell. The figures below come from the hook-up bench, ``make hookup`` (``python -m characterize.hookup``), run on 2026-12-21 on the extracted netlists of this revision. It hangs copies of sf_dff_1 on one extracted sf_bias at tt (2.5 V, 27 C) and ss (2.375 V, 125 C) and writes every figure to ``hookup.csv``. Every flip-flop in these runs holds D = 1 with CLK high, and the supplies and inputs are ideal, so the runs contain no rail resistance or wiring between the cells.
+
+**Fan-out.** VBIAS and VCAS carry gate load only, so at DC the number of cells does not move them. With 1, 8 and 32 enabled sf_dff_1 on one sf_bias, VBIAS and VCAS moved by less than 0.05 mV and a cell's tree current by less than 0.02 % between 1 and 32 cells at either corner. The tree current was 517.9 uA at tt and 426.4 uA at ss, and the swing 301.9 mV and 271.7 mV. No more than 32 flip-flops (64 trees and 64 followers) were tried. The limit on a block is set by how many cells you wake at once, below, and not by its size.
+
+**Rails across flipped rows.** The Metal3 rails join by abutment, so sf_bias feeds its own row directly. In every cell VBIAS is centred 2.10 um and VCAS 2.94 um above the cell's VEE edge. Rows alternate R0 and MX, so two rows that share a VEE rail have their bias rails mirrored about it. The two VBIAS rails then lie 4.20 um apart and the two VCAS rails 5.88 um apart, with VCAS outermost on both sides. You join the rows with Metal4 straps, one for VBIAS and one for VCAS, each with a via only where it crosses its own rail. Cells draw no Metal4, so a bias strap can use any column that the VCC and VEE straps leave free. The straps carry no DC current, only the charge of each wake and each disable.
+
+**Waking cells.** A disabled cell holds its mirror gates at VEE and its emitter nodes high. When you wake it, its EN switch draws charge from VBIAS into the mirror gates, and the falling sources of its cascodes pull VCAS down through their gate capacitance. Both are high-impedance nodes, VCAS being a divider tap, so every running cell sees its tail current and swing drop until sf_bias recovers. The table gives the dip for groups of cells woken together (EN and EN_N switched at the same time with 100 ps edges) while four other cells run. The wake-up time runs from the EN edge until both trees of a woken cell are within 2 % of their final current. The least swing is that of a running cell, against the 258 mV floor of the swing band.
+
+.. list-table:: Cells woken at once, four running (``make hookup``, 2026-12-21)
+   :header-rows: 1
+
+   * - corner
+     - woken
+     - VBIAS dip
+     - VCAS dip
+     - least swing of a running cell
+     - wake-up time
+   * - tt
+     - 1
+     - 15.5 mV
+     - 44.1 mV
+     - 288.7 mV
+     - 9.7 ns
+   * - tt
+     - 2
+     - 38.9 mV
+     - 81.9 mV
+     - 275.1 mV
+     - 9.7 ns
+   * - tt
+     - 4
+     - 97.5 mV
+     - 141.6 mV
+     - 248.9 mV (out of band)
+     - 10.3 ns
+   * - tt
+     - 8
+     - 198.2 mV
+     - 218.7 mV
+     - 163.9 mV (out of band)
+     - 12.3 ns
+   * - tt
+     - 32
+     - 412.7 mV
+     - 304.1 mV
+     - 8.9 mV (out of band)
+     - 26.2 ns
+   * - ss
+     - 1
+     - 20.7 mV
+     - 36.4 mV
+     - 258.4 mV
+     - 37.7 ns
+   * - ss
+     - 2
+     - 47.7 mV
+     - 68.8 mV
+     - 245.7 mV (out of band)
+     - 38.2 ns
+   * - ss
+     - 4
+     - 110.6 mV
+     - 122.7 mV
+     - 223.0 mV (out of band)
+     - 38.7 ns
+   * - ss
+     - 8
+     - 223.8 mV
+     - 199.0 mV
+     - 186.8 mV (out of band)
+     - 41.7 ns
+   * - ss
+     - 32
+     - 487.7 mV
+     - 320.4 mV
+     - 18.0 mV (out of band)
+     - 61.7 ns
+
+Wake at most one sf_dff_1 at a time. Two at once keep the running cells in band at tt but not at ss, and one at ss leaves only 0.4 mV above the floor. The wake-up time is about 10 ns at tt and 38 ns at ss for a small group, set by the weakly-on EN switch charging the mirror gates, so space single wakes by at least that. Staggered wakes and local decoupling on VBIAS and VCAS were not simulated. In every run the running cell kept its bit, but at 32 cells its swing fell to 9 mV at tt, where mismatch, which these runs leave out, could flip it.
+
+**EN and EN_N sequencing.** EN and EN_N must never be high together. While both are high, the EN switch and the EN_N pull-down of every switching cell conduct in series from VBIAS to VEE, and that load drags VBIAS down for all running cells. Use break before make:
+
+- To wake a cell, take EN_N low first and then EN high.
+- To disable a cell, take EN low first and then EN_N high.
+
+Both low for a short time is harmless, because the mirror gates then float and keep their charge. The runs below switch four cells with the two edges 1 ns apart in each order while four cells run. In each pair the order that has both pins high for 1 ns is the worse one, at both corners.
+
+.. list-table:: Four cells switched, EN and EN_N 1 ns apart, four running (``make hookup``, 2026-12-21)
+   :header-rows: 1
+
+   * - corner
+     - order
+     - both high
+     - VBIAS dip
+     - swing of a running cell
+     - wake-up time
+   * - tt
+     - wake, EN_N falls first
+     - never
+     - 97.1 mV
+     - 249.3 to 303.6 mV
+     - 10.3 ns
+   * - tt
+     - wake, EN rises first
+     - 1 ns
+     - 260.1 mV
+     - 100.2 to 302.6 mV
+     - 13.8 ns
+   * - tt
+     - disable, EN falls first
+     - never
+     - 20.8 mV
+     - 294.2 to 319.4 mV
+     -
+   * - tt
+     - disable, EN_N rises first
+     - 1 ns
+     - 184.4 mV
+     - 210.5 to 314.2 mV
+     -
+   * - ss
+     - wake, EN_N falls first
+     - never
+     - 108.1 mV
+     - 223.3 to 273.2 mV
+     - 39.3 ns
+   * - ss
+     - wake, EN rises first
+     - 1 ns
+     - 234.7 mV
+     - 188.3 to 272.6 mV
+     - 41.4 ns
+   * - ss
+     - disable, EN falls first
+     - never
+     - 30.2 mV
+     - 269.0 to 294.5 mV
+     -
+   * - ss
+     - disable, EN_N rises first
+     - 1 ns
+     - 105.8 mV
+     - 263.5 to 288.6 mV
+     -
+
+Waking four cells at once leaves the band in either order, as the previous table shows; the order only adds to the dip. Disabling cells in the right order keeps the running cells in band at both corners, and the rise of their swing when other cells are disabled stays below the 350 mV ceiling.
+
+Two ss runs (wake with EN_N first, disable with EN_N first) stopped the first time with a collapsed time step inside sf_bias's loop. The bench repeated them once with a greatest time step of 0.1 ns instead of 0.5 ns, and their rows in ``hookup.csv`` carry the run names ending in ``_fine``.
+
 Rules for cells not drawn yet
 -----------------------------
 
