@@ -460,7 +460,7 @@ def measure_event(wave, kind, label, tail_floor):
     before = (EVENT - BEFORE_SPAN, EVENT)
     after = (EVENT, times[-1])
 
-    # levels before the event
+    # take the levels before the event
     vbias = settled(times, wave["v(vbias)"], *before, SETTLED_VOLTS, f"{label}: VBIAS before the event")
     vcas = settled(times, wave["v(vcas)"], *before, SETTLED_VOLTS, f"{label}: VCAS before the event")
     true = settled(times, wave["v(q_run0)"], *before, SETTLED_VOLTS, f"{label}: running Q before the event")
@@ -471,7 +471,7 @@ def measure_event(wave, kind, label, tail_floor):
                           "before the event, so it holds no bit")
     low = "v(q_n_run0)" if complement < true else "v(q_run0)"
 
-    # excursions after it
+    # measure the excursions after it
     swing = [(supply - output) * 1e3 for supply, output in zip(wave["v(vcc)"], wave[low])]
     swings = inside(times, swing, *after)
     vbias_after = inside(times, wave["v(vbias)"], *after)
@@ -479,7 +479,7 @@ def measure_event(wave, kind, label, tail_floor):
     if len(swings) < 2:
         raise HookupError(f"{label}: no points after the event")
 
-    # the running cell's bit at the end
+    # check the running cell's bit at the end
     end = (times[-1] - SETTLE_SPAN, times[-1])
     true_end = settled(times, wave["v(q_run0)"], *end, SETTLED_VOLTS, f"{label}: running Q at the end")
     complement_end = settled(times, wave["v(q_n_run0)"], *end, SETTLED_VOLTS, f"{label}: running Q_N at the end")
@@ -491,7 +491,7 @@ def measure_event(wave, kind, label, tail_floor):
     if kind != "wake":
         return event
 
-    # wake time from the EN edge, the later of the two trees
+    # time the wake from the EN edge, the later of the two trees
     edge = crossing(times, wave["v(en_switch)"], CMOS_HIGH / 2, EVENT - EDGE, f"{label}: EN")
     found = [wake_time(times, wave[name], edge, f"{label}: {name}", floor=AWAKE_SHARE * tail_floor)
              for name in ("tree_master", "tree_slave")]
@@ -625,9 +625,8 @@ def main(argv=None):
         print(f"hookup: {len(decks)} runs of {BIAS} feeding {CELL} at {', '.join(c.name for c in corners)}, "
               f"{args.workers} at a time; band {band[0] * 1e3:g} to {band[1] * 1e3:g} mV")
         # start the largest circuits first, so that no long run is left alone at the end
-        sizes = {deck.name: sum(line.endswith(f" {CELL}") for line in deck.circuit.splitlines())
-                 + (1 if "/ss/" in deck.name else 0) for deck in decks}
-        decks.sort(key=lambda deck: -sizes[deck.name])
+        sizes = {deck.name: sum(line.endswith(f" {CELL}") for line in deck.circuit.splitlines()) for deck in decks}
+        decks.sort(key=lambda deck: (-sizes[deck.name], "/ss/" not in deck.name))
         results = {}
         if args.measure_only or args.reuse:
             for deck in decks:
