@@ -535,11 +535,14 @@ def fanout_rows(corner, found, band, tails):
         tree = figures["tree"]
         swing = figures["swing"]
         passed = band[0] * 1e3 <= swing <= band[1] * 1e3 and tails[0] <= tree <= tails[1]
+        # leave the one-cell run's shifts empty, since it is their reference
+        shifts = {"vbias_dip_mv": (found[1]["v(vbias)"] - figures["v(vbias)"]) * 1e3,
+                  "vcas_dip_mv": (found[1]["v(vcas)"] - figures["v(vcas)"]) * 1e3,
+                  "tree_shift_pct": (tree / reference - 1) * 100}
+        if count == 1:
+            shifts = dict.fromkeys(shifts, "")
         rows.append({"case": "fanout", "cells": count, "vbias_v": figures["v(vbias)"],
-                     "vcas_v": figures["v(vcas)"],
-                     "vbias_dip_mv": (found[1]["v(vbias)"] - figures["v(vbias)"]) * 1e3,
-                     "vcas_dip_mv": (found[1]["v(vcas)"] - figures["v(vcas)"]) * 1e3,
-                     "tree_ua": tree, "tree_shift_pct": (tree / reference - 1) * 100,
+                     "vcas_v": figures["v(vcas)"], "tree_ua": tree, **shifts,
                      "swing_min_mv": swing, "swing_max_mv": swing, "in_band": "yes" if passed else "no",
                      "run": figures.get("run", f"hookup/{corner.name}/fanout{count}")})
     return rows

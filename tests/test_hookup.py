@@ -306,6 +306,7 @@ def test_fanout_rows_just_past_the_tree_current_bounds():
     rows = {row["cells"]: row for row in hookup.fanout_rows(corner, found, BAND, TAILS)}
     assert [rows[count]["in_band"] for count in (1, 8, 32, 64)] == ["yes", "no", "yes", "no"]
     assert rows[8]["tree_shift_pct"] == pytest.approx((TAILS[0] - 0.01) / 500.0 * 100 - 100)
+    assert rows[1]["tree_shift_pct"] == rows[1]["vbias_dip_mv"] == ""
 
 
 def test_fanout_rows_just_past_the_swing_band():
