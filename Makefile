@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all views gds lef lef-commit extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom cases crosscheck checks signoff test clean
+.PHONY: all views gds lef lef-commit extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom hookup cases crosscheck checks signoff test clean
 
 all: views signoff
 
@@ -74,6 +74,10 @@ toggle-commit: extract $(VENV)/ready
 
 headroom: $(VENV)/ready
 	$(PYTHON) -m characterize.headroom --workers $(JOBS)
+
+# sf_bias feeding sf_dff_1: fan-out, wake-up and EN sequencing, into doc/hookup.csv
+hookup: extract $(VENV)/ready
+	$(PYTHON) -m characterize.hookup --workers 2
 
 # the second review's first case must still reproduce on the extracted buffer
 cases: extract $(VENV)/ready

@@ -22,6 +22,7 @@ Reports that are committed, each with the target that renews it:
 | `make temperature-commit` | `doc/temperature.csv` and `.rst`, swing and tree current from -40 to 150 C (`make temperature POINTS="27 125"` checks two points against it) |
 | `make toggle-commit` | `doc/toggle.csv` and `.rst`, the divide-by-two toggle rate of sf_dff_1 (`make toggle` checks it) |
 | `make headroom` | `doc/headroom_data.csv`, the figures of the headroom study in `doc/headroom.rst` |
+| `make hookup` | `doc/hookup.csv`, sf_bias feeding sf_dff_1: fan-out, wake-up of a group and EN sequencing, in the sf_bias section of `doc/cells.rst` (about 30 minutes) |
 | `make lef-commit` | `lef/*.lef`, the cell abstracts |
 | `make lib-commit` | `lib/slipflop_tt.lib`, `_ss.lib` and `_ff.lib`, the Liberty files from the project's characteriser |
 | `make verilog-commit` | `verilog/*.v`, the Verilog models, made from the committed typical Liberty (run it after `lib-commit`) |
