@@ -185,3 +185,31 @@ def test_duplicate_record_rows_fail_in_either_order(tmp_path, order):
     record = write_rows(tmp_path / "t.csv", order)
     with pytest.raises(TableError, match="appears twice"):
         temperature.compare_record([row(300.0, 500.0)], record)
+
+
+def timed(clock_to_q, setup, hold, cell="sf_dff_1"):
+    entry = row(300.0, 500.0, cell=cell)
+    entry.update(clock_to_q_ps=clock_to_q, setup_ps=setup, hold_ps=hold, note="")
+    return entry
+
+
+@pytest.mark.parametrize("column, value, fails", [
+    ("setup_ps", 4.7 + 0.49, False), ("setup_ps", 4.7 - 0.51, True),
+    ("clock_to_q_ps", 38.1 * 1.0099, False), ("clock_to_q_ps", 38.1 + 0.51, True),
+    ("hold_ps", 5.8 + 0.51, True), ("hold_ps", 5.8 - 0.49, False)])
+def test_record_holds_clock_timing_to_half_a_picosecond_or_one_percent(tmp_path, column, value, fails):
+    record = write_record(tmp_path / "t.csv", [timed(38.1, 4.7, 5.8)])
+    fresh = timed(38.1, 4.7, 5.8)
+    fresh[column] = value
+    print(f"check: {column} {value:.3f} against the committed value")
+    if fails:
+        with pytest.raises(TableError, match="committed"):
+            temperature.compare_record([fresh], record)
+    else:
+        assert temperature.compare_record([fresh], record) == 1
+
+
+def test_record_with_timing_where_the_run_has_none_fails(tmp_path):
+    record = write_record(tmp_path / "t.csv", [timed(38.1, 4.7, 5.8)])
+    with pytest.raises(TableError, match="has clock timing"):
+        temperature.compare_record([row(300.0, 500.0, cell="sf_dff_1")], record)
