@@ -1,8 +1,11 @@
-# Benches run by signoff, one small deck a cell copy
+# Benches run by signoff, copies of a cell side by side
 
 import argparse
+import math
 import os
+import re
 import sys
+from dataclasses import dataclass
 
 from slipflop import cdl
 
@@ -15,8 +18,8 @@ SUPPLY_PORTS = {"VCC": "vcc", "VEE": "0", "VBIAS": "vbias", "VCAS": "vcas"}
 HELD_HIGH = 2.5
 HELD_LOW = 2.2
 
-# A copy with a stored bit runs a short transient from its held bits (.ic), because a DC
-# operating point of a latch in hold can land on its unstable balance point.
+# A deck with a stored bit in any copy runs a short transient from the held bits (.ic),
+# because a DC operating point of a latch in hold can land on its unstable balance point.
 SETTLE = ["tran 2p 300p", "let last = length(time) - 1"]
 
 BIAS_NETLIST = "build/extracted/sf_bias.spice"
@@ -25,35 +28,108 @@ BIAS_NETLIST = "build/extracted/sf_bias.spice"
 # operating-point iterations were seen to run out on one such copy at ff; allow more.
 CONVERGENCE = ".option itl1=1000"
 
+# Skip the direct Newton attempt of each operating point: with itl1 raised above, that
+# attempt was seen to spend about half of a copy's run before gmin stepping took over.
+DIRECT_SKIPPED = ".option noopiter"
+
+# The block allows 10 mV of VEE drop, so every swing copy runs with its VEE this far below,
+# at and above sf_bias's ground. A header that sets vee_offset itself (the temperature study,
+# the toggle bench and the cross-check do) runs that one offset instead.
+VEE_OFFSETS = (-0.01, 0.0, 0.01)
+VEE_PARAMETER = re.compile(r"^\s*\.param\s+vee_offset\s*=", re.IGNORECASE | re.MULTILINE)
+
+# figure names of each kind, and how copies combine
+FIGURES = {
+    "limits": {"hbt_vce_max": max, "hbt_vbc_max": max, "hbt_ic_max": max,
+               "nmos_vgs_max": max, "nmos_vgd_max": max, "nmos_vds_max": max},
+    "swing": {"swing_min": min, "swing_max": max, "tail_min": min, "tail_max": max, "power": max},
+    "disabled": {"disabled_current": max},
+}
+
+# Both ways solve the same circuits to ngspice's tolerances, far inside these.
+TOLERANCES = {
+    "hbt_vce_max": (0.001, "V"), "hbt_vbc_max": (0.001, "V"), "hbt_ic_max": (0.0001, "mA"),
+    "nmos_vgs_max": (0.001, "V"), "nmos_vgd_max": (0.001, "V"), "nmos_vds_max": (0.001, "V"),
+    "swing_min": (0.1, "mV"), "swing_max": (0.1, "mV"), "tail_min": (0.1, "uA"),
+    "tail_max": (0.1, "uA"), "power": (0.00025, "mW"), "disabled_current": (0.1, "uA"),
+}
+
+EXTREMES = {max: "vecmax", min: "vecmin"}
+
 
 class BenchError(ValueError):
     pass
 
 
-def _copy(cell, schematic, index, state, enabled, vee="0"):
-    """Lines for one copy of the cell in one state; return lines, its port map and whether it holds bits."""
+@dataclass(frozen=True)
+class Copy:
+    """One copy of the cell in a bench deck; no state means sf_bias alone."""
+    index: int
+    state: dict = None
+    enabled: bool = True
+    vee: str = None
+
+    def label(self):
+        if self.state is None:
+            return "the reference"
+        # keep "=" out, so that no printed copy line can read as a figure
+        words = [", ".join(f"{name} {value}" for name, value in self.state.items()),
+                 "enabled" if self.enabled else "disabled"]
+        if self.vee is not None:
+            words.append(f"VEE {self.vee} V")
+        return ", ".join(words)
+
+
+def offsets(header):
+    """VEE offsets of a swing bench: the header's own vee_offset, or the block's budget."""
+    if VEE_PARAMETER.search(header):
+        return ["{vee_offset}"]
+    return [f"{offset:g}" for offset in VEE_OFFSETS]
+
+
+def copies(kind, cell, header=""):
+    """Every copy that a bench of KIND runs for CELL, numbered from 1."""
     roles = CELLS[cell]
+    if roles.get("bias"):
+        if kind != "limits":
+            raise BenchError(f"{cell} has no {kind} bench")
+        return [Copy(1)]
+    if kind == "limits":
+        chosen = [(state, True, None) for state in states(cell)]
+        chosen += [(state, False, None) for state in states(cell, stored=False)]
+    elif kind == "swing":
+        chosen = [(state, True, vee) for vee in offsets(header) for state in states(cell)]
+    elif kind == "disabled":
+        chosen = [(state, False, None) for state in states(cell, stored=False)]
+    else:
+        raise BenchError(f"no bench kind {kind!r}; the kinds are {', '.join(FIGURES)}")
+    return [Copy(index, *choice) for index, choice in enumerate(chosen, 1)]
+
+
+def _copy(cell, schematic, copy, vee="0"):
+    """Lines for one copy of the cell; return lines, its port map and whether it holds bits."""
+    roles = CELLS[cell]
+    index = copy.index
     nodes = {}
-    lines = [f"* copy {index}: " + ", ".join(f"{k}={v}" for k, v in state.items())
-             + (", enabled" if enabled else ", disabled")]
+    lines = [f"* copy {index}: {copy.label()}"]
     for true, complement in roles["inputs"]:
         high = f"{true.lower()}_{index}"
         low = f"{complement.lower()}_{index}"
         nodes[true], nodes[complement] = high, low
-        level = "{vdd}" if state[true] else f"{{vdd-{SWING}}}"
-        other = f"{{vdd-{SWING}}}" if state[true] else "{vdd}"
+        level = "{vdd}" if copy.state[true] else f"{{vdd-{SWING}}}"
+        other = f"{{vdd-{SWING}}}" if copy.state[true] else "{vdd}"
         lines.append(f"v{high} {high} 0 {level}")
         lines.append(f"v{low} {low} 0 {other}")
     for true, complement in roles["outputs"]:
         nodes[true] = f"{true.lower()}_{index}"
         nodes[complement] = f"{complement.lower()}_{index}"
     on, off = roles["enable"]
-    nodes[on] = "en_on" if enabled else "en_off"
-    nodes[off] = "en_n_on" if enabled else "en_n_off"
-    for port, node in SUPPLY_PORTS.items():
-        nodes[port] = node
+    nodes[on] = "en_on" if copy.enabled else "en_off"
+    nodes[off] = "en_n_on" if copy.enabled else "en_n_off"
     nodes["VCC"] = f"vcc_{index}"
     nodes["VEE"] = vee
+    nodes["VBIAS"] = "vbias"
+    nodes["VCAS"] = "vcas"
     lines.append(f"vcc_{index} vcc_{index} 0 {{vdd}}")
     missing = [port for port in schematic.ports if port not in nodes]
     if missing:
@@ -63,9 +139,9 @@ def _copy(cell, schematic, index, state, enabled, vee="0"):
     # a stored bit becomes an initial condition on the pair that holds it
     settings = []
     for bit, ((true, complement), _) in roles.get("stored", {}).items():
-        if bit not in state:
+        if bit not in copy.state:
             continue
-        high, low = (true, complement) if state[bit] else (complement, true)
+        high, low = (true, complement) if copy.state[bit] else (complement, true)
         for node, value in ((high, HELD_HIGH), (low, HELD_LOW)):
             target = nodes[node] if node in nodes else f"xdut{index}.{node.lower()}"
             settings.append(f"v({target})={value}")
@@ -104,50 +180,8 @@ def _pick(name, expressions, pick, transient=True):
     return lines
 
 
-# figure names of each kind, and how copies combine
-FIGURES = {
-    "limits": {"hbt_vce_max": max, "hbt_vbc_max": max, "hbt_ic_max": max,
-               "nmos_vgs_max": max, "nmos_vgd_max": max, "nmos_vds_max": max},
-    "swing": {"swing_min": min, "swing_max": max, "tail_min": min, "tail_max": max, "power": max},
-    "disabled": {"disabled_current": max},
-}
-
-
-def copies(kind, cell):
-    """The copies a bench of KIND runs for CELL: (state, enabled), or None for the bias alone."""
-    roles = CELLS[cell]
-    if roles.get("bias"):
-        if kind != "limits":
-            raise BenchError(f"{cell} has no {kind} bench")
-        return [None]
-    if kind == "limits":
-        return [(state, True) for state in states(cell)] + [(state, False) for state in states(cell, stored=False)]
-    if kind == "swing":
-        return [(state, True) for state in states(cell)]
-    if kind == "disabled":
-        return [(state, False) for state in states(cell, stored=False)]
-    raise BenchError(f"no bench kind {kind!r}; the kinds are {', '.join(FIGURES)}")
-
-
-def copy_deck(kind, cell, schematic, copy):
-    """Circuit and control text for one copy; the circuit lacks models and netlists."""
-    body = []
-    held = False
-    vee = "vee_cell" if kind == "swing" else "0"
-    if kind == "swing":
-        body.append("vvee_cell vee_cell 0 {vee_offset}")
-    if copy is None:
-        nodes, prefix = dict(SUPPLY_PORTS), "xbias"
-    else:
-        lines, nodes, held = _copy(cell, schematic, 1, *copy, vee=vee)
-        body += lines
-        prefix = "xdut1"
-
-    control = list(SETTLE if held else ["op"])
-
-    def pick(name, expressions, extreme):
-        return _pick(name, expressions, extreme, transient=held)
-
+def _terms(kind, cell, schematic, copy, nodes, prefix):
+    """Expressions of every figure of one copy, by figure name."""
     if kind == "limits":
         terms = {name: [] for name in FIGURES["limits"]}
         for device in schematic.of_model("npn13G2"):
@@ -162,51 +196,190 @@ def copy_deck(kind, cell, schematic, copy):
             terms["nmos_vds_max"].append(f"abs({d}-{s})")
         if not terms["hbt_vce_max"] or not terms["nmos_vgs_max"]:
             raise BenchError(f"{cell}: the schematic has no npn13G2 or no sg13_lv_nmos")
-        for name, expressions in terms.items():
-            control += pick(name, expressions, "vecmax")
-    elif kind == "swing":
-        state = copy[0]
-        swings, currents = [], []
-        for true, complement in CELLS[cell]["outputs"]:
-            low = nodes[complement] if CELLS[cell]["function"][true](state) else nodes[true]
-            swings.append(f"(v(vcc)-v({low}))*1e3")
-        for left, right in CELLS[cell]["trees"]:
-            currents.append(f"(@q.{prefix}.{left.lower()}.qnpn13g2[ic]"
-                            f"+@q.{prefix}.{right.lower()}.qnpn13g2[ic])*1e6")
-        control += pick("swing_min", swings, "vecmin") + pick("swing_max", swings, "vecmax")
-        control += pick("tail_min", currents, "vecmin") + pick("tail_max", currents, "vecmax")
-        control += pick("power", ["-v(vcc_1)*i(vcc_1)*1e3"], "vecmax")
-    else:
-        control += pick("disabled_current", ["-i(vcc_1)*1e6"], "vecmax")
+        return terms
+    supply = nodes["VCC"]
+    if kind == "disabled":
+        return {"disabled_current": [f"-i({supply})*1e6"]}
+    swings, currents = [], []
+    for true, complement in CELLS[cell]["outputs"]:
+        low = nodes[complement] if CELLS[cell]["function"][true](copy.state) else nodes[true]
+        swings.append(f"(v(vcc)-v({low}))*1e3")
+    for left, right in CELLS[cell]["trees"]:
+        currents.append(f"(@q.{prefix}.{left.lower()}.qnpn13g2[ic]"
+                        f"+@q.{prefix}.{right.lower()}.qnpn13g2[ic])*1e6")
+    return {"swing_min": swings, "swing_max": swings, "tail_min": currents,
+            "tail_max": currents, "power": [f"-v({supply})*i({supply})*1e3"]}
+
+
+def copy_name(name, copy):
+    return f"{name}_{copy.index}"
+
+
+def bench_deck(kind, cell, schematic, chosen, direct=False):
+    """Circuit and control text for the chosen copies side by side; the circuit lacks models and netlists."""
+    if not chosen:
+        raise BenchError(f"{kind} bench of {cell} has no copies")
+    body, sets, measured, held = [], [], [], False
+    for vee in dict.fromkeys(copy.vee for copy in chosen if copy.vee is not None):
+        sets.append(vee)
+        body.append(f"vvee_{len(sets)} vee_{len(sets)} 0 {vee}")
+    for copy in chosen:
+        if copy.state is None:
+            measured.append((copy, dict(SUPPLY_PORTS), "xbias"))
+            continue
+        vee = "0" if copy.vee is None else f"vee_{sets.index(copy.vee) + 1}"
+        lines, nodes, holds = _copy(cell, schematic, copy, vee=vee)
+        body += lines
+        measured.append((copy, nodes, f"xdut{copy.index}"))
+        held = held or holds
+
+    # each copy's figures, then the worst of every figure over the copies
+    control = list(SETTLE if held else ["op"])
+    for copy, nodes, prefix in measured:
+        for name, expressions in _terms(kind, cell, schematic, copy, nodes, prefix).items():
+            extreme = EXTREMES[FIGURES[kind][name]]
+            control += _pick(copy_name(name, copy), expressions, extreme, transient=held)
+    for name, worst in FIGURES[kind].items():
+        control += _pick(name, [copy_name(name, copy) for copy in chosen], EXTREMES[worst], transient=False)
     control.append("print " + " ".join(FIGURES[kind]))
-    return "\n".join([CONVERGENCE] + _sources() + body), "\n".join(control)
+    for copy in chosen:
+        control.append("print " + " ".join(copy_name(name, copy) for name in FIGURES[kind]))
+    options = [CONVERGENCE] if direct else [CONVERGENCE, DIRECT_SKIPPED]
+    return "\n".join(options + _sources() + body), "\n".join(control)
 
 
-def decks(kind, cell, schematic, header, netlists):
-    """Runner decks for every copy of one bench, with the header's models and the netlists."""
+def holds(cell, copy):
+    """Whether a copy starts from a stored bit."""
+    return copy.state is not None and any(bit in copy.state for bit in CELLS[cell].get("stored", {}))
+
+
+def decks(kind, cell, schematic, header, netlists, apart=False):
+    """Runner decks of one bench: the copies without a stored bit together, each other copy alone.
+
+    APART gives the older decks, one a copy with the direct Newton attempt, to compare with.
+    """
     includes = [f".include {os.path.abspath(path)}" for path in netlists]
+    chosen = copies(kind, cell, header)
+    free = [copy for copy in chosen if not holds(cell, copy)]
+    if apart or len(free) < 2:
+        groups = [[copy] for copy in chosen]
+    else:
+        groups = [free] + [[copy] for copy in chosen if holds(cell, copy)]
     result = []
-    for index, copy in enumerate(copies(kind, cell), 1):
-        circuit, control = copy_deck(kind, cell, schematic, copy)
-        result.append(ngspice.Deck(name=f"{kind}_{cell}/copy{index}",
+    for group in groups:
+        circuit, control = bench_deck(kind, cell, schematic, group, direct=apart)
+        name = f"{kind}_{cell}/copy{group[0].index}" if len(group) == 1 else f"{kind}_{cell}/copies"
+        figures = tuple(FIGURES[kind]) + tuple(copy_name(figure, copy) for copy in group
+                                               for figure in FIGURES[kind])
+        result.append(ngspice.Deck(name=name,
                                    circuit="\n".join([header.rstrip()] + includes) + "\n" + circuit,
-                                   control=control, figures=tuple(FIGURES[kind])))
+                                   control=control, figures=figures))
     return result
 
 
+def copy_figures(kind, copy, figures):
+    """One copy's own figures out of a deck's, or None when the deck did not hold it."""
+    names = {name: copy_name(name, copy) for name in FIGURES[kind]}
+    if not all(name in figures for name in names.values()):
+        return None
+    return {name: figures[name_of_copy] for name, name_of_copy in names.items()}
+
+
 def combine(kind, results):
-    """Combine the copies' figures into the bench's: the worst of each."""
+    """Combine the decks' figures into the bench's: the worst of each."""
     if not results:
         raise BenchError(f"{kind}: no copy gave figures")
     return {name: pick(figures[name] for figures in results) for name, pick in FIGURES[kind].items()}
 
 
+def disagreements(kind, together, apart):
+    """Figures of the shared deck that differ from the separate decks' by more than the tolerance."""
+    found = []
+    for name in FIGURES[kind]:
+        tolerance, unit = TOLERANCES[name]
+        values = []
+        for way, figures in (("shared deck", together), ("separate decks", apart)):
+            value = figures.get(name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise BenchError(f"{kind}: the {way} gave {name} = {value!r}")
+            values.append(value)
+        difference = abs(values[0] - values[1])
+        if difference > tolerance:
+            found.append(f"{name}: shared deck {values[0]:.6g} {unit}, separate decks "
+                         f"{values[1]:.6g} {unit}, difference {difference:.3g} {unit} "
+                         f"beyond {tolerance:g} {unit}")
+    return found
+
+
+# one point of each kind for the compared cells
+COMPARED_CELLS = ("sf_buf_1", "sf_lat_1")
+COMPARED_POINTS = {"swing": ("ss", 2.375, 125), "limits": ("tt", 2.625, 27),
+                   "disabled": ("ff", 2.625, 125)}
+
+
+def compare(kind, cell, point, work, netlists, schematic, workers=2):
+    """Run one point of a bench both ways; return both figure sets and their disagreements."""
+    corner, vdd, temperature = point
+    header = "\n".join([f"* {corner} temp={temperature} vdd={vdd}"] + ngspice.model_lines(corner)
+                       + [f".temp {temperature}", f".param vdd={vdd}"])
+    runs = {}
+    for apart in (False, True):
+        batch = decks(kind, cell, schematic, header, netlists, apart=apart)
+        way = "apart" if apart else "together"
+        batch = [ngspice.Deck(name=f"{way}/{deck.name}", circuit=deck.circuit,
+                              control=deck.control, figures=deck.figures) for deck in batch]
+        runs[apart] = combine(kind, list(ngspice.run_many(batch, work, workers=workers).values()))
+    return runs[False], runs[True], disagreements(kind, runs[False], runs[True])
+
+
+def compare_main(argv):
+    parser = argparse.ArgumentParser(prog="python -m characterize.benches compare",
+                                     description="run one point of every bench both ways and compare")
+    parser.add_argument("--work", default="build/benches/compare")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--schematics", default="cells/{cell}.cdl")
+    parser.add_argument("--netlists", default="build/extracted/{cell}.spice")
+    args = parser.parse_args(argv)
+
+    found = []
+    try:
+        for cell in COMPARED_CELLS:
+            netlists = [args.netlists.format(cell=cell), args.netlists.format(cell="sf_bias")]
+            for path in netlists:
+                if not os.path.isfile(path):
+                    raise BenchError(f"{path} is missing; run make extract first")
+            schematic = cdl.read(args.schematics.format(cell=cell), cell)
+            for kind, point in COMPARED_POINTS.items():
+                print(f"benches: {kind} of {cell} at {point[0]}, {point[1]} V, {point[2]} C, both ways",
+                      flush=True)
+                work = os.path.join(args.work, f"{kind}_{cell}")
+                together, apart, differing = compare(kind, cell, point, work, netlists, schematic,
+                                                     workers=args.workers)
+                for name in FIGURES[kind]:
+                    tolerance, unit = TOLERANCES[name]
+                    print(f"  {name}: shared deck {together[name]:.6g} {unit}, separate decks "
+                          f"{apart[name]:.6g} {unit}, tolerance {tolerance:g} {unit}")
+                found += [f"{kind} of {cell}: {line}" for line in differing]
+    except (BenchError, cdl.CdlError, ngspice.NgspiceError, OSError) as error:
+        print(f"benches: {error}", file=sys.stderr)
+        return 1
+    for line in found:
+        print(f"benches: DISAGREE {line}", file=sys.stderr)
+    print("benches: " + (f"{len(found)} figures disagree" if found else "every figure agrees"))
+    return 1 if found else 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["compare"]:
+        return compare_main(argv[1:])
     parser = argparse.ArgumentParser(description="run one bench of one cell, as a signoff command")
     parser.add_argument("kind", choices=sorted(FIGURES))
     parser.add_argument("cell")
     parser.add_argument("--schematics", default="cells/{cell}.cdl")
     parser.add_argument("--bias", default=BIAS_NETLIST)
+    parser.add_argument("--apart", action="store_true",
+                        help="one deck a copy, the slower way, to compare with")
     args = parser.parse_args(argv)
 
     try:
@@ -223,11 +396,16 @@ def main(argv=None):
             netlists.append(args.bias)
         schematic = cdl.read(args.schematics.format(cell=args.cell), args.cell)
 
-        # copies one after another: signoff already runs its corners and points side by side
+        # decks one after another: signoff already runs its corners and points side by side
+        chosen = copies(args.kind, args.cell, header)
         results = []
-        for deck in decks(args.kind, args.cell, schematic, header, netlists):
+        for deck in decks(args.kind, args.cell, schematic, header, netlists, apart=args.apart):
             figures = ngspice.run(deck, os.environ["SIGNOFF_DIR"])
-            print(f"# {deck.name}: " + ", ".join(f"{k} {v:.6g}" for k, v in figures.items()))
+            for copy in chosen:
+                own = copy_figures(args.kind, copy, figures)
+                if own is not None:
+                    print(f"# {deck.name}, copy {copy.index} ({copy.label()}): "
+                          + ", ".join(f"{name} {value:.6g}" for name, value in own.items()))
             results.append(figures)
         for name, value in combine(args.kind, results).items():
             print(f"{name} = {value:.9g}")

@@ -58,7 +58,11 @@ Every pin of a cell's schematic and LEF is in its Liberty and its model, so a bl
 Benches
 -------
 
-``characterize/benches.py`` is run by signoff as a command, once for each cell, kind, corner and point. It writes one small deck for each copy of the cell in each state from the hand-written schematic, on signoff's netlist of the cell and with sf_bias's extracted netlist from ``build/extracted`` as the reference, and prints the worst figure over the copies. A copy that holds a stored bit (a latch with CLK low, a flip-flop's master or slave) starts a short transient from that bit held by ``.ic``, because a DC operating point of a latch in hold can settle on its unstable balance point.
+``characterize/benches.py`` is run by signoff as a command, once for each cell, kind, corner and point. It builds the copies of the cell that the bench needs, one for every state, from the hand-written schematic, on signoff's netlist of the cell. The copies that hold no stored bit are placed side by side in one deck, so the models are loaded once and one DC operating point serves them all. Each copy has its own VCC source, and one sf_bias from ``build/extracted`` drives VBIAS and VCAS of every copy as the reference. The cells draw only gate and leakage current from VBIAS and VCAS, so a shared reference gives each copy the operating point that a reference of its own would. The bench prints each copy's figures on a comment line and then the worst of every figure over the copies, which is what the rows judge.
+
+A copy that holds a stored bit (a latch with CLK low, a flip-flop's master or slave) must start from that bit held by ``.ic``, because a DC operating point of a latch in hold can settle on its unstable balance point. Such a copy runs a 300 ps transient from the held bits in a deck of its own. The initial operating point of a transient with many held copies needed true gmin stepping and took several times longer than the same copies one deck each (91 s against about 16 s for the 18 swing copies of sf_lat_1), so these copies are not combined.
+
+Every bench deck skips the direct Newton attempt of the operating point (``.option noopiter``) and starts with gmin stepping. On one swing copy of sf_lat_1 that halved the run time and left the figures unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +71,8 @@ Benches
      - copies
      - figures and rows
    * - ``swing_CELL``
-     - every state, enabled, with the cell's VEE offset by ``vee_offset`` from sf_bias's
-     - least and greatest swing (258 to 350 mV) and tree current (403 to 600 uA), at VEE offsets of -10, 0 and +10 mV; a stretch row at 150 C; the flip-flop's power (4 mW at 2.5 V)
+     - every state, enabled, once with the cell's VEE 10 mV below sf_bias's ground, once at it and once 10 mV above
+     - least and greatest swing (258 to 350 mV) and tree current (403 to 600 uA), a stretch row at 150 C, the flip-flop's power (4 mW at 2.5 V)
    * - ``limits_CELL``
      - every state, enabled and disabled; for sf_bias, the reference itself
      - worst npn13G2 VCE (1.4 V), forward VBC (0.4 V) and collector current (3 mA), worst sg13_lv_nmos VGS, VGD and VDS (1.65 V)
@@ -76,7 +80,9 @@ Benches
      - every input state with EN low and EN_N high
      - the cell's own VCC current, at most 1 uA at 125 C
 
-The VEE offsets are the block's 10 mV drop budget. A cell whose VEE sits 10 mV above sf_bias's gets about 5 % less tail current, so the swing rows hold the band at both offsets.
+The VEE offsets are the block's 10 mV drop budget. A cell whose VEE sits 10 mV above sf_bias's gets about 5 % less tail current, so every swing row, the stretch row and the power row hold at all three offsets. Each set of copies sits on its own VEE node. A header that sets ``vee_offset`` itself runs that one offset instead, as the temperature study, the toggle bench's tree-current check and the cross-check do.
+
+You can run a bench the older way, one deck for each copy with the direct Newton attempt, with ``--apart``. Both ways must print the same figures, to within 1 mV of device voltage, 0.1 uA of collector current, 0.1 mV of swing, 0.1 uA of tree or disabled current and 0.25 uW of power. ``python -m characterize.benches compare`` runs one point of each kind for sf_buf_1 and sf_lat_1 both ways on the extracted netlists and fails if any figure differs by more. It takes about two minutes on two workers, so it is not part of the unit tests.
 
 The faults check plants ``tests/faults/vce_bias.patch`` in a copy. It moves one rppd unit of sf_bias from the VBIAS feed to the error pair's tail, which lifts one collector so that its VCE passes 1.4 V at -40 C only, and the hbt_vce_max_sf_bias row must fail.
 

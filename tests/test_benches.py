@@ -1,29 +1,41 @@
-# Benches run by signoff, one small deck a cell copy
+# Benches run by signoff, copies of a cell side by side
+
+import math
 
 import pytest
 
 from characterize import benches, limits, ngspice
-from characterize.benches import BenchError
+from characterize.benches import BenchError, Copy
 from slipflop import cdl
+from support import fake_ngspice
+
+SIGNOFF_HEADER = "* ss temp=27 vdd=2.625\n.temp 27\n.param vdd=2.625\n"
+PINNED_HEADER = SIGNOFF_HEADER + ".param vee_offset=0\n"
 
 
 def read(cell):
     return cdl.read(f"cells/{cell}.cdl", cell)
 
 
+def deck(kind, cell, chosen):
+    return benches.bench_deck(kind, cell, read(cell), chosen)
+
+
 def test_limits_cover_every_device_of_a_copy():
     schematic = read("sf_buf_1")
-    circuit, control = benches.copy_deck("limits", "sf_buf_1", schematic, ({"A": 1}, False))
+    circuit, control = benches.bench_deck("limits", "sf_buf_1", schematic, [Copy(1, {"A": 1}, False)])
     print("checked the device-limit deck of a disabled sf_buf_1")
     assert "xdut1 a_1 a_n_1 en_off en_n_off vbias vcas z_1 z_n_1 vcc_1 0 sf_buf_1" in circuit
-    assert "let hbt_vce_max_all = vector(2)" in control
-    assert f"let nmos_vds_max_all = vector({len(schematic.of_model('sg13_lv_nmos'))})" in control
-    assert "let hbt_vce_max_all[0] = v(z_n_1)-v(xdut1.tail)" in control
+    assert circuit.count("xbias vbias vcas vcc 0 sf_bias") == 1
+    assert "let hbt_vce_max_1_all = vector(2)" in control
+    assert f"let nmos_vds_max_1_all = vector({len(schematic.of_model('sg13_lv_nmos'))})" in control
+    assert "let hbt_vce_max_1_all[0] = v(z_n_1)-v(xdut1.tail)" in control
     assert control.splitlines()[0] == "op"
 
 
 def test_limits_of_the_bias_read_its_own_devices():
-    circuit, control = benches.copy_deck("limits", "sf_bias", read("sf_bias"), None)
+    circuit, control = deck("limits", "sf_bias", benches.copies("limits", "sf_bias"))
+    assert circuit.count("xbias vbias vcas vcc 0 sf_bias") == 1
     assert "@q.xbias.xqsense.qnpn13g2[ic]*1e3" in control
     assert "abs(v(vcas)-v(xbias.replica_s))" in control
 
@@ -32,31 +44,79 @@ def test_copies_cover_every_state_on_and_off():
     assert len(benches.copies("limits", "sf_buf_1")) == 4
     assert len(benches.copies("limits", "sf_lat_1")) == 6 + 4
     assert len(benches.copies("limits", "sf_dff_1")) == 8 + 4
-    assert len(benches.copies("swing", "sf_dff_1")) == 8
-    assert all(not enabled for _, enabled in benches.copies("disabled", "sf_dff_1"))
+    assert len(benches.copies("swing", "sf_dff_1")) == 8 * 3
+    assert all(not copy.enabled for copy in benches.copies("disabled", "sf_dff_1"))
+    chosen = benches.copies("limits", "sf_lat_1")
+    assert [copy.index for copy in chosen] == list(range(1, len(chosen) + 1))
+
+
+def test_swing_copies_every_state_at_every_offset():
+    chosen = benches.copies("swing", "sf_lat_1", SIGNOFF_HEADER)
+    for vee in ("-0.01", "0", "0.01"):
+        states = [copy.state for copy in chosen if copy.vee == vee]
+        print(f"VEE {vee} V: {len(states)} copies")
+        assert states == [copy.state for copy in benches.copies("swing", "sf_lat_1", PINNED_HEADER)]
+    assert {copy.vee for copy in chosen} == {"-0.01", "0", "0.01"}
+
+
+def test_swing_offsets_sit_on_their_own_vee_nodes():
+    circuit, control = deck("swing", "sf_buf_1", benches.copies("swing", "sf_buf_1", SIGNOFF_HEADER))
+    lines = circuit.splitlines()
+    for number, value in ((1, "-0.01"), (2, "0"), (3, "0.01")):
+        assert f"vvee_{number} vee_{number} 0 {value}" in lines
+    duts = [line for line in lines if line.startswith("xdut")]
+    print("\n".join(duts))
+    assert [line.split()[-2] for line in duts] == ["vee_1", "vee_1", "vee_2", "vee_2", "vee_3", "vee_3"]
+    assert "{vee_offset}" not in circuit
+
+
+def test_header_with_its_own_offset_runs_that_one():
+    chosen = benches.copies("swing", "sf_buf_1", PINNED_HEADER)
+    circuit, _ = deck("swing", "sf_buf_1", chosen)
+    assert len(chosen) == 2
+    assert "vvee_1 vee_1 0 {vee_offset}" in circuit.splitlines()
+    assert "vvee_2" not in circuit
+    assert benches.offsets(".PARAM VEE_OFFSET = -0.01") == ["{vee_offset}"]
+    assert benches.offsets("* no vee_offset=1 here\n.param vdd=2.5") == ["-0.01", "0", "0.01"]
 
 
 def test_swing_reads_the_low_output():
-    schematic = read("sf_buf_1")
     for state, low in (({"A": 0}, "z_1"), ({"A": 1}, "z_n_1")):
-        circuit, control = benches.copy_deck("swing", "sf_buf_1", schematic, (state, True))
+        circuit, control = deck("swing", "sf_buf_1", [Copy(1, state, True, "0")])
         print(f"A={state['A']} reads {low}")
-        assert f"let swing_min_all[0] = (v(vcc)-v({low}))*1e3" in control
-        assert "vvee_cell vee_cell 0 {vee_offset}" in circuit
+        assert f"let swing_min_1_all[0] = (v(vcc)-v({low}))*1e3" in control
+        assert "let power_1_all[0] = -v(vcc_1)*i(vcc_1)*1e3" in control
 
 
 def test_held_bits_run_a_transient_from_initial_conditions():
     state = {"D": 1, "CLK": 0, "M": 1, "S": 0}
-    circuit, control = benches.copy_deck("swing", "sf_dff_1", read("sf_dff_1"), (state, True))
+    circuit, control = deck("swing", "sf_dff_1", [Copy(1, state, True, "0")])
     assert ".ic v(xdut1.m)=2.5 v(xdut1.m_n)=2.2 v(q_n_1)=2.5 v(q_1)=2.2" in circuit
     assert control.splitlines()[:2] == benches.SETTLE
-    assert "let swing_min_all[0] = trace[last]" in control
+    assert "let swing_min_1_all[0] = trace[last]" in control
 
 
-def test_disabled_reads_the_cell_supply():
-    circuit, control = benches.copy_deck("disabled", "sf_lat_1", read("sf_lat_1"),
-                                         ({"D": 0, "CLK": 1}, False))
-    assert "en_off en_n_off" in circuit and "-i(vcc_1)*1e6" in control
+def test_one_held_copy_runs_the_transient_for_all():
+    chosen = benches.copies("limits", "sf_lat_1")
+    held = [copy for copy in chosen if copy.enabled]
+    free = [copy for copy in chosen if not copy.enabled]
+    _, alone = deck("limits", "sf_lat_1", free)
+    assert alone.splitlines()[0] == "op"
+    circuit, control = deck("limits", "sf_lat_1", [held[0]] + free)
+    print(f"one held copy among {len(free)} disabled ones: {control.splitlines()[:2]}")
+    assert control.splitlines()[:2] == benches.SETTLE
+    assert circuit.count(".ic ") == 1
+    first = free[0].index
+    assert f"let hbt_vce_max_{first}_all[0] = trace[last]" in control.splitlines()
+
+
+def test_disabled_reads_each_copy_supply():
+    chosen = benches.copies("disabled", "sf_lat_1")
+    circuit, control = deck("disabled", "sf_lat_1", chosen)
+    for copy in chosen:
+        assert f"vcc_{copy.index} vcc_{copy.index} 0 {{vdd}}" in circuit
+        assert f"let disabled_current_{copy.index}_all[0] = -i(vcc_{copy.index})*1e6" in control
+    assert "en_off en_n_off" in circuit and "en_on" not in circuit.split("vcc vcc")[1]
 
 
 # the side of each figure that the specification bounds, so the worst copy is the least or greatest
@@ -72,6 +132,23 @@ WORST = {
 def test_every_figure_has_a_known_worst():
     assert {kind: set(names) for kind, names in benches.FIGURES.items()} == \
         {kind: set(names) for kind, names in WORST.items()}
+    assert set(benches.TOLERANCES) == {name for names in WORST.values() for name in names}
+
+
+@pytest.mark.parametrize("kind, cell", [("limits", "sf_lat_1"), ("swing", "sf_buf_1"),
+                                        ("disabled", "sf_buf_1")])
+def test_deck_picks_the_worst_copy_of_every_figure(kind, cell):
+    chosen = benches.copies(kind, cell)
+    _, control = deck(kind, cell, chosen)
+    lines = control.splitlines()
+    for name, side in WORST[kind].items():
+        extreme = "vecmin" if side == "least" else "vecmax"
+        assert f"let {name} = {extreme}({name}_all)" in lines, name
+        assert gathered(control, f"{name}_all") == [f"{name}_{copy.index}" for copy in chosen]
+        for copy in chosen:
+            assert f"let {name}_{copy.index} = {extreme}({name}_{copy.index}_all)" in lines
+    assert lines.count("print " + " ".join(benches.FIGURES[kind])) == 1
+    print(f"{kind} of {cell}: {len(chosen)} copies, each figure's worst by its own side")
 
 
 @pytest.mark.parametrize("kind", sorted(WORST))
@@ -121,29 +198,71 @@ def gathered(control, vector):
 @pytest.mark.parametrize("cell", ["sf_buf_1", "sf_lat_1", "sf_dff_1"])
 def test_forward_vbc_is_base_less_collector(cell):
     schematic = read(cell)
-    state = benches.copies("limits", cell)[0]
-    circuit, control = benches.copy_deck("limits", cell, schematic, state)
-    _, nodes, _ = benches._copy(cell, schematic, 1, *state)
-    expressions = gathered(control, "hbt_vbc_max_all")
+    chosen = benches.copies("limits", cell)
+    circuit, control = benches.bench_deck("limits", cell, schematic, chosen)
     devices = schematic.of_model("npn13G2")
-    assert len(expressions) == len(devices)
-    for position, device in enumerate(devices):
-        collector, base, _ = (benches._net(nodes, "xdut1", net) for net in device.nets[:3])
-        print(f"{cell} {device.name}: VBC = {base} - {collector}")
-        assert expressions[position] == f"{base}-{collector}"
-        assert base != collector
+    for copy in (chosen[0], chosen[-1]):
+        _, nodes, _ = benches._copy(cell, schematic, copy)
+        expressions = gathered(control, f"hbt_vbc_max_{copy.index}_all")
+        assert len(expressions) == len(devices)
+        for position, device in enumerate(devices):
+            collector, base, _ = (benches._net(nodes, f"xdut{copy.index}", net) for net in device.nets[:3])
+            print(f"{cell} copy {copy.index} {device.name}: VBC = {base} - {collector}")
+            assert expressions[position] == f"{base}-{collector}"
+            assert base != collector
 
 
 def test_forward_vbc_sense_on_a_known_copy():
-    circuit, control = benches.copy_deck("limits", "sf_buf_1", read("sf_buf_1"), ({"A": 1}, True))
+    circuit, control = deck("limits", "sf_buf_1", [Copy(3, {"A": 1}, True)])
     # XQ1 has its collector on Z_N and its base on A
-    assert "let hbt_vbc_max_all[0] = v(a_1)-v(z_n_1)" in control
-    assert "let hbt_vce_max_all[0] = v(z_n_1)-v(xdut1.tail)" in control
+    assert "let hbt_vbc_max_3_all[0] = v(a_3)-v(z_n_3)" in control
+    assert "let hbt_vce_max_3_all[0] = v(z_n_3)-v(xdut3.tail)" in control
+
+
+def test_decks_together_and_apart():
+    schematic = read("sf_buf_1")
+    netlists = ["build/extracted/sf_buf_1.spice", "build/extracted/sf_bias.spice"]
+    together = benches.decks("swing", "sf_buf_1", schematic, SIGNOFF_HEADER, netlists)
+    apart = benches.decks("swing", "sf_buf_1", schematic, SIGNOFF_HEADER, netlists, apart=True)
+    print(f"together {len(together)} deck, apart {len(apart)} decks")
+    assert [item.name for item in together] == ["swing_sf_buf_1/copies"]
+    assert [item.name for item in apart] == [f"swing_sf_buf_1/copy{index}" for index in range(1, 7)]
+    assert together[0].circuit.count(".include ") == 2
+    assert together[0].circuit.count("\nxdut") == 6 and together[0].circuit.count("\nxbias") == 1
+    assert together[0].figures[:5] == tuple(benches.FIGURES["swing"])
+    assert len(together[0].figures) == 5 + 5 * 6
+    assert all(item.circuit.count("\nxdut") == 1 for item in apart)
+    assert benches.DIRECT_SKIPPED in together[0].circuit.splitlines()
+    assert all(benches.DIRECT_SKIPPED not in item.circuit.splitlines() for item in apart)
+
+
+def test_held_copies_get_decks_of_their_own():
+    schematic = read("sf_lat_1")
+    netlists = ["build/extracted/sf_lat_1.spice", "build/extracted/sf_bias.spice"]
+    built = benches.decks("limits", "sf_lat_1", schematic, SIGNOFF_HEADER, netlists)
+    names = [item.name for item in built]
+    print(names)
+    # six enabled copies hold a bit, four disabled ones do not
+    assert names == ["limits_sf_lat_1/copies"] + [f"limits_sf_lat_1/copy{index}" for index in range(1, 7)]
+    assert built[0].control.splitlines()[0] == "op"
+    assert all(item.control.splitlines()[:2] == benches.SETTLE for item in built[1:])
+    assert all(benches.DIRECT_SKIPPED in item.circuit.splitlines() for item in built)
+    swing = benches.decks("swing", "sf_lat_1", schematic, SIGNOFF_HEADER, netlists)
+    assert len(swing) == 18 and all(item.circuit.count("\nxdut") == 1 for item in swing)
+
+
+def test_copy_figures_split_a_deck():
+    chosen = benches.copies("disabled", "sf_buf_1")
+    figures = {"disabled_current": 0.3, "disabled_current_1": 0.3, "disabled_current_2": 0.1}
+    assert benches.copy_figures("disabled", chosen[1], figures) == {"disabled_current": 0.1}
+    assert benches.copy_figures("disabled", Copy(7, {"A": 1}, False), figures) is None
 
 
 def test_combine_without_copies_fails():
     with pytest.raises(BenchError, match="no copy"):
         benches.combine("limits", [])
+    with pytest.raises(BenchError, match="no copies"):
+        deck("limits", "sf_buf_1", [])
 
 
 def test_bad_kind_or_cell_fails():
@@ -156,15 +275,53 @@ def test_bad_kind_or_cell_fails():
 def test_schematic_without_transistors_fails():
     empty = cdl.Subckt("sf_buf_1", read("sf_buf_1").ports, {}, [])
     with pytest.raises(BenchError, match="no npn13G2"):
-        benches.copy_deck("limits", "sf_buf_1", empty, ({"A": 1}, True))
+        benches.bench_deck("limits", "sf_buf_1", empty, [Copy(1, {"A": 1}, True)])
 
 
 def test_port_without_role_fails():
     schematic = read("sf_buf_1")
     odd = cdl.Subckt("sf_buf_1", schematic.ports + ["SPARE"], {}, schematic.devices)
     with pytest.raises(BenchError, match="SPARE"):
-        benches.copy_deck("swing", "sf_buf_1", odd, ({"A": 1}, True))
+        benches.bench_deck("swing", "sf_buf_1", odd, [Copy(1, {"A": 1}, True, "0")])
 
+
+# comparison of the shared deck with one deck a copy
+
+def figures_of(kind, value):
+    return {name: value for name in benches.FIGURES[kind]}
+
+
+@pytest.mark.parametrize("kind", sorted(WORST))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_flags_a_figure_just_past_its_tolerance(kind, sign):
+    for name in benches.FIGURES[kind]:
+        tolerance, unit = benches.TOLERANCES[name]
+        base = figures_of(kind, 1.0)
+        inside, outside = dict(base), dict(base)
+        inside[name] = 1.0 + sign * tolerance * 0.99
+        outside[name] = 1.0 + sign * tolerance * 1.01
+        for first, second in ((base, inside), (inside, base)):
+            assert benches.disagreements(kind, first, second) == [], name
+        for first, second in ((base, outside), (outside, base)):
+            found = benches.disagreements(kind, first, second)
+            print(found[0])
+            assert len(found) == 1 and found[0].startswith(f"{name}:"), name
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), math.inf, "0.3", True])
+def test_comparison_with_missing_or_garbled_figures_fails(value):
+    good = figures_of("swing", 300.0)
+    bad = dict(good)
+    if value is None:
+        del bad["tail_min"]
+    else:
+        bad["tail_min"] = value
+    for first, second in ((good, bad), (bad, good)):
+        with pytest.raises(BenchError, match="tail_min"):
+            benches.disagreements("swing", first, second)
+
+
+# ngspice runs
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 @pytest.mark.parametrize("transient", [True, False])
@@ -182,6 +339,20 @@ def test_pick_takes_the_extreme_in_either_order(tmp_path, order, transient):
     assert figures["bottom"] == pytest.approx(0.75)
 
 
+@pytest.mark.parametrize("order", [(2.5, 1.25), (1.25, 2.5)])
+def test_pick_over_copies_in_either_order(tmp_path, order):
+    # copies' own figures are scalars, picked without a trace
+    lines = [f"let power_{index} = {value}" for index, value in enumerate(order, 1)]
+    lines += benches._pick("power", ["power_1", "power_2"], "vecmax", transient=False)
+    lines += benches._pick("tail_min", ["power_1", "power_2"], "vecmin", transient=False)
+    deck = ngspice.Deck(name=f"copies/{order[0]}", circuit="v1 a 0 1.0\nr1 a 0 1k",
+                        control="\n".join(["op"] + lines + ["print power tail_min"]),
+                        figures=("power", "tail_min"), timeout=60)
+    figures = ngspice.run(deck, str(tmp_path))
+    print(f"copies {order}: {figures}")
+    assert figures == {"power": 2.5, "tail_min": 1.25}
+
+
 def test_command_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
@@ -189,24 +360,90 @@ def test_command_outside_signoff_fails(monkeypatch, capsys):
     assert "not set" in capsys.readouterr().err
 
 
-def test_command_with_missing_bias_netlist_fails(monkeypatch, tmp_path, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+def signoff_environment(monkeypatch, tmp_path, header="* tt\n.param vdd=2.5\n"):
+    (tmp_path / "header.spice").write_text(header)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_command_with_missing_bias_netlist_fails(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
     assert benches.main(["swing", "sf_buf_1", "--bias", str(tmp_path / "none.spice")]) == 1
     assert "missing" in capsys.readouterr().err
 
 
 def test_command_with_garbled_netlist_fails(monkeypatch, tmp_path, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=2.5\n")
+    signoff_environment(monkeypatch, tmp_path)
     garbled = tmp_path / "cells.spice"
     garbled.write_text(".subckt sf_buf_1 A\nthis is not a netlist\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     status = benches.main(["disabled", "sf_buf_1", "--bias", str(garbled)])
     print("a garbled netlist gives status", status)
     assert status == 1
+
+
+def test_command_missing_a_copy_figure_fails(monkeypatch, tmp_path, capsys):
+    # an ngspice that prints the worst but not every copy's own figure
+    signoff_environment(monkeypatch, tmp_path)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    bin_folder = fake_ngspice(tmp_path / "bin", "echo 'disabled_current = 0.1'\n"
+                                                "echo 'disabled_current_1 = 0.1'")
+    monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
+    status = benches.main(["disabled", "sf_buf_1", "--bias", str(tmp_path / "cells.spice")])
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert status == 1 and "disabled_current_2" in error
+
+
+def test_command_prints_each_copy_and_the_worst(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    bin_folder = fake_ngspice(tmp_path / "bin", "echo 'disabled_current = 0.3'\n"
+                                                "echo 'disabled_current_1 = 0.3'\n"
+                                                "echo 'disabled_current_2 = 0.1'")
+    monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
+    assert benches.main(["disabled", "sf_buf_1", "--bias", str(tmp_path / "cells.spice")]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert "# disabled_sf_buf_1/copies, copy 2 (A 1, disabled): disabled_current 0.1" in output
+    assert output.splitlines()[-1] == "disabled_current = 0.3"
+
+
+# the comparison command; its ngspice runs take longer than a test should
+
+def test_compare_command_fails_on_a_disagreement(monkeypatch, tmp_path, capsys):
+    def fake(kind, cell, point, work, netlists, schematic, workers=2):
+        together = figures_of(kind, 1.0)
+        apart = dict(together)
+        if (kind, cell) == ("limits", "sf_lat_1"):
+            apart["hbt_vce_max"] = 1.0 + 1.01 * benches.TOLERANCES["hbt_vce_max"][0]
+        return together, apart, benches.disagreements(kind, together, apart)
+
+    monkeypatch.setattr(benches, "compare", fake)
+    status = benches.main(["compare", "--work", str(tmp_path)])
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    assert status == 1
+    assert "DISAGREE limits of sf_lat_1: hbt_vce_max" in captured.err
+    assert captured.err.count("DISAGREE") == 1
+
+
+def test_compare_command_passes_when_every_figure_agrees(monkeypatch, tmp_path, capsys):
+    seen = []
+
+    def fake(kind, cell, point, work, netlists, schematic, workers=2):
+        seen.append((kind, cell, point))
+        together = figures_of(kind, 1.0)
+        return together, dict(together), []
+
+    monkeypatch.setattr(benches, "compare", fake)
+    assert benches.main(["compare", "--work", str(tmp_path)]) == 0
+    assert "every figure agrees" in capsys.readouterr().out
+    assert {(kind, cell) for kind, cell, _ in seen} == \
+        {(kind, cell) for kind in WORST for cell in ("sf_buf_1", "sf_lat_1")}
+
+
+def test_compare_command_without_netlists_fails(tmp_path, capsys):
+    status = benches.main(["compare", "--work", str(tmp_path),
+                           "--netlists", str(tmp_path / "none" / "{cell}.spice")])
+    assert status == 1 and "missing" in capsys.readouterr().err
