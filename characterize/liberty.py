@@ -29,8 +29,9 @@ SLEW_HIGH = 0.8
 # table indices, in ps and fF
 SLEWS_PS = (3, 6, 10, 16, 24, 33, 45, 60)
 LOADS_FF = (1, 10, 18, 30, 45, 60)
-# An input edge that leaves the outputs needs a 3 ns run to settle, and its energy hardly
-# depends on slew, so it is taken at the two ends of the slew index only.
+# An input edge that leaves the outputs follows the opposite edge by HIDDEN_LEAD, as on a
+# toggling pin, and needs HIDDEN_AFTER to settle. Its energy hardly depends on slew, so it is
+# taken at the two ends of the slew index only.
 PIN_ENERGY_SLEWS_PS = (3, 60)
 CONSTRAINT_SLEWS_PS = (10, 40)
 NOMINAL_SLEW_PS = 10
@@ -66,8 +67,9 @@ CONSTRAINT_EDGE = 300e-12
 RUN_AFTER = 200e-12
 RUN_PER_FF = 5e-12
 CHARGE_AFTER = 200e-12
+HIDDEN_LEAD = 2e-9
 HIDDEN_AFTER = 3e-9
-# time points per analysis, well above the 1650 at MAX_STEP of the longest stimulus (3.3 ns) and its edges
+# time points per analysis, well above the 2650 at MAX_STEP of the longest stimulus (5.3 ns) and its edges
 MAX_POINTS = 20000
 MAX_WORKERS = os.cpu_count() or 1
 
@@ -706,6 +708,14 @@ def hidden_states(roles, pin, new):
     return [({clock: level}, {bit: int(not new) for bit in roles["stored"]}) for level in levels]
 
 
+def settled_bits(roles, inputs, stored):
+    """Stored bits as the cell settles them from STORED with these inputs, a transparent stage taking its input."""
+    state = {**inputs, **stored}
+    for bit, (_, settle) in roles["stored"].items():
+        state[bit] = settle(state)
+    return {bit: state[bit] for bit in roles["stored"]}
+
+
 def hidden_runs(bench):
     """Clock and data edges that leave the outputs as they are, for those pins' own energy."""
     roles = logic_roles(bench.cell)
@@ -720,23 +730,26 @@ def hidden_runs(bench):
                     name = f"{bench.corner.name}/{bench.cell}/hidden_{pin}_{new}_{side_code(side)}_s{number(slew_ps)}"
                     batch = Batch(bench, name, [])
                     slew = slew_ps * 1e-12
-                    edge = LEAD + ramp(slew) / 2
+                    before = LEAD + ramp(slew) / 2
+                    edge = before + HIDDEN_LEAD
                     pairs = {other: (bool(level), []) for other, level in side.items()}
-                    pairs[pin] = (not new, [(edge, slew)])
+                    pairs[pin] = (bool(new), [(before, slew), (edge, slew)])
+                    start_bits = settled_bits(roles, {**side, pin: new}, stored)
                     end = edge + ramp(slew) / 2 + HIDDEN_AFTER
                     key = (bench.corner.name, bench.cell, "hidden", pin, new, side_code(side), slew_ps)
-                    runs.append(Run(key, name, len(batch.stimuli), hidden_measure(bench, roles, edge, slew, end, name)))
-                    batch.stimuli.append(Stimulus(pairs, end=end, stored=stored))
+                    runs.append(Run(key, name, len(batch.stimuli),
+                                    hidden_measure(bench, roles, before, edge, slew, end, name)))
+                    batch.stimuli.append(Stimulus(pairs, end=end, stored=start_bits))
                     batches.append(batch)
     return batches, runs
 
 
-def hidden_measure(bench, roles, edge, slew, end, label):
+def hidden_measure(bench, roles, before, edge, slew, end, label):
     start = edge - ramp(slew) / 2
 
     def measure(wave):
         for pin in [pin for pair in roles["outputs"] for pin in pair]:
-            values = window(wave.time, column(wave, f"v({pin.lower()})"), start, end)
+            values = window(wave.time, column(wave, f"v({pin.lower()})"), before - ramp(slew) / 2, end)
             if max(values) - min(values) > MIN_SWING:
                 raise CharacterisationError(f"{label}: {pin} switched on an edge that should leave it")
         # An edge that leaves the outputs moves current between trees whose devices then cool

@@ -592,3 +592,14 @@ def test_bias_and_supply_pins_in_the_liberty(tmp_path):
     supplies = {pin.arguments[0]: pin.attributes for pin in cell.find("pg_pin")}
     assert supplies == {"VCC": {"voltage_name": "VCC", "pg_type": "primary_power"},
                         "VEE": {"voltage_name": "VEE", "pg_type": "primary_ground"}}
+
+
+def test_hidden_runs_start_from_bits_the_cell_can_hold():
+    print("check: a flop's data edge with CLK low starts with the master on the data pin's first level")
+    roles = liberty.logic_roles("sf_dff_1")
+    assert liberty.settled_bits(roles, {"CLK": 0, "D": 1}, {"M": 0, "S": 0}) == {"M": 1, "S": 0}
+    assert liberty.settled_bits(roles, {"CLK": 1, "D": 1}, {"M": 0, "S": 0}) == {"M": 0, "S": 0}
+    assert liberty.settled_bits(roles, {"CLK": 1, "D": 0}, {"M": 1, "S": 0}) == {"M": 1, "S": 1}
+    latch = liberty.logic_roles("sf_lat_1")
+    assert liberty.settled_bits(latch, {"CLK": 0, "D": 1}, {"S": 0}) == {"S": 0}
+    assert liberty.settled_bits(latch, {"CLK": 1, "D": 1}, {"S": 0}) == {"S": 1}
