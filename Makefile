@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all views gds lef lef-commit extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom hookup cases crosscheck checks signoff test clean
+.PHONY: all views gds lef lef-commit extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom hookup cases crosscheck bench-compare checks signoff test clean
 
 all: views signoff
 
@@ -87,8 +87,12 @@ cases: extract $(VENV)/ready
 crosscheck: extract $(VENV)/ready
 	$(PYTHON) -m characterize.crosscheck
 
+# one point of every bench both ways, the shared deck against one deck a copy
+bench-compare: extract $(VENV)/ready
+	$(PYTHON) -m characterize.benches compare --workers 2
+
 # the project's own checks beside signoff, as CI runs them
-checks: cases crosscheck toggle
+checks: cases crosscheck bench-compare toggle
 	$(MAKE) temperature POINTS="27 125"
 
 signoff: gds lef extract lib verilog

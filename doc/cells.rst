@@ -119,7 +119,7 @@ In the sign-off run of this revision both cells kept every row: swing 262.8 to 3
      - A 8.3 fF
      - 1.32 mW
    * - sf_lat_1, tt
-     - D to Q 17.5 / 14.7, CLK to Q 24.0 / 26.2
+     - D to Q 17.4 / 14.7, CLK to Q 24.0 / 26.2
      - 15.2 / 15.2
      - 4.8 / 4.8
      - D 8.3 fF, CLK 2.8 fF

@@ -51,7 +51,7 @@ Liberty and Verilog
 
 ``characterize/liberty.py`` characterises the extracted netlists of sf_buf_1, sf_lat_1 and sf_dff_1 in ngspice at tt, ss and ff and writes ``lib/slipflop_CORNER.lib``. Delay thresholds are 50 % and slew thresholds 20 % and 80 %, as shares of each pin's own swing (VCC - 0.30 V to VCC at an input, the settled levels before and after the edge at an output), because a CML pair switches where true and complement cross. ``characterize/verilog.py`` writes the Verilog models from the tt Liberty, with specify delays, setup and hold from its tables. signoff re-simulates every arc, and the rebuilt check compares the committed Liberty and Verilog with fresh ones. The delay and slew tables have 8 input slews (3 to 60 ps) and 6 loads (1 to 60 fF). The characteriser also runs every point midway between grid points and fails if a timer's reading there misses ngspice by more than 5 % and 2 ps, at every corner. A coarser slew index was tried and missed that check at ss (a fall transition of sf_buf_1 at 24.5 ps and 20 fF read 19.8 ps against 17.3 ps), so the slew index keeps its 8 points. Setup and hold are searched to 0.5 ps at 10 and 40 ps of data and clock slew.
 
-The energy of an input edge that leaves the outputs as they are (a clock edge that finds D equal to Q, a data edge into a closed latch) is the supply energy over 3 ns after the edge, beyond the static power before and after it. Such an edge moves current between trees, whose HBTs then warm or cool, so the supply current settles only after about a nanosecond. The characteriser fails if the current still moves by more than 0.2 uA in the last nanosecond of the window. This energy hardly depends on slew, so it is taken at 3 and 60 ps only. An earlier revision took it over 300 ps, before the current had settled, and gave -4.8 fJ for the latch's clock pin where signoff's own runs gave -1.2 fJ.
+The energy of an input edge that leaves the outputs as they are (a clock edge that finds D equal to Q, a data edge into a closed latch) is the supply energy over 3 ns after the edge, beyond the static power before and after it. The edge follows the opposite edge of the same pin by 2 ns, as it would on a toggling clock. Such an edge moves current between trees, whose HBTs then warm or cool, so the supply current settles only after about a nanosecond, and how far it moves depends on how long the state before the edge had lasted. The characteriser fails if the current still moves by more than 0.2 uA in the last nanosecond of the window. This energy hardly depends on slew, so it is taken at 3 and 60 ps only. An earlier revision took it over 300 ps from a cell at rest, before the current had settled, and gave -4.8 fJ for the latch's clock edges (rise plus fall) where signoff's own runs gave -1.2 fJ. Taken from rest over 3 ns it gave -4.1 fJ for the latch and -6.0 fJ for the flip-flop, against signoff's -1.2 and -1.7 fJ. The present definition gives -1.3 fJ and -1.7 fJ at tt in the Liberty files of this revision (``make lib``, 2026-12-21), and signoff's arcs check passes every energy item.
 
 The ff corner has a Liberty of its own because signoff judges every cell at every corner of the configuration, and a block's hold analysis needs it.
 
@@ -87,6 +87,92 @@ The VEE offsets are the block's 10 mV drop budget. A cell whose VEE sits 10 mV a
 You can run a bench the older way, one deck for each copy with the direct Newton attempt, with ``--apart``. Both ways must print the same figures, to within 1 mV of device voltage, 0.1 uA of collector current, 0.1 mV of swing, 0.1 uA of tree or disabled current and 0.25 uW of power. ``python -m characterize.benches compare`` runs one point of each kind for sf_buf_1 and sf_lat_1 both ways on the extracted netlists and fails if any figure differs by more. It takes one to two minutes on two workers, so it is not part of the unit tests.
 
 The faults check plants ``tests/faults/vce_bias.patch`` in a copy. It moves one rppd unit of sf_bias from the VBIAS feed to the error pair's tail, which lifts one collector so that its VCE passes 1.4 V at -40 C only, and the hbt_vce_max_sf_bias row must fail.
+
+Run time and the CI budget
+--------------------------
+
+The whole ``.ci/run`` must end within 60 minutes once the first release is built, and the project aims at 45 minutes on an 8-core machine. ``.ci/run`` prints the time of each of its stages at the end. The table gives the stages as measured on 2026-12-21 on this revision, each run on its own unless the note says otherwise.
+
+.. list-table:: Stage times of this revision (8 cores)
+   :header-rows: 1
+
+   * - stage
+     - time
+     - run and note
+   * - unit tests
+     - 50 to 130 s
+     - ``make test``, 554 tests; the longer figure with other runs on the machine
+   * - GDS, LEF, extraction
+     - 19 s
+     - ``make gds lef extract``
+   * - characterisation
+     - 857 s
+     - ``make lib`` on 8 workers: 69 rest runs, 507 decks with 2139 transients (about 590 s), then 96 setup and hold searches in 10 rounds (about 260 s)
+   * - signoff
+     - 887 s
+     - ``signoff run signoff/slipflop.toml``; its checks run side by side, and arcs (860 s) sets the time, spec 495 s, logic 66 s, abutment 55 s, drc 17 s
+   * - own checks
+     - 555 s
+     - ``make checks`` beside a signoff run: the review case, the cross-check, the bench comparison, the toggle table and the temperature table at 27 and 125 C with its clock searches
+
+The review of the previous revision measured 32 min 3 s for the whole run, of which 21.5 minutes were characterisation on 6 workers (447 decks with 2733 transients and ten rounds of searches), 9.0 minutes signoff's arcs and 7.7 minutes its spec. Since then:
+
+- the characteriser runs as many ngspice processes as the machine has cores,
+- the delay tables lost the 4 fF load point (8 slews by 6 loads), which the check between grid points allows at every corner, while a coarser slew index failed it at ss,
+- an input pin's own energy is taken at 2 slews instead of 8, because its run must be 5 ns long to settle,
+- the bench copies without a stored bit share one deck, every bench skips ngspice's first direct Newton step, and the swing bench takes its three VEE offsets in one run, which cut the spec group from 33 min 48 s to 18 min 07 s on a loaded machine (two runs of ``signoff run ... --only spec -j 2``).
+
+Projection for the first release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characteriser's log gives its cost in processor seconds, which scale with the cells and pins. From the run above, a family of arcs (one related pin in one side state, both edges, every grid and midpoint at three corners) costs about 380 s in a cell of sf_buf_1's size, 670 s in a latch and 980 s in a flip-flop. A setup or hold search costs about 21 s at one corner, and a flip-flop or latch with one constrained data pin has 48 of them at three corners. Pin capacitance, input-pin energy and rest runs add about 200 to 600 s a cell.
+
+.. list-table:: Projected characterisation of the first release, in processor seconds
+   :header-rows: 1
+
+   * - cell
+     - arc families
+     - searches at three corners
+     - estimate
+   * - sf_buf_1, sf_efdrv_1, sf_cmos2cml
+     - 1 each
+     - none
+     - 500 each
+   * - sf_xor2_1
+     - 4 (A and B, each in two side states)
+     - none
+     - 2,500
+   * - sf_lat_1
+     - 2
+     - 48
+     - 2,700
+   * - sf_dff_1
+     - 1
+     - 48
+     - 2,600
+   * - sf_sdff_1
+     - 1
+     - about 120 (D, SI and the SE pair)
+     - 6,100
+   * - sf_edff_1
+     - 1
+     - about 72 (D and the DE pair)
+     - 4,600
+   * - sf_dffr_1, sf_dffs_1
+     - 2 each (CLK and the asynchronous pin)
+     - about 72 each (D, recovery and removal)
+     - 5,900 each
+   * - total
+     -
+     -
+     - about 32,000
+
+The four new flip-flops are taken as 1.4 times sf_dff_1's netlist. On 8 cores that is about 67 minutes of characterisation. signoff's arcs check runs the cells and corners side by side, but each cell and corner is one chain of runs, and the longest chain sets the time: sf_dff_1 at ff took 1178 s on a loaded machine and about 860 s on a quiet one. A scan flop with three constrained pins will take longer. The first release therefore projects to about 100 minutes against the 45-minute aim, and the row ``plan:ci:budget`` on the pending list holds that. The steps not taken yet are:
+
+- the compact floorplan of the central cells, whose smaller wiring should shorten every transient of the characteriser and of signoff alike,
+- setup and hold tables on the data slew only, which halves the searches,
+- search brackets taken from the search at the nominal slews, which saves about a third of each search,
+- a CI that characterises the central cells first, so that a break is reported before the whole budget is spent.
 
 The pending list
 ----------------

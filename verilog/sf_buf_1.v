@@ -3,11 +3,21 @@
 
 `timescale 1ps / 10fs
 
-module sf_buf_1 (A, A_N, EN, EN_N, Z, Z_N);
+module sf_buf_1 (
+`ifdef USE_POWER_PINS
+  VCC, VEE,
+`endif
+  A, A_N, EN, EN_N, VBIAS, VCAS, Z, Z_N);
+`ifdef USE_POWER_PINS
+  inout VCC;
+  inout VEE;
+`endif
   input A;
   input A_N;
   input EN;
   input EN_N;
+  input VBIAS;
+  input VCAS;
   output Z;
   output Z_N;
 

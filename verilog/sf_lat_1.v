@@ -3,13 +3,23 @@
 
 `timescale 1ps / 10fs
 
-module sf_lat_1 (D, D_N, CLK, CLK_N, EN, EN_N, Q, Q_N);
+module sf_lat_1 (
+`ifdef USE_POWER_PINS
+  VCC, VEE,
+`endif
+  D, D_N, CLK, CLK_N, EN, EN_N, VBIAS, VCAS, Q, Q_N);
+`ifdef USE_POWER_PINS
+  inout VCC;
+  inout VEE;
+`endif
   input D;
   input D_N;
   input CLK;
   input CLK_N;
   input EN;
   input EN_N;
+  input VBIAS;
+  input VCAS;
   output Q;
   output Q_N;
 

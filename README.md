@@ -27,7 +27,7 @@ Reports that are committed, each with the target that renews it:
 | `make lib-commit` | `lib/slipflop_tt.lib`, `_ss.lib` and `_ff.lib`, the Liberty files from the project's characteriser |
 | `make verilog-commit` | `verilog/*.v`, the Verilog models, made from the committed typical Liberty (run it after `lib-commit`) |
 
-`make checks` runs the project's own checks beside signoff, as CI does: the second review's first case (`make cases`), the second methods for the bench figures (`make crosscheck`), the toggle table (`make toggle`) and the temperature table at 27 and 125 C.
+`make checks` runs the project's own checks beside signoff, as CI does: the second review's first case (`make cases`), the second methods for the bench figures (`make crosscheck`), the shared bench deck against one deck a copy (`make bench-compare`), the toggle table (`make toggle`) and the temperature table at 27 and 125 C.
 
 ## Sign-off
 
