@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import limits, ngspice
+from . import liberty, limits, ngspice
 from .cells import CELLS, CMOS_HIGH, SWING
 
 GENERATOR = "characterize/hookup.py"
@@ -266,37 +266,19 @@ def event_deck(corner, order, count, running, netlists, ports):
 
 def read_wave(path, names=WAVE_VECTORS):
     """Columns of a wrdata file by vector name; a missing, short, ragged or garbled file fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise HookupError(f"{path}: ngspice wrote no waveform")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise HookupError(f"{path}: empty waveform")
-    header = lines[0].split()
-    if not header or header[0] != "time" or len(set(header)) != len(header):
-        raise HookupError(f"{path}: header {lines[0].strip()!r} is not time and named vectors")
-    missing = [name for name in names if name not in header]
+    try:
+        wave = liberty.read_wave(path)
+    except liberty.CharacterisationError as error:
+        raise HookupError(str(error)) from None
+    missing = [name for name in names if name not in wave.columns]
     if missing:
         raise HookupError(f"{path}: no vector {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise HookupError(f"{path}:{number}: {len(words)} values under {len(header)} names")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise HookupError(f"{path}:{number}: {line.strip()!r} is not numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise HookupError(f"{path}:{number}: value not finite")
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    times = columns["time"]
+    times = wave.time
     if len(times) < MIN_POINTS:
         raise HookupError(f"{path}: {len(times)} points, fewer than {MIN_POINTS}")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise HookupError(f"{path}: time does not rise")
-    return columns
+    return wave.columns
 
 
 def load_wave(work, name, figures, names=WAVE_VECTORS):

@@ -78,7 +78,7 @@ GOOD = wave_text(event_wave(step=1e-9))
     (GOOD.replace("2.500000000e+00", "abc", 1), "not numbers"),
     (GOOD.replace("2.500000000e+00", "nan", 1), "not finite"),
     ("\n".join(GOOD.splitlines()[:20]) + "\n", "fewer than"),
-    (GOOD + GOOD.splitlines()[5] + "\n", "does not rise"),
+    (GOOD + GOOD.splitlines()[5] + "\n", "runs backwards|does not rise"),
 ])
 def test_missing_or_garbled_wave_fails(tmp_path, text, message):
     path = tmp_path / "wave.txt"
