@@ -110,7 +110,7 @@ The whole ``.ci/run`` must end within 60 minutes once the first release is built
      - ``make lib`` on 8 workers: 69 rest runs, 507 decks with 2139 transients (about 590 s), then 96 setup and hold searches in 10 rounds (about 260 s)
    * - signoff
      - 887 s
-     - ``signoff run signoff/slipflop.toml``; its checks run side by side, and arcs (860 s) sets the time, spec 495 s, logic 66 s, abutment 55 s, drc 17 s
+     - ``signoff run signoff/slipflop.toml``; its checks run side by side, and arcs (860 s) sets the time, with logic 66 s, abutment 55 s and drc 17 s; spec took 228 s in a run of its own (``--only spec``)
    * - own checks
      - 555 s
      - ``make checks`` beside a signoff run: the review case, the cross-check, the bench comparison, the toggle table and the temperature table at 27 and 125 C with its clock searches
