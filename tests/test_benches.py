@@ -411,6 +411,13 @@ def test_command_prints_each_copy_and_the_worst(monkeypatch, tmp_path, capsys):
 
 # the comparison command; its ngspice runs take longer than a test should
 
+def stand_in_netlists(folder):
+    """Empty netlists in place of the extracted ones, which a fresh clone has not made yet."""
+    for cell in ("sf_buf_1", "sf_lat_1", "sf_bias"):
+        (folder / f"{cell}.spice").write_text(f"* stand-in for {cell}\n")
+    return str(folder / "{cell}.spice")
+
+
 def test_compare_command_fails_on_a_disagreement(monkeypatch, tmp_path, capsys):
     def fake(kind, cell, point, work, netlists, schematic, workers=2):
         together = figures_of(kind, 1.0)
@@ -420,7 +427,7 @@ def test_compare_command_fails_on_a_disagreement(monkeypatch, tmp_path, capsys):
         return together, apart, benches.disagreements(kind, together, apart)
 
     monkeypatch.setattr(benches, "compare", fake)
-    status = benches.main(["compare", "--work", str(tmp_path)])
+    status = benches.main(["compare", "--work", str(tmp_path), "--netlists", stand_in_netlists(tmp_path)])
     captured = capsys.readouterr()
     print(captured.out + captured.err)
     assert status == 1
@@ -437,7 +444,7 @@ def test_compare_command_passes_when_every_figure_agrees(monkeypatch, tmp_path, 
         return together, dict(together), []
 
     monkeypatch.setattr(benches, "compare", fake)
-    assert benches.main(["compare", "--work", str(tmp_path)]) == 0
+    assert benches.main(["compare", "--work", str(tmp_path), "--netlists", stand_in_netlists(tmp_path)]) == 0
     assert "every figure agrees" in capsys.readouterr().out
     assert {(kind, cell) for kind, cell, _ in seen} == \
         {(kind, cell) for kind in WORST for cell in ("sf_buf_1", "sf_lat_1")}
