@@ -1221,7 +1221,8 @@ def leakages(results, prefix):
     for when, value in states.items():
         if value <= 0:
             raise CharacterisationError(f"{'/'.join(prefix)}: static power {value:g} nW when {when}")
-    return states
+    # sorted, so the Liberty lists the states the same way whatever order the runs came in
+    return dict(sorted(states.items()))
 
 
 def constraint_tables(found, corner, cell, storage):
@@ -1567,7 +1568,8 @@ def characterise(cells, corners, netlists, fixture_netlist, fixture_of, lef, wor
         [(search.bench, search.stimulus(search.high)) for search in searches]
     rests, measured, figures = rest_states(starts, bias, work, workers, report)
     results = {}
-    for key in {rest_key(bench, stimulus) for bench, stimulus in leakage}:
+    # in the order of the states, so the Liberty lists them the same way every run
+    for key in dict.fromkeys(rest_key(bench, stimulus) for bench, stimulus in leakage):
         results[key[:2] + ("leakage",) + key[2:]] = measured[key]
 
     # delays, slews, energy and capacitance

@@ -603,3 +603,11 @@ def test_hidden_runs_start_from_bits_the_cell_can_hold():
     latch = liberty.logic_roles("sf_lat_1")
     assert liberty.settled_bits(latch, {"CLK": 0, "D": 1}, {"S": 0}) == {"S": 0}
     assert liberty.settled_bits(latch, {"CLK": 1, "D": 1}, {"S": 0}) == {"S": 1}
+
+
+def test_leakage_states_come_out_sorted_in_either_order():
+    first = {("tt", "c", "leakage", "a"): {"state": {"D": 1}, "power": 2e-3},
+             ("tt", "c", "leakage", "b"): {"state": {"D": 0}, "power": 1e-3}}
+    second = dict(reversed(list(first.items())))
+    print("check: leakage states in a fixed order whatever order the runs came in")
+    assert list(liberty.leakages(first, ("tt", "c"))) == list(liberty.leakages(second, ("tt", "c"))) == ["!D", "D"]
