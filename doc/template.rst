@@ -58,7 +58,7 @@ This section is a proposal for review, and no cell has been redrawn on it yet. I
 
 In today's sf_dff_1 all 14 npn13G2 stand in one row, the followers sit at the far left, and each true net runs beside its complement on adjacent Metal3 tracks across most of the cell. The compact floorplan stacks the HBTs in two rows by tree level, lets neighbouring transistors share their substrate rings, puts the followers between the clock pairs, and keeps every true net well away from its complement.
 
-The geometry below was checked on a scratch layout that holds only the devices of sf_dff_1 (14 npn13G2, the row tap, the middle tap and the four loads, without wiring). The kit's KLayout DRC deck reported no error on it, alone and as four copies abutted side by side (R0 and MY) and in flipped rows (MX and R180) sharing VCC and VEE. The kit's KLayout LVS extraction and Magic's flattened extraction each found all 14 transistors, with one substrate node. The capacitances and the clock-to-Q given below are hand estimates. Nothing in this section has been simulated.
+The geometry below was checked on a scratch layout that holds only the devices of sf_dff_1 (14 npn13G2, the row tap, the middle tap and the four loads, without wiring). The kit's KLayout DRC deck reported no error on it, alone and as seven copies abutted side by side (R0 beside R0 and beside MY) and in flipped rows (MX and R180) sharing VCC and VEE. The kit's KLayout LVS extraction and Magic's flattened extraction each found all 14 transistors, with one substrate node. The capacitances and the clock-to-Q given below are hand estimates. Nothing in this section has been simulated.
 
 Template
 ~~~~~~~~
