@@ -164,5 +164,60 @@ not built yet, the column names the row of the pending list that holds it.
        and +10 mV. The least swing was 262.8 mV (sf_dff_1, ss, 125 C,
        2.375 V, +10 mV) against the 258 mV lower bound.
 
+Review of the compact floorplan
+-------------------------------
+
+The compact floorplan of the central cells (``template.rst``, the proposal
+section) was reviewed before any cell was redrawn on it. One reviewer got
+only the plan, the specification's limits and the floorplan text, worked
+the wiring capacitance of the clock, M and Q nets, the headroom and device
+limits at the worst corner, abutment and flipping, the ptap1 distance, the
+strap pitch, the pins and the budgets to numbers, and reported only the
+faults it could show. It placed the kit's npn13G2 and ptap1 PCells in one
+KLayout run and worked everything else by hand. It found three faults, all
+in the wiring estimate, and every other case held. The reviewer gave no
+severities, so the ones shown are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Finding
+     - Severity
+     - Case
+     - Fix
+     - Covered by
+   * - F1
+     - low
+     - CLKS and CLKS_N of sf_dff_1 run 14.5 um side by side on Metal3 at
+       3.16 um, inside Magic's 8 um coupling reach, so they couple by
+       0.18 fF and not the 0.05 fF the proposal gave.
+     - The table in the proposal carries 0.18 fF.
+     - The extraction of the redrawn sf_dff_1, which is not drawn yet
+       (issue of the compact floorplan).
+   * - F2
+     - low
+     - The drops of Q and Q_N to their loads sit on adjacent Metal2
+       columns for 1.2 um, which adds 0.20 fF of coupling to the 0.29 fF
+       on Metal3 (0.50 fF for Z and Z_N of sf_buf_1).
+     - The table carries the drops.
+     - As F1.
+   * - F3
+     - medium
+     - Today's M and Q couple to their complements by 1.2 to 1.6 fF more
+       than their Metal3 tracks can, so scaling only the ground part
+       assumed that part would vanish. With it carried over, the estimated
+       clock-to-Q is 17.7 ps from the wiring study and 19.8 ps from the
+       Liberty arcs, not 16 and 18 ps.
+     - The table carries 1.6 fF over for M and for Q, and the estimate
+       reads 17.7 and 19.8 ps, under the 24 ps target.
+     - As F1. The clock-to-Q goal of sf_dff_1 is then measured by the
+       characteriser.
+
+The same work found that a row of sf_buf_1 at the highest tree current
+needs Metal4 straps at most about 21.5 um apart to keep its rail under
+0.8 mA per um at 125 C, which the plan's 30 um does not meet. That is a
+row of the pending list (``plan:case:strap_pitch``) for the block flow.
+
 You can find every open row, including the ones named above, in
 signoff/pending.

@@ -294,6 +294,8 @@ The estimate uses the per-length figures of the kit's Magic extraction rules, wh
 
 You can check the model against today's extraction. It gives 13.3 fF for the clock pair's 61.7 um side by side (extracted 13.2 fF) and 5.8 fF for the rest of CLKS (extracted 6.1 fF). For M it gives 3.0 fF where the extraction has 5.0 fF, so the table multiplies the ground part of M, M_N, Q and Q_N by 1.7. The clock nets keep 2.8 fF for the follower's emitter run to its sink and the sink's own wiring (today's CLKS to VCAS and FMID), which the floorplan does not change. Because a pair swings apart, the effective load of each net counts its coupling to the complement twice.
 
+The coupling column follows the review of this proposal (``design_review.rst``, F1 to F3). The clock tracks couple over 14.5 um at 3.16 um spacing (0.18 fF). Q and Q_N add 0.20 fF on their adjacent Metal2 drops to the 0.29 fF on Metal3. Today's M and Q couple to their complements by at least 1.2 to 1.6 fF more than their Metal3 tracks can account for, in drops, pins and device stubs that the new floorplan keeps, so 1.6 fF of it is carried over unchanged for M and for Q.
+
 .. list-table:: Estimated wiring of sf_dff_1 (fF), with today's extracted figures
    :header-rows: 1
 
@@ -306,43 +308,43 @@ You can check the model against today's extraction. It gives 13.3 fF for the clo
      - today, effective
    * - CLKS
      - 4.7
-     - 0.05
-     - 4.8
+     - 0.18
+     - 5.1
      - 19.3
      - 13.2
      - 32.5
    * - CLKS_N
      - 5.1
-     - 0.05
-     - 5.2
+     - 0.18
+     - 5.5
      - 18.4
      - 13.2
      - 31.6
    * - M
      - 5.3
-     - 0.33
-     - 5.9
+     - 1.9
+     - 9.1
      - 13.8
      - 8.8
      - 22.6
    * - M_N
      - 5.3
-     - 0.33
-     - 6.0
+     - 1.9
+     - 9.1
      - 13.8
      - 8.8
      - 22.6
    * - Q
      - 2.5
-     - 0.28
-     - 3.1
+     - 2.1
+     - 6.7
      - 10.8
      - 7.4
      - 18.2
    * - Q_N
      - 3.6
-     - 0.28
-     - 4.1
+     - 2.1
+     - 7.8
      - 12.0
      - 7.4
      - 19.4
@@ -373,21 +375,21 @@ The clock-to-Q estimate scales the wiring study of today's extracted sf_dff_1 (t
      - saving
    * - CLKS, CLKS_N (mean)
      - 32.1 fF
-     - 5.0 fF
-     - 84 %
-     - 11.8 ps
+     - 5.3 fF
+     - 83 %
+     - 11.7 ps
    * - Q, Q_N (mean)
      - 18.8 fF
-     - 3.6 fF
-     - 81 %
-     - 5.8 ps
+     - 7.2 fF
+     - 62 %
+     - 4.4 ps
    * - emitter joins
      - 2.4 to 2.7 fF
      - 1.1 fF
      - about 50 %
      - 0.2 ps
 
-The savings add up to 17.9 ps, so clock-to-Q becomes about 16 ps from the study's 34.0 ps, or about 18 ps from the mean of today's Liberty arcs (34.6 and 37.6 ps, characterised from rest). Both are below the 24 ps target at tt with 10 ps slew and 10 fF, and above the schematic's 14.2 ps. The clock nets' total load falls from about 45 fF to about 18 fF, so the 0.2 mA sink slews them about 2.5 times faster. The divide-by-two rate is not estimated here. The M nets, which set it, fall from 22.6 fF to about 6 fF of effective wiring.
+The savings add up to 16.3 ps, so clock-to-Q becomes about 17.7 ps from the study's 34.0 ps, or about 19.8 ps from the mean of today's Liberty arcs (34.6 and 37.6 ps, characterised from rest). Both are below the 24 ps target at tt with 10 ps slew and 10 fF, and above the schematic's 14.2 ps. The clock nets' total load falls from about 45 fF to about 18 fF, so the 0.2 mA sink slews them about 2.5 times faster. The divide-by-two rate is not estimated here. The M nets, which set it, fall from 22.6 fF to about 9 fF of effective wiring.
 
 What stays the same, and what to check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
