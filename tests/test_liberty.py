@@ -88,7 +88,7 @@ def test_pin_current_still_moving_just_past_the_limit(tmp_path, drift, fails):
         with pytest.raises(CharacterisationError, match="still moving"):
             liberty.charge(read, "va", 205e-12, 150e-12, 600e-12, "pin")
     else:
-        assert liberty.charge(read, "va", 205e-12, 150e-12, 600e-12, "pin") == pytest.approx(11e-15, rel=0.01)
+        assert liberty.charge(read, "va", 205e-12, 150e-12, 600e-12, "pin") == pytest.approx(11e-15, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -227,7 +227,7 @@ def test_energy_less_the_static_power_on_each_side_of_the_edge(tmp_path):
     current = [-(1e-3 if when < 200e-12 else 1.004e-3) - (1e-3 if 250e-12 <= when < 260e-12 else 0.0)
                for when in times]
     read = wave(tmp_path / "w.txt", {"time": times, "i(vvcc)": current})
-    assert liberty.energy(read, 2.5, 200e-12, 150e-12, 600e-12, "pulse") == pytest.approx(25e-15, rel=0.05)
+    assert liberty.energy(read, 2.5, 200e-12, 150e-12, 600e-12, "pulse") == pytest.approx(25e-15, rel=0.05, abs=0)
 
 
 @pytest.mark.parametrize("share, fails", [(0.95, False), (1.05, True)])
@@ -524,7 +524,7 @@ def test_bias_capacitance_takes_the_larger_step(tmp_path, first_fc, second_fc):
     print(f"check: steps carrying {first_fc} and {second_fc} fC over {liberty.BIAS_STEP * 1e3:g} mV read as the larger")
     read, first, second, half = bias_wave(tmp_path, first_fc, second_fc)
     measured = liberty.bias_measure("VBIAS", first, second, half, "bias")(read)
-    assert measured["capacitance"] == pytest.approx(1e-15 / liberty.BIAS_STEP, rel=0.01)
+    assert measured["capacitance"] == pytest.approx(1e-15 / liberty.BIAS_STEP, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("drift, fails", [(0.09e-6, False), (0.11e-6, True)])
@@ -611,3 +611,23 @@ def test_leakage_states_come_out_sorted_in_either_order():
     second = dict(reversed(list(first.items())))
     print("check: leakage states in a fixed order whatever order the runs came in")
     assert list(liberty.leakages(first, ("tt", "c"))) == list(liberty.leakages(second, ("tt", "c"))) == ["!D", "D"]
+
+
+@pytest.mark.parametrize("first_fc, second_fc", [(0.5, 0.4), (0.4, 0.5)])
+def test_enable_capacitance_takes_the_larger_step_at_its_full_size(tmp_path, first_fc, second_fc):
+    import math
+    print(f"check: EN steps carrying {first_fc} and {second_fc} fC over {liberty.ENABLE_STEP:g} V read as 5 fF")
+    half = liberty.ramp(liberty.NOMINAL) / 2
+    first, second = liberty.LEAD + half, liberty.LEAD + half + 400e-12
+    tau = 20e-12
+    times = grid(second + 400e-12, 1e-12)
+    current = []
+    for when in times:
+        value = 0.0
+        for edge, charge in ((first, -first_fc), (second, second_fc)):
+            if when >= edge:
+                value -= charge * 1e-15 / tau * math.exp(-(when - edge) / tau)
+        current.append(value)
+    read = wave(tmp_path / "w.txt", {"time": times, "i(ven)": current})
+    measured = liberty.enable_measure("EN", first, second, half, "enable")(read)
+    assert measured["capacitance"] == pytest.approx(0.5e-15 / liberty.ENABLE_STEP, rel=0.02, abs=0)

@@ -265,7 +265,7 @@ def test_port_mismatch_or_missing_netlist_fails(tmp_path):
 def test_pulse_clock_edges_sit_mid_rise():
     lines, edges = toggle.pulse_clock(10e9, 2.5)
     assert len(edges) == CYCLES + toggle.SETTLE + 2
-    assert edges[0] == pytest.approx(50e-12 + 5e-12) and edges[1] - edges[0] == pytest.approx(100e-12)
+    assert edges[0] == pytest.approx(50e-12 + 5e-12, rel=1e-6, abs=0) and edges[1] - edges[0] == pytest.approx(100e-12, rel=1e-6, abs=0)
     assert "pulse(2.200 2.500 5.000000e-11 1.000000e-11 1.000000e-11 4.000000e-11 1.000000e-10)" in lines[0]
 
 
