@@ -86,7 +86,7 @@ The VEE offsets are the block's 10 mV drop budget. A cell whose VEE sits 10 mV a
 
 You can run a bench the older way, one deck for each copy with the direct Newton attempt, with ``--apart``. Both ways must print the same figures, to within 1 mV of device voltage, 0.1 uA of collector current, 0.1 mV of swing, 0.1 uA of tree or disabled current and 0.25 uW of power. ``python -m characterize.benches compare`` runs one point of each kind for sf_buf_1 and sf_lat_1 both ways on the extracted netlists and fails if any figure differs by more. It takes one to two minutes on two workers, so it is not part of the unit tests.
 
-The faults check plants ``tests/faults/vce_bias.patch`` in a copy. It moves one rppd unit of sf_bias from the VBIAS feed to the error pair's tail, which lifts one collector so that its VCE passes 1.4 V at -40 C only, and the hbt_vce_max_sf_bias row must fail.
+The faults check plants ``tests/faults/vce_bias.patch`` in a copy. It moves one rppd unit of sf_bias from the VBIAS feed to the error pair's tail, which lifts one collector so that its VCE passes 1.4 V at -40 C only, and the hbt_vce_max_sf_bias row must fail. It also plants ``tests/faults/latch_tail_contact.patch``, which leaves out the Metal1 that joins the source columns of every latch tree's tail mirror to VEE (the tree of sf_lat_1 and both trees of sf_dff_1), and the lvs item of sf_lat_1 must fail.
 
 Run time and the CI budget
 --------------------------
