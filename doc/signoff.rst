@@ -115,6 +115,8 @@ The whole ``.ci/run`` must end within 60 minutes once the first release is built
      - 555 s
      - ``make checks`` beside a signoff run: the review case, the cross-check, the bench comparison, the toggle table and the temperature table at 27 and 125 C with its clock searches
 
+A clean clone of this revision ran the whole ``.ci/run`` in 37 min 13 s with an empty HOME on this machine: unit tests 72 s, views and sign-off 1631 s (characterisation 1003 s, signoff's arcs 596 s and spec 354 s side by side), own checks 530 s.
+
 The review of the previous revision measured 32 min 3 s for the whole run, of which 21.5 minutes were characterisation on 6 workers (447 decks with 2733 transients and ten rounds of searches), 9.0 minutes signoff's arcs and 7.7 minutes its spec. Since then:
 
 - the characteriser runs as many ngspice processes as the machine has cores,
