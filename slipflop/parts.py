@@ -1,8 +1,14 @@
 # Pieces shared by the cell generators
 
-from .template import COLUMN, VBIAS_Y, VCAS_Y, track_x
+from .template import (BASE_DX, COLLECTOR_DX, COLUMN, HEIGHT, LOAD_TOP_OFFSET, MIDDLE_TAP_HEIGHT,
+                       MIDDLE_TAP_Y, SLOT_PITCH, VBIAS_Y, VCAS_Y, track_x)
 
 RAIL_REACH = 0.3
+LOAD = (1.0, 2.0)
+
+# ring ties run up each side edge this far in
+EDGE_TIE_X = 0.40
+TIE_WIDTH = 0.26
 
 
 def gate_bar(b, device, top=True, height=0.40):
@@ -40,12 +46,7 @@ def ring_tie(b, npn, edge):
     """Contact an npn13G2 substrate ring along its bottom side and run Metal1 to VEE at one edge."""
     outer, inner = npn["ring"]
     ring_y = (outer.bottom + inner.bottom) / 2
-    x = outer.left + 0.25
-    last = x
-    while x < outer.right - 0.2:
-        b.rect("Cont", x - 0.08, ring_y - 0.08, x + 0.08, ring_y + 0.08)
-        last = x
-        x += 0.36
+    last = ring_contacts(b, npn, ring_y)
     b.hwire("Metal1", outer.left + 0.12, last + 0.13, ring_y, 0.26)
     left = outer.left + 0.12 if edge == "left" else outer.right - 0.38
     b.rect("Metal1", left, RAIL_REACH, left + 0.26, ring_y + 0.13)
@@ -98,24 +99,6 @@ def stack(b, left, name, mirror=(8.0, 0.5, 4), cascode=(8.0, 0.13, 4), bottom=0.
             "right": cascode_device["bbox"][0].right}
 
 
-def ring_row_tie(b, npns, right_edge):
-    """Contact every ring along its bottom side, join them in one Metal1 strip, tie it to VEE at both ends."""
-    ring_y = None
-    for npn in npns:
-        outer, inner = npn["ring"]
-        ring_y = (outer.bottom + inner.bottom) / 2
-        x = outer.left + 0.25
-        while x < outer.right - 0.2:
-            b.rect("Cont", x - 0.08, ring_y - 0.08, x + 0.08, ring_y + 0.08)
-            x += 0.36
-    first = npns[0]["ring"][0]
-    last = npns[-1]["ring"][0]
-    b.hwire("Metal1", first.left + 0.12, last.right - 0.12, ring_y, 0.26)
-    for left in (first.left + 0.12, last.right - 0.38):
-        b.rect("Metal1", left, RAIL_REACH, left + 0.26, ring_y + 0.13)
-    return ring_y
-
-
 def channel(b, y, points, width=0.2):
     """Join points on a horizontal Metal3 track at y; each point rises or falls to it on Metal2."""
     xs = []
@@ -164,7 +147,170 @@ def enable_switches(b, left, en_track=None):
         b.rect("GatPoly", gate.left, contact_y - 0.15, gate.right, gate.bottom + 0.01)
         b.contact(gate.cx, contact_y)
         x = track_x(index)
-        b.hwire("Metal1", min(gate.cx, x) - 0.13, max(gate.cx, x) + 0.13, contact_y, 0.26)
+        b.hwire("Metal1", min(gate.cx - 0.13, x - 0.145), max(gate.cx + 0.13, x + 0.145), contact_y, 0.29)
         b.via("Metal1", x, contact_y, pad_long=0.29, upper_long=0.29)
         pins[name] = b.pin("Metal2", name, x - 0.1, contact_y - 0.4, x + 0.1, contact_y + 0.4)
     return {"vg": (join[0].cx, vg_y), "pins": pins}
+
+
+def hbt_row(b, first, y, names):
+    """Place npn13G2 in slots of one row; NAMES holds a name or None per slot. Return name -> device."""
+    from . import devices
+
+    placed = {}
+    for index, name in enumerate(names):
+        if name:
+            placed[name] = devices.npn(b, name, round(first + SLOT_PITCH * index, 4), y)
+    return placed
+
+
+def ring_contacts(b, npn, y):
+    """Contacts along one bar of an npn13G2 ring at height y; return the last x."""
+    outer = npn["ring"][0]
+    x = last = outer.left + 0.25
+    while x < outer.right - 0.2:
+        b.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        last = x
+        x += 0.36
+    return last
+
+
+def ring_ties(b, width, level1, level2):
+    """Tie the HBT rings of both rows to VEE.
+
+    A ptap1 on the bar between the rows takes every level-1 ring, contacts along the
+    bottom bars take the level-2 rings, and both Metal1 strips run to a tie down each
+    side edge into the VEE rail.
+    """
+    from . import devices
+
+    strips = []
+    if level1:
+        rings = [npn["ring"][0] for npn in level1]
+        left = min(ring.left for ring in rings)
+        right = max(ring.right for ring in rings)
+        devices.ptap(b, "middle", left, MIDDLE_TAP_Y, right - left, MIDDLE_TAP_HEIGHT)
+        strips.append(MIDDLE_TAP_Y + MIDDLE_TAP_HEIGHT / 2)
+    if level2:
+        # rings that share bars get one run of contacts, so no two overlap
+        outer, inner = level2[0]["ring"]
+        y = (outer.bottom + inner.bottom) / 2
+        runs = []
+        for ring in sorted((npn["ring"][0] for npn in level2), key=lambda box: box.left):
+            if runs and ring.left < runs[-1][1]:
+                runs[-1][1] = max(runs[-1][1], ring.right)
+            else:
+                runs.append([ring.left, ring.right])
+        for left, right in runs:
+            x = left + 0.25
+            while x < right - 0.2:
+                b.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+                x += 0.36
+        strips.append(y)
+    for y in strips:
+        b.hwire("Metal1", EDGE_TIE_X, width - EDGE_TIE_X, y, TIE_WIDTH)
+    top = max(strips) + TIE_WIDTH / 2
+    for left in (EDGE_TIE_X, width - EDGE_TIE_X - TIE_WIDTH):
+        b.rect("Metal1", left, RAIL_REACH, left + TIE_WIDTH, top)
+
+
+def access(b, npn, terminal, side):
+    """Extend a base or collector strip to its access column on one side; return x, y of its Via1."""
+    dx = BASE_DX if terminal == "B" else COLLECTOR_DX
+    strip = npn[terminal][0]
+    x = npn["E"][0].cx + (dx if side == "R" else -dx)
+    side_access(b, strip, x)
+    return x, strip.cy
+
+
+def pair_pins(b, left, right, names, terminal="B"):
+    """Bring two base strips to adjacent columns at the boundary of two touching HBTs and pin them."""
+    boundary = (left["E"][0].cx + right["E"][0].cx) / 2
+    column = int(round(boundary / COLUMN))
+    pins = []
+    for npn, index, name in ((left, column - 1, names[0]), (right, column, names[1])):
+        x = track_x(index)
+        strip = npn[terminal][0]
+        side_access(b, strip, x)
+        pins.append(b.pin("Metal2", name, x - 0.1, strip.cy - 1.2, x + 0.1, strip.cy + 0.145))
+    return pins
+
+
+def loads(b, column, names):
+    """Two rppd loads from VCC, NAMES[0] left of column line COLUMN and NAMES[1] on it.
+
+    Returns the x and y of each load's lower Via1.
+    """
+    from . import devices
+
+    width, length = LOAD
+    body_y = HEIGHT - LOAD_TOP_OFFSET - length
+    result = {}
+    drawn = []
+    for name, index, offset in ((names[0], column - 1, -width), (names[1], column, 0.0)):
+        x = track_x(index)
+        load = devices.rppd(b, "R" + name, x + offset, body_y, width, length)
+        drawn.append(load)
+        bottom, top = load["MINUS"][0], load["PLUS"][0]
+        b.rect("Metal1", top.left, top.bottom, top.right, HEIGHT)
+        b.hwire("Metal1", min(x - 0.145, bottom.left), max(x + 0.145, bottom.right), bottom.cy, 0.3)
+        b.via("Metal1", x, bottom.cy, pad_long=0.29, upper_long=0.29)
+        result[name] = (x, bottom.cy)
+
+    # one implant and block region over both, so their edges leave no slivers
+    boxes = [load["bbox"][0] for load in drawn]
+    left = min(box.left for box in boxes)
+    right = max(box.right for box in boxes)
+    b.rect("pSD", left + 0.02, boxes[0].bottom, right - 0.02, boxes[0].top)
+    b.rect("EXTBlock", left, boxes[0].bottom, right, boxes[0].top)
+    b.rect("SalBlock", left, body_y, right, body_y + length)
+    return result
+
+
+def output_pins(b, drops, tracks):
+    """Pin each load's drop to its Metal3 track as a cell output."""
+    for net, (x, y) in drops.items():
+        track_y = tracks[net]
+        b.rect("Metal2.pin", x - 0.1, min(track_y, y) - 0.1, x + 0.1, max(track_y, y))
+        b.label("Metal2", net, x, (track_y + y) / 2)
+
+
+def emitter_drop(b, npn, y):
+    """Run an emitter down on Metal2 to y."""
+    e = npn["E"][0]
+    b.vwire("Metal2", e.cx, y, e.bottom + 0.1, 0.3)
+
+
+def emitter_via(b, npn):
+    """Via2 on an emitter pad, for a Metal3 join at the emitter height."""
+    e = npn["E"][0]
+    b.via("Metal2", e.cx, e.cy, pad_long=0.5)
+    return e.cx, e.cy
+
+
+def to_vcc(b, x, y):
+    """Metal2 from a Via1 at x, y up to the VCC rail."""
+    top = HEIGHT - 0.3
+    b.via("Metal1", x, y, pad_long=0.29, upper_long=0.29)
+    b.vwire("Metal2", x, y, top, 0.2)
+    b.via("Metal1", x, top, pad_long=0.29, upper_long=0.29)
+
+
+def tail_to_stack(b, npn, stack):
+    """An emitter down to the cascode drains of its tail stack."""
+    e = npn["E"][0]
+    drains = stack["drains"]
+    emitter_drop(b, npn, stack["drain_y"])
+    b.hwire("Metal2", min(e.cx, drains[0].cx) - 0.15, max(e.cx, drains[-1].cx) + 0.145,
+            stack["drain_y"], 0.29)
+
+
+def vg_route(b, gates, vg):
+    """VG on one Metal1 route over every mirror gate to the enable switches' VG point."""
+    vx, vy = vg
+    route_y = gates[0][1] + 0.52
+    xs = [x for x, _ in gates] + [vx]
+    for x, y in gates:
+        b.vwire("Metal1", x, y, route_y + 0.08, 0.26)
+    b.hwire("Metal1", min(xs) - 0.13, max(xs) + 0.13, route_y, 0.16)
+    b.rect("Metal1", vx - 0.08, vy - 0.08, vx + 0.08, route_y + 0.08)

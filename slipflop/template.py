@@ -2,7 +2,7 @@
 
 COLUMN = 0.48
 TRACK = 0.42
-TRACKS = 40
+TRACKS = 49
 HEIGHT = round(TRACKS * TRACK, 4)
 
 RAIL_WIDTH = 1.20
@@ -18,6 +18,22 @@ STRAP_LAYER = "Metal4"
 STRAP_PITCH_MAX = 30.0
 
 NX_RANGE = (1, 10)
+
+# HBT rows: level 2 (clock pairs, followers) and level 1 (data and hold pairs) above it.
+# Neighbouring npn13G2 share one substrate-ring bar, so the pitches are the ring's outer
+# size less one 0.50 um bar, across a row and between the rows.
+LEVEL2_Y = 7.25
+LEVEL1_Y = 13.46
+SLOT_PITCH = 5.80
+BASE_DX = 1.44
+COLLECTOR_DX = 1.92
+
+# middle tap, on the bar the two rows share
+MIDDLE_TAP_Y = 10.33
+MIDDLE_TAP_HEIGHT = 0.50
+
+# load body, from the top edge
+LOAD_TOP_OFFSET = 0.78
 
 
 class TemplateError(ValueError):
@@ -49,6 +65,16 @@ def check_nx(nx):
     if value != int(value) or not low <= value <= high:
         raise TemplateError(f"Nx {nx} is outside the whole numbers {low} to {high}")
     return int(value)
+
+
+def slot_x(first, index):
+    """Return the emitter x of HBT slot INDEX in a row whose slot 0 is at FIRST."""
+    return round(first + SLOT_PITCH * index, 4)
+
+
+def metal3_track(index):
+    """Return the y of horizontal Metal3 track INDEX, counted from VEE."""
+    return round(index * TRACK, 4)
 
 
 def track_x(index):

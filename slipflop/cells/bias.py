@@ -2,7 +2,7 @@
 
 from .. import devices, frame, parts
 from ..template import COLUMN, HEIGHT, VBIAS_Y, VCAS_Y
-from .buf import LOAD
+from ..parts import LOAD
 
 WIDTH_COLUMNS = 96
 HBT_Y = 7.25

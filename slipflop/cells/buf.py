@@ -2,37 +2,30 @@
 
 from .. import devices, frame, parts
 from ..frame import track
-from ..template import COLUMN, HEIGHT
+from ..parts import LOAD
+from ..template import COLUMN, HEIGHT, LEVEL1_Y, LOAD_TOP_OFFSET, SLOT_PITCH
 
-WIDTH_COLUMNS = 30
-LOAD = (1.0, 2.0)
+WIDTH_COLUMNS = 28
 
 
 def draw(b, nx=1):
     width = frame.draw(b, WIDTH_COLUMNS * COLUMN)
     middle = width / 2
 
-    # input pair, rings touching in the middle
-    pitch = 6.70
-    y = 7.25
-    left = devices.npn(b, "Q1", middle - pitch / 2, y, nx)
-    right = devices.npn(b, "Q2", middle + pitch / 2, y, nx)
+    # input pair in the level-1 row, sharing the ring bar in the middle
+    y = LEVEL1_Y
+    left = devices.npn(b, "Q1", middle - SLOT_PITCH / 2, y, nx)
+    right = devices.npn(b, "Q2", middle + SLOT_PITCH / 2, y, nx)
 
     # tail stack, then enable switches
     stack = parts.stack(b, 1.6, "M")
     switches = parts.enable_switches(b, stack["right"] + 0.6, 20)
 
     # VG from the mirror gate to the switches
-    gx, gy = stack["gate"]
-    vx, vy = switches["vg"]
-    route_y = gy + 0.52
-    b.vwire("Metal1", gx, gy, route_y + 0.08, 0.26)
-    b.hwire("Metal1", gx - 0.13, vx + 0.08, route_y, 0.16)
-    b.rect("Metal1", vx - 0.08, vy - 0.08, vx + 0.08, route_y + 0.08)
+    parts.vg_route(b, [stack["gate"]], switches["vg"])
 
-    # substrate rings tied to VEE at the cell's outer edges
-    parts.ring_tie(b, left, "left")
-    parts.ring_tie(b, right, "right")
+    # substrate rings on the middle tap, tied to VEE at both side edges
+    parts.ring_ties(b, width, [left, right], [])
 
     # emitters: Q1 down to the cascode drains, Q2 over on Metal3
     drains, tail_y = stack["drains"], stack["drain_y"]
@@ -61,7 +54,7 @@ def draw(b, nx=1):
 
     # loads from VCC down to the collector pins
     load_w, load_l = LOAD
-    body_y = HEIGHT - 0.6 - 2.43 + 0.2 + 0.05
+    body_y = HEIGHT - LOAD_TOP_OFFSET - load_l
     for name, (x, start_y), offset in (("Z_N", pins["Z_N"], -2.2), ("Z", pins["Z"], 1.2)):
         load = devices.rppd(b, "R" + name, x + offset, body_y, load_w, load_l)
         bottom = load["MINUS"][0]
