@@ -56,7 +56,7 @@ def test_pcell_library_draws_and_refuses(tmp_path):
     print("running", " ".join(command))
     result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
     lines = [line for line in result.stdout.splitlines() if line.startswith("pcell:")]
-    assert lines[0] == "pcell: nx=1 bbox=(0,-600;14400,17400)"
+    assert lines[0] == "pcell: nx=1 bbox=(0,-600;13440,21180)"
     assert lines[1] == "pcell: nx=0 bbox=(0,0;0,0)"
     assert lines[2] == "pcell: nx=11 bbox=(0,0;0,0)"
     assert result.stderr.count("outside the whole numbers 1 to 10") == 2

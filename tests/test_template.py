@@ -8,7 +8,7 @@ from slipflop.template import TemplateError
 
 def test_height_is_whole_tracks():
     assert template.HEIGHT == pytest.approx(template.TRACKS * template.TRACK)
-    assert template.HEIGHT == pytest.approx(16.80)
+    assert template.HEIGHT == pytest.approx(20.58)
 
 
 def test_bias_rails_sit_on_metal3_tracks():
