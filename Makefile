@@ -5,7 +5,16 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/slipflop.toml
-CELLS := sf_buf_1 sf_lat_1 sf_dff_1 sf_bias
+
+# cells in library order, from the catalogue
+CELLS := $(shell python3 -m slipflop.catalog)
+ifneq ($(.SHELLSTATUS),0)
+$(error python3 -m slipflop.catalog failed, so there is no cell list; see its message above)
+endif
+ifeq ($(strip $(CELLS)),)
+$(error python3 -m slipflop.catalog gave no cells)
+endif
+
 BUILD := build
 JOBS ?= $(shell nproc)
 

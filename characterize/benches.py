@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from slipflop import cdl
 
 from . import ngspice
-from .cells import CELLS, CMOS_HIGH, SWING, states
+from .cells import CELLS, CMOS_HIGH, REFERENCE, SWING, states
 
 SUPPLY_PORTS = {"VCC": "vcc", "VEE": "0", "VBIAS": "vbias", "VCAS": "vcas"}
 
@@ -22,7 +22,7 @@ HELD_LOW = 2.2
 # because a DC operating point of a latch in hold can land on its unstable balance point.
 SETTLE = ["tran 2p 300p", "let last = length(time) - 1"]
 
-BIAS_NETLIST = "build/extracted/sf_bias.spice"
+BIAS_NETLIST = f"build/extracted/{REFERENCE}.spice"
 
 # A disabled tree leaves its emitter and tail nodes on leakage alone, and the default 100
 # operating-point iterations were seen to run out on one such copy at ff; allow more.
@@ -159,7 +159,7 @@ def _net(nodes, prefix, net):
 def _sources():
     return [f"ven_on en_on 0 {CMOS_HIGH}", "ven_n_on en_n_on 0 0",
             "ven_off en_off 0 0", f"ven_n_off en_n_off 0 {CMOS_HIGH}",
-            "vcc vcc 0 {vdd}", "xbias vbias vcas vcc 0 sf_bias"]
+            "vcc vcc 0 {vdd}", f"xbias vbias vcas vcc 0 {REFERENCE}"]
 
 
 def _pick(name, expressions, pick, transient=True):
@@ -344,7 +344,7 @@ def compare_main(argv):
     found = []
     try:
         for cell in COMPARED_CELLS:
-            netlists = [args.netlists.format(cell=cell), args.netlists.format(cell="sf_bias")]
+            netlists = [args.netlists.format(cell=cell), args.netlists.format(cell=REFERENCE)]
             for path in netlists:
                 if not os.path.isfile(path):
                     raise BenchError(f"{path} is missing; run make extract first")
@@ -387,10 +387,10 @@ def main(argv=None):
         if missing:
             raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
         if args.cell not in CELLS:
-            raise BenchError(f"{args.cell}: no pin roles in characterize/cells.py")
+            raise BenchError(f"{args.cell}: no such cell in the catalogue")
         header = open(os.environ["SIGNOFF_HEADER"]).read()
         netlists = [os.environ["SIGNOFF_NETLIST"]]
-        if args.cell != "sf_bias":
+        if args.cell != REFERENCE:
             if not os.path.isfile(args.bias):
                 raise BenchError(f"{args.bias} is missing; run make extract first")
             netlists.append(args.bias)

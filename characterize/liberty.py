@@ -11,12 +11,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ngspice
-from .cells import CELLS, CMOS_HIGH, SWING
+from .cells import CELLS, CMOS_HIGH, REFERENCE, SWING
 
 GENERATOR = "characterize/liberty.py"
 LIBRARY = "slipflop"
-CELL_ORDER = ("sf_buf_1", "sf_lat_1", "sf_dff_1", "sf_bias")
-BIAS_CELL = "sf_bias"
+CELL_ORDER = tuple(CELLS)
+BIAS_CELL = REFERENCE
 BIAS_PINS = ("VBIAS", "VCAS")
 SUPPLIES = {"VCC": "primary_power", "VEE": "primary_ground"}
 
@@ -211,7 +211,7 @@ def lef_area(path, cell):
 def logic_roles(cell):
     roles = CELLS.get(cell)
     if roles is None or roles.get("bias"):
-        raise CharacterisationError(f"{cell} is not a logic cell of characterize/cells.py")
+        raise CharacterisationError(f"{cell} is not a logic cell of the catalogue")
     return roles
 
 

@@ -10,7 +10,7 @@ import time
 from slipflop import cdl
 
 from . import benches, liberty, ngspice
-from .cells import CELLS
+from .cells import CELLS, REFERENCE
 
 POINTS = (-40, 27, 125, 150)
 CORNER_VDD = {"tt": 2.5, "ss": 2.375}
@@ -55,7 +55,7 @@ def clock_timing(points, corners, netlists, work, workers, config=CONFIG):
     cells = clocked_cells()
     paths = {cell: os.path.abspath(netlists.format(cell=cell)) for cell in cells}
     named = [point_corner(corner, point) for corner in corners for point in points]
-    found = liberty.nominal_timing(cells, named, paths, os.path.abspath(netlists.format(cell="sf_bias")),
+    found = liberty.nominal_timing(cells, named, paths, os.path.abspath(netlists.format(cell=REFERENCE)),
                                    fixture_of, os.path.join(work, "clock"), workers,
                                    lambda message: print(f"temperature: {message}"))
     timing = {}
@@ -74,7 +74,7 @@ def clock_timing(points, corners, netlists, work, workers, config=CONFIG):
 def decks(points, corners, netlists, schematics="cells/{cell}.cdl"):
     """Swing-bench copies of every logic cell at each corner and point, on the extracted netlists."""
     paths = {}
-    for cell in logic_cells() + ["sf_bias"]:
+    for cell in logic_cells() + [REFERENCE]:
         path = os.path.abspath(netlists.format(cell=cell))
         if not os.path.isfile(path):
             raise TableError(f"{path} is missing; run make extract first")
@@ -86,7 +86,7 @@ def decks(points, corners, netlists, schematics="cells/{cell}.cdl"):
                 f".temp {point}", f".param vdd={CORNER_VDD[corner]}", ".param vee_offset=0"])
             for cell in logic_cells():
                 schematic = cdl.read(schematics.format(cell=cell), cell)
-                for deck in benches.decks("swing", cell, schematic, header, [paths[cell], paths["sf_bias"]]):
+                for deck in benches.decks("swing", cell, schematic, header, [paths[cell], paths[REFERENCE]]):
                     result.append(ngspice.Deck(name=f"temperature/{corner}/{point}/{deck.name}",
                                                circuit=deck.circuit, control=deck.control,
                                                figures=deck.figures))

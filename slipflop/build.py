@@ -11,6 +11,9 @@ from slipflop import library  # noqa: E402
 
 def main():
     names = [name for name in CELLS.split() if name]
+    if not names:
+        print("gds: no cells named; make takes them from python3 -m slipflop.catalog", file=sys.stderr)
+        leave(1)
     os.makedirs(OUT, exist_ok=True)
     failed = []
     for name in names:

@@ -1,14 +1,12 @@
 # The slipflop cell library
 
+import importlib
+import inspect
+
+from . import catalog
 from .geometry import Builder, db
 from .template import TemplateError, check_nx, columns
 from .devices import DeviceError
-from .cells import buf, latch
-
-try:
-    from .cells import bias
-except ImportError:
-    bias = None
 
 
 class CellError(ValueError):
@@ -18,10 +16,6 @@ class CellError(ValueError):
 DRAWN_NX = (1,)
 
 
-def _buf(builder, params):
-    return buf.draw(builder, nx=_drive(params))
-
-
 def _drive(params):
     nx = check_nx(params.get("nx", 1))
     if nx not in DRAWN_NX:
@@ -29,26 +23,47 @@ def _drive(params):
     return nx
 
 
-def _bias(builder, params):
-    return bias.draw(builder)
+# checks of each catalogue parameter, returning the value the generator gets
+CHECKS = {"nx": _drive}
 
 
-def _lat(builder, params):
-    _drive(params)
-    return latch.draw_lat(builder)
+def entry(name):
+    """The catalogue entry of cell NAME."""
+    try:
+        return catalog.cell(name)
+    except catalog.CatalogError:
+        raise CellError(f"no cell named {name!r}; the library has {', '.join(sorted(catalog.names()))}") from None
 
 
-def _dff(builder, params):
-    _drive(params)
-    return latch.draw_dff(builder)
+def generator(name):
+    """The draw function of cell NAME, found from its catalogue entry."""
+    found = entry(name)
+    path = f"slipflop/cells/{found.module}.py"
+    try:
+        module = importlib.import_module(f"{__package__}.cells.{found.module}")
+    except ModuleNotFoundError as error:
+        if error.name != f"{__package__}.cells.{found.module}":
+            raise
+        raise CellError(f"{name}: its generator {path} is missing") from None
+    function = getattr(module, found.function, None)
+    if not callable(function):
+        raise CellError(f"{name}: its generator {found.function} is missing from {path}")
+    return function
 
 
-CELLS = {
-    "sf_buf_1": (_buf, {"nx": 1}),
-    "sf_lat_1": (_lat, {"nx": 1}),
-    "sf_dff_1": (_dff, {"nx": 1}),
-    "sf_bias": (_bias, {}),
-}
+def arguments(name, function, params):
+    """Checked parameters of cell NAME, as keywords for its generator FUNCTION."""
+    taken = inspect.signature(function).parameters
+    keywords = {}
+    for key in entry(name).params:
+        if key not in CHECKS:
+            raise CellError(f"{name}: the library has no check for parameter {key}")
+
+        # A drive that the generator does not take is still checked, because only Nx 1 is drawn.
+        value = CHECKS[key](params)
+        if key in taken:
+            keywords[key] = value
+    return keywords
 
 
 def parse_params(text):
@@ -64,29 +79,33 @@ def parse_params(text):
 
 def check_params(name, params):
     """Raise CellError for an unknown cell, an unknown parameter or a bad value."""
-    if name not in CELLS:
-        raise CellError(f"no cell named {name!r}; the library has {', '.join(sorted(CELLS))}")
-    unknown = set(params) - set(CELLS[name][1])
+    defaults = entry(name).params
+    unknown = set(params) - set(defaults)
     if unknown:
         raise CellError(f"{name} has no parameter {', '.join(sorted(unknown))}")
     try:
-        if "nx" in CELLS[name][1]:
+        if "nx" in defaults:
             _drive(params)
     except TemplateError as error:
         raise CellError(f"{name}: {error}") from error
 
 
+def draw(builder, name, params):
+    """Draw cell NAME with its generator into BUILDER's cell; return its width."""
+    check_params(name, params)
+    function = generator(name)
+    return function(builder, **arguments(name, function, params))
+
+
 def build(name, params=None):
     """Build cell NAME into a new layout and return the layout."""
     params = dict(params or {})
-    check_params(name, params)
-    draw = CELLS[name][0]
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     cell = layout.create_cell(name)
     try:
-        width = draw(Builder(layout, cell), params)
+        width = draw(Builder(layout, cell), name, params)
         columns(width)
     except (TemplateError, DeviceError) as error:
         raise CellError(f"{name}: {error}") from error

@@ -2,7 +2,7 @@
 
 import pya
 
-from . import library
+from . import catalog, library
 from .geometry import Builder
 
 
@@ -13,24 +13,22 @@ class CellPCell(pya.PCellDeclarationHelper):
 
     def __init__(self):
         super().__init__()
-        for key, default in library.CELLS[self.library_cell][1].items():
+        for key, default in catalog.cell(self.library_cell).params.items():
             self.param(key, self.TypeInt, key, default=default)
 
     def display_text_impl(self):
         return self.library_cell
 
     def produce_impl(self):
-        draw, defaults = library.CELLS[self.library_cell]
-        params = {key: getattr(self, key) for key in defaults}
-        library.check_params(self.library_cell, params)
-        draw(Builder(self.layout, self.cell), params)
+        params = {key: getattr(self, key) for key in catalog.cell(self.library_cell).params}
+        library.draw(Builder(self.layout, self.cell), self.library_cell, params)
 
 
 class SlipflopLibrary(pya.Library):
 
     def __init__(self):
         self.description = "slipflop CML cells for SG13G2"
-        for name in library.CELLS:
+        for name in catalog.names():
             declaration = type(name, (CellPCell,), {"library_cell": name})
             self.layout().register_pcell(name, declaration())
         self.register("slipflop")

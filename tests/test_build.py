@@ -60,3 +60,10 @@ def test_pcell_library_draws_and_refuses(tmp_path):
     assert lines[1] == "pcell: nx=0 bbox=(0,0;0,0)"
     assert lines[2] == "pcell: nx=11 bbox=(0,0;0,0)"
     assert result.stderr.count("outside the whole numbers 1 to 10") == 2
+
+
+def test_empty_cell_list_fails(tmp_path):
+    print("check: a build given no cells fails rather than writing nothing")
+    result = run_build(tmp_path, cells="")
+    assert result.returncode == 1
+    assert "no cells named" in result.stderr

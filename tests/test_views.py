@@ -10,7 +10,7 @@ import pytest
 
 from characterize import liberty, verilog
 from characterize.cells import CELLS as ROLES
-from slipflop import library
+from slipflop import catalog, library
 from test_build import run_build
 from test_verilog import TT, bias_timing, buffer_timing, storage_timing
 
@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2")
 NETLIST = os.path.join(ROOT, "tests", "cases", "every_cell.v")
 TOP = "every_cell"
-CELLS = tuple(library.CELLS)
+CELLS = tuple(catalog.names())
 BIAS_NETS = ("vbias", "vcas")
 
 

@@ -37,7 +37,7 @@ The project needs the `signoff` command, which judges every view against the kit
 
 | folder | contents |
 | --- | --- |
-| `slipflop/` | cell generators, row template, kit device placement, LEF writer |
+| `slipflop/` | cell catalogue, cell generators, row template, kit device placement, LEF writer |
 | `cells/` | hand-written CDL schematics, one a cell |
 | `benches/` | SPICE testbenches that signoff runs |
 | `characterize/` | the project's ngspice runner, the benches that signoff runs as commands, the temperature table, toggle rate and headroom study |
@@ -45,3 +45,7 @@ The project needs the `signoff` command, which judges every view against the kit
 | `signoff/` | sign-off configuration, specification and the pending list |
 | `doc/` | user guide in reStructuredText |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and deliberate test bugs in `tests/faults/`; files from elsewhere would go in `tests/fixtures/`, and there are none yet |
+
+## Adding a cell
+
+The list of cells is kept in one catalogue, `slipflop/catalog.py`. It holds each cell in library order with its generator, the generator's parameters and their defaults, and the pin roles that the benches and the characteriser read, and the Makefile, the GDS build, the PCell library and the characteriser all take their cells from it. To add a cell, you write its generator as a function in a module of `slipflop/cells/`, its hand-written schematic as `cells/NAME.cdl` and its entry in the catalogue. You then add its name to the `cells` list of `[library]` in `signoff/slipflop.toml`, in the catalogue's order, and give it a `[[cell]]` entry with its levels and bias pins. A logic cell also needs its bench and specification rows in `signoff/slipflop.limits.toml`, an instance in `tests/cases/every_cell.v` and fresh committed views (`make lef-commit`, `lib-commit` and `verilog-commit`). `make test` fails until the sign-off configuration, the schematic and the generator agree with the catalogue, and `make` stops at once if the catalogue cannot be read.
