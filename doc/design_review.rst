@@ -167,8 +167,8 @@ not built yet, the column names the row of the pending list that holds it.
 Review of the compact floorplan
 -------------------------------
 
-The compact floorplan of the central cells (``template.rst``, the proposal
-section) was reviewed before any cell was redrawn on it. One reviewer got
+The compact floorplan of the central cells (``template.rst``, Two HBT
+rows) was reviewed as a proposal before any cell was redrawn on it. One reviewer got
 only the plan, the specification's limits and the floorplan text, worked
 the wiring capacitance of the clock, M and Q nets, the headroom and device
 limits at the worst corner, abutment and flipping, the ptap1 distance, the
@@ -193,15 +193,16 @@ severities, so the ones shown are the project's own.
        3.16 um, inside Magic's 8 um coupling reach, so they couple by
        0.18 fF and not the 0.05 fF the proposal gave.
      - The table in the proposal carries 0.18 fF.
-     - The extraction of the redrawn sf_dff_1, which is not drawn yet
-       (issue of the compact floorplan).
+     - The extraction of the redrawn sf_dff_1 (``make extract``) finds
+       0.37 fF between CLKS and CLKS_N, twice the corrected estimate, in a
+       clock net of 4.20 fF in all (``template.rst``, Wiring capacitance).
    * - F2
      - low
      - The drops of Q and Q_N to their loads sit on adjacent Metal2
        columns for 1.2 um, which adds 0.20 fF of coupling to the 0.29 fF
        on Metal3 (0.50 fF for Z and Z_N of sf_buf_1).
      - The table carries the drops.
-     - As F1.
+     - The same extraction finds 1.16 fF between Q and Q_N in all.
    * - F3
      - medium
      - Today's M and Q couple to their complements by 1.2 to 1.6 fF more
@@ -211,8 +212,10 @@ severities, so the ones shown are the project's own.
        Liberty arcs, not 16 and 18 ps.
      - The table carries 1.6 fF over for M and for Q, and the estimate
        reads 17.7 and 19.8 ps, under the 24 ps target.
-     - As F1. The clock-to-Q goal of sf_dff_1 is then measured by the
-       characteriser.
+     - The same extraction finds 1.24 fF between M and M_N and 1.16 fF
+       between Q and Q_N, below the 1.9 and 2.1 fF carried. The clock-to-Q
+       goal of sf_dff_1 is measured by signoff's own bench
+       (clock_to_q_sf_dff_1) and by the characteriser.
 
 The same work found that a row of sf_buf_1 at the highest tree current
 needs Metal4 straps at most about 21.5 um apart to keep its rail under

@@ -13,9 +13,10 @@ BIAS_RAIL_WIDTH = 0.42
 PTAP_HEIGHT = 0.60
 PTAP_INSET = 0.12
 
-# cells draw no Metal4, so every column is free for straps
+# cells draw no Metal4, so every column is free for straps; the pitch is set by a row of sf_buf_1 at its
+# highest tree current against the Metal1 limit at 125 C
 STRAP_LAYER = "Metal4"
-STRAP_PITCH_MAX = 30.0
+STRAP_PITCH_MAX = 21.0
 
 NX_RANGE = (1, 10)
 
