@@ -167,8 +167,13 @@ def hbt_row(b, first, y, names):
 def ring_contacts(b, npn, y):
     """Contacts along one bar of an npn13G2 ring at height y; return the last x."""
     outer = npn["ring"][0]
-    x = last = outer.left + 0.25
-    while x < outer.right - 0.2:
+    return contact_run(b, outer.left, outer.right, y)
+
+
+def contact_run(b, left, right, y):
+    """Contacts 0.36 um apart along a ring bar from left to right; return the last x."""
+    x = last = left + 0.25
+    while x < right - 0.2:
         b.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         last = x
         x += 0.36
@@ -202,10 +207,7 @@ def ring_ties(b, width, level1, level2):
             else:
                 runs.append([ring.left, ring.right])
         for left, right in runs:
-            x = left + 0.25
-            while x < right - 0.2:
-                b.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-                x += 0.36
+            contact_run(b, left, right, y)
         strips.append(y)
     for y in strips:
         b.hwire("Metal1", EDGE_TIE_X, width - EDGE_TIE_X, y, TIE_WIDTH)

@@ -1,14 +1,14 @@
 # sf_bias: tail-bias reference
 
 from .. import devices, frame, parts
-from ..template import COLUMN, HEIGHT, VBIAS_Y, VCAS_Y
+from ..template import COLUMN, HEIGHT, LEVEL2_Y, VBIAS_Y, VCAS_Y, metal3_track
 from ..parts import LOAD
 
 WIDTH_COLUMNS = 96
-HBT_Y = 7.25
+HBT_Y = LEVEL2_Y
 UNIT_PITCH = 1.4
 UNIT_LEFT = 1.0
-TRACKS = {1: 11.34, 2: 11.76, 3: 12.18, 4: 12.60}
+TRACKS = {index: metal3_track(26 + index) for index in (1, 2, 3, 4)}
 
 # resistor chains in row order: name, units, the end that takes the first unit's entry
 CHAINS = [("replica", 3, "top"), ("divider", 19, "top"), ("drive", 6, "top"), ("tail", 4, "bottom")]
