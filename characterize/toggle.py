@@ -31,6 +31,10 @@ LOGIC_HIGH_HZ = 80e9
 STEPS = 8
 EDGE = 0.1
 POINTS_PER_PERIOD = 100
+
+# The reference run at the low end also gives the Q transitions for the Liberty check, which
+# take about 10 ps, so its steps are capped well below the 5 ps that 100 a period would give.
+REFERENCE_STEP_S = 0.5e-12
 SETTLE = 6
 CYCLES = 16
 
@@ -217,11 +221,13 @@ def point_limit(stop, step):
     return POINTS_MARGIN * (math.ceil(stop / step) + 2)
 
 
-def point_deck(name, corner, frequency, netlist, bias):
+def point_deck(name, corner, frequency, netlist, bias, step_max=None):
     vdd = CORNERS[corner][0]
     clock, edges = pulse_clock(frequency, vdd)
     figures = ("points", "supply")
     step = 1.0 / (frequency * POINTS_PER_PERIOD)
+    if step_max:
+        step = min(step, step_max)
     text = control(edges[-1], step, average=(edges[SETTLE], edges[SETTLE + CYCLES]))
     deck = ngspice.Deck(name=name, circuit=circuit(corner, netlist, bias, clock), control=text,
                         figures=figures, points=point_limit(edges[-1], step))
@@ -407,8 +413,8 @@ def judge_run(name, times, values, edges, threshold):
         raise ToggleError(f"{name}: {error}") from None
 
 
-def measure_point(bench, name, corner, frequency, threshold):
-    deck, edges = point_deck(name, corner, frequency, bench.netlist, bench.bias)
+def measure_point(bench, name, corner, frequency, threshold, step_max=None):
+    deck, edges = point_deck(name, corner, frequency, bench.netlist, bench.bias, step_max)
     figures, times, q, q_n = bench.simulate(deck)
     cycles = tuple(judge_run(name, times, difference_mv(q, q_n), edges, threshold))
     if len(cycles) != CYCLES:
@@ -426,7 +432,8 @@ def search(bench, corner, logic=False):
 
     # judge one frequency
     def passes(frequency, label):
-        point = measure_point(bench, f"{folder}/{label}", corner, frequency, threshold)
+        step_max = REFERENCE_STEP_S if label == "low" else None
+        point = measure_point(bench, f"{folder}/{label}", corner, frequency, threshold, step_max)
         points[label] = point
         bench.report(f"toggle: {folder} {frequency / 1e9:7.3f} GHz ({label}) {point.summary()}")
         return point.passes

@@ -352,6 +352,20 @@ def test_decks_carry_their_time_point_limit(tmp_path):
     assert sweep.points > deck.points
 
 
+def test_reference_run_steps_are_capped(tmp_path):
+    netlist = write(tmp_path / "n.spice", ".subckt sf_dff_1 D D_N CLK CLK_N EN EN_N VBIAS VCAS Q Q_N VCC VEE\n.ends\n")
+    bias = write(tmp_path / "b.spice", ".subckt sf_bias VBIAS VCAS VCC VEE\n.ends\n")
+    capped, edges = toggle.point_deck("toggle/tt/low", "tt", LOW_HZ, netlist, bias, toggle.REFERENCE_STEP_S)
+    step = f"{toggle.REFERENCE_STEP_S:.6e}"
+    print(f"reference run at {LOW_HZ / 1e9:g} GHz asks for steps of {step} s and {capped.points} points")
+    assert f"tran {step} " in capped.control and capped.control.split("\n")[3].endswith(f" 0 {step}")
+    assert capped.points == toggle.point_limit(edges[-1], toggle.REFERENCE_STEP_S)
+
+    # a cap above the period's own step leaves the step alone
+    plain, _ = toggle.point_deck("toggle/tt/high", "tt", 40e9, netlist, bias, toggle.REFERENCE_STEP_S)
+    assert f"tran {1 / (40e9 * toggle.POINTS_PER_PERIOD):.6e} " in plain.control
+
+
 # second methods: tree current
 
 @pytest.mark.parametrize("bounds", [(0.50, 0.52), (0.52, 0.50)])
