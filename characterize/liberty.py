@@ -87,6 +87,8 @@ class Corner:
     vdd: float
     temp: float
     models: str = ""
+    # model lines that signoff wrote for one of its runs, in place of the kit's corner files
+    header: str = ""
 
     @property
     def process(self):
@@ -333,7 +335,8 @@ def points_text(points):
 def circuit_lines(bench, stimulus):
     """Models, cell, fixture, supplies, pin sources and loads, set for STIMULUS."""
     corner, roles = bench.corner, logic_roles(bench.cell)
-    lines = ngspice.model_lines(corner.process) + [
+    models = corner.header.splitlines() if corner.header else ngspice.model_lines(corner.process)
+    lines = models + [
         f".include {bench.netlist.resolve()}",
         f".include {bench.fixture_netlist.resolve()}",
         f".temp {corner.temp:g}",
@@ -1484,12 +1487,12 @@ def rest_states(starts, extra, work, workers, report):
     return rests, measured, figures
 
 
-def nominal_timing(cells, corners, netlists, fixture_netlist, fixture_of, work, workers, report):
+def nominal_timing(cells, corners, netlists, fixture_netlist, fixture_of, work, workers, report, constraints=True):
     """Clock-to-Q, setup and hold of clocked cells at the nominal slew and load, in ps.
 
     Returns {(corner name, cell): {"clock_to_q": {"rise": ps, "fall": ps}, "setup": {...}, "hold": {...}}},
     each direction the worse of the output pair's two pins; a direction is that of Q, or of the data pin
-    for setup and hold."""
+    for setup and hold. Without CONSTRAINTS an entry holds clock-to-Q alone."""
     if not Path(fixture_netlist).is_file():
         raise CharacterisationError(f"{fixture_netlist}: no netlist for the fixture's {BIAS_CELL}; "
                                     f"run make extract first")
@@ -1507,8 +1510,9 @@ def nominal_timing(cells, corners, netlists, fixture_netlist, fixture_of, work, 
                                                   (NOMINAL_LOAD_FF,), False)
             batches += part_batches
             runs += part_runs
+    kinds = ("setup", "hold") if constraints else ()
     searches = [Search(bench, kind, rising, NOMINAL_SLEW_PS, NOMINAL_SLEW_PS)
-                for bench in benches for kind in ("setup", "hold") for rising in (True, False)]
+                for bench in benches for kind in kinds for rising in (True, False)]
 
     starts = [(batch.bench, batch.stimuli[0]) for batch in batches] + \
         [(search.bench, search.stimulus(search.high)) for search in searches]
@@ -1530,7 +1534,7 @@ def nominal_timing(cells, corners, netlists, fixture_netlist, fixture_of, work, 
                 delays["rise" if rising else "fall"].append(delay * 1e12)
         entry = {"clock_to_q": {direction: worst(values, f"{name}/{bench.cell} clock-to-Q {direction}")
                                 for direction, values in delays.items()}}
-        for kind in ("setup", "hold"):
+        for kind in kinds:
             entry[kind] = {}
             for rising in (True, False):
                 key = (name, bench.cell, kind, rising, NOMINAL_SLEW_PS, NOMINAL_SLEW_PS)

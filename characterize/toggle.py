@@ -112,6 +112,24 @@ class Point:
         return f"fails {len(failed)} of {len(self.cycles)} cycles, first at cycle {failed[0].index}: {failed[0].reason}"
 
 
+# models, temperature and supply
+
+@dataclass(frozen=True)
+class Setting:
+    """What a run is simulated at: a corner of CORNERS, or the header of a signoff run and its VCC."""
+    name: str
+    vdd: float
+    models: tuple
+    temp: float
+
+
+def setting(corner):
+    if isinstance(corner, Setting):
+        return corner
+    vdd, temp = CORNERS[corner]
+    return Setting(corner, vdd, tuple(ngspice.model_lines(corner)), temp)
+
+
 # netlist ports
 
 def subckt_ports(path, cell):
@@ -150,13 +168,14 @@ def dut_nodes(d, d_n, q, q_n, vcc):
 
 
 def circuit(corner, netlist, bias, clock):
-    vdd, temp = CORNERS[corner]
+    chosen = setting(corner)
+    vdd = chosen.vdd
     flop = subckt_ports(netlist, CELL)
     reference = subckt_ports(bias, "sf_bias")
-    lines = ngspice.model_lines(corner) + [
+    lines = list(chosen.models) + [
         f".include {os.path.abspath(bias)}",
         f".include {os.path.abspath(netlist)}",
-        f".temp {temp}",
+        f".temp {chosen.temp:g}",
         "",
         f"vcc vcc 0 {vdd}",
         f"vcc_dut vcc_dut 0 {vdd}",
@@ -218,7 +237,7 @@ def point_limit(stop, step):
 
 
 def point_deck(name, corner, frequency, netlist, bias):
-    vdd = CORNERS[corner][0]
+    vdd = setting(corner).vdd
     clock, edges = pulse_clock(frequency, vdd)
     figures = ("points", "supply")
     step = 1.0 / (frequency * POINTS_PER_PERIOD)
@@ -435,10 +454,15 @@ def search(bench, corner, logic=False):
     passing = next(point for point in points.values() if point.frequency == low)
     failing = next(point for point in points.values() if point.frequency == high)
     reference = points["low"]
-    if reference.clock_to_q_ps * 1e-12 >= 0.5 / LOW_HZ:
-        raise ToggleError(f"{reference.run}: Q follows the clock by {reference.clock_to_q_ps:.1f} ps, "
-                          f"more than half a period, so it toggles on the falling edge")
+    check_rising_edge(reference)
     return {"reference": reference, "passing": passing, "failing": failing}
+
+
+def check_rising_edge(point):
+    """Fail when Q follows the clock by more than half a period, so it toggles on the falling edge."""
+    if point.clock_to_q_ps * 1e-12 >= 0.5 / point.frequency:
+        raise ToggleError(f"{point.run}: Q follows the clock by {point.clock_to_q_ps:.1f} ps, "
+                          f"more than half a period, so it toggles on the falling edge")
 
 
 def sweep_rate(name, cycles, edges):

@@ -88,6 +88,41 @@ You can run a bench the older way, one deck for each copy with the direct Newton
 
 The faults check plants ``tests/faults/vce_bias.patch`` in a copy. It moves one rppd unit of sf_bias from the VBIAS feed to the error pair's tail, which lifts one collector so that its VCE passes 1.4 V at -40 C only, and the hbt_vce_max_sf_bias row must fail. It also plants ``tests/faults/latch_tail_contact.patch``, which leaves out the Metal1 that joins the source columns of every latch tree's tail mirror to VEE (the tree of sf_lat_1 and both trees of sf_dff_1), and the lvs item of sf_lat_1 must fail.
 
+Speed and area of sf_dff_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The speed and area targets of sf_dff_1 are specification rows at tt, 27 C and 2.5 V only, because the targets are set there. The bench ``speed_sf_dff_1`` runs ``python3 -m characterize.goals sf_dff_1`` once at that point. It takes signoff's models and signoff's netlist of the cell, so the rows judge what signoff extracted or a planted fault changed, and sf_bias from ``build/extracted`` drives VBIAS and VCAS as in the other benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - present layout
+   * - clock_to_q_sf_dff_1
+     - ``clock_to_q_ps``, the characteriser's own clock-to-Q runs at its nominal 10 ps CLK slew and 10 fF on Q and Q_N, with its thresholds, waveforms and sf_bias fixture, the larger of rise and fall over both outputs
+     - at most 24 ps
+     - 38.14 ps (rise 35.52 ps)
+   * - divide_sf_dff_1
+     - ``divide_ghz``, the highest clock at which the cell wired as a divide-by-two toggles cleanly in every judged cycle, with any swing
+     - at least 30 GHz
+     - 25.26 GHz
+   * - full_swing_toggle_sf_dff_1
+     - ``full_swing_toggle_ghz``, the highest clock at which every judged cycle also reaches 258 mV
+     - none, a stretch row that is only reported
+     - 10.04 GHz
+   * - area_sf_dff_1
+     - ``sf_dff_1.area_um2``, the area that signoff's spec check takes from the layout
+     - at most 1200 um2
+     - 1702.08 um2
+
+The divider, its load and its judge are those of the Toggle rate page. Both searches start at 2 GHz, which must pass, and at 80 GHz, which must fail, so a divider that still works at the top of the range fails the bench instead of reporting 80 GHz. The two searches share the runs at both ends and at the first midpoint. They halve the range 6 times for the divide rate and 5 times for the full-swing rate, where the toggle table halves it 8 times, so the bench needs 12 divider runs. Each figure is the highest frequency that passed and reads low by less than one bracket, which is 5.9 % for the divide rate and 12.2 % for the full-swing rate. The toggle table gives 25.63 and 10.79 GHz at tt for the same netlist. The bench runs one ngspice at a time and took 206 s alone and 226 s under signoff, nearly all of it in the divider runs of about 17 s each.
+
+Note that signoff's spec check takes a cell's area from its bounding box, which includes the 0.6 um by which each Metal1 rail overhangs the 16.80 um row. Its lvs check and the LEF give the boundary's 1588.6 um2 for sf_dff_1. At the present height the row therefore asks for about 7 % less boundary area than 1200 um2.
+
+The clock-to-Q, divide and area rows are not met on the present layout and stand on the pending list with these values.
+
 Run time and the CI budget
 --------------------------
 
