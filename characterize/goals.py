@@ -17,9 +17,9 @@ VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER
 FIGURES = ("clock_to_q_ps", "divide_ghz", "full_swing_toggle_ghz")
 
 # Both searches run on the toggle table's logic range, so they share the runs at its two ends
-# and at its first midpoint. They halve the range fewer times than the table's eight, to keep
-# the bench near three minutes of one core, so each figure is the highest frequency that
-# passed and lies below the true rate by less than one bracket.
+# and at its first midpoint. They halve the range fewer times than the table's eight, which
+# keeps the bench to about twelve divider runs and three and a half minutes of one core. Each
+# figure is the highest frequency that passed, below the true rate by less than one bracket.
 LOW_HZ = toggle.LOW_HZ
 HIGH_HZ = toggle.LOGIC_HIGH_HZ
 DIVIDE_STEPS = 6

@@ -117,7 +117,7 @@ The speed and area targets of sf_dff_1 are specification rows at tt, 27 C and 2.
      - at most 1200 um2
      - 1702.08 um2
 
-The divider, its load and its judge are those of the Toggle rate page. Both searches start at 2 GHz, which must pass, and at 80 GHz, which must fail, so a divider that still works at the top of the range fails the bench instead of reporting 80 GHz. The two searches share the runs at both ends and at the first midpoint. They halve the range 6 times for the divide rate and 5 times for the full-swing rate, where the toggle table halves it 8 times, so the bench needs 12 divider runs. Each figure is the highest frequency that passed and reads low by less than one bracket, which is 5.9 % for the divide rate and 12.2 % for the full-swing rate. The toggle table gives 25.63 and 10.79 GHz at tt for the same netlist. The bench runs one ngspice at a time and took 206 s alone and 226 s under signoff, nearly all of it in the divider runs of about 17 s each.
+The divider, its load and its judge are those of the Toggle rate page. Both searches start at 2 GHz, which must pass, and at 80 GHz, which must fail, so a divider that still works at the top of the range fails the bench instead of reporting 80 GHz. The two searches share the runs at both ends and at the first midpoint. They halve the range 6 times for the divide rate and 5 times for the full-swing rate, where the toggle table halves it 8 times, so the bench needs 12 divider runs. Each figure is the highest frequency that passed and reads low by less than one bracket, which is 5.9 % for the divide rate and 12.2 % for the full-swing rate. The toggle table gives 25.63 and 10.79 GHz at tt for the same layout. The bench runs one ngspice at a time. It took 169 s (156 s of ngspice processor time) in ``signoff run signoff/slipflop.toml --only spec -j 2`` on a loaded machine, which gave the figures in the table, 206 s when run by hand and 226 s under a trial configuration that held only these rows. Nearly all of it goes to the divider runs of 14 to 19 s each. The spec times under Run time and the CI budget were taken before this bench was added.
 
 Note that signoff's spec check takes a cell's area from its bounding box, which includes the 0.6 um by which each Metal1 rail overhangs the 16.80 um row. Its lvs check and the LEF give the boundary's 1588.6 um2 for sf_dff_1. At the present height the row therefore asks for about 7 % less boundary area than 1200 um2.
 
