@@ -26,8 +26,8 @@ module sf_buf_1 (
 
   specify
     // cell_rise and cell_fall of A to Z at input slew 10 ps and load 10 fF
-    (A => Z) = (6.552, 6.568);
+    (A => Z) = (6.034, 6.342);
     // cell_rise and cell_fall of A_N to Z_N at input slew 10 ps and load 10 fF
-    (A_N => Z_N) = (6.594, 6.594);
+    (A_N => Z_N) = (6.075, 6.368);
   endspecify
 endmodule

@@ -32,10 +32,10 @@ module sf_dff_1 (
 
   specify
     // cell_rise and cell_fall of CLK to Q at input slew 10 ps and load 10 fF
-    (posedge CLK => (Q : D)) = (34.56, 37.61);
+    (posedge CLK => (Q : D)) = (15.28, 20.68);
     // cell_rise and cell_fall of CLK to Q_N at input slew 10 ps and load 10 fF
-    (posedge CLK => (Q_N : D)) = (35.52, 38.14);
+    (posedge CLK => (Q_N : D)) = (16.62, 21.1);
     // larger of rise_constraint and fall_constraint of D, at data and clock slew 10 ps
-    $setuphold(posedge CLK, D, 4.723, 5.839);
+    $setuphold(posedge CLK, D, 10.92, 1.463);
   endspecify
 endmodule

@@ -33,14 +33,14 @@ module sf_lat_1 (
 
   specify
     // cell_rise and cell_fall of D to Q at input slew 10 ps and load 10 fF
-    (D => Q) = (17.45, 14.7);
+    (D => Q) = (12.28, 9.255);
     // cell_rise and cell_fall of CLK to Q at input slew 10 ps and load 10 fF
-    (posedge CLK => (Q : D)) = (24.04, 26.17);
+    (posedge CLK => (Q : D)) = (14.21, 17.89);
     // cell_rise and cell_fall of D to Q_N at input slew 10 ps and load 10 fF
-    (D => Q_N) = (17.55, 14.73);
+    (D => Q_N) = (12.59, 9.551);
     // cell_rise and cell_fall of CLK to Q_N at input slew 10 ps and load 10 fF
-    (posedge CLK => (Q_N : D)) = (24.26, 26.11);
+    (posedge CLK => (Q_N : D)) = (14.64, 18.04);
     // larger of rise_constraint and fall_constraint of D, at data and clock slew 10 ps
-    $setuphold(negedge CLK, D, 15.21, 4.784);
+    $setuphold(negedge CLK, D, 11.91, 2.652);
   endspecify
 endmodule
