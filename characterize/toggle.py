@@ -582,17 +582,27 @@ def crossing_after(times, values, level, start, end, rising):
 
 
 def q_transitions(times, q, edges):
-    """Mean 20-80 % transition of the single-ended Q, rising and falling, between its levels at the clock edges."""
+    """Mean 20-80 % transition of the single-ended Q, rising and falling, between its settled levels.
+
+    A level is read just before the falling clock edge that follows, as the Liberty's own
+    swing is read from a settled output. At the next rising edge Q has already been lifted by
+    the falling edge, when the masters it feeds turn transparent and draw base current.
+    """
+    if len(edges) < 4:
+        raise ToggleError("the Q transitions need at least four clock edges")
+    period = edges[1] - edges[0]
+    settle = period * (0.5 - EDGE)
     found = {True: [], False: []}
-    for index in range(len(edges) - 2):
-        start, end = edges[index], edges[index + 1]
-        before, after = value_at(times, q, start), value_at(times, q, end)
+    for index in range(1, len(edges) - 2):
+        start = edges[index]
+        before = value_at(times, q, start - period + settle)
+        after = value_at(times, q, start + settle)
         rising = after > before
-        low, high = (crossing_after(times, q, before + share * (after - before), start, end, rising)
+        low, high = (crossing_after(times, q, before + share * (after - before), start, start + settle, rising)
                      for share in (0.2, 0.8))
         if low is None or high is None or abs(after - before) < HYSTERESIS_MV * 1e-3:
             raise ToggleError(f"cycle {index}: Q does not pass from {before:.3f} to {after:.3f} V "
-                              "inside the clock period")
+                              "before the falling clock edge")
         found[rising].append(high - low)
     if not found[True] or not found[False]:
         raise ToggleError("the Q transitions need Q to rise and to fall")

@@ -518,6 +518,31 @@ def test_q_transitions_follow_each_sense(rise, fall):
     assert found[True] == pytest.approx(0.6 * rise) and found[False] == pytest.approx(0.6 * fall)
 
 
+@pytest.mark.parametrize("rise, fall", [(50e-12, 30e-12), (30e-12, 50e-12)])
+def test_q_transitions_read_the_settled_levels(rise, fall):
+    times, q, edges = ramp_q(rise, fall)
+    period = edges[1] - edges[0]
+
+    # the falling clock edge lifts a low Q by 40 mV until the next rising edge
+    lifted = []
+    for time, value in zip(times, q):
+        cycle = max((edge for edge in edges if edge <= time), default=None)
+        late = cycle is not None and time - cycle > 0.5 * period
+        lifted.append(value + 0.04 if late and value < 2.35 else value)
+    late_times = sorted(set(times) | {edge + 0.5 * period for edge in edges})
+    late_q = [toggle.value_at(times, lifted, time) if time not in times else lifted[times.index(time)]
+              for time in late_times]
+    found = toggle.q_transitions(late_times, late_q, edges)
+    print(f"with the lift: 20-80 % {found[True] * 1e12:.1f} and {found[False] * 1e12:.1f} ps")
+    assert found[True] == pytest.approx(0.6 * rise) and found[False] == pytest.approx(0.6 * fall)
+
+
+def test_q_transitions_need_four_edges():
+    times, q, edges = ramp_q(50e-12, 30e-12)
+    with pytest.raises(ToggleError, match="four clock edges"):
+        toggle.q_transitions(times, q, edges[:3])
+
+
 def test_q_transitions_refuse_a_flat_q():
     times, q, edges = ramp_q(50e-12, 30e-12)
     with pytest.raises(ToggleError, match="does not pass"):
