@@ -30,7 +30,7 @@ sf_buf_1 is the differential buffer, Z = A. It is the one-input case of the sing
 
 The tail stack, from the emitters down, is a cascode (sg13_lv_nmos w = 8 um, l = 0.13 um, 4 fingers) with its gate on VCAS, and a mirror (w = 8 um, l = 0.5 um, 4 fingers) whose gate is VBIAS through an EN pass switch or VEE through an EN_N pull-down (both w = 1 um, l = 0.5 um). Shutting the mirror off at its gate keeps the switch out of the current path, and the cascode holds the voltage of a floating off tree away from the mirror.
 
-The cell is 30 columns (14.40 um) wide and 241.9 um2 in area. In the sign-off run of this revision (``signoff run signoff/slipflop.toml``) its logic was re-simulated on the extracted netlist at tt and ss with sf_bias as the fixture, and every output settled inside the levels (0 at or below VCC - 0.25 V, 1 at or above VCC - 0.05 V).
+The cell is 28 columns (13.44 um) wide and 276.6 um2 in area. In the sign-off run of this revision (``signoff run signoff/slipflop.toml``) its logic was re-simulated on the extracted netlist at tt and ss with sf_bias as the fixture, and every output settled inside the levels (0 at or below VCC - 0.25 V, 1 at or above VCC - 0.05 V).
 
 .. list-table:: sf_buf_1 in the sign-off run's benches (extracted, -40 to 125 C, 2.375 and 2.625 V)
    :header-rows: 1
@@ -89,17 +89,17 @@ sf_dff_1 is the master-slave flip-flop on the rising edge of CLK: a master latch
      - HBTs
      - trees and followers
    * - sf_lat_1
-     - 113 columns (54.24 um)
-     - 911.2 um2
+     - 52 columns (24.96 um)
+     - 513.7 um2
      - 8
      - one tree, two followers
    * - sf_dff_1
-     - 197 columns (94.56 um)
-     - 1588.6 um2
+     - 100 columns (48.00 um)
+     - 987.8 um2
      - 14
      - two trees, two shared followers
 
-The HBTs of a cell stand in one row in this order: the two followers, then for each latch its data pair, clock pair and hold pair. The data pair's emitters and the clock pair's collectors join on Metal3 at the height of the emitters, and so do the hold pair's. The follower outputs run on two Metal3 tracks under the emitters, and Q, Q_N (and the master's M, M_N in sf_dff_1) on the four Metal3 tracks between the HBT row and the loads.
+The HBTs of a cell stand in two rows by tree level (``template.rst``, Two HBT rows). The clock pairs and the followers are in the lower row, with the followers between the clock pairs, and the data and hold pairs are in the upper row, each pair over the clock transistor that feeds it. In sf_dff_1 the master is drawn as the mirror image of the slave, so the two data pairs meet in the middle of the cell. True and complement nets run on Metal3 tracks at least three tracks apart.
 
 In the sign-off run of this revision both cells kept every row: swing 262.8 to 336.7 mV over the VEE offsets (the least at ss, 125 C, 2.375 V and +10 mV), tree current 412.6 to 577.7 uA, largest VCE 1.23 V, largest NMOS VDS 1.39 V, and 0.61 uA (sf_lat_1) and 0.96 uA (sf_dff_1) with EN low at ff, 125 C and 2.625 V, against the 1 uA limit. The flip-flop's disabled current is the closest of these to its limit.
 
@@ -113,40 +113,40 @@ In the sign-off run of this revision both cells kept every row: swing 262.8 to 3
      - input capacitance
      - power
    * - sf_buf_1, tt
-     - A to Z 6.6 / 6.6
+     - A to Z 6.0 / 6.3
      -
      -
-     - A 8.3 fF
+     - A 8.2 fF
      - 1.32 mW
    * - sf_lat_1, tt
-     - D to Q 17.4 / 14.7, CLK to Q 24.0 / 26.2
-     - 15.2 / 15.2
-     - 4.8 / 4.8
-     - D 8.3 fF, CLK 2.8 fF
+     - D to Q 12.3 / 9.3, CLK to Q 14.2 / 17.9
+     - 11.9 / 11.9
+     - 2.6 / 2.7
+     - D 8.4 fF, CLK 2.8 fF
      - 2.35 mW
    * - sf_dff_1, tt
-     - CLK to Q 34.6 / 37.6
-     - 4.3 / 4.7
-     - 5.8 / 5.5
-     - D 8.3 fF, CLK 2.9 fF
+     - CLK to Q 15.3 / 20.7
+     - 10.8 / 10.9
+     - 1.5 / 0.6
+     - D 8.3 fF, CLK 2.8 fF
      - 3.64 mW
    * - sf_buf_1, ss
-     - A to Z 8.0 / 7.8
+     - A to Z 7.4 / 7.6
      -
      -
-     - A 9.2 fF
+     - A 9.1 fF
      - 1.05 mW
    * - sf_lat_1, ss
-     - D to Q 20.4 / 17.0, CLK to Q 30.3 / 33.3
-     - 15.7 / 15.5
-     - 8.0 / 8.0
-     - D 9.1 fF, CLK 3.1 fF
+     - D to Q 14.7 / 11.0, CLK to Q 18.2 / 24.3
+     - 12.3 / 12.3
+     - 4.7 / 4.8
+     - D 9.2 fF, CLK 3.0 fF
      - 1.86 mW
    * - sf_dff_1, ss
-     - CLK to Q 43.8 / 47.7
-     - 6.6 / 7.2
-     - 13.5 / 13.2
-     - D 9.1 fF, CLK 3.3 fF
+     - CLK to Q 19.7 / 28.2
+     - 14.4 / 14.8
+     - 5.4 / 4.9
+     - D 9.2 fF, CLK 3.1 fF
      - 2.88 mW
 
 All of a CML cell's power is static, so the power column is the Liberty leakage of the enabled cell, with sf_bias on a supply of its own. The clock arcs were characterised from rest, which is their slowest case. A clock edge a few nanoseconds earlier shortens clock-to-Q by up to about 4 %, so a hold analysis on an active block sees shorter delays than the tables.
@@ -156,7 +156,7 @@ The divide-by-two toggle rate of sf_dff_1, with Q_N fed back to D and a second f
 sf_bias
 -------
 
-sf_bias makes VBIAS and VCAS for every mirror and cascode in a block. It is one cell per block, 96 columns (46.08 um) wide and 774.1 um2 in area, and it draws about 1.2 mA.
+sf_bias makes VBIAS and VCAS for every mirror and cascode in a block. It is one cell per block, 96 columns (46.08 um) wide and 948.3 um2 in area, and it draws about 1.2 mA.
 
 The current is set by a replica loop. A replica tree (three rppd units in series as its load, an npn13G2, and a cascode and mirror exactly like those of the cells) is compared with a tap of a 19-unit rppd divider of VCC. An npn13G2 error pair steers current into a diode-connected npn13G2 and a diode-connected NMOS (one eighth of a mirror), whose gate is VBIAS. The loop settles when the replica load drops 7/19 of VCC, so one cell load of one unit drops 7/57 of VCC (307 mV at 2.5 V). The swing is a fixed fraction of VCC and does not depend on the sheet resistance of rppd or on temperature to first order. VCAS is the divider tap 10 units below VCC (9/19 of VCC, 1.18 V at 2.5 V).
 

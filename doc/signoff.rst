@@ -99,29 +99,29 @@ The speed and area targets of sf_dff_1 are specification rows at tt, 27 C and 2.
    * - row
      - figure
      - limit
-     - present layout
+     - sign-off run on the two-row layout
    * - clock_to_q_sf_dff_1
      - ``clock_to_q_ps``, the characteriser's own clock-to-Q runs at its nominal 10 ps CLK slew and 10 fF on Q and Q_N, with its thresholds, waveforms and sf_bias fixture, the larger of rise and fall over both outputs
      - at most 24 ps
-     - 38.14 ps (rise 35.52 ps)
+     - 21.10 ps (on one HBT row 38.14 ps)
    * - divide_sf_dff_1
      - ``divide_ghz``, the highest clock at which the cell wired as a divide-by-two toggles cleanly in every judged cycle, with any swing
      - at least 30 GHz
-     - 25.26 GHz
+     - 37.82 GHz (on one row 25.26 GHz)
    * - full_swing_toggle_sf_dff_1
      - ``full_swing_toggle_ghz``, the highest clock at which every judged cycle also reaches 258 mV
      - none, a stretch row that is only reported
-     - 10.04 GHz
+     - 15.93 GHz (on one row 10.04 GHz)
    * - area_sf_dff_1
      - ``sf_dff_1.area_um2``, the area that signoff's spec check takes from the layout
      - at most 1200 um2
-     - 1702.08 um2
+     - 1045.44 um2 (on one row 1702.08 um2)
 
-The divider, its load and its judge are those of the Toggle rate page. Both searches start at 2 GHz, which must pass, and at 80 GHz, which must fail, so a divider that still works at the top of the range fails the bench instead of reporting 80 GHz. The two searches share the runs at both ends and at the first midpoint. They halve the range 6 times for the divide rate and 5 times for the full-swing rate, where the toggle table halves it 8 times, so the bench needs 12 divider runs. Each figure is the highest frequency that passed and reads low by less than one bracket, which is 5.9 % for the divide rate and 12.2 % for the full-swing rate. The toggle table gives 25.63 and 10.79 GHz at tt for the same layout. The bench runs one ngspice at a time. It took 169 s (156 s of ngspice processor time) in ``signoff run signoff/slipflop.toml --only spec -j 2`` on a loaded machine, which gave the figures in the table, 206 s when run by hand and 226 s under a trial configuration that held only these rows. Nearly all of it goes to the divider runs of 14 to 19 s each. The spec times under Run time and the CI budget were taken before this bench was added.
+The divider, its load and its judge are those of the Toggle rate page. Both searches start at 2 GHz, which must pass, and at 80 GHz, which must fail, so a divider that still works at the top of the range fails the bench instead of reporting 80 GHz. The two searches share the runs at both ends and at the first midpoint. They halve the range 6 times for the divide rate and 5 times for the full-swing rate, where the toggle table halves it 8 times, so the bench needs 12 divider runs. Each figure is the highest frequency that passed and reads low by less than one bracket, which is 5.9 % for the divide rate and 12.2 % for the full-swing rate. On the one-row layout the toggle table gave 25.63 and 10.79 GHz at tt against the bench's 25.26 and 10.04 GHz. The bench runs one ngspice at a time. On the one-row layout it took 169 s (156 s of ngspice processor time) in ``signoff run signoff/slipflop.toml --only spec -j 2`` on a loaded machine, 206 s when run by hand and 226 s under a trial configuration that held only these rows. The figures of the two-row layout come from the whole ``signoff run signoff/slipflop.toml`` of this revision. Nearly all of it goes to the divider runs of 14 to 19 s each. The spec times under Run time and the CI budget were taken before this bench was added.
 
-Note that signoff's spec check takes a cell's area from its bounding box, which includes the 0.6 um by which each Metal1 rail overhangs the 16.80 um row. Its lvs check and the LEF give the boundary's 1588.6 um2 for sf_dff_1. At the present height the row therefore asks for about 7 % less boundary area than 1200 um2.
+Note that signoff's spec check takes a cell's area from its bounding box, which includes the 0.6 um by which each Metal1 rail overhangs the 20.58 um row. Its lvs check and the LEF give the boundary's 987.8 um2 for sf_dff_1. The row therefore asks for about 6 % less boundary area than 1200 um2.
 
-The clock-to-Q, divide and area rows are not met on the present layout and stand on the pending list with these values.
+On one HBT row the clock-to-Q, divide and area rows were not met. On the two-row layout all three are met, and their pending rows were removed.
 
 Run time and the CI budget
 --------------------------
