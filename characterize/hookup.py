@@ -55,10 +55,11 @@ DEFAULT_WORKERS = 2
 OPTIONS = [".option itl1=1000", ".option method=gear"]
 
 # A run whose time step collapses (seen at ss, in sf_bias's loop about a nanosecond after an EN
-# edge) is repeated once with a five times shorter greatest step, under a run name of its own, so
-# the table shows which runs needed it.
-RETRY_STEP = 0.1e-9
-RETRY_SUFFIX = "_fine"
+# edge) is repeated with a five times shorter greatest step, and if that collapses too (seen on the
+# two-row cells, where sf_bias's error pair failed at the same moment), with a fifty times shorter
+# one. Each repeat has a run name of its own, so the table shows which runs needed it.
+RETRIES = ((0.1e-9, "_fine"), (0.01e-9, "_finer"))
+RETRY_STEP, RETRY_SUFFIX = RETRIES[0]
 
 ORDERS = {
     "together": ("wake", 0.0, 0.0),
@@ -305,13 +306,14 @@ def saved_figures(work, deck):
     return ngspice.parse_figures(output, deck.figures, run=deck.name)
 
 
-def retried(deck):
-    """DECK with the shorter greatest step, under a run name of its own."""
+def retried(deck, level=0):
+    """DECK with the shorter greatest step of repeat LEVEL, under a run name of its own."""
     step = f" 0 {MAX_STEP:.3e}"
     if deck.control.count(step) != 1:
         raise HookupError(f"{deck.name}: no single transient with a {MAX_STEP:.3e} s greatest step to repeat")
-    return ngspice.Deck(name=f"{deck.name}{RETRY_SUFFIX}", circuit=deck.circuit,
-                        control=deck.control.replace(step, f" 0 {RETRY_STEP:.3e}"), figures=deck.figures,
+    shorter, suffix = RETRIES[level]
+    return ngspice.Deck(name=f"{deck.name}{suffix}", circuit=deck.circuit,
+                        control=deck.control.replace(step, f" 0 {shorter:.3e}"), figures=deck.figures,
                         points=deck.points, timeout=deck.timeout)
 
 
@@ -325,25 +327,27 @@ def stopped_short(work, name):
 
 
 def run_one(deck, work):
-    """Figures and run name of DECK, repeated once with the finer step if its time step collapsed."""
-    try:
-        return ngspice.run(deck, work), deck.name
-    except ngspice.NgspiceError:
-        if not stopped_short(work, deck.name):
-            raise
-    again = retried(deck)
-    return ngspice.run(again, work), again.name
+    """Figures and run name of DECK, repeated with each finer step while its time step collapses."""
+    attempt = deck
+    for level in range(len(RETRIES) + 1):
+        try:
+            return ngspice.run(attempt, work), attempt.name
+        except ngspice.NgspiceError:
+            if level == len(RETRIES) or not stopped_short(work, attempt.name):
+                raise
+        attempt = retried(deck, level)
 
 
 def earlier_run(work, deck):
-    """Figures and run name of an earlier run of DECK, or of its repeat if the first stopped short."""
-    try:
-        return saved_figures(work, deck), deck.name
-    except ngspice.NgspiceError:
-        if not stopped_short(work, deck.name):
-            raise
-    again = retried(deck)
-    return saved_figures(work, again), again.name
+    """Figures and run name of an earlier run of DECK, or of the repeat that ran after it stopped short."""
+    attempt = deck
+    for level in range(len(RETRIES) + 1):
+        try:
+            return saved_figures(work, attempt), attempt.name
+        except ngspice.NgspiceError:
+            if level == len(RETRIES) or not stopped_short(work, attempt.name):
+                raise
+        attempt = retried(deck, level)
 
 
 def run_all(decks, work, workers):

@@ -434,6 +434,21 @@ def test_collapsed_step_is_repeated_once(tmp_path, monkeypatch):
     assert hookup.earlier_run(str(tmp_path / "work"), STEP_DECK) == (figures, name)
 
 
+COLLAPSE_TWICE = (f"if grep -q ' 0 {hookup.RETRIES[1][0]:.3e}' deck.sp; then echo 'points = 60'; exit 0; fi\n"
+                  "echo 'doAnalyses: TRAN:  Timestep too small; time = 2.01e-08' >&2\n"
+                  "echo 'Error: incomplete or empty netlist' >&2\nexit 1")
+
+
+def test_second_collapse_takes_the_finest_step(tmp_path, monkeypatch):
+    bin_folder = fake_ngspice(tmp_path / "bin", COLLAPSE_TWICE)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    figures, name = hookup.run_one(STEP_DECK, str(tmp_path / "work"))
+    print(f"collapsed at {hookup.MAX_STEP:.1e} and {hookup.RETRY_STEP:.1e} s, ran as {name}")
+    assert figures == {"points": 60.0} and name == "hookup/fake" + hookup.RETRIES[1][1]
+    assert f" 0 {hookup.RETRIES[1][0]:.3e}" in hookup.retried(STEP_DECK, 1).control
+    assert hookup.earlier_run(str(tmp_path / "work"), STEP_DECK) == (figures, name)
+
+
 @pytest.mark.parametrize("body, message", [
     ("echo 'Error: no such model' >&2\nexit 1", "no such model"),
     ("echo 'doAnalyses: TRAN:  Timestep too small' >&2\nexit 1", "exited with 1"),
