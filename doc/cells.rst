@@ -151,7 +151,78 @@ In the sign-off run of this revision both cells kept every row: swing 262.8 to 3
 
 All of a CML cell's power is static, so the power column is the Liberty leakage of the enabled cell, with sf_bias on a supply of its own. The clock arcs were characterised from rest, which is their slowest case. A clock edge a few nanoseconds earlier shortens clock-to-Q by up to about 4 %, so a hold analysis on an active block sees shorter delays than the tables.
 
-The divide-by-two toggle rate of sf_dff_1, with Q_N fed back to D and a second flip-flop as its load, is in ``toggle.rst``. On the extracted netlist it is 10.8 GHz at tt and 4.2 GHz at ss, both limited by the 258 mV swing bound; the logic keeps toggling with a smaller swing up to 25.6 GHz and 18.4 GHz. The layout's wiring roughly halves the rate that the schematic gives.
+The divide-by-two toggle rate of sf_dff_1, with Q_N fed back to D and a second flip-flop as its load, is in ``toggle.rst``. On the extracted netlist it is 17.2 GHz at tt and 6.1 GHz at ss, both limited by the 258 mV swing bound, and the logic keeps toggling with a smaller swing up to 38.9 GHz and 27.5 GHz.
+
+Before and after the compact floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+sf_dff_1 was first drawn with all 14 HBTs in one row, on a row of 40 tracks, and was redrawn on two HBT rows at 49 tracks (``template.rst``, Two HBT rows). The circuit and every device size stayed the same. The table compares the two layouts. The one-row figures are those of commit 970709f, the two-row figures those of this revision. The wiring capacitances come from signoff's extraction (``make extract``, the total capacitance of each net in build/extracted/sf_dff_1.spice, five largest signal nets of the one-row cell). Clock-to-Q, setup and hold come from the Liberty files (``make lib``) at 10 ps slew and 10 fF, the toggle rates from ``make toggle-commit`` and the speed rows from ``signoff run signoff/slipflop.toml``.
+
+.. list-table:: sf_dff_1 on one HBT row and on two
+   :header-rows: 1
+
+   * - figure
+     - one row
+     - two rows
+     - run
+   * - area
+     - 1588.6 um2 (197 columns)
+     - 987.8 um2 (100 columns)
+     - LEF
+   * - CLKS, CLKS_N
+     - 19.28, 18.42 fF (13.16 fF between them)
+     - 4.20, 5.15 fF (0.37 fF)
+     - make extract
+   * - M, M_N
+     - 13.83, 13.80 fF (8.81 fF)
+     - 5.06, 5.71 fF (1.24 fF)
+     - make extract
+   * - Q_N
+     - 12.01 fF
+     - 4.61 fF
+     - make extract
+   * - clock-to-Q at tt, rise / fall (Q)
+     - 34.6 / 37.6 ps
+     - 15.3 / 20.7 ps
+     - make lib
+   * - clock-to-Q at tt, the worse of Q and Q_N
+     - 38.14 ps
+     - 21.10 ps (target at most 24 ps)
+     - signoff, clock_to_q_sf_dff_1
+   * - setup at tt, rise / fall
+     - 4.3 / 4.7 ps
+     - 10.8 / 10.9 ps
+     - make lib
+   * - hold at tt, rise / fall
+     - 5.8 / 5.5 ps
+     - 1.5 / 0.6 ps
+     - make lib
+   * - clock-to-Q at ss, rise / fall
+     - 43.8 / 47.7 ps
+     - 19.7 / 28.2 ps
+     - make lib
+   * - setup and hold at ss
+     - 6.6 / 7.2 and 13.5 / 13.2 ps
+     - 14.4 / 14.8 and 5.4 / 4.9 ps
+     - make lib
+   * - divide-by-two, any clean swing, tt
+     - 25.63 GHz
+     - 38.92 GHz (37.82 GHz in the sign-off bench, target at least 30 GHz)
+     - make toggle-commit, signoff divide_sf_dff_1
+   * - divide-by-two, full swing, tt and ss
+     - 10.79 and 4.23 GHz
+     - 17.22 and 6.08 GHz
+     - make toggle-commit
+   * - power at tt, enabled cell
+     - 3.64 mW
+     - 3.64 mW
+     - make lib (leakage)
+   * - power, worst VEE offset
+     - 3.79 mW
+     - 3.79 mW
+     - signoff, flop_power
+
+The clock nets lost three quarters of their capacitance and their coupling to each other almost entirely, so the followers' 0.2 mA sinks were kept and the power did not change. Clock-to-Q fell by 45 %. Setup grew by about 6 ps and hold fell by about 5 ps at tt, because the clock now reaches the clock pairs sooner while the data path changed little. The sum of setup and clock-to-Q, which sets the shortest cycle of a pipeline, fell from 42.3 to 31.6 ps at tt.
 
 sf_bias
 -------
