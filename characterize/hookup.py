@@ -571,6 +571,13 @@ def summary_rows(rows, worse):
     return result
 
 
+def summary_line(row):
+    """The progress line of a summary row; a wake limit may be 0 cells."""
+    if row["case"] == "wake_limit":
+        return f"hookup: {row['corner']} wake_limit: {row['cells']} cells"
+    return f"hookup: {row['corner']} worse_order: {row['order']}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"{BIAS} feeding {CELL}: fan-out, wake-up and EN sequencing")
     parser.add_argument("--netlists", default="build/extracted/{cell}.spice")
@@ -659,7 +666,7 @@ def main(argv=None):
         rows += summary_rows(rows, worse)
         for row in rows:
             if row["case"] in ("wake_limit", "worse_order"):
-                print(f"hookup: {row['corner']} {row['case']}: {row['cells'] or row['order']}")
+                print(summary_line(row))
         write_csv(rows, args.out, netlists)
         print(f"hookup: wrote {args.out}")
     except (HookupError, ngspice.NgspiceError, limits.LimitsError, OSError) as error:

@@ -343,66 +343,66 @@ You place one sf_bias in a block and tie its VBIAS and VCAS to the VBIAS and VCA
      - wake-up time
    * - tt
      - 1
-     - 15.5 mV
-     - 44.1 mV
-     - 288.7 mV
-     - 9.7 ns
+     - 14.9 mV
+     - 51.6 mV
+     - 287.0 mV
+     - 9.2 ns
    * - tt
      - 2
-     - 38.9 mV
-     - 81.9 mV
-     - 275.1 mV
-     - 9.7 ns
+     - 36.8 mV
+     - 93.1 mV
+     - 273.0 mV
+     - 9.2 ns
    * - tt
      - 4
-     - 97.5 mV
-     - 141.6 mV
-     - 248.9 mV (out of band)
-     - 10.3 ns
+     - 92.8 mV
+     - 155.3 mV
+     - 246.2 mV (out of band)
+     - 9.7 ns
    * - tt
      - 8
-     - 198.2 mV
-     - 218.7 mV
-     - 163.9 mV (out of band)
-     - 12.3 ns
+     - 193.7 mV
+     - 228.2 mV
+     - 168.6 mV (out of band)
+     - 11.6 ns
    * - tt
      - 32
-     - 412.7 mV
-     - 304.1 mV
-     - 8.9 mV (out of band)
-     - 26.2 ns
+     - 410.0 mV
+     - 308.5 mV
+     - 8.7 mV (out of band)
+     - 24.2 ns
    * - ss
      - 1
-     - 20.7 mV
-     - 36.4 mV
-     - 258.4 mV
-     - 37.7 ns
+     - 19.4 mV
+     - 42.5 mV
+     - 256.9 mV (out of band)
+     - 36.4 ns
    * - ss
      - 2
-     - 47.7 mV
-     - 68.8 mV
-     - 245.7 mV (out of band)
-     - 38.2 ns
+     - 45.1 mV
+     - 77.4 mV
+     - 244.0 mV (out of band)
+     - 36.4 ns
    * - ss
      - 4
-     - 110.6 mV
-     - 122.7 mV
-     - 223.0 mV (out of band)
-     - 38.7 ns
+     - 107.0 mV
+     - 130.8 mV
+     - 222.8 mV (out of band)
+     - 37.0 ns
    * - ss
      - 8
-     - 223.8 mV
-     - 199.0 mV
-     - 186.8 mV (out of band)
-     - 41.7 ns
+     - 218.6 mV
+     - 198.9 mV
+     - 184.2 mV (out of band)
+     - 39.5 ns
    * - ss
      - 32
-     - 487.7 mV
-     - 320.4 mV
-     - 18.0 mV (out of band)
-     - 61.7 ns
+     - 486.7 mV
+     - 312.1 mV
+     - 17.9 mV (out of band)
+     - 58.1 ns
 
-Wake at most one sf_dff_1 at a time. Two at once keep the running cells in band at tt but not at ss, and one at ss leaves only 0.4 mV above the floor. The wake-up time is about 10 ns at tt and 38 ns at ss for a small group, set by the weakly-on EN switch charging the mirror gates, so space single wakes by at least that. Staggered wakes and local decoupling on VBIAS and VCAS were not simulated. In every run the running cell kept its bit, but at 32 cells its swing fell to 9 mV at tt, where mismatch, which these runs leave out, could flip it.
+Wake at most one sf_dff_1 at a time, and at ss not even one while others run in band. Two at once keep the running cells in band at tt but not at ss, and one at ss takes a running cell to 256.9 mV, 1.1 mV under the floor, for part of its wake-up (on one HBT row it kept 0.4 mV above the floor). The wake-up time is about 10 ns at tt and 37 ns at ss for a small group, set by the weakly-on EN switch charging the mirror gates, so space single wakes by at least that. Staggered wakes and local decoupling on VBIAS and VCAS were not simulated. In every run the running cell kept its bit, but at 32 cells its swing fell to 9 mV at tt, where mismatch, which these runs leave out, could flip it. The wake-up dip is on the pending list (``plan:case:wake_group``).
 
 **EN and EN_N sequencing.** EN and EN_N must never be high together. While both are high, the EN switch and the EN_N pull-down of every switching cell conduct in series from VBIAS to VEE, and that load drags VBIAS down for all running cells. Use break before make:
 
@@ -423,55 +423,55 @@ Both low for a short time is harmless, because the mirror gates then float and k
    * - tt
      - wake, EN_N falls first
      - never
-     - 97.1 mV
-     - 249.3 to 303.6 mV
-     - 10.3 ns
+     - 92.0 mV
+     - 247.1 to 305.5 mV
+     - 9.7 ns
    * - tt
      - wake, EN rises first
      - 1 ns
-     - 260.1 mV
-     - 100.2 to 302.6 mV
-     - 13.8 ns
+     - 265.1 mV
+     - 94.9 to 303.6 mV
+     - 13.0 ns
    * - tt
      - disable, EN falls first
      - never
-     - 20.8 mV
-     - 294.2 to 319.4 mV
+     - 22.8 mV
+     - 293.3 to 321.3 mV
      -
    * - tt
      - disable, EN_N rises first
      - 1 ns
-     - 184.4 mV
-     - 210.5 to 314.2 mV
+     - 194.1 mV
+     - 201.1 to 318.1 mV
      -
    * - ss
      - wake, EN_N falls first
      - never
-     - 108.1 mV
-     - 223.3 to 273.2 mV
-     - 39.3 ns
+     - 104.2 mV
+     - 219.5 to 275.1 mV
+     - 37.5 ns
    * - ss
      - wake, EN rises first
      - 1 ns
-     - 234.7 mV
-     - 188.3 to 272.6 mV
-     - 41.4 ns
+     - 236.4 mV
+     - 186.8 to 273.6 mV
+     - 39.8 ns
    * - ss
      - disable, EN falls first
      - never
-     - 30.2 mV
-     - 269.0 to 294.5 mV
+     - 31.3 mV
+     - 269.1 to 297.6 mV
      -
    * - ss
      - disable, EN_N rises first
      - 1 ns
-     - 105.8 mV
-     - 263.5 to 288.6 mV
+     - 117.0 mV
+     - 261.8 to 292.6 mV
      -
 
 Waking four cells at once leaves the band in either order, as the previous table shows; the order only adds to the dip. Disabling cells in the right order keeps the running cells in band at both corners, and the rise of their swing when other cells are disabled stays below the 350 mV ceiling.
 
-Two ss runs (wake with EN_N first, disable with EN_N first) stopped the first time with a collapsed time step inside sf_bias's loop. The bench repeated them once with a greatest time step of 0.1 ns instead of 0.5 ns, and their rows in ``hookup.csv`` carry the run names ending in ``_fine``.
+Some ss runs stopped the first time with a collapsed time step inside sf_bias's loop. The bench repeats such a run with a greatest time step of 0.1 ns instead of 0.5 ns, and if that collapses too, with 10 ps, and the rows in ``hookup.csv`` carry the run names ending in ``_fine`` or ``_finer``. In this table they are ``hookup/ss/wake_en_n_first4_fine``, ``hookup/ss/wake_en_first4_fine``, ``hookup/ss/sleep_en_first4_finer``, ``hookup/ss/sleep_en_n_first4_finer``.
 
 Rules for cells not drawn yet
 -----------------------------
