@@ -126,7 +126,7 @@ On one HBT row the clock-to-Q, divide and area rows were not met. On the two-row
 Run time and the CI budget
 --------------------------
 
-The whole ``.ci/run`` must end within 60 minutes once the first release is built, and the project aims at 45 minutes on an 8-core machine. ``.ci/run`` prints the time of each of its stages at the end. The table gives the stages as measured on 2026-12-21 on this revision, each run on its own unless the note says otherwise.
+The whole ``.ci/run`` must end within 60 minutes once the first release is built, and the project aims at 45 minutes on an 8-core machine. ``.ci/run`` prints the time of each of its stages at the end. The table gives the stages of a clean clone of commit 6d50491 (the central cells on two HBT rows) under ``.ci/run`` on 2026-12-21, with an empty HOME, while two ngspice jobs of other work ran on the same machine. Its figures are therefore a little longer than a quiet machine gives.
 
 .. list-table:: Stage times of this revision (8 cores)
    :header-rows: 1
@@ -135,22 +135,25 @@ The whole ``.ci/run`` must end within 60 minutes once the first release is built
      - time
      - run and note
    * - unit tests
-     - 50 to 130 s
-     - ``make test``, 554 tests; the longer figure with other runs on the machine
-   * - GDS, LEF, extraction
-     - 19 s
-     - ``make gds lef extract``
+     - 72 s
+     - ``make test``, 667 tests
    * - characterisation
-     - 857 s
-     - ``make lib`` on 8 workers: 69 rest runs, 507 decks with 2139 transients (about 590 s), then 96 setup and hold searches in 10 rounds (about 260 s)
+     - 1212 s
+     - ``make lib`` on 8 workers: 69 rest runs, 507 decks with 2139 transients (about 875 s), then 96 setup and hold searches in 10 rounds (about 320 s); on a quieter machine with 6 workers it took 1395 s
    * - signoff
-     - 887 s
-     - ``signoff run signoff/slipflop.toml``; its checks run side by side, and arcs (860 s) sets the time, with logic 66 s, abutment 55 s and drc 17 s; spec took 228 s in a run of its own (``--only spec``)
+     - about 700 s
+     - ``signoff run signoff/slipflop.toml``; its checks run side by side, and spec (679 s, with the speed bench of sf_dff_1) and arcs (616 s) set the time, with logic 79 s, abutment 53 s and drc 27 s
+   * - views and sign-off together
+     - 1928 s
+     - ``make all``: GDS, LEF, extraction, characterisation, Verilog and signoff
    * - own checks
-     - 555 s
-     - ``make checks`` beside a signoff run: the review case, the cross-check, the bench comparison, the toggle table and the temperature table at 27 and 125 C with its clock searches
+     - 673 s
+     - ``make checks``: the review case, the cross-check, the bench comparison, the toggle table (373 s, its reference run now at 0.5 ps steps) and the temperature table at 27 and 125 C with its clock searches
+   * - whole run
+     - 2673 s
+     - 44 min 33 s
 
-A clean clone of this revision ran the whole ``.ci/run`` in 37 min 13 s with an empty HOME on this machine: unit tests 72 s, views and sign-off 1631 s (characterisation 1003 s, signoff's arcs 596 s and spec 354 s side by side), own checks 530 s.
+The revision before the compact floorplan ran the whole ``.ci/run`` in 37 min 13 s on a quiet machine: unit tests 72 s, views and sign-off 1631 s (characterisation 1003 s, signoff's arcs 596 s and spec 354 s side by side), own checks 530 s.
 
 The review of the previous revision measured 32 min 3 s for the whole run, of which 21.5 minutes were characterisation on 6 workers (447 decks with 2733 transients and ten rounds of searches), 9.0 minutes signoff's arcs and 7.7 minutes its spec. Since then:
 
