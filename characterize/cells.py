@@ -13,7 +13,7 @@ CMOS_HIGH = 1.2
 def states(cell, stored=True):
     """Every distinct combination of inputs and settled stored bits, as dicts of 0 and 1."""
     roles = CELLS[cell]
-    names = [pair[0] for pair in roles.get("inputs", [])]
+    names = [pair[0] for pair in roles.get("inputs", []) + roles.get("selects", [])]
     bits = list(roles.get("stored", {})) if stored else []
     result = []
     for code in range(2 ** (len(names) + len(bits))):

@@ -15,6 +15,11 @@ from dataclasses import dataclass
 # so every state settles on the bit meant. Functions read the settled values. A latch stores
 # its data pin while the clock is high, a flop on the clock's rising edge. The one cell with
 # the bias role is the reference that drives VBIAS and VCAS of every other cell.
+#
+# Selects are true and complement pairs of CMOS-level gates (0 and 1.2 V) that pick a half of a
+# split tree; functions read the true select as they read an input. A tree is the clock
+# transistors whose collector currents add up to its current, two for a plain tree and four for
+# a split one, so a split tree's current is the same whichever half is on.
 ENTRIES = [
     {
         "name": "sf_buf_1",
@@ -62,6 +67,25 @@ ENTRIES = [
         },
     },
     {
+        "name": "sf_sdff_1",
+        "generator": "latch.draw_sdff",
+        "params": {"nx": 1},
+        "roles": {
+            "inputs": [("D", "D_N"), ("SI", "SI_N"), ("CLK", "CLK_N")],
+            "selects": [("SE", "SE_N")],
+            "outputs": [("Q", "Q_N")],
+            "stored": {"M": (("M", "M_N"), lambda state: state["M"] if state["CLK"]
+                             else state["SI"] if state["SE"] else state["D"]),
+                       "S": (("Q", "Q_N"), lambda state: state["M"] if state["CLK"] else state["S"])},
+            "enable": ("EN", "EN_N"),
+            "function": {"Q": lambda state: state["S"]},
+            "trees": [("XQMCD", "XQMCD_N", "XQMCS", "XQMCS_N"), ("XQSC", "XQSC_N")],
+            "clock": "CLK",
+            "data": "D",
+            "storage": "flop",
+        },
+    },
+    {
         "name": "sf_bias",
         "generator": "bias.draw",
         "params": {},
@@ -72,6 +96,7 @@ ENTRIES = [
 FIELDS = ("name", "generator", "params", "roles")
 LOGIC_ROLES = ("inputs", "outputs", "enable", "function", "trees")
 CLOCK_ROLES = ("clock", "data", "storage", "stored")
+OPTIONAL_ROLES = ("selects",)
 STORAGE = ("latch", "flop")
 NAME = re.compile(r"sf_[a-z0-9]+(_[a-z0-9]+)*")
 
@@ -154,11 +179,22 @@ def pairs(name, role, value):
     return [pair(name, role, item) for item in value]
 
 
+def trees(name, value):
+    """Trees as tuples of clock-transistor names: a pair, or two pairs for a split tree."""
+    if not isinstance(value, list) or not value:
+        raise CatalogError(f"{name}: trees {value!r} is not a list of trees")
+    for tree in value:
+        if not (isinstance(tree, tuple) and len(tree) in (2, 4)
+                and all(isinstance(device, str) and device for device in tree)):
+            raise CatalogError(f"{name}: tree {tree!r} is not two or four clock-transistor names")
+    return value
+
+
 def check_roles(name, roles):
     """Raise CatalogError unless ROLES are the pin roles of a logic cell or of the reference."""
     if not isinstance(roles, dict):
         raise CatalogError(f"{name}: roles {roles!r} is not a table")
-    unknown = sorted(set(roles) - set(LOGIC_ROLES + CLOCK_ROLES + ("bias",)))
+    unknown = sorted(set(roles) - set(LOGIC_ROLES + CLOCK_ROLES + OPTIONAL_ROLES + ("bias",)))
     if unknown:
         raise CatalogError(f"{name} has the unknown role(s) {', '.join(unknown)}")
     if "bias" in roles:
@@ -173,8 +209,9 @@ def check_roles(name, roles):
     inputs = pairs(name, "inputs", roles["inputs"])
     outputs = pairs(name, "outputs", roles["outputs"])
     enable = pair(name, "enable", roles["enable"])
-    pairs(name, "trees", roles["trees"])
-    pins = [pin for item in inputs + outputs + [enable] for pin in item]
+    selects = pairs(name, "selects", roles["selects"]) if "selects" in roles else []
+    trees(name, roles["trees"])
+    pins = [pin for item in inputs + selects + outputs + [enable] for pin in item]
     twice = sorted({pin for pin in pins if pins.count(pin) > 1})
     if twice:
         raise CatalogError(f"{name}: pin(s) {', '.join(twice)} have more than one role")
@@ -201,7 +238,7 @@ def check_roles(name, roles):
         if not (isinstance(value, tuple) and len(value) == 2 and callable(value[1])):
             raise CatalogError(f"{name}: stored bit {bit} is not (node pair, settling function)")
         pair(name, f"stored bit {bit}", value[0])
-        if bit in [true for true, _ in inputs]:
+        if bit in [true for true, _ in inputs + selects]:
             raise CatalogError(f"{name}: stored bit {bit} has the name of an input")
     for role in ("clock", "data"):
         if roles[role] not in [true for true, _ in inputs]:

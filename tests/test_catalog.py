@@ -236,6 +236,12 @@ def roles(**changes):
     (roles(function={"Z": 1}), "must be a function of the state"),
     (roles(function=lambda state: state["A"]), "exactly the true outputs Z"),
     (roles(clock="A"), "clock without data, storage, stored"),
+    (roles(trees=[("XQ1", "XQ2", "XQ3")]), "is not two or four clock-transistor names"),
+    (roles(trees=[("XQ1",)]), "is not two or four clock-transistor names"),
+    (roles(trees=("XQ1", "XQ2")), "is not a list of trees"),
+    (roles(selects=("S", "S_N")), "selects \\('S', 'S_N'\\) is not a list of pairs"),
+    (roles(selects=[("S",)]), "selects \\('S',\\) is not a pair"),
+    (roles(selects=[("A", "S_N")]), "pin\\(s\\) A have more than one role"),
 ])
 def test_garbled_roles_are_refused(entries, message):
     print(f"check: logic roles that fail with '{message}'")
@@ -257,6 +263,18 @@ def test_garbled_storage_is_refused(changes, message):
     print(f"check: latch roles that fail with '{message}'")
     with pytest.raises(CatalogError, match=message):
         load([latch(**changes), REFERENCE])
+
+
+@pytest.mark.parametrize("select, expected", [(0, 1), (1, 0)])
+def test_select_reads_as_an_input(select, expected):
+    print(f"check: a select at {select} picks its data input, and the states hold both selects")
+    entry = latch(inputs=[("D", "D_N"), ("SI", "SI_N"), ("CLK", "CLK_N")], selects=[("SE", "SE_N")],
+                  stored={"S": (("Q", "Q_N"), lambda state: state["SI"] if state["SE"] else state["D"])},
+                  trees=[("XQ1", "XQ2", "XQ3", "XQ4")])
+    cell = load([entry, REFERENCE])[0]
+    state = {"D": 1, "SI": 0, "CLK": 1, "SE": select}
+    assert cell.roles["stored"]["S"][1](state) == expected
+    assert {state["SE"] for state in cells.states("sf_sdff_1")} == {0, 1}
 
 
 def test_well_formed_entries_load_in_order():
