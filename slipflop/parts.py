@@ -59,21 +59,37 @@ def side_access(b, strip, x):
     b.via("Metal1", x, strip.cy, pad_long=0.29, upper_long=0.29)
 
 
-def stack(b, left, name, mirror=(8.0, 0.5, 4), cascode=(8.0, 0.13, 4), bottom=0.95):
-    """Cascode over mirror from x = left; return drains, their via height, gate points and right edge."""
+def bar(b, columns, y):
+    """Join source and drain columns on one Metal2 bar at y."""
+    for column in columns:
+        b.via("Metal1", column.cx, y, pad_long=0.29, upper_long=0.29)
+    b.hwire("Metal2", columns[0].cx - 0.145, columns[-1].cx + 0.145, y, 0.29)
+
+
+def stack(b, left, name, mirror=(8.0, 0.5, 4), cascode=(8.0, 0.13, 4), bottom=0.95, switch=None):
+    """Cascode over mirror from x = left; return drains, their via height, gate points and right edge.
+
+    A split tree's stack takes its select switch between the mirror and the cascode, drawn
+    between them; its drains and the cascode's sources share a second bar above the first.
+    """
     from . import devices
 
     mirror_device = devices.nmos(b, name + "M", left, bottom, *mirror)
     cascode_left = mirror_device["bbox"][0].right + 0.55
+    switch_device = None
+    if switch:
+        switch_device = devices.nmos(b, name + "S", cascode_left, bottom, *switch)
+        cascode_left = switch_device["bbox"][0].right + 0.55
     cascode_device = devices.nmos(b, name + "C", cascode_left, bottom, *cascode)
     to_vee(b, mirror_device["S"])
 
-    # mirror drains and cascode sources on one Metal2 bar
+    # mirror drains and the next device's sources on one Metal2 bar
     mid_y = bottom + 0.55
-    middle = mirror_device["D"] + cascode_device["S"]
-    for column in middle:
-        b.via("Metal1", column.cx, mid_y, pad_long=0.29, upper_long=0.29)
-    b.hwire("Metal2", middle[0].cx - 0.145, middle[-1].cx + 0.145, mid_y, 0.29)
+    if switch_device:
+        bar(b, mirror_device["D"] + switch_device["S"], mid_y)
+        bar(b, switch_device["D"] + cascode_device["S"], mid_y + 0.5)
+    else:
+        bar(b, mirror_device["D"] + cascode_device["S"], mid_y)
 
     # cascode drains get a via each near their top
     drain_y = cascode_device["D"][0].top - 0.45
@@ -81,9 +97,10 @@ def stack(b, left, name, mirror=(8.0, 0.5, 4), cascode=(8.0, 0.13, 4), bottom=0.
         b.via("Metal1", column.cx, drain_y, pad_long=0.29, upper_long=0.29)
 
     # gate bars at one height above the taller device
-    top = max(mirror_device["G"][0].top, cascode_device["G"][0].top)
+    drawn = [device for device in (mirror_device, switch_device, cascode_device) if device]
+    top = max(device["G"][0].top for device in drawn)
     gate_y = top + 0.19
-    for device in (mirror_device, cascode_device):
+    for device in drawn:
         gates = device["G"]
         b.rect("GatPoly", gates[0].left, gates[0].top - 0.01, gates[-1].right, gate_y + 0.2)
     mirror_gate = (mirror_device["G"][0].cx, gate_y)
@@ -95,8 +112,12 @@ def stack(b, left, name, mirror=(8.0, 0.5, 4), cascode=(8.0, 0.13, 4), bottom=0.
     b.via("Metal1", cascode_gate[0], gate_y, pad_long=0.29, upper_long=0.5)
     b.via("Metal2", cascode_gate[0], gate_y, pad_long=0.5)
     b.rect("Metal3", cascode_gate[0] - 0.145, VCAS_Y, cascode_gate[0] + 0.145, gate_y + 0.145)
-    return {"drains": cascode_device["D"], "drain_y": drain_y, "gate": mirror_gate,
-            "right": cascode_device["bbox"][0].right}
+    result = {"drains": cascode_device["D"], "drain_y": drain_y, "gate": mirror_gate,
+              "right": cascode_device["bbox"][0].right}
+    if switch_device:
+        gates = switch_device["G"]
+        result["switch"] = (gates[0].left, gates[-1].right, gate_y)
+    return result
 
 
 def channel(b, y, points, width=0.2):

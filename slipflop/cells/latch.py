@@ -152,3 +152,88 @@ def draw_dff(b):
     switches = parts.enable_switches(b, 41.0)
     parts.vg_route(b, gates, switches["vg"])
     return width
+
+
+def hold_join(b, pair, clocks):
+    """A shared hold pair's emitters and the collectors of both halves' clock transistors on Metal3."""
+    xs = [parts.emitter_via(b, npn)[0] for npn in pair]
+    for clock, side in clocks:
+        x, y = parts.access(b, clock, "C", side)
+        b.vwire("Metal2", x, y, LEVEL1_Y, 0.2)
+        b.via_turn("Metal2", x, LEVEL1_Y)
+        xs += [x - 0.145, x + 0.145]
+    b.hwire("Metal3", min(xs), max(xs), LEVEL1_Y, JOIN_WIDTH)
+
+
+def select_pin(b, switch, name):
+    """Contact a select switch's gate bar at the column nearest its middle and pin it on Metal2."""
+    left, right, y = switch
+    column = int(round((left + right) / 2 / COLUMN))
+    x = column * COLUMN
+    b.poly_contact(x, y)
+    b.via("Metal1", x, y, pad_long=0.29, upper_long=0.29)
+    return b.pin("Metal2", name, x - 0.1, y - 0.145, x + 0.1, y + 1.0)
+
+
+def draw_sdff(b):
+    width = frame.draw(b, 125 * COLUMN)
+    first = 3.70
+    top = parts.hbt_row(b, first, LEVEL1_Y, ("XQMS", "XQMS_N", "XQMH", "XQMH_N", "XQMD", "XQMD_N",
+                                             "XQSD", "XQSD_N", "XQSH", "XQSH_N"))
+    low = parts.hbt_row(b, first, LEVEL2_Y, ("XQMCS", "XQMCS_N", "XQMCD_N", "XQMCD", None,
+                                             "XQF", "XQF_N", "XQSC", "XQSC_N", None))
+    npn = {**top, **low}
+    parts.ring_ties(b, width, list(top.values()), list(low.values()))
+
+    # master: scan pair, shared hold pair, data pair, each half's clock pair under it
+    emitter_join(b, (npn["XQMS"], npn["XQMS_N"]), npn["XQMCS"], "R")
+    hold_join(b, (npn["XQMH"], npn["XQMH_N"]), [(npn["XQMCS_N"], "R"), (npn["XQMCD_N"], "R")])
+    emitter_join(b, (npn["XQMD"], npn["XQMD_N"]), npn["XQMCD"], "R")
+    clock_pair_join(b, (npn["XQMCS"], npn["XQMCS_N"]))
+    clock_pair_join(b, (npn["XQMCD_N"], npn["XQMCD"]))
+    parts.pair_pins(b, npn["XQMS"], npn["XQMS_N"], ("SI", "SI_N"))
+    parts.pair_pins(b, npn["XQMD"], npn["XQMD_N"], ("D", "D_N"))
+
+    # slave, as in sf_dff_1
+    emitter_join(b, (npn["XQSD"], npn["XQSD_N"]), npn["XQSC"], "L")
+    emitter_join(b, (npn["XQSH"], npn["XQSH_N"]), npn["XQSC_N"], "R")
+    clock_pair_join(b, (npn["XQSC"], npn["XQSC_N"]))
+
+    # clocks on either side of the level-2 emitters
+    followers(b, npn["XQF"], npn["XQF_N"], 74 * COLUMN)
+    channel(b, 13, [emitter_to_track(b, npn["XQF"], 13)]
+            + points(b, npn, [("XQMCS_N", "B", "R"), ("XQMCD_N", "B", "R"), ("XQSC", "B", "L")]))
+    channel(b, 21, [emitter_to_track(b, npn["XQF_N"], 21)]
+            + points(b, npn, [("XQMCS", "B", "R"), ("XQMCD", "B", "L"), ("XQSC_N", "B", "L")]))
+
+    # master outputs, on to the slave's data bases
+    master = parts.loads(b, 38, ("M_N", "M"))
+    channel(b, 27, points(b, npn, [("XQMS_N", "C", "L"), ("XQMH", "B", "L"), ("XQMH_N", "C", "L"),
+                                   ("XQMD_N", "C", "L"), ("XQSD", "B", "L")]) + [master["M"]])
+    channel(b, 37, points(b, npn, [("XQMS", "C", "R"), ("XQMH", "C", "R"), ("XQMH_N", "B", "L"),
+                                   ("XQMD", "C", "L"), ("XQSD_N", "B", "L")]) + [master["M_N"]])
+
+    # slave outputs
+    slave = parts.loads(b, 99, ("Q_N", "Q"))
+    tracks = {"Q": metal3_track(36), "Q_N": metal3_track(39)}
+    channel(b, 36, points(b, npn, [("XQSD_N", "C", "R"), ("XQSH", "B", "L"), ("XQSH_N", "C", "L")])
+            + [slave["Q"]])
+    channel(b, 39, points(b, npn, [("XQSD", "C", "L"), ("XQSH", "C", "L"), ("XQSH_N", "B", "L")])
+            + [slave["Q_N"]])
+    parts.output_pins(b, slave, tracks)
+
+    # each half's stack with its select switch, follower sinks, slave stack, enable switches
+    switch = (16.0, 0.13, 8)
+    scan_tail = parts.stack(b, 0.90, "XMMS", switch=switch)
+    parts.tail_to_stack(b, npn["XQMCS_N"], scan_tail)
+    select_pin(b, scan_tail["switch"], "SE")
+    data_tail = parts.stack(b, 13.20, "XMMD", switch=switch)
+    parts.tail_to_stack(b, npn["XQMCD"], data_tail)
+    select_pin(b, data_tail["switch"], "SE_N")
+    slave_tail = parts.stack(b, 43.10, "XMT")
+    parts.tail_to_stack(b, npn["XQSC_N"], slave_tail)
+    gates = [scan_tail["gate"], data_tail["gate"], follower_sink(b, npn["XQF"]),
+             follower_sink(b, npn["XQF_N"]), slave_tail["gate"]]
+    switches = parts.enable_switches(b, slave_tail["right"] + 0.9)
+    parts.vg_route(b, gates, switches["vg"])
+    return width
