@@ -165,14 +165,16 @@ def hold_join(b, pair, clocks):
     b.hwire("Metal3", min(xs), max(xs), LEVEL1_Y, JOIN_WIDTH)
 
 
-def select_pin(b, switch, name):
-    """Contact a select switch's gate bar at the column nearest its middle and pin it on Metal2."""
+def select_pin(b, switch, track, column, name):
+    """Contact a select switch's gate bar at its middle, run it on Metal3 track TRACK and pin it at COLUMN."""
     left, right, y = switch
-    column = int(round((left + right) / 2 / COLUMN))
-    x = column * COLUMN
+    x = int(round((left + right) / 2 / COLUMN)) * COLUMN
     b.poly_contact(x, y)
     b.via("Metal1", x, y, pad_long=0.29, upper_long=0.29)
-    return b.pin("Metal2", name, x - 0.1, y - 0.145, x + 0.1, y + 1.0)
+    pin_x = column * COLUMN
+    channel(b, track, [(x, y), (pin_x, metal3_track(track))])
+    top = metal3_track(track) + 0.6
+    return b.pin("Metal2", name, pin_x - 0.1, metal3_track(track) - 0.145, pin_x + 0.1, top)
 
 
 def draw_sdff(b):
@@ -226,10 +228,10 @@ def draw_sdff(b):
     switch = (16.0, 0.13, 8)
     scan_tail = parts.stack(b, 0.90, "XMMS", switch=switch)
     parts.tail_to_stack(b, npn["XQMCS_N"], scan_tail)
-    select_pin(b, scan_tail["switch"], "SE")
+    select_pin(b, scan_tail["switch"], 9, 112, "SE")
     data_tail = parts.stack(b, 13.20, "XMMD", switch=switch)
     parts.tail_to_stack(b, npn["XQMCD"], data_tail)
-    select_pin(b, data_tail["switch"], "SE_N")
+    select_pin(b, data_tail["switch"], 11, 111, "SE_N")
     slave_tail = parts.stack(b, 43.10, "XMT")
     parts.tail_to_stack(b, npn["XQSC_N"], slave_tail)
     gates = [scan_tail["gate"], data_tail["gate"], follower_sink(b, npn["XQF"]),
