@@ -50,6 +50,9 @@ Signal pins are vertical Metal2 segments centred on the 0.48 um column lines ins
    * - sf_dff_1
      - D 37, D_N 38 (level-1 bases), CLK 49, CLK_N 50 (follower bases), Q_N 73, Q 74 (load drops)
      - EN_N 87, EN 88
+   * - sf_sdff_1
+     - SI 13, SI_N 14, D 61, D_N 62 (level-1 bases), CLK 73, CLK_N 74 (follower bases), Q_N 98, Q 99 (load drops)
+     - EN_N 108, EN 109, SE_N 111, SE 112
 
 Two HBT rows
 ------------
@@ -103,7 +106,17 @@ sf_lat_1 uses four slots (x0 = 3.78 um), with the followers between the two tran
     NMOS band  tail   sink   sink   EN, EN_N
     loads                    RQ_N, RQ
 
-The tail stack starts at x = 1.07 um and the enable switches at 18.71 um. sf_buf_1 places its pair Q1, Q2 in the level-1 row (x = 3.82 and 9.62 um), its loads over the pair, and its tail stack and enable switches in the NMOS band. Its level-2 row stays empty, and its tail node runs down on Metal2. The collectors of both followers join on Metal1 and reach the VCC rail through one Metal2 riser between them (x = 12.48 um in sf_lat_1, 24.48 um in sf_dff_1).
+sf_sdff_1 uses ten slots (x0 = 3.70 um). Its slave, followers and slave tail are those of sf_dff_1 moved two slots to the right. The master's split tree puts the scan pair, the shared hold pair and the data pair side by side in the level-1 row, and the two halves' clock pairs under them, so that each half's clock transistor on CLKS_N feeds its own data pair and both transistors on CLKS feed the hold pair::
+
+    slot       0      1       2       3      4      5       6      7      8      9
+    level 1    QMS    QMS_N   QMH     QMH_N  QMD    QMD_N   QSD    QSD_N  QSH    QSH_N
+    level 2    QMCS   QMCS_N  QMCD_N  QMCD   .      QF      QF_N   QSC    QSC_N  .
+    NMOS band  scan tail      data tail             sink    sink   slave tail    EN, EN_N
+    loads                     RM_N, RM                                   RQ_N, RQ
+
+QMCS_N and QMCD_N take CLKS and join the hold pair's emitters on Metal3 at the level-1 height. Each half's tail stack has its select switch (16 um, eight fingers, l = 0.13 um) between the mirror and the cascode, on a second Metal2 bar 0.5 um above the first. The scan tail starts at x = 0.90 um, the data tail at 13.20 um and the slave tail at 43.10 um. The select gates are contacted at the middle of their switches and run on Metal3 tracks 9 (SE) and 11 (SE_N) to their pins beside EN.
+
+The tail stack of sf_lat_1 starts at x = 1.07 um and the enable switches at 18.71 um. sf_buf_1 places its pair Q1, Q2 in the level-1 row (x = 3.82 and 9.62 um), its loads over the pair, and its tail stack and enable switches in the NMOS band. Its level-2 row stays empty, and its tail node runs down on Metal2. The collectors of both followers join on Metal1 and reach the VCC rail through one Metal2 riser between them (x = 12.48 um in sf_lat_1, 24.48 um in sf_dff_1, 35.52 um in sf_sdff_1).
 
 sf_bias keeps its single row. Its four HBTs stand in the level-2 row with rings of their own, each tied to VEE along its bottom bar, its resistor row keeps its offset below VCC, and its channel tracks stay at 11.34 to 12.60 um. Its width is set by the 32 rppd units, and the added height is left empty.
 
@@ -126,6 +139,10 @@ sf_bias keeps its single row. Its four HBTs stand in the level-2 row with rings 
      - 100 columns (48.00 um)
      - 987.8 um2
      - 197 columns, 1588.6 um2
+   * - sf_sdff_1
+     - 125 columns (60.00 um)
+     - 1234.8 um2
+     - not drawn on one row
    * - sf_bias
      - 96 columns (46.08 um)
      - 948.3 um2
