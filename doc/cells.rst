@@ -224,6 +224,64 @@ sf_dff_1 was first drawn with all 14 HBTs in one row, on a row of 40 tracks, and
 
 The clock nets lost three quarters of their capacitance and their coupling to each other almost entirely, so the followers' 0.2 mA sinks were kept and the power did not change. Clock-to-Q fell by 45 %. Setup grew by about 6 ps and hold fell by about 5 ps at tt, because the clock now reaches the clock pairs sooner while the data path changed little. The sum of setup and clock-to-Q, which sets the shortest cycle of a pipeline, fell from 42.3 to 31.6 ps at tt.
 
+sf_sdff_1
+---------
+
+sf_sdff_1 is the scan flip-flop: Q takes SI at the rising edge of CLK while SE is high, and D while SE is low. It is sf_dff_1 with the master's lower tree split in two halves. Each half has its own clock pair and its own tail stack, and the two halves share the master's hold pair and loads. The scan half carries the SI pair, the data half the D pair. A select switch between the cascode and the mirror of each tail turns one half on, so the master holds a 2:1 multiplexer without a third level of HBTs. SE drives the scan half's switch and SE_N the data half's. The slave, the clock followers and the enable switches are those of sf_dff_1.
+
+The select switch (16 um, l = 0.13 um) is twice as wide as the cascode, because its drop is taken from the stack's headroom. The switches sit in the current path rather than at the mirror gates. An NMOS pass gate driven at 1.2 V passes VBIAS (about 0.76 V) only weakly, so a mirror gate switched through one recharges over nanoseconds, and in schematic runs made while the cell was designed the flip-flop's swing was still short of its full value 1.7 ns after such a select change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - level
+     - use
+   * - D, D_N
+     - CML in
+     - functional data, stored while SE is low
+   * - SI, SI_N
+     - CML in
+     - scan data, stored while SE is high
+   * - SE, SE_N
+     - CMOS in, 0 and 1.2 V
+     - select, true and complement; must be stable while CLK is high
+   * - CLK, CLK_N
+     - CML in
+     - clock, rising edge
+   * - Q, Q_N
+     - CML out
+     - Q takes the selected input at the rising edge of CLK
+   * - EN, EN_N, VBIAS, VCAS, VCC, VEE
+     - as sf_buf_1
+     -
+
+SE and SE_N are the gates of the two select switches, so they draw no static current and load a driver with gate capacitance only. Drive them as a true and complement pair between 0 and 1.2 V (sf_cmos2cml makes such a pair from one CMOS signal, once it is drawn), never with CML levels, and never above 1.65 V. Both must not be high together for long, nor both low, and a change is allowed only while CLK is low. While CLK is high the master holds its bit through the shared hold pair, whose current comes from whichever half is on. If SE and SE_N change then, the current passes from one half to the other, and a skew between the two edges either starves the hold pair (SE_N falling before SE rises) or doubles its current (the opposite order), as the design review's finding R4 describes. The Liberty therefore gives SE and SE_N a setup to the rising edge and a hold to the falling edge of CLK, and a timing tool holds a scan-enable path to both.
+
+.. list-table:: Function at the rising edge of CLK
+   :header-rows: 1
+
+   * - SE
+     - D
+     - SI
+     - Q after the edge
+   * - 0
+     - 0
+     - x
+     - 0
+   * - 0
+     - 1
+     - x
+     - 1
+   * - 1
+     - x
+     - 0
+     - 0
+   * - 1
+     - x
+     - 1
+     - 1
+
 sf_bias
 -------
 
