@@ -1,6 +1,7 @@
 # Liberty characterisation of the CML cells
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -56,6 +57,10 @@ BIAS_WINDOW = 10e-9
 
 # constraint searches, offsets in seconds
 SEARCH_RANGE = (-40e-12, 60e-12)
+# A select hands the tree from one tail stack to the other through MOS switches, which takes
+# about 60 ps at tt and 90 ps at ss before the master follows, so its searches start wider and
+# from a later clock edge.
+SELECT_RANGE = (-40e-12, 300e-12)
 RESOLUTION = 0.5e-12
 MAX_ROUNDS = 20
 LOW_MOVES = 3
@@ -64,6 +69,7 @@ LOW_MOVES = 3
 MAX_STEP = 2e-12
 LEAD = 100e-12
 CONSTRAINT_EDGE = 300e-12
+SELECT_EDGE = 500e-12
 RUN_AFTER = 200e-12
 RUN_PER_FF = 5e-12
 CHARGE_AFTER = 200e-12
@@ -218,7 +224,7 @@ def logic_roles(cell):
 
 
 def partner(roles, pin):
-    for true, complement in roles["inputs"] + roles["outputs"]:
+    for true, complement in roles["inputs"] + roles.get("selects", []) + roles["outputs"]:
         if pin == true:
             return complement
         if pin == complement:
@@ -228,6 +234,20 @@ def partner(roles, pin):
 
 def true_inputs(roles):
     return [true for true, _ in roles["inputs"]]
+
+
+def true_selects(roles):
+    """True pins of the CMOS-level select pairs, which functions read as they read an input."""
+    return [true for true, _ in roles.get("selects", [])]
+
+
+def select_pins(roles):
+    return {pin for pair in roles.get("selects", []) for pin in pair}
+
+
+def pin_swing(roles, pin):
+    """Swing of an input pin: CMOS levels for a select, the CML swing for every other input."""
+    return CMOS_HIGH if pin in select_pins(roles) else SWING
 
 
 def combinations(names):
@@ -299,9 +319,10 @@ def run_after(load):
     return RUN_AFTER + RUN_PER_FF * load * 1e15
 
 
-def pwl_points(vdd, starts_high, edges):
-    """PWL points of a CML pin that toggles at each (crossing, slew)."""
-    high, low = vdd, vdd - SWING
+def pwl_points(vdd, starts_high, edges, levels=None):
+    """PWL points of a pin that toggles at each (crossing, slew): a CML pin from VDD - SWING to VDD,
+    or a pin between LEVELS, low then high."""
+    low, high = levels if levels is not None else (vdd - SWING, vdd)
     level = high if starts_high else low
     points = [(0.0, level)]
     for crossing, slew in edges:
@@ -315,14 +336,21 @@ def pwl_points(vdd, starts_high, edges):
 
 
 def pin_sources(corner, roles, stimulus):
-    """Source points by source name, for the CML pairs and the enable pins."""
+    """Source points by source name, for the CML pairs, the select pairs and the enable pins.
+
+    A select pair is driven between 0 and CMOS_HIGH, never at CML levels."""
     sources = {}
-    for true, complement in roles["inputs"]:
+    unknown = sorted(set(stimulus.pairs) - set(true_inputs(roles)) - set(true_selects(roles)))
+    if unknown:
+        raise CharacterisationError(f"drive for {', '.join(unknown)}, which is no true input or select")
+    pairs = [(pair, None) for pair in roles["inputs"]] + \
+        [(pair, (0.0, CMOS_HIGH)) for pair in roles.get("selects", [])]
+    for (true, complement), levels in pairs:
         if true not in stimulus.pairs:
             raise CharacterisationError(f"no drive for {true}")
         starts_high, edges = stimulus.pairs[true]
-        sources[true] = pwl_points(corner.vdd, starts_high, edges)
-        sources[complement] = pwl_points(corner.vdd, not starts_high, edges)
+        sources[true] = pwl_points(corner.vdd, starts_high, edges, levels)
+        sources[complement] = pwl_points(corner.vdd, not starts_high, edges, levels)
     for pin, level in zip(roles["enable"], (CMOS_HIGH, 0.0)):
         sources[pin] = stimulus.steps.get(pin, [(0.0, level)])
     return sources
@@ -348,6 +376,9 @@ def circuit_lines(bench, stimulus):
     ]
     lines += [line.strip() for line in bench.fixture.strip().splitlines()]
     sources = pin_sources(corner, roles, stimulus)
+    unconnected = [pin for pin in sources if pin not in bench.ports]
+    if unconnected:
+        raise CharacterisationError(f"{bench.netlist}: {bench.cell} has no port {', '.join(unconnected)}")
     for pin, points in sources.items():
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({points_text(points)})")
     outputs = [pin for pair in roles["outputs"] for pin in pair]
@@ -373,12 +404,33 @@ def rest_key(bench, stimulus):
     return (bench.corner.name, bench.cell, levels, tuple(sorted(stimulus.stored.items())))
 
 
-def rest_deck(bench, name, stimulus):
-    """A run that holds each stored bit at t = 0, settles and records every node for later runs."""
+def select_start_deck(bench, name, stimulus):
+    """The rest run of a cell with selects at typical models and START_TEMP, from whose nodes the rest
+    run at the bench's own corner starts its search for the operating point.
+
+    In a split tree the half that is off hangs on leakage, and from scratch ngspice finds no operating
+    point at ss, nor at ff for some stored states, while it does at tt: gmin and source stepping fail,
+    and more of either or other options did not help (sf_sdff_1, schematic netlist). Started from the
+    typical solution of the same state, every state converges."""
+    if not logic_roles(bench.cell).get("selects"):
+        raise CharacterisationError(f"{name}: {bench.cell} has no selects")
+    typical = Corner(f"{bench.corner.name}_start", bench.corner.vdd, START_TEMP, models=START_MODELS)
+    return rest_deck(Bench(bench.cell, typical, bench.netlist, bench.fixture_netlist, bench.fixture, bench.ports),
+                     name, stimulus)
+
+
+def rest_deck(bench, name, stimulus, start=()):
+    """A run that holds each stored bit at t = 0, settles and records every node for later runs.
+
+    START is a list of (node, volts) from which the operating point's search begins, as .nodeset
+    on every node but the held ones."""
     corner, roles = bench.corner, logic_roles(bench.cell)
     if any(edges for _, edges in stimulus.pairs.values()) or stimulus.steps:
         raise CharacterisationError(f"{name}: a rest run has no edges")
     lines, vectors = circuit_lines(bench, stimulus)
+    held = {node.lower() if node in bench.ports else f"xdut.{node.lower()}"
+            for bit in stimulus.stored for node in stored_nodes(roles, bit)}
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in start if node not in held]
     inner = [node for bit in stimulus.stored for node in stored_nodes(roles, bit) if node not in bench.ports]
     vectors += "".join(f" v(xdut.{node.lower()})" for node in inner)
     for bit, level in stimulus.stored.items():
@@ -620,27 +672,47 @@ def side_code(side):
     return "".join(f"{name}{value}" for name, value in sorted(side.items())) or "none"
 
 
+def side_pins(roles, pin):
+    """True inputs and selects other than PIN and the clock, which a run holds at side levels."""
+    return [name for name in true_inputs(roles) + true_selects(roles) if name not in (pin, roles.get("clock"))]
+
+
+def captured(roles, side):
+    """The bit the outputs take on the clock's rising edge, with the other pins at SIDE."""
+    clock = roles["clock"]
+    low = settled_bits(roles, {**side, clock: 0}, {bit: 0 for bit in roles["stored"]})
+    return settled_bits(roles, {**side, clock: 1}, low)[output_bit(roles)]
+
+
 def arc_plan(cell):
-    """Families of delay runs, by the true pin that switches, and the arcs read from them."""
+    """Families of delay runs, by the true pin that switches, and the arcs read from them.
+
+    A family's runs are its (side state, new output level) pairs. A clock edge runs from every
+    side state of the other inputs and selects that gives the new level, so a clock arc is the
+    slowest of all of them."""
     roles = logic_roles(cell)
     storage = roles.get("storage")
     families, arcs = {}, []
     if storage is None:
         for related, output, sense, sides in combinational_arcs(cell):
             pin = related if related in true_inputs(roles) else partner(roles, related)
-            families[pin] = {"pin": pin, "sides": sides}
+            families[pin] = {"pin": pin, "runs": [(side, new) for side in sides for new in (1, 0)]}
             arcs.append({"related": related, "output": output, "type": "combinational",
                          "sense": sense, "family": pin})
         return families, arcs
     data, clock = roles["data"], roles["clock"]
     (true, complement), = roles["outputs"]
     if storage == "latch":
-        families[data] = {"pin": data, "sides": [{}]}
+        if roles.get("selects"):
+            raise CharacterisationError(f"{cell}: a latch with selects has no characterisation")
+        families[data] = {"pin": data, "runs": [({}, 1), ({}, 0)]}
         arcs += [{"related": data, "output": true, "type": "combinational", "sense": "positive_unate",
                   "family": data},
                  {"related": data, "output": complement, "type": "combinational", "sense": "negative_unate",
                   "family": data}]
-    families[clock] = {"pin": clock, "sides": [{}]}
+    sides = combinations(side_pins(roles, clock))
+    families[clock] = {"pin": clock, "runs": [(side, new) for new in (1, 0) for side in sides
+                                              if captured(roles, side) == new]}
     arcs += [{"related": clock, "output": pin, "type": "rising_edge", "sense": None, "family": clock}
              for pin in (true, complement)]
     return families, arcs
@@ -657,9 +729,10 @@ def family_stimulus(roles, pin, side, new, slew, load):
         if storage:
             pairs[roles["clock"]] = (True, [])
     else:
-        # the output pair holds the old bit while the clock is low
+        # the output pair holds the old bit while the clock is low; the master takes the side's data
+        if captured(roles, side) != new:
+            raise CharacterisationError(f"side state {side_code(side)} does not give {new} on the clock edge")
         pairs[roles["clock"]] = (False, [(edge, slew)])
-        pairs[roles["data"]] = (bool(new), [])
         stored = {output_bit(roles): int(not new)}
     return Stimulus(pairs, end=edge + ramp(slew) / 2 + run_after(load), load=load, stored=stored), edge
 
@@ -669,22 +742,21 @@ def family_runs(bench, family, slews, loads, between):
     roles = logic_roles(bench.cell)
     points = grid_points(slews, loads, between)
     batches, runs = [], []
-    for side in family["sides"]:
-        for new in (1, 0):
-            for slew_ps in sorted({slew for slew, _ in points}):
-                name = (f"{bench.corner.name}/{bench.cell}/arc_{family['pin']}_{side_code(side)}_{new}"
-                        f"_s{number(slew_ps)}")
-                batch = Batch(bench, name, [])
-                for load_ff in [load for slew, load in points if slew == slew_ps]:
-                    stimulus, edge = family_stimulus(roles, family["pin"], side, new, slew_ps * 1e-12,
-                                                     load_ff * 1e-15)
-                    key = (bench.corner.name, bench.cell, "arc", family["pin"], side_code(side), new,
-                           slew_ps, load_ff)
-                    runs.append(Run(key, name, len(batch.stimuli),
-                                    edge_measure(bench, roles, edge, slew_ps * 1e-12, stimulus.end,
-                                                 f"{name} at {load_ff:g} fF")))
-                    batch.stimuli.append(stimulus)
-                batches.append(batch)
+    for side, new in family["runs"]:
+        for slew_ps in sorted({slew for slew, _ in points}):
+            name = (f"{bench.corner.name}/{bench.cell}/arc_{family['pin']}_{side_code(side)}_{new}"
+                    f"_s{number(slew_ps)}")
+            batch = Batch(bench, name, [])
+            for load_ff in [load for slew, load in points if slew == slew_ps]:
+                stimulus, edge = family_stimulus(roles, family["pin"], side, new, slew_ps * 1e-12,
+                                                 load_ff * 1e-15)
+                key = (bench.corner.name, bench.cell, "arc", family["pin"], side_code(side), new,
+                       slew_ps, load_ff)
+                runs.append(Run(key, name, len(batch.stimuli),
+                                edge_measure(bench, roles, edge, slew_ps * 1e-12, stimulus.end,
+                                             f"{name} at {load_ff:g} fF")))
+                batch.stimuli.append(stimulus)
+            batches.append(batch)
     return batches, runs
 
 
@@ -701,14 +773,27 @@ def edge_measure(bench, roles, reference, slew, end, label):
 
 
 def hidden_states(roles, pin, new):
-    """Clock levels and stored bits in which an edge of PIN to NEW leaves the outputs as they are."""
-    clock, data, storage = roles["clock"], roles["data"], roles["storage"]
-    if pin == clock:
-        # the data pin already holds what the cell stores
-        return [({data: new}, {bit: new for bit in roles["stored"]}),
-                ({data: int(not new)}, {bit: int(not new) for bit in roles["stored"]})]
-    levels = (0,) if storage == "latch" else (0, 1)
-    return [({clock: level}, {bit: int(not new) for bit in roles["stored"]}) for level in levels]
+    """Side levels and stored bits in which an edge of PIN to NEW leaves the outputs as they are.
+
+    A clock edge runs with the data that the cell already stores; an edge of a data pin or a select
+    with the stored bits at NOT NEW, in every side state in which the pin's two edges leave the outputs.
+    A select changes only while the clock is low, as its setup and hold say, so it runs only there."""
+    clock, out = roles["clock"], output_bit(roles)
+    states = []
+    for side in combinations([name for name in side_pins(roles, pin) + [clock] if name != pin]):
+        if pin == clock:
+            level = captured(roles, side)
+            stored = {bit: level for bit in roles["stored"]}
+        else:
+            if pin in true_selects(roles) and side[clock]:
+                continue
+            stored = {bit: int(not new) for bit in roles["stored"]}
+        first = settled_bits(roles, {**side, pin: new}, stored)
+        other = settled_bits(roles, {**side, pin: int(not new)}, first)
+        last = settled_bits(roles, {**side, pin: new}, other)
+        if first[out] == other[out] == last[out]:
+            states.append((side, stored))
+    return states
 
 
 def settled_bits(roles, inputs, stored):
@@ -725,7 +810,7 @@ def hidden_runs(bench):
     if not roles.get("storage"):
         return [], []
     batches, runs = [], []
-    for pin in (roles["clock"], roles["data"]):
+    for pin in hidden_pins(roles):
         for new in (1, 0):
             for side, stored in hidden_states(roles, pin, new):
                 for slew_ps in PIN_ENERGY_SLEWS_PS:
@@ -745,6 +830,11 @@ def hidden_runs(bench):
                     batch.stimuli.append(Stimulus(pairs, end=end, stored=start_bits))
                     batches.append(batch)
     return batches, runs
+
+
+def hidden_pins(roles):
+    """Pins whose edges that leave the outputs carry energy of their own: the clock, data pins and selects."""
+    return [roles["clock"]] + side_pins(roles, roles["clock"])
 
 
 def hidden_measure(bench, roles, before, edge, slew, end, label):
@@ -779,18 +869,22 @@ def hidden_energy(results, prefix, pin):
 # capacitance, enable and leakage runs
 
 def capacitance_runs(bench):
-    """For each input pair and side state, the true pin rises and then falls."""
+    """For each input and select pair and side state, the true pin rises and then falls."""
     roles = logic_roles(bench.cell)
     batches, runs = [], []
     rise = LEAD + ramp(NOMINAL) / 2
     fall = rise + 400e-12
-    for pin in true_inputs(roles):
-        for side in combinations([name for name in true_inputs(roles) if name != pin]):
+    names = true_inputs(roles) + true_selects(roles)
+    for pin in names:
+        for side in combinations([name for name in names if name != pin]):
             pairs = {name: (bool(value), []) for name, value in side.items()}
             pairs[pin] = (False, [(rise, NOMINAL), (fall, NOMINAL)])
-            # stored bits agree with the data pin, which starts low or stays at its side level
+            # stored bits agree with the data pin, which starts low or stays at its side level,
+            # as a transparent stage settles them
             level = side.get(roles.get("data"), 0)
             stored = {bit: level for bit in roles.get("stored", {})}
+            if stored:
+                stored = settled_bits(roles, {**side, pin: 0}, stored)
             name = f"{bench.corner.name}/{bench.cell}/capacitance_{pin}_{side_code(side)}"
             batches.append(Batch(bench, name, [Stimulus(pairs, end=fall + 400e-12, stored=stored)]))
             runs.append(Run((bench.corner.name, bench.cell, "capacitance", pin, side_code(side)), name, 0,
@@ -800,6 +894,7 @@ def capacitance_runs(bench):
 
 def charge_measure(roles, pin, rise, fall, label):
     half = ramp(NOMINAL) / 2
+    swing = pin_swing(roles, pin)
 
     def measure(wave):
         result = {}
@@ -808,7 +903,7 @@ def charge_measure(roles, pin, rise, fall, label):
             for edge, kind in ((rise, first), (fall, second)):
                 value = charge(wave, f"v{source.lower()}", edge, edge - half, edge + half + CHARGE_AFTER,
                                f"{label}: {source} {kind}")
-                result[(source, kind)] = value / SWING if kind == "rise" else -value / SWING
+                result[(source, kind)] = value / swing if kind == "rise" else -value / swing
         return result
     return measure
 
@@ -823,7 +918,7 @@ def enable_runs(bench):
         step = -ENABLE_STEP if level else ENABLE_STEP
         points = [(0.0, level), (first - half, level), (first + half, level + step),
                   (second - half, level + step), (second + half, level)]
-        pairs = {name: (True, []) for name in true_inputs(roles)}
+        pairs = {name: (True, []) for name in true_inputs(roles) + true_selects(roles)}
         stored = {bit: 1 for bit in roles.get("stored", {})}
         name = f"{bench.corner.name}/{bench.cell}/capacitance_{pin}"
         batches.append(Batch(bench, name, [Stimulus(pairs, end=second + 400e-12, stored=stored,
@@ -861,7 +956,7 @@ def bias_runs(bench):
     points = [(0.0, 0.0), (first - half, 0.0), (first + half, BIAS_STEP),
               (second - half, BIAS_STEP), (second + half, 0.0)]
     for pin in BIAS_PINS:
-        pairs = {name: (True, []) for name in true_inputs(roles)}
+        pairs = {name: (True, []) for name in true_inputs(roles) + true_selects(roles)}
         stored = {bit: 1 for bit in roles.get("stored", {})}
         name = f"{bench.corner.name}/{bench.cell}/capacitance_{pin}"
         batches.append(Batch(bench, name, [Stimulus(pairs, end=second + half + BIAS_WINDOW, stored=stored,
@@ -880,6 +975,8 @@ def bias_measure(pin, first, second, half, label):
 
 
 REST_TIME = 300e-12
+START_MODELS = "tt"
+START_TEMP = 27.0
 
 
 def rest_stimulus(stimulus):
@@ -889,13 +986,14 @@ def rest_stimulus(stimulus):
 
 
 def leakage_states(bench):
-    """Every input state with every stored bit that it can rest in."""
+    """Every input and select state with every stored bit that it can rest in."""
     roles = logic_roles(bench.cell)
-    names = true_inputs(roles) + list(roles.get("stored", {}))
+    pins = true_inputs(roles) + true_selects(roles)
+    names = pins + list(roles.get("stored", {}))
     states = []
     for state in combinations(names):
         if roles_consistent(roles, state):
-            pairs = {name: (bool(state[name]), []) for name in true_inputs(roles)}
+            pairs = {name: (bool(state[name]), []) for name in pins}
             stored = {bit: state[bit] for bit in roles.get("stored", {})}
             states.append(Stimulus(pairs, end=REST_TIME, stored=stored))
     return states
@@ -938,19 +1036,29 @@ def rest_measure(roles, stimulus, label):
 
 
 def roles_ports(roles):
-    return {pin for pair in roles["inputs"] + roles["outputs"] for pin in pair} | set(roles["enable"])
+    return {pin for pair in roles["inputs"] + roles["outputs"] for pin in pair} | set(roles["enable"]) | \
+        select_pins(roles)
 
 
 # setup and hold
 
 @dataclass
 class Search:
-    """Least offset at which a cell still stores the right bit, by false position on its margin."""
+    """Least offset at which a cell still stores the right bit, by false position on its margin.
+
+    PIN is the constrained true pin, the cell's data pin unless given, and SIDE the levels of the
+    other inputs and selects. A data pin's setup stores the level it moves to and its hold the
+    level it leaves. A select's setup to the rising edge stores LEVEL, which the input it picks
+    after its edge holds, while the one it picked before holds the other level. A select's hold
+    is a rule, not a search (select_hold)."""
     bench: Bench
     kind: str
     data_rising: bool
     data_ps: float
     clock_ps: float
+    pin: str = None
+    side: dict = field(default_factory=dict)
+    level: int = None
     low: float = SEARCH_RANGE[0]
     high: float = SEARCH_RANGE[1]
     low_margin: float = None
@@ -959,6 +1067,22 @@ class Search:
     replaced: str = ""
     steps: int = 0
 
+    def __post_init__(self):
+        roles = self.roles
+        if self.pin is None:
+            self.pin = roles["data"]
+        if self.select and (self.low, self.high) == SEARCH_RANGE:
+            self.low, self.high = SELECT_RANGE
+        others = side_pins(roles, self.pin)
+        if sorted(self.side) != sorted(others) or any(level not in (0, 1) for level in self.side.values()):
+            raise CharacterisationError(f"{self.bench.cell} {self.pin} {self.kind}: side state {self.side} "
+                                        f"does not set exactly {', '.join(others) or 'no pin'} to 0 or 1")
+        if self.select != (self.level is not None):
+            raise CharacterisationError(f"{self.bench.cell} {self.pin}: a stored level is given for a select "
+                                        f"and only for a select")
+        if self.select and self.kind != "setup":
+            raise CharacterisationError(f"{self.bench.cell} {self.pin}: a select's {self.kind} is not searched")
+
     @property
     def roles(self):
         return logic_roles(self.bench.cell)
@@ -966,6 +1090,20 @@ class Search:
     @property
     def storage(self):
         return self.roles["storage"]
+
+    @property
+    def select(self):
+        return self.pin in true_selects(self.roles)
+
+    @property
+    def clock_edge(self):
+        return SELECT_EDGE if self.select else CONSTRAINT_EDGE
+
+    @property
+    def width(self):
+        """The width of the first bracket, by which its low end moves down while the cell still works there."""
+        low, high = SELECT_RANGE if self.select else SEARCH_RANGE
+        return high - low
 
     @property
     def data_slew(self):
@@ -977,34 +1115,39 @@ class Search:
 
     @property
     def stored(self):
+        if self.select:
+            return self.level
         # a setup stores the level the data moves to, a hold the level it leaves
         return int(self.data_rising) if self.kind == "setup" else int(not self.data_rising)
 
     @property
     def key(self):
-        return (self.bench.corner.name, self.bench.cell, self.kind, self.data_rising, self.data_ps, self.clock_ps)
+        return (self.bench.corner.name, self.bench.cell, self.pin, self.kind, self.data_rising, self.data_ps,
+                self.clock_ps, side_code(self.side))
 
     @property
     def label(self):
         direction = "rise" if self.data_rising else "fall"
-        return (f"{self.bench.corner.name}/{self.bench.cell}/{self.kind}_{direction}"
+        tag = "" if self.pin == self.roles["data"] and not self.side else f"{self.pin}_{side_code(self.side)}_"
+        return (f"{self.bench.corner.name}/{self.bench.cell}/{tag}{self.kind}_{direction}"
                 f"_d{number(self.data_ps)}_c{number(self.clock_ps)}")
 
     def data_edge(self, offset):
-        return CONSTRAINT_EDGE - offset if self.kind == "setup" else CONSTRAINT_EDGE + offset
+        return self.clock_edge - offset if self.kind == "setup" else self.clock_edge + offset
 
     def stimulus(self, offset):
         roles, stored = self.roles, self.stored
-        data, clock = roles["data"], roles["clock"]
+        clock = roles["clock"]
         if self.storage == "latch":
-            clock_drive = (True, [(CONSTRAINT_EDGE, self.clock_slew)])
+            clock_drive = (True, [(self.clock_edge, self.clock_slew)])
             bits = {}
         else:
-            clock_drive = (False, [(CONSTRAINT_EDGE, self.clock_slew)])
+            clock_drive = (False, [(self.clock_edge, self.clock_slew)])
             bits = {output_bit(roles): int(not stored)}
-        starts = not stored if self.kind == "setup" else stored
-        pairs = {clock: clock_drive, data: (bool(starts), [(self.data_edge(offset), self.data_slew)])}
-        end = CONSTRAINT_EDGE + max(0.0, self.data_edge(offset) - CONSTRAINT_EDGE) + run_after(NOMINAL_LOAD_FF * 1e-15)
+        pairs = {name: (bool(level), []) for name, level in self.side.items()}
+        pairs[clock] = clock_drive
+        pairs[self.pin] = (not self.data_rising, [(self.data_edge(offset), self.data_slew)])
+        end = max(self.clock_edge, self.data_edge(offset)) + run_after(NOMINAL_LOAD_FF * 1e-15)
         return Stimulus(pairs, end=end, stored=bits)
 
     def batch(self, offset, tag):
@@ -1024,13 +1167,13 @@ class Search:
             return None
         data_start = self.data_edge(offset) - ramp(self.data_slew) / 2
         if self.storage == "latch" and self.kind == "hold":
-            start = min(CONSTRAINT_EDGE - ramp(self.clock_slew) / 2, data_start)
+            start = min(self.clock_edge - ramp(self.clock_slew) / 2, data_start)
             dip = max((final - value) * (1 if final > 0 else -1)
                       for when, value in zip(times, difference) if when >= start) / abs(final)
             # the clock edge alone dips the outputs as the hold pair takes over, so only more counts
             return dip if self.reference is None else dip - self.reference - GLITCH
-        start = min(CONSTRAINT_EDGE - ramp(self.clock_slew) / 2, data_start)
-        reference = self.data_edge(offset) if self.storage == "latch" else CONSTRAINT_EDGE
+        start = min(self.clock_edge - ramp(self.clock_slew) / 2, data_start)
+        reference = self.data_edge(offset) if self.storage == "latch" else self.clock_edge
         before = settled_level(times, difference, start, f"{self.label}: outputs before the edge")
         if (before > 0) == bool(self.stored) or abs(before) < MIN_SWING:
             raise CharacterisationError(f"{self.label}: the outputs do not hold {int(not self.stored)} "
@@ -1068,12 +1211,95 @@ class Search:
         self.replaced = side
 
 
-def constraint_searches(bench):
-    if not logic_roles(bench.cell).get("storage"):
+def constrained_sides(roles, pin):
+    """Side states in which the bit a clock edge stores follows data pin PIN."""
+    return [side for side in combinations(side_pins(roles, pin))
+            if captured(roles, {**side, pin: 0}) != captured(roles, {**side, pin: 1})]
+
+
+def select_sides(roles, pin, rising, level):
+    """Side states for a setup of select PIN moving up (RISING) or down, with LEVEL stored: the
+    input picked before the edge holds the other level, and the one picked after it holds LEVEL."""
+    return [side for side in combinations(side_pins(roles, pin))
+            if captured(roles, {**side, pin: int(not rising)}) == int(not level)
+            and captured(roles, {**side, pin: int(rising)}) == level]
+
+
+def select_hold(data_ps, clock_ps):
+    """A select's hold to the falling clock edge, in ps: its edge starts once the clock's has ended.
+
+    Selects must be stable while the clock is high (design review, R4), because a select pair that
+    changes with skew then starves the shared hold pair. Driven together, as Liberty's pins are, the
+    pair changes anywhere in the high phase without losing the bit (tt, ss and ff, schematic netlist),
+    so there is no limit to search for, and the hold is this rule. signoff's arcs check, which wants
+    the cell disturbed short of every hold, cannot find it disturbed."""
+    return (ramp(data_ps * 1e-12) + ramp(clock_ps * 1e-12)) / 2 * 1e12
+
+
+def condition(roles, pin):
+    """Liberty's when of a data pin's constraints: the select states in which the pin is stored, or ''."""
+    selects = true_selects(roles)
+    states = sorted({tuple(side[name] for name in selects) for side in constrained_sides(roles, pin)})
+    if not states:
+        raise CharacterisationError(f"{pin} is stored in no state")
+    if not selects or len(states) == 2 ** len(selects):
+        return ""
+    terms = [" & ".join(name if value else f"!{name}" for name, value in zip(selects, state)) for state in states]
+    return " | ".join(f"({term})" if len(terms) > 1 and len(term.split()) > 1 else term for term in terms)
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """One setup or hold of a pin: the related clock edge, Liberty's when, and whether it is searched."""
+    pin: str
+    kind: str
+    edge: str
+    when: str = ""
+    searched: bool = True
+
+
+def constraint_plan(roles):
+    """Every setup and hold of a clocked cell, data pins first and then selects.
+
+    A data pin's setup and hold go to the clock's storing edge, with the select states in which it
+    is stored as their when. A select's setup goes to the rising edge and its hold, a rule, to the
+    falling edge, so the select is stable while the clock is high."""
+    if not roles.get("storage"):
         return []
-    return [Search(bench, kind, rising, data_ps, clock_ps)
-            for kind in ("setup", "hold") for rising in (True, False)
-            for data_ps in CONSTRAINT_SLEWS_PS for clock_ps in CONSTRAINT_SLEWS_PS]
+    if true_selects(roles) and roles["storage"] != "flop":
+        raise CharacterisationError("selects are characterised in flip-flops only")
+    edge = "falling" if roles["storage"] == "latch" else "rising"
+    data = [name for name in true_inputs(roles) if name != roles["clock"] and constrained_sides(roles, name)]
+    plan = [Constraint(pin, kind, edge, condition(roles, pin)) for pin in data for kind in ("setup", "hold")]
+    for pin in true_selects(roles):
+        plan += [Constraint(pin, "setup", "rising"), Constraint(pin, "hold", "falling", searched=False)]
+    return plan
+
+
+def pin_searches(bench, pin, kind, slews):
+    """Searches of one pin's setup or hold, at each rise and fall, slew pair and side state."""
+    roles = logic_roles(bench.cell)
+    searches = []
+    for rising in (True, False):
+        for data_ps in slews:
+            for clock_ps in slews:
+                if pin in true_selects(roles):
+                    for level in (1, 0):
+                        sides = select_sides(roles, pin, rising, level)
+                        if not sides:
+                            raise CharacterisationError(f"{bench.cell}: {pin} picks no input that holds {level}")
+                        searches += [Search(bench, kind, rising, data_ps, clock_ps, pin, side, level)
+                                     for side in sides]
+                else:
+                    searches += [Search(bench, kind, rising, data_ps, clock_ps, pin, side)
+                                 for side in constrained_sides(roles, pin)]
+    return searches
+
+
+def constraint_searches(bench, slews=CONSTRAINT_SLEWS_PS):
+    roles = logic_roles(bench.cell)
+    return [search for constraint in constraint_plan(roles) if constraint.searched
+            for search in pin_searches(bench, constraint.pin, constraint.kind, slews)]
 
 
 def batch_deck(batch, rests):
@@ -1104,14 +1330,13 @@ def run_searches(searches, rests, work, workers, report):
                                         f"{search.high * 1e12:.0f} ps of margin")
 
     # move the low end down until the cell fails there
-    width = SEARCH_RANGE[1] - SEARCH_RANGE[0]
     open_low = list(searches)
     for attempt in range(LOW_MOVES + 1):
         still = []
         for search in open_low:
             margin = search.margin(read_wave(Path(work) / f"{search.label}_low{attempt}" / "wave0.txt"), search.low)
             if margin is not None and margin <= 0:
-                search.high, search.high_margin, search.low = search.low, margin, search.low - width
+                search.high, search.high_margin, search.low = search.low, margin, search.low - search.width
                 still.append(search)
             else:
                 search.low_margin = margin
@@ -1152,17 +1377,16 @@ def arc_tables(results, prefix, arc, family, points, vdd):
     tables = {name: {} for name in TABLES + POWERS}
     for slew, load in points:
         gathered = {name: [] for name in tables}
-        for side in family["sides"]:
-            for new in (1, 0):
-                measured = results[prefix + ("arc", family["pin"], side_code(side), new, slew, load)]
-                delay, transition, rising = measured[arc["output"]]
-                direction = "rise" if rising else "fall"
-                gathered[f"cell_{direction}"].append(delay * 1e12)
-                gathered[f"{direction}_transition"].append(transition * 1e12)
-                # Both outputs of the pair switch in every run, so each takes half its energy. A
-                # rising output gives up C VCC^2 of its load, which a timer adds back as switching energy.
-                share = measured["energy"] / 2 - (load * 1e-15 * vdd ** 2 if rising else 0.0)
-                gathered[f"{direction}_power"].append(share * 1e15)
+        for side, new in family["runs"]:
+            measured = results[prefix + ("arc", family["pin"], side_code(side), new, slew, load)]
+            delay, transition, rising = measured[arc["output"]]
+            direction = "rise" if rising else "fall"
+            gathered[f"cell_{direction}"].append(delay * 1e12)
+            gathered[f"{direction}_transition"].append(transition * 1e12)
+            # Both outputs of the pair switch in every run, so each takes half its energy. A
+            # rising output gives up C VCC^2 of its load, which a timer adds back as switching energy.
+            share = measured["energy"] / 2 - (load * 1e-15 * vdd ** 2 if rising else 0.0)
+            gathered[f"{direction}_power"].append(share * 1e15)
         for name, values in gathered.items():
             label = f"{'/'.join(prefix)} {arc['related']} to {arc['output']} {name} at {slew:g} ps, {load:g} fF"
             tables[name][(slew, load)] = worst(values, label)
@@ -1197,7 +1421,7 @@ def between_misses(tables, slews, loads):
 
 
 def capacitances(results, prefix, roles):
-    """Rise and fall capacitance of every CML input pin, each the largest over side states, in fF."""
+    """Rise and fall capacitance of every CML input and select pin, each the largest over side states, in fF."""
     found = {}
     for key, measured in results.items():
         if key[:3] != prefix + ("capacitance",):
@@ -1205,7 +1429,7 @@ def capacitances(results, prefix, roles):
         for (pin, kind), value in measured.items():
             rise, fall = found.get(pin, (-math.inf, -math.inf))
             found[pin] = (max(rise, value * 1e15), fall) if kind == "rise" else (rise, max(fall, value * 1e15))
-    for pin in [pin for pair in roles["inputs"] for pin in pair]:
+    for pin in [pin for pair in roles["inputs"] + roles.get("selects", []) for pin in pair]:
         if pin not in found or min(found[pin]) <= 0:
             raise CharacterisationError(f"{'/'.join(prefix)}: no positive capacitance for {pin}: {found.get(pin)}")
     return found
@@ -1228,19 +1452,28 @@ def leakages(results, prefix):
     return dict(sorted(states.items()))
 
 
-def constraint_tables(found, corner, cell, storage):
-    edge = "falling" if storage == "latch" else "rising"
+def constraint_value(found, corner, cell, pin, kind, rising, data_ps, clock_ps):
+    """The largest offset, in ps, that the searches of one constraint entry found over their side states."""
+    prefix = (corner, cell, pin, kind, rising, data_ps, clock_ps)
+    values = [offset * 1e12 for key, offset in found.items() if key[:len(prefix)] == prefix]
+    direction = "rise" if rising else "fall"
+    return worst(values, f"{corner}/{cell} {pin} {kind} {direction} at {data_ps:g} and {clock_ps:g} ps")
+
+
+def constraint_tables(found, corner, cell, roles):
+    """Setup and hold tables of every constrained pin, each searched entry the largest over its side states."""
     tables = []
-    for kind in ("setup", "hold"):
-        table = {"type": f"{kind}_{edge}", "rise_constraint": {}, "fall_constraint": {}}
+    for constraint in constraint_plan(roles):
+        pin, kind = constraint.pin, constraint.kind
+        table = {"pin": pin, "type": f"{kind}_{constraint.edge}", "when": constraint.when,
+                 "rise_constraint": {}, "fall_constraint": {}}
         for rising in (True, False):
             name = "rise_constraint" if rising else "fall_constraint"
             for data_ps in CONSTRAINT_SLEWS_PS:
                 for clock_ps in CONSTRAINT_SLEWS_PS:
-                    key = (corner, cell, kind, rising, data_ps, clock_ps)
-                    if key not in found:
-                        raise CharacterisationError(f"{corner}/{cell}: no {kind} search for {key[3:]}")
-                    table[name][(data_ps, clock_ps)] = found[key] * 1e12
+                    table[name][(data_ps, clock_ps)] = (
+                        constraint_value(found, corner, cell, pin, kind, rising, data_ps, clock_ps)
+                        if constraint.searched else select_hold(data_ps, clock_ps))
         tables.append(table)
     return tables
 
@@ -1277,7 +1510,8 @@ def library_header(corner, sources):
         f"   Generated by {GENERATOR} from ngspice runs on {sources}; do not edit by hand.",
         "   Delay and slew thresholds are shares of each pin's own swing, not of VCC: an input's",
         "   from VCC - 0.30 V to VCC, an output's between its settled levels before and after the edge.",
-        "   True and complement inputs switch together and cross at their 50 % point.",
+        "   True and complement inputs switch together and cross at their 50 % point. Select pairs are",
+        f"   CMOS-level gates driven between 0 and {CMOS_HIGH:g} V, and their thresholds are shares of that swing.",
         "   Internal energy is the supply energy beyond leakage, shared by the two outputs of a pair, less",
         "   C VCC^2 of the load on each rising output, which a timer adds back as switching energy. An",
         "   input pin's own energy is that of its edges that leave the outputs as they are. */",
@@ -1353,14 +1587,17 @@ def pin_lines(timing, pin, direction):
                 lines += [f"        {name} (edge_energy_template) {{", f'          values ("{values}");',
                           "        }"]
             lines.append("      }")
-        if pin == timing.get("data"):
-            for constraint in timing["constraints"]:
-                lines += ["      timing () {", f'        related_pin : "{timing["clock"]}";',
-                          f"        timing_type : {constraint['type']};"]
-                for name in ("rise_constraint", "fall_constraint"):
-                    lines += table_lines(name, "constraint_template", constraint[name],
-                                         CONSTRAINT_SLEWS_PS, CONSTRAINT_SLEWS_PS, 8)
-                lines.append("      }")
+        for constraint in timing.get("constraints", []):
+            if constraint.get("pin", timing["data"]) != pin:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{timing["clock"]}";',
+                      f"        timing_type : {constraint['type']};"]
+            if constraint.get("when"):
+                lines.append(f'        when : "{constraint["when"]}";')
+            for name in ("rise_constraint", "fall_constraint"):
+                lines += table_lines(name, "constraint_template", constraint[name],
+                                     CONSTRAINT_SLEWS_PS, CONSTRAINT_SLEWS_PS, 8)
+            lines.append("      }")
     if pin in timing["functions"]:
         lines.append(f'      function : "{timing["functions"][pin]}";')
     arcs = [arc for arc in timing["arcs"] if arc["output"] == pin]
@@ -1391,7 +1628,7 @@ def cell_lines(timing):
         lines += ["    latch (IQ, IQN) {", f'      enable : "{timing["clock"]}";',
                   f'      data_in : "{timing["data"]}";', "    }"]
     elif timing.get("storage") == "flop":
-        lines += ["    ff (IQ, IQN) {", f'      next_state : "{timing["data"]}";',
+        lines += ["    ff (IQ, IQN) {", f'      next_state : "{timing.get("next_state", timing["data"])}";',
                   f'      clocked_on : "{timing["clock"]}";', "    }"]
     for supply, kind in SUPPLIES.items():
         lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};", f"      pg_type : {kind};", "    }"]
@@ -1410,7 +1647,8 @@ def library_text(corner, timings, sources):
 # characterisation
 
 def logic_pins(ports, roles):
-    inputs = [pin for pair in roles["inputs"] for pin in pair] + list(roles["enable"]) + list(BIAS_PINS)
+    inputs = [pin for pair in roles["inputs"] + roles.get("selects", []) for pin in pair] + \
+        list(roles["enable"]) + list(BIAS_PINS)
     outputs = [pin for pair in roles["outputs"] for pin in pair]
     missing = [pin for pin in inputs + outputs + list(SUPPLIES) if pin not in ports]
     if missing:
@@ -1423,6 +1661,57 @@ def functions(roles):
         (true, complement), = roles["outputs"]
         return {true: "IQ", complement: "IQN"}
     return {pin: liberty_function(roles, pin) for pair in roles["outputs"] for pin in pair}
+
+
+def implicants(ones, width):
+    """Prime implicants of the minterms ONES of WIDTH variables, as (value, mask) with mask bits free."""
+    current = {(one, 0) for one in ones}
+    primes = set()
+    while current:
+        merged, used = set(), set()
+        for value, mask in current:
+            for bit in range(width):
+                other = (value ^ (1 << bit), mask)
+                if not mask & (1 << bit) and other in current:
+                    merged.add((value & ~(1 << bit), mask | (1 << bit)))
+                    used |= {(value, mask), other}
+        primes |= current - used
+        current = merged
+    return primes
+
+
+def minimal_sum(names, function):
+    """A least sum of products of FUNCTION over NAMES, in Liberty's notation, the same every run."""
+    width = len(names)
+    ones = [code for code in range(2 ** width)
+            if function({name: (code >> bit) & 1 for bit, name in enumerate(names)})]
+    if not ones:
+        raise CharacterisationError(f"a function of {', '.join(names)} is always 0")
+    if len(ones) == 2 ** width:
+        raise CharacterisationError(f"a function of {', '.join(names)} is always 1")
+    primes = sorted(implicants(ones, width))
+
+    def covers(prime, one):
+        value, mask = prime
+        return (one & ~mask) == (value & ~mask)
+
+    # the fewest primes that cover every minterm, then the fewest literals
+    for count in range(1, len(primes) + 1):
+        covers_all = [chosen for chosen in itertools.combinations(primes, count)
+                      if all(any(covers(prime, one) for prime in chosen) for one in ones)]
+        if covers_all:
+            break
+    chosen = min(covers_all, key=lambda chosen: sum(width - bin(mask).count("1") for _, mask in chosen))
+    terms = sorted(" & ".join(name if (value >> bit) & 1 else f"!{name}"
+                              for bit, name in enumerate(names) if not (mask >> bit) & 1)
+                   for value, mask in chosen)
+    return " | ".join(f"({term})" if len(terms) > 1 and "&" in term else term for term in terms)
+
+
+def next_state(roles):
+    """Liberty's next_state of a flip-flop: the bit a rising clock edge stores, on the true pins."""
+    names = side_pins(roles, roles["clock"])
+    return minimal_sum(names, lambda state: captured(roles, state))
 
 
 def cell_timing(results, found, corner, cell, ports, area, between):
@@ -1440,7 +1729,7 @@ def cell_timing(results, found, corner, cell, ports, area, between):
                                         f"{len(misses)} points between the grid miss by more than "
                                         f"{BETWEEN_PCT:g} % and {BETWEEN_PS:g} ps: {listed}")
     capacitance = capacitances(results, prefix, roles)
-    for pin in roles["enable"] + BIAS_PINS:
+    for pin in tuple(roles["enable"]) + BIAS_PINS:
         value = results[prefix + ("enable" if pin in roles["enable"] else "bias", pin)]["capacitance"] * 1e15
         if value <= 0:
             raise CharacterisationError(f"{corner.name}/{cell}: no positive capacitance for {pin}")
@@ -1449,8 +1738,10 @@ def cell_timing(results, found, corner, cell, ports, area, between):
               "arcs": arcs, "capacitance": capacitance, "leakage": leakages(results, prefix)}
     if roles.get("storage"):
         timing.update(storage=roles["storage"], clock=roles["clock"], data=roles["data"],
-                      constraints=constraint_tables(found, corner.name, cell, roles["storage"]),
-                      hidden={pin: hidden_energy(results, prefix, pin) for pin in (roles["clock"], roles["data"])})
+                      constraints=constraint_tables(found, corner.name, cell, roles),
+                      hidden={pin: hidden_energy(results, prefix, pin) for pin in hidden_pins(roles)})
+        if roles["storage"] == "flop":
+            timing["next_state"] = next_state(roles)
     return timing
 
 
@@ -1466,18 +1757,45 @@ def bias_deck(corner, fixture_netlist):
                         figures=("power",), points=MAX_POINTS)
 
 
+def rest_name(key, kind="rest"):
+    corner, cell, levels, stored = key
+    code = "".join(f"{pin}{int(level)}" for pin, level in levels) + "".join(f"_{bit}{level}" for bit, level in stored)
+    return f"{corner}/{cell}/{kind}_{code}"
+
+
+def held_stimulus(bench, stimulus):
+    """The rest stimulus with every stored bit held, at the level the inputs settle it to."""
+    roles = logic_roles(bench.cell)
+    inputs = {pin: int(drive[0]) for pin, drive in stimulus.pairs.items()}
+    bits = settled_bits(roles, inputs, {bit: stimulus.stored.get(bit, 0) for bit in roles.get("stored", {})})
+    moved = [bit for bit, level in stimulus.stored.items() if bits[bit] != level]
+    if moved:
+        raise CharacterisationError(f"{bench.cell}: held bit(s) {', '.join(moved)} do not rest with inputs {inputs}")
+    return Stimulus(dict(stimulus.pairs), end=REST_TIME, stored=bits)
+
+
 def rest_states(starts, extra, work, workers, report):
     """Run each distinct start state once; return its node voltages, its static figures and EXTRA's figures."""
     unique = {}
     for bench, stimulus in starts:
         unique.setdefault(rest_key(bench, stimulus), (bench, rest_stimulus(stimulus)))
     rest_decks, rest_runs = list(extra), []
+
+    # cells with selects start from the typical solution of the same inputs with every bit held
+    starts, start_of = {}, {}
     for key, (bench, stimulus) in unique.items():
-        code = "".join(f"{pin}{int(level)}" for pin, level in key[2]) + \
-            "".join(f"_{bit}{level}" for bit, level in key[3])
-        name = f"{bench.corner.name}/{bench.cell}/rest_{code}"
-        rest_decks.append(rest_deck(bench, name, stimulus))
-        rest_runs.append((key, name, rest_measure(logic_roles(bench.cell), stimulus, name)))
+        if logic_roles(bench.cell).get("selects"):
+            held = held_stimulus(bench, stimulus)
+            start_of[key] = rest_key(bench, held)
+            starts.setdefault(start_of[key], (bench, held))
+    if starts:
+        report(f"liberty: {len(starts)} typical rest runs to start cells with selects from")
+        ngspice.run_many([select_start_deck(bench, rest_name(key, "start"), stimulus)
+                          for key, (bench, stimulus) in starts.items()], work, workers=workers, report=report)
+    for key, (bench, stimulus) in unique.items():
+        start = read_rest(Path(work) / rest_name(start_of[key], "start") / "rest.ic") if key in start_of else ()
+        rest_decks.append(rest_deck(bench, rest_name(key), stimulus, start))
+        rest_runs.append((key, rest_name(key), rest_measure(logic_roles(bench.cell), stimulus, rest_name(key))))
     report(f"liberty: {len(rest_decks)} rest runs")
     figures = ngspice.run_many(rest_decks, work, workers=workers, report=report)
     rests, measured = {}, {}
@@ -1491,8 +1809,8 @@ def nominal_timing(cells, corners, netlists, fixture_netlist, fixture_of, work, 
     """Clock-to-Q, setup and hold of clocked cells at the nominal slew and load, in ps.
 
     Returns {(corner name, cell): {"clock_to_q": {"rise": ps, "fall": ps}, "setup": {...}, "hold": {...}}},
-    each direction the worse of the output pair's two pins; a direction is that of Q, or of the data pin
-    for setup and hold. Without CONSTRAINTS an entry holds clock-to-Q alone."""
+    each direction the worse of the output pair's two pins and of the side states; a direction is that
+    of Q, or of the data pin for its setup and hold. Without CONSTRAINTS an entry holds clock-to-Q alone."""
     if not Path(fixture_netlist).is_file():
         raise CharacterisationError(f"{fixture_netlist}: no netlist for the fixture's {BIAS_CELL}; "
                                     f"run make extract first")
@@ -1511,8 +1829,8 @@ def nominal_timing(cells, corners, netlists, fixture_netlist, fixture_of, work, 
             batches += part_batches
             runs += part_runs
     kinds = ("setup", "hold") if constraints else ()
-    searches = [Search(bench, kind, rising, NOMINAL_SLEW_PS, NOMINAL_SLEW_PS)
-                for bench in benches for kind in kinds for rising in (True, False)]
+    searches = [search for bench in benches for kind in kinds
+                for search in pin_searches(bench, logic_roles(bench.cell)["data"], kind, (NOMINAL_SLEW_PS,))]
 
     starts = [(batch.bench, batch.stimuli[0]) for batch in batches] + \
         [(search.bench, search.stimulus(search.high)) for search in searches]
@@ -1527,8 +1845,10 @@ def nominal_timing(cells, corners, netlists, fixture_netlist, fixture_of, work, 
         roles = logic_roles(bench.cell)
         name, clock = bench.corner.name, roles["clock"]
         delays = {"rise": [], "fall": []}
-        for new in (1, 0):
-            measured = results[(name, bench.cell, "arc", clock, "none", new, NOMINAL_SLEW_PS, NOMINAL_LOAD_FF)]
+        families, _ = arc_plan(bench.cell)
+        for side, new in families[clock]["runs"]:
+            measured = results[(name, bench.cell, "arc", clock, side_code(side), new, NOMINAL_SLEW_PS,
+                                NOMINAL_LOAD_FF)]
             for pin in roles["outputs"][0]:
                 delay, _, rising = measured[pin]
                 delays["rise" if rising else "fall"].append(delay * 1e12)
@@ -1537,8 +1857,8 @@ def nominal_timing(cells, corners, netlists, fixture_netlist, fixture_of, work, 
         for kind in kinds:
             entry[kind] = {}
             for rising in (True, False):
-                key = (name, bench.cell, kind, rising, NOMINAL_SLEW_PS, NOMINAL_SLEW_PS)
-                entry[kind]["rise" if rising else "fall"] = found[key] * 1e12
+                entry[kind]["rise" if rising else "fall"] = constraint_value(
+                    found, name, bench.cell, roles["data"], kind, rising, NOMINAL_SLEW_PS, NOMINAL_SLEW_PS)
         timing[(name, bench.cell)] = entry
     return timing
 

@@ -200,6 +200,47 @@ def constraint(library, cell, timing, pin):
     return max(values)
 
 
+def timing_checks(library, cell, group):
+    """Specify lines of one pin's setups and holds.
+
+    Each clock and when of a pin needs one setup and one hold. To one clock edge they become a
+    $setuphold, and to two edges, as a select's setup to the rising edge and hold to the falling
+    edge, a $setup and a $hold. A when goes on the clock event as a condition."""
+    name, pin = cell.arguments[0], group.arguments[0]
+    checks = {}
+    for timing in group.find("timing"):
+        kind = timing.attributes.get("timing_type", "")
+        match = re.fullmatch(r"(setup|hold)_(rising|falling)", kind)
+        if not match:
+            continue
+        related = timing.attributes.get("related_pin")
+        if not related or not re.fullmatch(r"\w+", related):
+            raise LibertyError(f"{name}: {pin} {kind} has no plain related_pin")
+        found = checks.setdefault((related, timing.attributes.get("when", "")), {})
+        if match.group(1) in found:
+            raise LibertyError(f"{name}: {pin} has two {match.group(1)} checks to {related} under one when")
+        found[match.group(1)] = (match.group(2), constraint(library, cell, timing, pin))
+    lines = []
+    for (related, when), found in checks.items():
+        where = f" while {when}" if when else ""
+        if set(found) != {"setup", "hold"}:
+            raise LibertyError(f"{name}: {pin} needs a setup and a hold to {related}{where}")
+        condition = f" &&& {expression(when)}" if when else ""
+        (setup_edge, setup), (hold_edge, hold) = found["setup"], found["hold"]
+        events = {edge: f"{'posedge' if edge == 'rising' else 'negedge'} {related}{condition}"
+                  for edge in (setup_edge, hold_edge)}
+        entry = f"at data and clock slew {ENTRY_SLEW_PS} ps"
+        if setup_edge == hold_edge:
+            lines += [f"    // larger of rise_constraint and fall_constraint of {pin}{where}, {entry}",
+                      f"    $setuphold({events[setup_edge]}, {pin}, {value(setup)}, {value(hold)});"]
+        else:
+            lines += [f"    // larger of rise_constraint and fall_constraint of {pin}{where}, {entry}:",
+                      f"    // setup to the {setup_edge} clock edge, hold to the {hold_edge} clock edge",
+                      f"    $setup({pin}, {events[setup_edge]}, {value(setup)});",
+                      f"    $hold({events[hold_edge]}, {pin}, {value(hold)});"]
+    return lines
+
+
 def module(library, cell, source):
     """Behavioural Verilog of one Liberty cell, with its specify block."""
     name = cell.arguments[0]
@@ -281,28 +322,15 @@ def module(library, cell, source):
                 edge = "posedge" if kind == "rising_edge" else "negedge"
                 data = (flops or latches)[0].attributes.get("next_state") or \
                     (flops or latches)[0].attributes.get("data_in")
+                if not data:
+                    raise LibertyError(f"{name}: {kind} arc of {related} to {pin} with no next_state or data_in")
                 # no polarity on the data path, because Yosys reads "-:" as a part select
-                lines.append(f"    ({edge} {related} => ({pin} : {data})) = ({value(rise)}, {value(fall)});")
+                lines.append(f"    ({edge} {related} => ({pin} : {expression(data)})) = "
+                             f"({value(rise)}, {value(fall)});")
             else:
                 raise LibertyError(f"{name}: timing_type {kind} of {related} to {pin} has no Verilog form")
     for group in cell.find("pin"):
-        pin = group.arguments[0]
-        checks = {}
-        for timing in group.find("timing"):
-            kind = timing.attributes.get("timing_type", "")
-            match = re.fullmatch(r"(setup|hold)_(rising|falling)", kind)
-            if not match:
-                continue
-            checks.setdefault(match.group(2), {})[match.group(1)] = (timing.attributes.get("related_pin"),
-                                                                       constraint(library, cell, timing, pin))
-        for edge, found in checks.items():
-            if set(found) != {"setup", "hold"} or found["setup"][0] != found["hold"][0]:
-                raise LibertyError(f"{name}: {pin} needs a setup and a hold to one {edge} clock edge")
-            related = found["setup"][0]
-            lines.append(f"    // larger of rise_constraint and fall_constraint of {pin}, "
-                         f"at data and clock slew {ENTRY_SLEW_PS} ps")
-            lines.append(f"    $setuphold({'posedge' if edge == 'rising' else 'negedge'} {related}, {pin}, "
-                         f"{value(found['setup'][1])}, {value(found['hold'][1])});")
+        lines += timing_checks(library, cell, group)
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -154,7 +155,7 @@ def arc_results(first, second):
 @pytest.mark.parametrize("first, second", [(11.0, 14.0), (14.0, 11.0)])
 def test_table_takes_the_slowest_side_state(first, second):
     print(f"check: side states of {first} and {second} ps give a table entry of 14 ps")
-    family = {"pin": "A", "sides": [{"B": 0}, {"B": 1}]}
+    family = {"pin": "A", "runs": [(side, new) for side in ({"B": 0}, {"B": 1}) for new in (1, 0)]}
     arc = {"related": "A", "output": "Z"}
     tables = liberty.arc_tables(arc_results(first, second), ("tt", "cell"), arc, family, [(10, 10)], 2.5)
     assert tables["cell_rise"][(10, 10)] == pytest.approx(14.0)
@@ -631,3 +632,319 @@ def test_enable_capacitance_takes_the_larger_step_at_its_full_size(tmp_path, fir
     read = wave(tmp_path / "w.txt", {"time": times, "i(ven)": current})
     measured = liberty.enable_measure("EN", first, second, half, "enable")(read)
     assert measured["capacitance"] == pytest.approx(0.5e-15 / liberty.ENABLE_STEP, rel=0.02, abs=0)
+
+
+# the scan flop: selects, split trees and the mux
+
+SCAN = "sf_sdff_1"
+SCAN_PORTS = ("D", "D_N", "SI", "SI_N", "SE", "SE_N", "CLK", "CLK_N", "EN", "EN_N", "VBIAS", "VCAS", "Q", "Q_N",
+              "VCC", "VEE")
+
+
+def scan_bench(ports=SCAN_PORTS, corner=TT):
+    return Bench(SCAN, corner, Path("none.spice"), Path("none.spice"), "xbias VBIAS VCAS vcc_bias VEE sf_bias", ports)
+
+
+def evaluate(function, state):
+    """A Liberty function of true pins, evaluated on a state of 0 and 1."""
+    text = function
+    for name in sorted(state, key=len, reverse=True):
+        text = re.sub(rf"\b{name}\b", str(state[name]), text)
+    return int(eval(text.replace("!", "1 ^ ").replace("&", " and ").replace("|", " or ")))
+
+
+def test_scan_next_state_is_the_mux():
+    print("check: sf_sdff_1's next_state is (D & !SE) | (SI & SE), and sf_dff_1's is D")
+    roles = liberty.logic_roles(SCAN)
+    function = liberty.next_state(roles)
+    assert function == "(D & !SE) | (SI & SE)"
+    assert liberty.next_state(liberty.logic_roles("sf_dff_1")) == "D"
+    print("check: the function stores what the catalogue's master stores, in every state of D, SI and SE")
+    for state in liberty.combinations(["D", "SI", "SE"]):
+        expected = state["SI"] if state["SE"] else state["D"]
+        assert evaluate(function, state) == expected == liberty.captured(roles, state)
+
+
+@pytest.mark.parametrize("names", [["A", "B"], ["B", "A"]])
+def test_least_sum_of_an_exclusive_or(names):
+    print(f"check: A ^ B over {names} is two terms of two literals, whichever order the pins come in")
+    function = liberty.minimal_sum(names, lambda state: state["A"] ^ state["B"])
+    terms = sorted(sorted(term.strip("() ").split(" & ")) for term in function.split(" | "))
+    assert terms == [["!A", "B"], ["!B", "A"]]
+
+
+@pytest.mark.parametrize("constant", [0, 1])
+def test_constant_next_state_fails(constant):
+    print(f"check: a function that is always {constant} gives no next_state")
+    with pytest.raises(CharacterisationError, match=f"always {constant}"):
+        liberty.minimal_sum(["A", "B"], lambda state: constant)
+
+
+def test_scan_constraints_go_to_the_right_edges():
+    print("check: D's setup and hold go to the rising edge while !SE, SI's while SE, "
+          "SE's setup to the rising edge and its hold to the falling edge")
+    plan = [(item.pin, item.kind, item.edge, item.when, item.searched)
+            for item in liberty.constraint_plan(liberty.logic_roles(SCAN))]
+    assert plan == [("D", "setup", "rising", "!SE", True), ("D", "hold", "rising", "!SE", True),
+                    ("SI", "setup", "rising", "SE", True), ("SI", "hold", "rising", "SE", True),
+                    ("SE", "setup", "rising", "", True), ("SE", "hold", "falling", "", False)]
+    print("check: sf_dff_1 keeps D to the rising edge, sf_lat_1 D to the falling edge, with no when")
+    assert [(item.pin, item.kind, item.edge, item.when) for item in
+            liberty.constraint_plan(liberty.logic_roles("sf_dff_1"))] == [("D", "setup", "rising", ""),
+                                                                          ("D", "hold", "rising", "")]
+    assert {item.edge for item in liberty.constraint_plan(liberty.logic_roles("sf_lat_1"))} == {"falling"}
+
+
+def test_select_hold_rule_starts_after_the_falling_edge():
+    print("check: a select's hold ends half its own ramp and half the clock's after the falling edge, "
+          "never zero, and grows with either slew")
+    assert liberty.select_hold(10, 10) == pytest.approx(liberty.ramp(10e-12) * 1e12)
+    assert liberty.select_hold(10, 40) == liberty.select_hold(40, 10) > liberty.select_hold(10, 10) > 0
+    assert liberty.select_hold(40, 40) > liberty.select_hold(10, 40)
+
+
+def test_select_sources_are_cmos_levels():
+    print("check: SE and SE_N swing between 0 and 1.2 V in opposite senses, D, SI and CLK at the CML levels")
+    stimulus = liberty.Stimulus({"D": (True, []), "SI": (False, []), "CLK": (False, []),
+                                 "SE": (False, [(200e-12, 10e-12)])}, end=400e-12)
+    sources = liberty.pin_sources(TT, liberty.logic_roles(SCAN), stimulus)
+    levels = {pin: [value for _, value in points] for pin, points in sources.items()}
+    assert levels["SE"] == [0.0, 0.0, liberty.CMOS_HIGH]
+    assert levels["SE_N"] == [liberty.CMOS_HIGH, liberty.CMOS_HIGH, 0.0]
+    for pin in ("D", "D_N", "SI", "SI_N", "CLK", "CLK_N"):
+        assert set(levels[pin]) <= {TT.vdd, TT.vdd - liberty.SWING}, pin
+    times = [when for when, _ in sources["SE"]]
+    assert times[2] - times[1] == pytest.approx(liberty.ramp(10e-12))
+    print("check: the deck drives SE from 0 V, not from a CML level")
+    lines, _ = liberty.circuit_lines(scan_bench(), stimulus)
+    assert any(line.startswith("vse se 0 pwl(0.000000e+00 0 ") for line in lines)
+    assert any(line.startswith("vse_n se_n 0 pwl(0.000000e+00 1.2 ") for line in lines)
+
+
+@pytest.mark.parametrize("pairs, message", [
+    ({"D": (True, []), "SI": (False, []), "CLK": (False, [])}, "no drive for SE"),
+    ({"D": (True, []), "SI": (False, []), "CLK": (False, []), "SE": (True, []), "SEL": (True, [])},
+     "SEL, which is no true input or select"),
+    ({"D": (True, []), "SI": (False, []), "CLK": (False, []), "SE_N": (True, [])}, "SE_N, which is no true"),
+])
+def test_missing_or_garbled_select_drive_fails(pairs, message):
+    print(f"check: a drive that fails with '{message}'")
+    with pytest.raises(CharacterisationError, match=message):
+        liberty.pin_sources(TT, liberty.logic_roles(SCAN), liberty.Stimulus(pairs, end=1e-9))
+
+
+@pytest.mark.parametrize("missing", ["SE", "SE_N"])
+def test_netlist_without_a_select_port_fails(missing):
+    print(f"check: a netlist of sf_sdff_1 without {missing} fails before a run and in the Liberty's pins")
+    ports = tuple(port for port in SCAN_PORTS if port != missing)
+    stimulus = liberty.Stimulus({"D": (True, []), "SI": (False, []), "CLK": (False, []), "SE": (True, [])},
+                                end=1e-9)
+    with pytest.raises(CharacterisationError, match=f"no port {missing}"):
+        liberty.circuit_lines(scan_bench(ports), stimulus)
+    with pytest.raises(CharacterisationError, match=missing):
+        liberty.logic_pins(ports, liberty.logic_roles(SCAN))
+
+
+def test_select_pins_are_liberty_inputs():
+    print("check: SE and SE_N are input pins of sf_sdff_1, in the netlist's order")
+    pins = liberty.logic_pins(SCAN_PORTS, liberty.logic_roles(SCAN))
+    assert pins[:6] == [(pin, "input") for pin in ("D", "D_N", "SI", "SI_N", "SE", "SE_N")]
+
+
+@pytest.mark.parametrize("side", [{"D": 1, "SI": 0}, {"D": 1}, {"D": 1, "SI": 0, "SE": 2}])
+def test_search_with_a_garbled_side_state_fails(side):
+    print(f"check: a setup search of SI with side state {side} fails")
+    with pytest.raises(CharacterisationError, match="side state"):
+        Search(scan_bench(), "setup", True, 10, 10, "SI", side)
+
+
+def test_select_searches_are_setups_with_a_stored_level():
+    print("check: a select's hold is not searched, and its setup needs a stored level")
+    with pytest.raises(CharacterisationError, match="not searched"):
+        Search(scan_bench(), "hold", True, 10, 10, "SE", {"D": 1, "SI": 0}, 0)
+    with pytest.raises(CharacterisationError, match="stored level"):
+        Search(scan_bench(), "setup", True, 10, 10, "SE", {"D": 1, "SI": 0})
+    with pytest.raises(CharacterisationError, match="stored level"):
+        Search(scan_bench(), "setup", True, 10, 10, "D", {"SI": 0, "SE": 0}, 1)
+
+
+@pytest.mark.parametrize("rising, level", [(True, 1), (True, 0), (False, 1), (False, 0)])
+def test_select_setup_stores_the_input_picked_after_its_edge(rising, level):
+    print(f"check: SE {'rising' if rising else 'falling'} before the rising clock edge, storing {level}: "
+          f"the input picked before holds {int(not level)}, the outputs hold {int(not level)}")
+    searches = [search for search in liberty.pin_searches(scan_bench(), "SE", "setup", (10,))
+                if search.data_rising == rising and search.level == level]
+    search, = searches
+    picked_after = "SI" if rising else "D"
+    picked_before = "D" if rising else "SI"
+    assert search.side == {picked_after: level, picked_before: int(not level)}
+    stimulus = search.stimulus(50e-12)
+    starts, ((edge, _),) = stimulus.pairs["SE"]
+    clock_starts, ((clock_edge, _),) = stimulus.pairs["CLK"]
+    assert starts == (not rising) and clock_starts is False
+    assert edge == pytest.approx(clock_edge - 50e-12) and clock_edge == liberty.SELECT_EDGE
+    assert stimulus.stored == {"S": int(not level)}
+
+
+def test_data_searches_of_the_scan_flop_hold_its_select():
+    print("check: D is searched with SE low and SI at both levels, SI with SE high and D at both levels")
+    searches = liberty.pin_searches(scan_bench(), "D", "setup", (10,)) + \
+        liberty.pin_searches(scan_bench(), "SI", "hold", (10,))
+    sides = {(search.pin, search.data_rising): [] for search in searches}
+    for search in searches:
+        sides[(search.pin, search.data_rising)].append(search.side)
+    assert sides[("D", True)] == [{"SI": 0, "SE": 0}, {"SI": 1, "SE": 0}]
+    assert sides[("SI", False)] == [{"D": 0, "SE": 1}, {"D": 1, "SE": 1}]
+    print("check: every constraint search of sf_sdff_1 has its own key")
+    every = liberty.constraint_searches(scan_bench())
+    assert len({search.key for search in every}) == len(every) == (2 * 2 + 2 * 2 + 2) * 2 * 4
+
+
+@pytest.mark.parametrize("values", [(21.0, 23.5), (23.5, 21.0)])
+def test_constraint_takes_the_largest_side_state(values):
+    print(f"check: side states whose setups are {values} ps give 23.5 ps, in either order")
+    found = {("tt", SCAN, "D", "setup", True, 10, 10, code): value * 1e-12
+             for code, value in zip(("SE0SI0", "SE0SI1"), values)}
+    found[("tt", SCAN, "D", "setup", False, 10, 10, "SE0SI0")] = 99e-12
+    assert liberty.constraint_value(found, "tt", SCAN, "D", "setup", True, 10, 10) == pytest.approx(23.5)
+    print("check: an entry with no search fails")
+    with pytest.raises(CharacterisationError, match="no side state"):
+        liberty.constraint_value(found, "tt", SCAN, "SI", "setup", True, 10, 10)
+
+
+def scan_found(setup_se=(70.0, 80.0)):
+    """Made-up search results of every searched constraint of sf_sdff_1 at tt, by key."""
+    found = {}
+    for search in liberty.constraint_searches(scan_bench()):
+        value = {"D": 11.0, "SI": 12.0}.get(search.pin, 0.0) + (3.0 if search.kind == "hold" else 0.0)
+        if search.pin == "SE":
+            value = setup_se[search.level]
+        found[search.key] = (value + (0.5 if search.data_rising else 0.0)) * 1e-12
+    return found
+
+
+@pytest.mark.parametrize("setups", [(70.0, 80.0), (80.0, 70.0)])
+def test_select_setup_takes_the_larger_stored_level(setups):
+    print(f"check: SE setups storing 0 and 1 of {setups} ps give 80 ps in the table, rise 80.5 and fall 80")
+    tables = liberty.constraint_tables(scan_found(setups), "tt", SCAN, liberty.logic_roles(SCAN))
+    setup, = [table for table in tables if table["pin"] == "SE" and table["type"] == "setup_rising"]
+    assert setup["rise_constraint"][(10, 10)] == pytest.approx(80.5)
+    assert setup["fall_constraint"][(10, 10)] == pytest.approx(80.0)
+    hold, = [table for table in tables if table["pin"] == "SE" and table["type"] == "hold_falling"]
+    assert hold["rise_constraint"][(10, 40)] == pytest.approx(liberty.select_hold(10, 40))
+    data, = [table for table in tables if table["pin"] == "D" and table["type"] == "hold_rising"]
+    assert data["when"] == "!SE" and data["rise_constraint"][(40, 40)] == pytest.approx(14.5)
+
+
+def test_scan_clock_arcs_run_every_side_state():
+    print("check: the clock arcs of sf_sdff_1 run from all eight states of D, SI and SE, "
+          "each with the level its edge stores")
+    roles = liberty.logic_roles(SCAN)
+    families, arcs = liberty.arc_plan(SCAN)
+    runs = families["CLK"]["runs"]
+    assert len(runs) == 8 and len({liberty.side_code(side) for side, _ in runs}) == 8
+    assert all(new == (side["SI"] if side["SE"] else side["D"]) for side, new in runs)
+    assert [(arc["related"], arc["output"], arc["type"]) for arc in arcs] == [("CLK", "Q", "rising_edge"),
+                                                                              ("CLK", "Q_N", "rising_edge")]
+    print("check: a clock edge from a side state that stores the other level fails")
+    with pytest.raises(CharacterisationError, match="does not give"):
+        liberty.family_stimulus(roles, "CLK", {"D": 1, "SI": 0, "SE": 1}, 1, 10e-12, 10e-15)
+
+
+def test_scan_arc_delay_is_the_slowest_side_state():
+    print("check: a clock-to-Q table entry of sf_sdff_1 is the slowest of its eight runs, wherever it lies")
+    families, _ = liberty.arc_plan(SCAN)
+    family = families["CLK"]
+    for slow in range(len(family["runs"])):
+        results = {}
+        for number, (side, new) in enumerate(family["runs"]):
+            delay = 30e-12 if number == slow else 20e-12 + number * 1e-13
+            results[("tt", SCAN, "arc", "CLK", liberty.side_code(side), new, 10, 10)] = {
+                "Q": (delay, 15e-12, bool(new)), "Q_N": (delay, 15e-12, not new), "energy": 1e-15}
+        tables = liberty.arc_tables(results, ("tt", SCAN), {"related": "CLK", "output": "Q"}, family,
+                                    [(10, 10)], 2.5)
+        direction = "rise" if family["runs"][slow][1] else "fall"
+        assert tables[f"cell_{direction}"][(10, 10)] == pytest.approx(30.0)
+
+
+def test_scan_hidden_edges():
+    print("check: SE's own energy comes from edges with the clock low only; D's and SI's from every state")
+    roles = liberty.logic_roles(SCAN)
+    assert liberty.hidden_pins(roles) == ["CLK", "D", "SI", "SE"]
+    for new in (1, 0):
+        assert [side["CLK"] for side, _ in liberty.hidden_states(roles, "SE", new)] == [0, 0, 0, 0]
+        assert len(liberty.hidden_states(roles, "D", new)) == len(liberty.hidden_states(roles, "SI", new)) == 8
+        for side, stored in liberty.hidden_states(roles, "CLK", new):
+            assert stored == {"M": liberty.captured(roles, side), "S": liberty.captured(roles, side)}
+
+
+def test_scan_leakage_states_hold_the_select():
+    print("check: sf_sdff_1's leakage states drive SE, and every one rests")
+    states = liberty.leakage_states(scan_bench())
+    assert {stimulus.pairs["SE"][0] for stimulus in states} == {True, False}
+    assert len(states) == 32
+    roles = liberty.logic_roles(SCAN)
+    for stimulus in states:
+        inputs = {pin: int(drive[0]) for pin, drive in stimulus.pairs.items()}
+        assert liberty.roles_consistent(roles, {**inputs, **stimulus.stored})
+
+
+@pytest.mark.parametrize("pin, swing", [("SE", 1.2), ("SI", 0.3)])
+def test_select_charge_is_taken_over_its_cmos_swing(tmp_path, pin, swing):
+    import math
+    print(f"check: 1.2 fC on each edge of {pin} reads {1.2 / swing:g} fF, over a swing of {swing:g} V")
+    half = liberty.ramp(liberty.NOMINAL) / 2
+    rise, fall = liberty.LEAD + half, liberty.LEAD + half + 400e-12
+    tau = 20e-12
+    times = grid(fall + 400e-12, 1e-12)
+    columns = {"time": times}
+    for source, sign in ((pin, 1), (liberty.partner(liberty.logic_roles(SCAN), pin), -1)):
+        current = []
+        for when in times:
+            value = 0.0
+            for edge, charge in ((rise, sign * 1.2), (fall, -sign * 1.2)):
+                if when >= edge:
+                    value -= charge * 1e-15 / tau * math.exp(-(when - edge) / tau)
+            current.append(value)
+        columns[f"i(v{source.lower()})"] = current
+    read = wave(tmp_path / "w.txt", columns)
+    measured = liberty.charge_measure(liberty.logic_roles(SCAN), pin, rise, fall, "charge")(read)
+    assert measured[(pin, "rise")] == pytest.approx(1.2e-15 / swing, rel=0.02)
+    assert measured[(pin, "fall")] == pytest.approx(1.2e-15 / swing, rel=0.02)
+
+
+def test_scan_capacitance_runs_cover_the_selects():
+    print("check: SE is stepped for capacitance in all eight states of D, SI and CLK, and its runs rest")
+    batches, runs = liberty.capacitance_runs(scan_bench())
+    keys = [run.key[3:] for run in runs]
+    assert sorted(code for pin, code in keys if pin == "SE") == sorted(
+        liberty.side_code(side) for side in liberty.combinations(["D", "SI", "CLK"]))
+    roles = liberty.logic_roles(SCAN)
+    for batch in batches:
+        stimulus = batch.stimuli[0]
+        inputs = {pin: int(drive[0]) for pin, drive in stimulus.pairs.items()}
+        assert liberty.settled_bits(roles, inputs, stimulus.stored) == stimulus.stored
+
+
+def test_rest_of_a_split_tree_starts_from_the_typical_solution(tmp_path):
+    print("check: a rest run of sf_sdff_1 starts from nodesets of every node but the held ones")
+    stimulus = liberty.Stimulus({"D": (True, []), "SI": (False, []), "CLK": (False, []), "SE": (False, [])},
+                                end=liberty.REST_TIME, stored={"S": 0})
+    ss = Corner("ss", 2.375, 125)
+    held = liberty.held_stimulus(scan_bench(corner=ss), stimulus)
+    assert held.stored == {"M": 1, "S": 0}
+    start = liberty.select_start_deck(scan_bench(corner=ss), "start", held)
+    assert ".temp 27" in start.circuit and ".param vdd=2.375" in start.circuit
+    assert any(line.startswith(".lib") and line.endswith("mos_tt") for line in start.circuit.splitlines())
+    deck = liberty.rest_deck(scan_bench(corner=ss), "rest", stimulus,
+                             [("q", 2.1), ("q_n", 2.4), ("xdut.mtails", 1.2), ("se", 0.0)])
+    lines = deck.circuit.splitlines()
+    assert ".nodeset v(xdut.mtails)=1.2" in lines and ".nodeset v(se)=0" in lines
+    assert not any(line.startswith(".nodeset v(q") for line in lines)
+    assert ".ic v(q)=2.075" in lines and ".temp 125" in lines
+    print("check: a held bit that the inputs would not rest in fails")
+    with pytest.raises(CharacterisationError, match="do not rest"):
+        liberty.held_stimulus(scan_bench(), liberty.Stimulus(dict(stimulus.pairs), end=1e-9, stored={"M": 0}))
+    print("check: a cell with no selects has no such start")
+    with pytest.raises(CharacterisationError, match="no selects"):
+        liberty.select_start_deck(Bench("sf_dff_1", TT, Path("n"), Path("n"), "", ()), "start", stimulus)

@@ -12,7 +12,7 @@ from characterize import liberty, verilog
 from characterize.cells import CELLS as ROLES
 from slipflop import catalog, library
 from test_build import run_build
-from test_verilog import TT, bias_timing, buffer_timing, storage_timing
+from test_verilog import TT, bias_timing, buffer_timing, scan_timing, storage_timing
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2")
@@ -189,7 +189,7 @@ def link_output(command, script, tmp_path):
 
 
 def check_sta(lib, tmp_path):
-    print("  OpenSTA links the netlist with no warning, and every bias net reaches all four cells")
+    print("  OpenSTA links the netlist with no warning, and every bias net reaches every cell")
     script = LINK.format(lib=lib, netlist=NETLIST, top=TOP, nets=" ".join(BIAS_NETS))
     warnings, counts = link_output([tool("sta"), "-no_init", "-exit"], script, tmp_path)
     assert warnings == []
@@ -219,7 +219,7 @@ def check_views(lib, folder, tmp_path):
 def generated_views(tmp_path):
     """Liberty from made-up figures on the pins the characteriser picks from each schematic, and its models."""
     timings = [buffer_timing(), storage_timing("sf_lat_1", "latch", (12.0, 14.0), (3.0, 2.0)),
-               storage_timing("sf_dff_1", "flop", (12.0, 14.0), (3.0, 2.0))]
+               storage_timing("sf_dff_1", "flop", (12.0, 14.0), (3.0, 2.0)), scan_timing()]
     for timing in timings:
         timing["pins"] = liberty.logic_pins(liberty.subckt_ports(os.path.join(ROOT, "cells", f"{timing['cell']}.cdl"),
                                                                  timing["cell"]), ROLES[timing["cell"]])
