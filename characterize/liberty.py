@@ -410,8 +410,8 @@ def select_start_deck(bench, name, stimulus):
 
     In a split tree the half that is off hangs on leakage, and from scratch ngspice finds no operating
     point at ss, nor at ff for some stored states, while it does at tt: gmin and source stepping fail,
-    and more of either or other options did not help (sf_sdff_1, schematic netlist). Started from the
-    typical solution of the same state, every state converges."""
+    and more of either or other options did not help. Started from the
+    typical solution of the same state, every state converges (sf_sdff_1, schematic and extracted netlists)."""
     if not logic_roles(bench.cell).get("selects"):
         raise CharacterisationError(f"{name}: {bench.cell} has no selects")
     typical = Corner(f"{bench.corner.name}_start", bench.corner.vdd, START_TEMP, models=START_MODELS)
@@ -1230,7 +1230,7 @@ def select_hold(data_ps, clock_ps):
 
     Selects must be stable while the clock is high (design review, R4), because a select pair that
     changes with skew then starves the shared hold pair. Driven together, as Liberty's pins are, the
-    pair changes anywhere in the high phase without losing the bit (tt, ss and ff, schematic netlist),
+    pair changes anywhere in the high phase without losing the bit (tt, ss and ff, extracted netlist),
     so there is no limit to search for, and the hold is this rule. signoff's arcs check, which wants
     the cell disturbed short of every hold, cannot find it disturbed."""
     return (ramp(data_ps * 1e-12) + ramp(clock_ps * 1e-12)) / 2 * 1e12
@@ -1514,7 +1514,9 @@ def library_header(corner, sources):
         f"   CMOS-level gates driven between 0 and {CMOS_HIGH:g} V, and their thresholds are shares of that swing.",
         "   Internal energy is the supply energy beyond leakage, shared by the two outputs of a pair, less",
         "   C VCC^2 of the load on each rising output, which a timer adds back as switching energy. An",
-        "   input pin's own energy is that of its edges that leave the outputs as they are. */",
+        "   input pin's own energy is that of its edges that leave the outputs as they are. A select's",
+        "   hold to the falling clock edge is a rule, not a simulated limit: the select's edge starts once",
+        "   the clock's has ended, so the select is stable while the clock is high. */",
         "",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",

@@ -948,3 +948,24 @@ def test_rest_of_a_split_tree_starts_from_the_typical_solution(tmp_path):
     print("check: a cell with no selects has no such start")
     with pytest.raises(CharacterisationError, match="no selects"):
         liberty.select_start_deck(Bench("sf_dff_1", TT, Path("n"), Path("n"), "", ()), "start", stimulus)
+
+
+def test_scan_liberty_text_carries_the_mux_and_the_select_checks(tmp_path):
+    from test_verilog import scan_timing
+    print("check: sf_sdff_1's Liberty stores the mux, D's and SI's checks carry their when, "
+          "SE has a setup to the rising edge and a hold to the falling edge, SE_N has none")
+    path = tmp_path / "scan.lib"
+    path.write_text(liberty.library_text(TT, [scan_timing()], "made-up figures"))
+    cell, = read_liberty(path).find("cell")
+    flop, = cell.find("ff")
+    assert flop.attributes == {"next_state": "(D & !SE) | (SI & SE)", "clocked_on": "CLK"}
+    pins = {pin.arguments[0]: pin for pin in cell.find("pin")}
+    checks = {name: [(timing.attributes["timing_type"], timing.attributes["related_pin"],
+                      timing.attributes.get("when")) for timing in pins[name].find("timing")]
+              for name in ("D", "SI", "SE", "SE_N")}
+    assert checks["D"] == [("setup_rising", "CLK", "!SE"), ("hold_rising", "CLK", "!SE")]
+    assert checks["SI"] == [("setup_rising", "CLK", "SE"), ("hold_rising", "CLK", "SE")]
+    assert checks["SE"] == [("setup_rising", "CLK", None), ("hold_falling", "CLK", None)]
+    assert checks["SE_N"] == []
+    print("check: SE and SI carry their own edge energy")
+    assert pins["SE"].find("internal_power") and pins["SI"].find("internal_power")

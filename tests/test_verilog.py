@@ -259,6 +259,9 @@ def test_scan_model_reads_the_mux_and_its_checks(tmp_path):
     ({key: value for key, value in SCAN_CHECKS.items() if key != ("D", "hold_rising", "!SE")},
      "D needs a setup and a hold to CLK while !SE"),
     ({**SCAN_CHECKS, ("SE", "setup_falling", ""): (1.0, 2.0)}, "SE has two setup checks"),
+    ({**{key: value for key, value in SCAN_CHECKS.items() if key[0] != "SI"},
+      ("SI", "setup_rising", "SE = 1"): (14.0, 13.0), ("SI", "hold_rising", "SE = 1"): (4.0, 5.0)},
+     "uses more than"),
 ])
 def test_scan_check_missing_or_doubled_fails(tmp_path, checks, message):
     print(f"check: a Liberty whose checks fail with '{message}'")
