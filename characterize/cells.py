@@ -2,8 +2,8 @@
 
 from slipflop import catalog
 
-# roles from the catalogue, in library order
-CELLS = catalog.roles()
+# roles of the logic cells and the reference, in library order
+CELLS = catalog.electrical()
 REFERENCE = catalog.reference()
 
 SWING = 0.30

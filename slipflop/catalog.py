@@ -14,7 +14,8 @@ from dataclasses import dataclass
 # holds it and the value it settles to; benches hold it with .ic and run a short transient,
 # so every state settles on the bit meant. Functions read the settled values. A latch stores
 # its data pin while the clock is high, a flop on the clock's rising edge. The one cell with
-# the bias role is the reference that drives VBIAS and VCAS of every other cell.
+# the bias role is the reference that drives VBIAS and VCAS of every other cell. Cells with the
+# physical role (fill or tap) carry the rails and hold no logic; the characteriser leaves them out.
 #
 # Selects are true and complement pairs of CMOS-level gates (0 and 1.2 V) that pick a half of a
 # split tree; functions read the true select as they read an input. A tree is the clock
@@ -91,12 +92,31 @@ ENTRIES = [
         "params": {},
         "roles": {"bias": True},
     },
+    {
+        "name": "sf_tap",
+        "generator": "fill.draw_tap",
+        "params": {},
+        "roles": {"physical": "tap"},
+    },
+    {
+        "name": "sf_fill_1",
+        "generator": "fill.draw_fill_1",
+        "params": {},
+        "roles": {"physical": "fill"},
+    },
+    {
+        "name": "sf_fill_2",
+        "generator": "fill.draw_fill_2",
+        "params": {},
+        "roles": {"physical": "fill"},
+    },
 ]
 
 FIELDS = ("name", "generator", "params", "roles")
 LOGIC_ROLES = ("inputs", "outputs", "enable", "function", "trees")
 CLOCK_ROLES = ("clock", "data", "storage", "stored")
 OPTIONAL_ROLES = ("selects",)
+PHYSICAL = ("fill", "tap")
 STORAGE = ("latch", "flop")
 NAME = re.compile(r"sf_[a-z0-9]+(_[a-z0-9]+)*")
 
@@ -194,9 +214,13 @@ def check_roles(name, roles):
     """Raise CatalogError unless ROLES are the pin roles of a logic cell or of the reference."""
     if not isinstance(roles, dict):
         raise CatalogError(f"{name}: roles {roles!r} is not a table")
-    unknown = sorted(set(roles) - set(LOGIC_ROLES + CLOCK_ROLES + OPTIONAL_ROLES + ("bias",)))
+    unknown = sorted(set(roles) - set(LOGIC_ROLES + CLOCK_ROLES + OPTIONAL_ROLES + ("bias", "physical")))
     if unknown:
         raise CatalogError(f"{name} has the unknown role(s) {', '.join(unknown)}")
+    if "physical" in roles:
+        if roles["physical"] not in PHYSICAL or len(roles) != 1:
+            raise CatalogError(f"{name}: a physical cell has no other role, and is one of {', '.join(PHYSICAL)}")
+        return
     if "bias" in roles:
         if roles["bias"] is not True or len(roles) != 1:
             raise CatalogError(f"{name}: a cell with the bias role has no other role, and bias is true")
@@ -268,6 +292,11 @@ def cell(name):
 def roles():
     """Pin roles of every cell, by name, in library order."""
     return {entry.name: entry.roles for entry in cells()}
+
+
+def electrical():
+    """Pin roles of the logic cells and the reference, without fill and tap cells."""
+    return {name: found for name, found in roles().items() if "physical" not in found}
 
 
 def reference():

@@ -5,7 +5,7 @@ from .template import (BIAS_RAIL_WIDTH, HEIGHT, PTAP_HEIGHT, PTAP_INSET, RAIL_WI
                        VBIAS_Y, VCAS_Y, columns, COLUMN)
 
 
-def draw(builder, width, bias_rails=True):
+def draw(builder, width, bias_rails=True, tap=True):
     """Draw the parts every row cell shares, and return the cell width in um."""
     columns(width)
     builder.rect("prBoundary", 0, 0, width, HEIGHT)
@@ -17,7 +17,8 @@ def draw(builder, width, bias_rails=True):
 
     # Substrate tap in the rail's inner half only. A flipped row below mirrors it about the
     # cell edge, so the two rows' Activ meet there but their contacts never overlap.
-    devices.ptap(builder, "tap", PTAP_INSET, 0.0, width - 2 * PTAP_INSET, PTAP_HEIGHT)
+    if tap:
+        devices.ptap(builder, "tap", PTAP_INSET, 0.0, width - 2 * PTAP_INSET, PTAP_HEIGHT)
     builder.rect("pSD", 0, -0.03, width, PTAP_HEIGHT + 0.03)
 
     # bias rails on Metal3

@@ -66,7 +66,7 @@ def test_catalogue_imports_without_klayout():
     print("check: the catalogue and the characteriser's roles import with klayout and pya unavailable")
     script = ("import sys\nsys.modules['klayout'] = None\nsys.modules['pya'] = None\n"
               "from slipflop import catalog\nfrom characterize import cells\n"
-              "assert list(cells.CELLS) == catalog.names()\n"
+              "assert list(cells.CELLS) == [name for name in catalog.names() if name in catalog.electrical()]\n"
               "assert not any(name.startswith('klayout') for name in sys.modules if sys.modules[name])\n"
               "print(' '.join(catalog.names()))\n")
     result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
@@ -76,7 +76,8 @@ def test_catalogue_imports_without_klayout():
 
 def test_readers_take_the_catalogue_order():
     print("check: roles, Liberty order, the fixture's cell and the temperature table follow the catalogue")
-    names = catalog.names()
+    names = list(catalog.electrical())
+    assert names == [name for name in catalog.names() if name in names]
     assert list(cells.CELLS) == names
     assert list(liberty.CELL_ORDER) == names
     assert liberty.BIAS_CELL == catalog.reference()
@@ -275,6 +276,23 @@ def test_select_reads_as_an_input(select, expected):
     state = {"D": 1, "SI": 0, "CLK": 1, "SE": select}
     assert cell.roles["stored"]["S"][1](state) == expected
     assert {state["SE"] for state in cells.states("sf_sdff_1")} == {0, 1}
+
+
+@pytest.mark.parametrize("roles, message", [
+    ({"physical": "spacer"}, "physical cell has no other role"),
+    ({"physical": "fill", "bias": True}, "physical cell has no other role"),
+])
+def test_garbled_physical_roles_are_refused(roles, message):
+    print(f"check: physical roles {roles} fail with '{message}'")
+    with pytest.raises(CatalogError, match=message):
+        load([dict(REFERENCE, name="sf_testfill_1", generator="fill.draw_fill_1", roles=roles), REFERENCE])
+
+
+def test_physical_cells_are_left_out_of_the_characteriser():
+    print("check: fill and tap cells are catalogue cells, but not the characteriser's")
+    physical = [cell.name for cell in catalog.cells() if "physical" in cell.roles]
+    assert physical == ["sf_tap", "sf_fill_1", "sf_fill_2"]
+    assert not set(physical) & set(cells.CELLS)
 
 
 def test_well_formed_entries_load_in_order():
