@@ -480,3 +480,38 @@ Two cases from the second reading of the plan bind cells that are not drawn yet,
 
 - sf_efdrv_1: ZE and ZE_N sit one VBE below the CML levels, which puts the single-level pair of sf_buf_1 at about 1.8 V VCE (1.80 V at -40 C and 1.66 V at 125 C in ``make cases``). They may drive only block ports or a receiver buffer whose input pair is shielded by HBT cascodes with their bases at VCC.
 - sf_dffr_1, sf_dffs_1 and sf_cmos2cml: RST_N (SET_N) must rise before RST (SET) falls. sf_cmos2cml makes that order with an output of its own, and a bench releases reset in both clock phases with sf_cmos2cml driving, at worst skew and with mismatch.
+
+
+Fill and tap cells
+------------------
+
+sf_fill_1, sf_fill_2 and sf_tap hold no logic. They carry the four rails of the template (VCC, VEE, VBIAS and VCAS) across the gaps that a placer leaves in a row, so that every rail runs unbroken from one end of a row to the other by abutment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - area
+     - content
+     - LEF class
+   * - sf_fill_1
+     - 1 column (0.48 um)
+     - 9.9 um2
+     - rails only; one column is too narrow for a contacted ptap1, so its neighbours' row taps serve
+     - CORE SPACER
+   * - sf_fill_2
+     - 2 columns (0.96 um)
+     - 19.8 um2
+     - rails and the row's ptap1 under VEE
+     - CORE SPACER
+   * - sf_tap
+     - 16 columns (7.68 um)
+     - 158.0 um2
+     - rails, row tap, and an sg13_lv_nmos capacitor from each bias rail to VEE (w = 24 um in two 12 um fingers, l = 1 um)
+     - CORE WELLTAP
+
+The capacitors of sf_tap decouple VBIAS and VCAS locally. VBIAS and VCAS carry only gate load, so a cell that wakes or a select that switches draws its gate charge from the rail, and a nearby sf_tap supplies it without disturbing the cells that run beside it (the hook-up bench's wake case). The gate sees at most VCAS, 1.24 V at 2.625 V, below the 1.65 V rating.
+
+You place sf_tap cells in the rows of a block as the block flow does, and let the placer fill every remaining gap with sf_fill_2 and sf_fill_1.
+
