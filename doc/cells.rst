@@ -511,7 +511,7 @@ sf_fill_1, sf_fill_2 and sf_tap hold no logic. They carry the four rails of the 
      - rails, row tap, and an sg13_lv_nmos capacitor from each bias rail to VEE (w = 24 um in two 12 um fingers, l = 1 um)
      - CORE WELLTAP
 
-The capacitors of sf_tap decouple VBIAS and VCAS locally. VBIAS and VCAS carry only gate load, so a cell that wakes or a select that switches draws its gate charge from the rail, and a nearby sf_tap supplies it without disturbing the cells that run beside it (the hook-up bench's wake case). The gate sees at most VCAS, 1.24 V at 2.625 V, below the 1.65 V rating.
+The capacitors of sf_tap decouple VBIAS and VCAS locally. VBIAS and VCAS carry only gate load, so a cell that wakes draws its gate charge from the rails, and the capacitors are there to supply that charge near the cell. Their effect on the hook-up bench's wake case (``plan:case:wake_group``) has not been simulated yet. The gate sees at most VCAS, 1.24 V at 2.625 V, below the 1.65 V rating.
 
 You place sf_tap cells in the rows of a block as the block flow does, and let the placer fill every remaining gap with sf_fill_2 and sf_fill_1.
 
