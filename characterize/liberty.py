@@ -11,12 +11,15 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice
+from slipflop import catalog
+
+from . import ngspice, physical
 from .cells import CELLS, CMOS_HIGH, REFERENCE, SWING
 
 GENERATOR = "characterize/liberty.py"
 LIBRARY = "slipflop"
-CELL_ORDER = tuple(CELLS)
+CELL_ORDER = tuple(catalog.names())
+PHYSICAL_CELLS = tuple(physical.physical_cells())
 BIAS_CELL = REFERENCE
 BIAS_PINS = ("VBIAS", "VCAS")
 SUPPLIES = {"VCC": "primary_power", "VEE": "primary_ground"}
@@ -1621,8 +1624,10 @@ def pin_lines(timing, pin, direction):
 
 def cell_lines(timing):
     leakage = timing["leakage"]
-    lines = ["", f"  cell ({timing['cell']}) {{", f"    area : {figure(timing['area'])};",
-             f"    cell_leakage_power : {figure(max(leakage.values()))};"]
+    lines = ["", f"  cell ({timing['cell']}) {{", f"    area : {figure(timing['area'])};"]
+
+    # a fill or tap cell has no device on VCC, and no leakage to state
+    lines.append(f"    cell_leakage_power : {figure(max(leakage.values())) if leakage else 0};")
     for when, value in leakage.items():
         lines += ["    leakage_power () {"] + ([f'      when : "{when}";'] if when else []) + \
                  [f"      value : {figure(value)};", "    }"]
@@ -1876,6 +1881,9 @@ def characterise(cells, corners, netlists, fixture_netlist, fixture_of, lef, wor
             if cell == BIAS_CELL:
                 bias.append(bias_deck(corner, fixture_netlist))
                 continue
+            if cell in PHYSICAL_CELLS:
+                bias += [physical.charge_deck(corner, cell, netlists[cell], pin) for pin in physical.PINS]
+                continue
             netlist = Path(netlists[cell])
             bench = Bench(cell, corner, netlist, Path(fixture_netlist), fixture_of(cell), subckt_ports(netlist, cell))
             benches.append(bench)
@@ -1919,6 +1927,9 @@ def characterise(cells, corners, netlists, fixture_netlist, fixture_of, lef, wor
                     raise CharacterisationError(f"{corner.name}/{BIAS_CELL}: static power {power:g} nW")
                 timings.append({"cell": cell, "area": area, "pins": [("VBIAS", "output"), ("VCAS", "output")],
                                 "functions": {}, "arcs": [], "capacitance": {}, "leakage": {"": power}})
+                continue
+            if cell in PHYSICAL_CELLS:
+                timings.append(physical.timing(corner, cell, area, figures))
                 continue
             ports = subckt_ports(netlists[cell], cell)
             timings.append(cell_timing(results, found, corner, cell, ports, area, corner.name in between))
@@ -1983,7 +1994,7 @@ def main(argv=None):
             path = Path(args.out) / f"{LIBRARY}_{name}.lib"
             path.write_text(text)
             print(f"liberty: wrote {path}")
-    except (CharacterisationError, ngspice.NgspiceError) as error:
+    except (CharacterisationError, physical.PhysicalError, ngspice.NgspiceError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1
     print(f"liberty: done in {time.monotonic() - start:.0f} s on {args.workers} workers")

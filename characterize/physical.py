@@ -15,6 +15,9 @@ STEP_START = 1e-9
 STEP_TIME = 0.1e-9
 RUN_TIME = 3e-9
 
+# no device of these cells is on VCC, so their supply power is the wiring's, far below this
+NO_SUPPLY_NW = 1e-3
+
 
 class PhysicalError(RuntimeError):
     pass
@@ -76,16 +79,17 @@ def decks(corners, netlists):
 
 
 def timing(corner, cell, area, figures):
-    """The Liberty entry of one fill or tap cell: area, zero-or-measured leakage and bias-pin capacitance."""
-    capacitance, power = {}, []
+    """The Liberty entry of one fill or tap cell: area, bias-pin capacitance and no leakage from VCC."""
+    capacitance = {}
     for pin in PINS:
         found = figures.get(f"{corner.name}/{cell}/{pin.lower()}")
         if not found or "capacitance" not in found or "power" not in found:
             raise PhysicalError(f"{corner.name}/{cell}: no charge run for {pin}")
         if found["capacitance"] < 0:
             raise PhysicalError(f"{corner.name}/{cell}: {pin} took {found['capacitance']:g} fF, a negative charge")
+        if abs(found["power"]) > NO_SUPPLY_NW:
+            raise PhysicalError(f"{corner.name}/{cell}: {found['power']:g} nW from VCC in the {pin} run, "
+                                f"where no device is on VCC")
         capacitance[pin] = (found["capacitance"], found["capacitance"])
-        power.append(found["power"])
-    leakage = max(max(power), 0.0)
     return {"cell": cell, "area": area, "pins": [(pin, "input") for pin in PINS], "functions": {}, "arcs": [],
-            "capacitance": capacitance, "leakage": {"": leakage}}
+            "capacitance": capacitance, "leakage": {}}

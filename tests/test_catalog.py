@@ -79,7 +79,7 @@ def test_readers_take_the_catalogue_order():
     names = list(catalog.electrical())
     assert names == [name for name in catalog.names() if name in names]
     assert list(cells.CELLS) == names
-    assert list(liberty.CELL_ORDER) == names
+    assert list(liberty.CELL_ORDER) == catalog.names()
     assert liberty.BIAS_CELL == catalog.reference()
     assert temperature.logic_cells() == [name for name in names if name != catalog.reference()]
 

@@ -16,7 +16,7 @@ def netlist(tmp_path, ports="VBIAS VCAS VCC VEE", cell="sf_tap"):
 
 
 def figures(values):
-    return {f"tt/sf_tap/{pin.lower()}": {"capacitance": value, "power": 0.5}
+    return {f"tt/sf_tap/{pin.lower()}": {"capacitance": value, "power": 0.0}
             for pin, value in zip(physical.PINS, values)}
 
 
@@ -69,12 +69,21 @@ def test_each_pin_keeps_its_own_capacitance(values):
     assert entry["arcs"] == [] and entry["functions"] == {}
 
 
-@pytest.mark.parametrize("powers, expected", [((0.2, 0.7), 0.7), ((0.7, 0.2), 0.7), ((-0.1, -0.2), 0.0)])
-def test_leakage_is_the_larger_supply_power(powers, expected):
-    print(f"check: supply powers {powers} give a leakage of {expected} nW")
+@pytest.mark.parametrize("powers", [(0.0002, -0.0001), (-0.0001, 0.0002)])
+def test_wiring_power_states_no_leakage(powers):
+    print(f"check: supply powers {powers} nW, the wiring's alone, give no leakage")
     found = {f"tt/sf_tap/{pin.lower()}": {"capacitance": 1.0, "power": power}
              for pin, power in zip(physical.PINS, powers)}
-    assert physical.timing(TT, "sf_tap", 158.05, found)["leakage"] == {"": expected}
+    assert physical.timing(TT, "sf_tap", 158.05, found)["leakage"] == {}
+
+
+@pytest.mark.parametrize("powers", [(0.0011, 0.0), (0.0, -0.0011)])
+def test_power_from_vcc_just_past_the_limit_fails(powers):
+    print(f"check: supply powers {powers} nW fail, since no device is on VCC")
+    found = {f"tt/sf_tap/{pin.lower()}": {"capacitance": 1.0, "power": power}
+             for pin, power in zip(physical.PINS, powers)}
+    with pytest.raises(PhysicalError, match="where no device is on VCC"):
+        physical.timing(TT, "sf_tap", 158.05, found)
 
 
 def test_a_missing_run_or_a_negative_charge_fails():
