@@ -263,12 +263,16 @@ def module(library, cell, source):
     lines += [f"  {direction} {pin};" for pin, direction in pins]
     lines.append("")
 
-    # a cell without functions drives analog outputs only
+    # a cell without functions drives analog outputs only, or nothing at all
     if not any(functions.values()):
         arcs = [timing for group in cell.find("pin") for timing in group.find("timing")]
         if latches or flops or arcs:
             raise LibertyError(f"{name}: no output has a function, yet the cell has state or timing")
-        lines += [f"  // {' and '.join(outputs)} are analog voltages, left undriven", "endmodule", ""]
+        if outputs:
+            lines.append(f"  // {' and '.join(outputs)} are analog voltages, left undriven")
+        else:
+            lines.append("  // no logic: the cell carries the rails")
+        lines += ["endmodule", ""]
         return "\n".join(lines)
 
     # stored bit
