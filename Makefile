@@ -112,3 +112,13 @@ test: $(VENV)/ready
 
 clean:
 	rm -rf $(BUILD)
+
+# own rail checks of the routed block: peak Metal1 rail current and VEE drop, into build/block/rails.txt
+# The fill cells hold no devices and sf_tap only gate capacitors on VBIAS and VCAS, so none of them
+# draws supply current.
+BLOCK_DEF ?= $(BUILD)/block/6_final.def
+.PHONY: block-checks
+block-checks: $(VENV)/ready
+	$(PYTHON) -m flow.rail_check --def $(BLOCK_DEF) --lib lib/slipflop_ff.lib \
+		--lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(wildcard lef/*.lef) \
+		--passive sf_fill_1 sf_fill_2 sf_tap --report $(BUILD)/block/rails.txt
