@@ -28,8 +28,7 @@ VIA_OHMS = {"ideal": 0.0, "low": 5.0, "high": 20.0}
 # taken at every pairing of the two ranges and at ideal vias.
 CORNERS = [(rail, via) for rail in ("high", "low") for via in ("high", "low", "ideal")]
 
-# metals and cuts of the kit, bottom up; cut k joins metal k and metal k + 1
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+# cuts of the kit, bottom up; cut k joins Metal k and the metal above it
 CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 RAIL_LAYER = "Metal1"
 STRAP_LAYER = "Metal4"
@@ -682,13 +681,15 @@ def rails_of(design, views, currents, passive):
     # straps: a Metal4 wire of the same net over the rail, joined to it by vias down to Metal1
     for rail in rails.values():
         stripes = [wire for wire in design.wires[rail.net] if wire.layer == STRAP_LAYER]
+        seen = set()
         for wire in stripes:
             for (x1, y1), (x2, y2) in zip(wire.points, wire.points[1:]):
                 if x1 != x2 or not min(y1, y2) * scale <= rail.y <= max(y1, y2) * scale:
                     continue
                 x = x1 * scale
-                if not rail.start <= x <= rail.end:
+                if not rail.start <= x <= rail.end or x1 in seen:
                     continue
+                seen.add(x1)
                 cuts = stack_cuts(design, views, rail, x, wire.width * scale)
                 if all(cuts.get(level, 0) > 0 for level in STACK):
                     rail.straps.append(Strap(x, cuts))

@@ -330,6 +330,31 @@ def test_a_stack_short_of_one_level_does_not_join(tmp_path):
         outcome(path)
 
 
+def test_via_arrays_and_repeated_coordinates_are_read(tmp_path):
+    path = edited(tmp_path, "rails_current_under.def",
+                  "NEW Metal1 0 + SHAPE STRIPE ( 18240 25620 ) via1_2_1200_1200_3_3_410_410",
+                  "NEW Metal1 0 + SHAPE STRIPE ( 18000 25620 ) via1_2_1200_1200_3_3_410_410 DO 2 BY 1 STEP 480 0")
+    path.write_text(path.read_text().replace("( 4800 25620 ) ( 32640 25620 )", "( 4800 25620 ) ( 32640 * )"))
+    design = rail_check.read_def(path)
+    currents, _, _ = rail_check.supply_currents(LIB)
+    found = rail_check.rails_of(design, views(), currents, {"spacer"})
+    vcc = next(rail for rail in found if rail.net == "VCC")
+    assert (vcc.start, vcc.end) == (4.8, 32.64)
+    assert [strap.cuts for strap in vcc.straps] == [{1: 18, 2: 9, 3: 9}]
+    assert vcc.straps[0].ohms("high") == pytest.approx(20 / 18 + 20 / 9 + 20 / 9)
+
+
+def test_a_repeated_strap_is_joined_once(tmp_path):
+    path = edited(tmp_path, "rails_current_under.def",
+                  "+ ROUTED Metal4 1200 + SHAPE STRIPE ( 18240 25020 ) ( 18240 26220 )",
+                  "+ ROUTED Metal4 1200 + SHAPE STRIPE ( 18240 25020 ) ( 18240 26220 )\n"
+                  "      NEW Metal4 1200 + SHAPE STRIPE ( 18240 25020 ) ( 18240 26220 )")
+    design = rail_check.read_def(path)
+    currents, _, _ = rail_check.supply_currents(LIB)
+    vcc = next(rail for rail in rail_check.rails_of(design, views(), currents, {"spacer"}) if rail.net == "VCC")
+    assert len(vcc.straps) == 1
+
+
 def test_a_stale_report_is_removed_when_the_check_cannot_run(tmp_path):
     report = tmp_path / "block" / "rail_check.txt"
     report.parent.mkdir()
