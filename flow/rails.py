@@ -1,0 +1,310 @@
+"""Bias rails, bias straps and enable ties of the routed block."""
+
+from dataclasses import dataclass
+
+# spacing on each metal in DBU: least, and next to a shape wider than the width given (kit's deck,
+# M1.b, M1.e, Mn.b and Mn.e, each taken regardless of the parallel run)
+SPACING = {
+    "Metal1": (180, 300, 220),
+    "Metal2": (210, 390, 240),
+    "Metal3": (210, 390, 240),
+    "Metal4": (210, 390, 240),
+    "Metal5": (210, 390, 240),
+}
+
+# the cells' bias pins, and the nets and pins they join in the block
+BIAS_PINS = {"VBIAS": "vbias", "VCAS": "vcas"}
+TIES = {"EN": ("vcas", "VCAS"), "EN_N": ("VEE", "VEE")}
+
+# vias of the technology LEF used for the bias straps and the ties
+STRAP_VIA = "Via3_XY"
+TIE_VIAS = {"Metal3": "Via2_YX", "Metal1": "Via1_YY"}
+
+
+class RailError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Box:
+    layer: str
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    @property
+    def width(self):
+        return min(self.x2 - self.x1, self.y2 - self.y1)
+
+    def inside(self, other):
+        return (self.layer == other.layer and other.x1 <= self.x1 and self.x2 <= other.x2
+                and other.y1 <= self.y1 and self.y2 <= other.y2)
+
+
+@dataclass(frozen=True)
+class Master:
+    name: str
+    width: int
+    height: int
+    pins: dict        # pin name: list of Box, in the cell's own coordinates
+    obstructions: tuple
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    master: Master
+    x: int            # lower-left corner of the placed cell
+    y: int
+    orient: str
+    nets: dict        # pin name: net name
+
+
+@dataclass(frozen=True)
+class Row:
+    x1: int
+    x2: int
+    y: int
+    height: int
+    orient: str
+
+
+@dataclass(frozen=True)
+class Via:
+    name: str
+    x: int
+    y: int
+
+
+@dataclass(frozen=True)
+class Wiring:
+    net: str
+    boxes: tuple
+    vias: tuple
+
+
+# placement
+
+ORIENTS = ("R0", "MX", "MY", "R180")
+
+
+def place(box, instance):
+    """A box of a master moved to where the instance puts it."""
+    if instance.orient not in ORIENTS:
+        raise RailError(f"{instance.name} is placed {instance.orient}; the flow knows only {', '.join(ORIENTS)}")
+    width, height = instance.master.width, instance.master.height
+    x1, x2 = box.x1, box.x2
+    y1, y2 = box.y1, box.y2
+    if instance.orient in ("MY", "R180"):
+        x1, x2 = width - box.x2, width - box.x1
+    if instance.orient in ("MX", "R180"):
+        y1, y2 = height - box.y2, height - box.y1
+    return Box(box.layer, x1 + instance.x, y1 + instance.y, x2 + instance.x, y2 + instance.y)
+
+
+def place_via(via, instance):
+    moved = place(Box("", via.x, via.y, via.x, via.y), instance)
+    return Via(via.name, moved.x1, moved.y1)
+
+
+def via_boxes(via, vias):
+    """The metal and cut boxes of a placed via, from the technology's via table."""
+    if via.name not in vias:
+        raise RailError(f"the technology has no via {via.name}")
+    return [Box(box.layer, box.x1 + via.x, box.y1 + via.y, box.x2 + via.x, box.y2 + via.y) for box in vias[via.name]]
+
+
+# bias rails
+
+def rail_band(masters, pin):
+    """The height band of a bias pin, which must be the same full-width Metal3 strip in every cell."""
+    if not masters:
+        raise RailError("there are no cells to take the bias rails from")
+    bands = {}
+    for master in masters:
+        boxes = master.pins.get(pin)
+        if not boxes:
+            raise RailError(f"{master.name} has no {pin} pin, so its row would break the {pin} rail")
+        if len(boxes) != 1 or boxes[0].layer != "Metal3":
+            raise RailError(f"{master.name}'s {pin} pin is not one Metal3 strip")
+        box = boxes[0]
+        if box.x1 != 0 or box.x2 != master.width:
+            raise RailError(f"{master.name}'s {pin} pin runs from {box.x1} to {box.x2}, not across the cell (0 to {master.width})")
+        bands.setdefault((box.y1, box.y2), []).append(master.name)
+    if len(bands) > 1:
+        found = "; ".join(f"{', '.join(names)} at {band[0]} to {band[1]}" for band, names in sorted(bands.items()))
+        raise RailError(f"the cells put {pin} at different heights: {found}")
+    return next(iter(bands))
+
+
+def row_band(row, band):
+    """A cell's band in a row, flipped with the row."""
+    if row.orient == "R0":
+        return row.y + band[0], row.y + band[1]
+    if row.orient == "MX":
+        return row.y + row.height - band[1], row.y + row.height - band[0]
+    raise RailError(f"a row is {row.orient}; rows must be R0 or MX")
+
+
+def strips(rows, band):
+    """One Metal3 strip a row at the band, across the whole row including the gaps."""
+    if not rows:
+        raise RailError("the block has no rows")
+    return tuple(Box("Metal3", row.x1, y1, row.x2, y2) for row in rows for y1, y2 in [row_band(row, band)])
+
+
+# bias straps
+
+def strap_columns(power, core_x1, core_x2, pitch, width, every=2):
+    """Centres of a VBIAS and a VCAS strap in every other gap between the power straps that holds them.
+
+    The two straps sit on either side of the gap's middle, three columns apart, so each clears
+    the other and the power straps."""
+    if not power:
+        raise RailError("there are no power straps to place the bias straps between")
+    edges = sorted((box.x1, box.x2) for box in power)
+    clear = SPACING["Metal4"][2] + width // 2
+    pairs = []
+    for (_, left), (right, _) in zip(edges, edges[1:]):
+        vbias = round(((left + right) // 2 - pitch) / pitch) * pitch
+        vcas = vbias + 3 * pitch
+        if vbias - clear >= left and vcas + clear <= right:
+            pairs.append((vbias, vcas))
+    columns = tuple(pairs[::every])
+    if not columns:
+        raise RailError(f"no gap between the {len(edges)} power straps holds a pair of bias straps")
+    for vbias, vcas in columns:
+        if not (core_x1 <= vbias - width // 2 and vcas + width // 2 <= core_x2):
+            raise RailError(f"a bias strap at {vbias} or {vcas} leaves the core ({core_x1} to {core_x2})")
+    return columns
+
+
+def straps(net, columns, rails, width):
+    """Metal4 straps over every row's rail of one net, with a Via3 on each of its own rails."""
+    if not rails:
+        raise RailError(f"{net} has no rails to strap")
+    bottom = min(rail.y1 for rail in rails)
+    top = max(rail.y2 for rail in rails)
+    boxes = []
+    vias = []
+    for x in columns:
+        boxes.append(Box("Metal4", x - width // 2, bottom, x + width // 2, top))
+        for rail in rails:
+            if not rail.x1 <= x <= rail.x2:
+                raise RailError(f"the {net} strap at {x} misses a rail ({rail.x1} to {rail.x2})")
+            vias.append(Via(STRAP_VIA, x, (rail.y1 + rail.y2) // 2))
+    return Wiring(net, tuple(boxes), tuple(vias))
+
+
+# enable ties
+
+def tie(instance, pin, vias, width=200):
+    """Metal2 from an enable pin to the rail of the net it is tied to, and the via onto that rail.
+
+    Both are drawn in the cell's own coordinates and then placed with it. The via sits in the
+    rail's half next to the pin, so the Metal2 stays short."""
+    master = instance.master
+    net, rail_pin = TIES[pin]
+    pins = master.pins.get(pin)
+    rails = master.pins.get(rail_pin)
+    if not pins or len(pins) != 1 or pins[0].layer != "Metal2":
+        raise RailError(f"{master.name}'s {pin} pin is not one Metal2 shape")
+    if not rails:
+        raise RailError(f"{master.name} has no {rail_pin} pin to tie {pin} to")
+    if instance.nets.get(pin) != net:
+        raise RailError(f"{instance.name}/{pin} is on {instance.nets.get(pin)}, not on {net}")
+    shape = pins[0]
+    x = (shape.x1 + shape.x2) // 2
+    rail = [box for box in rails if box.x1 <= x <= box.x2 and box.layer in TIE_VIAS]
+    if len(rail) != 1:
+        raise RailError(f"{master.name}'s {rail_pin} has no single rail on Metal1 or Metal3 under {pin}")
+    rail = rail[0]
+    via_name = TIE_VIAS[rail.layer]
+    pad = [box for box in vias[via_name] if box.layer == "Metal2"][0]
+    if rail.y1 >= shape.y2:
+        y = rail.y1 + (rail.y2 - rail.y1) // 4
+        metal = Box("Metal2", x - width // 2, shape.y1, x + width // 2, y + pad.y2)
+    elif rail.y2 <= shape.y1:
+        y = rail.y2 - (rail.y2 - rail.y1) // 4
+        metal = Box("Metal2", x - width // 2, y + pad.y1, x + width // 2, shape.y2)
+    else:
+        raise RailError(f"{master.name}'s {pin} pin overlaps its {rail_pin} rail in height")
+    via = Via(via_name, x, y)
+    for box in via_boxes(via, vias):
+        if box.layer == rail.layer and not box.inside(rail):
+            raise RailError(f"the via tying {master.name}/{pin} sticks out of its {rail_pin} rail")
+    return Wiring(net, (place(metal, instance),), (place_via(via, instance),))
+
+
+def ties(instances, vias):
+    """Every enable pin of every cell tied to its rail."""
+    wiring = []
+    for instance in instances:
+        for pin in TIES:
+            if pin in instance.master.pins:
+                wiring.append(tie(instance, pin, vias))
+    return tuple(wiring)
+
+
+# clearance
+
+def gap(a, b):
+    """Distance between two boxes on one layer, or a negative number where they overlap."""
+    dx = max(a.x1 - b.x2, b.x1 - a.x2)
+    dy = max(a.y1 - b.y2, b.y1 - a.y2)
+    if dx < 0 and dy < 0:
+        return max(dx, dy)
+    if dx < 0:
+        return dy
+    if dy < 0:
+        return dx
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def needed(a, b):
+    least, wide, wide_space = SPACING[a.layer]
+    return wide_space if max(a.width, b.width) > wide else least
+
+
+def cell_shapes(instance):
+    """Every metal shape of a placed cell with its net, None for obstructions."""
+    shapes = []
+    for pin, boxes in instance.master.pins.items():
+        for box in boxes:
+            shapes.append((place(box, instance), instance.nets.get(pin)))
+    for box in instance.master.obstructions:
+        shapes.append((place(box, instance), None))
+    return [(box, net) for box, net in shapes if box.layer in SPACING]
+
+
+def clearance(wiring, instances, vias, others=()):
+    """Problems where the drawn wiring comes too near other metal on its layer.
+
+    Metal of the same net may touch or overlap a drawn shape, or keep the spacing; obstructions
+    have no net. others are shapes drawn by another step (the power grid), checked the same way."""
+    drawn = []
+    for item in wiring:
+        for box in item.boxes:
+            drawn.append((box, item.net))
+        for via in item.vias:
+            for box in via_boxes(via, vias):
+                if box.layer in SPACING:
+                    drawn.append((box, item.net))
+    shapes = [shape for instance in instances for shape in cell_shapes(instance)]
+    shapes += [(box, net) for box, net in others if box.layer in SPACING]
+    problems = []
+    for number, (box, net) in enumerate(drawn):
+        for other, other_net in shapes + drawn[number + 1:]:
+            if other.layer != box.layer:
+                continue
+            distance = gap(box, other)
+            if other_net == net and distance <= 0:
+                continue
+            least = needed(box, other)
+            if distance < least:
+                what = other_net if other_net else "an obstruction"
+                problems.append(f"{net} {box.layer} ({box.x1}, {box.y1}) to ({box.x2}, {box.y2}) is "
+                                f"{distance:.0f} from {what} at ({other.x1}, {other.y1}) to ({other.x2}, {other.y2}), "
+                                f"not {least}")
+    return problems

@@ -1,0 +1,16 @@
+# Block routing and its outputs
+
+source [file join [file dirname [info script]] settings.tcl]
+
+read_db $::env(BLOCK_DIR)/3_bias.odb
+
+# signal routing on Metal2 to Metal5
+set_routing_layers -signal Metal2-Metal5
+global_route -guide_file $::env(BLOCK_DIR)/route.guide -verbose
+detailed_route -output_drc $::env(BLOCK_DIR)/route_drc.rpt -or_seed 1 -verbose 1
+check_antennas -report_file $::env(BLOCK_DIR)/antenna.rpt
+
+# outputs
+write_db $::env(BLOCK_DIR)/6_final.odb
+write_def $::env(BLOCK_DIR)/6_final.def
+write_verilog $::env(BLOCK_DIR)/6_final.v
