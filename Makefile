@@ -20,11 +20,11 @@ JOBS ?= $(shell nproc)
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all views gds lef lef-commit extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom hookup cases crosscheck bench-compare checks signoff test clean
+.PHONY: all views gds lef lef-commit block extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom hookup cases crosscheck bench-compare checks signoff test clean
 
 all: views signoff
 
-views: gds lef lib verilog
+views: gds lef block lib verilog
 
 gds:
 	$(KLAYOUT) -zz -r slipflop/build.py -rd cells="$(CELLS)" -rd out=$(BUILD)/gds
@@ -42,6 +42,25 @@ lef: gds $(VENV)/ready
 # copy fresh abstracts over the committed ones after a layout change
 lef-commit: lef
 	cp $(BUILD)/lef/*.lef lef/
+
+# placed and routed block on the committed LEF, streamed with the cells' GDS; outputs in build/block
+BLOCK := $(BUILD)/block
+BLOCK_LEFS := $(BLOCK)/tech.lef lef/sf_site.lef $(foreach c,$(CELLS),lef/$(c).lef)
+BLOCK_ENV := BLOCK_DIR=$(BLOCK) TECH_LEF=$(BLOCK)/tech.lef CELL_LEFS="$(wordlist 2,1000,$(BLOCK_LEFS))" \
+	VERILOG=flow/block.v TAP_CELL="$(filter sf_tap,$(CELLS))" FILL_CELLS="$(filter sf_fill_2 sf_fill_1,$(CELLS))"
+OPENROAD ?= openroad
+
+block: gds $(VENV)/ready
+	mkdir -p $(BLOCK)
+	$(PYTHON) flow/techlef.py $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(BLOCK)/tech.lef
+	$(BLOCK_ENV) $(OPENROAD) -no_init -exit -log $(BLOCK)/place.log flow/place.tcl
+	$(OPENROAD) -python -exit flow/bias.py offset $(BLOCK)/1_place.odb $(BLOCK)/straps.tcl
+	$(BLOCK_ENV) $(OPENROAD) -no_init -exit -log $(BLOCK)/grid.log flow/grid.tcl
+	$(OPENROAD) -python -exit flow/bias.py draw $(BLOCK)/2_grid.odb $(BLOCK)/3_bias.odb --report $(BLOCK)/bias.txt
+	$(BLOCK_ENV) $(OPENROAD) -no_init -threads 1 -exit -log $(BLOCK)/route.log flow/route.tcl
+	$(KLAYOUT) -zz -r flow/stream.py -rd def_file=$(BLOCK)/6_final.def -rd out=$(BLOCK)/6_final.gds \
+		-rd gds="$(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)" -rd lefs="$(BLOCK_LEFS)" \
+		-rd map_file=flow/sg13g2.map -rd top=slipflop_block
 
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)

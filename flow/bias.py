@@ -1,4 +1,4 @@
-"""Draw the bias rails, bias straps and enable ties into the placed block (openroad -python)."""
+"""Power strap offset, then bias rails, bias straps and enable ties of the placed block (openroad -python)."""
 
 import argparse
 import os
@@ -9,7 +9,13 @@ import odb
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rails  # noqa: E402
 
-STRAP_WIDTH = 480
+# power straps at most 21 um apart on each net (template guide, Strap pitch)
+RAIL_WIDTH = 1200
+POWER_WIDTH = 1200
+POWER_PITCH = 20160
+POWER_SPACING = 1200
+
+BIAS_WIDTH = 480
 GRID = 480
 VIAS = (rails.STRAP_VIA,) + tuple(rails.TIE_VIAS.values())
 
@@ -72,17 +78,36 @@ def add(block, tech, wiring):
         odb.dbSBox_create(wire, tech.findVia(via.name), via.x, via.y, "STRIPE")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("placed")
-    parser.add_argument("out")
-    parser.add_argument("--report", required=True)
-    args = parser.parse_args(argv)
-
-    # read the placed block
+def read(path):
     db = odb.dbDatabase.create()
-    odb.read_db(db, args.placed)
+    odb.read_db(db, path)
     block = db.getChip().getBlock()
+    masters = {}
+    instances = [instance_of(instance, masters) for instance in block.getInsts()]
+    rows = []
+    for row in block.getRows():
+        box = row.getBBox()
+        rows.append(rails.Row(box.xMin(), box.xMax(), box.yMin(), box.yMax() - box.yMin(), row.getOrient()))
+    print(f"bias: {path}: {len(instances)} cells of {len(masters)} kinds in {len(rows)} rows")
+    return db, block, masters, instances, rows
+
+
+def offset(args):
+    """Write the power grid's strap settings with an offset whose via stacks clear the cells."""
+    _, _, _, instances, rows = read(args.placed)
+    found = rails.strap_offset(instances, rows, POWER_PITCH, POWER_WIDTH, POWER_SPACING, GRID, RAIL_WIDTH)
+    with open(args.out, "w") as out:
+        out.write("# Written by flow/bias.py offset; do not edit by hand.\n")
+        for name, value in (("rail_width", RAIL_WIDTH), ("strap_width", POWER_WIDTH), ("strap_pitch", POWER_PITCH),
+                            ("strap_spacing", POWER_SPACING), ("strap_offset", found)):
+            out.write(f"set {name} {value / 1000:.3f}\n")
+    print(f"bias: first VEE strap {found / 1000:.3f} um from the core's left edge; wrote {args.out}")
+    return 0
+
+
+def draw(args):
+    """Draw the bias rails, bias straps and enable ties after checking their clearance."""
+    db, block, masters, instances, rows = read(args.placed)
     tech = db.getTech()
     vias = {}
     for name in VIAS:
@@ -90,37 +115,37 @@ def main(argv=None):
         if via is None:
             raise rails.RailError(f"the technology LEF has no via {name}")
         vias[name] = [box_of(box) for box in via.getBoxes()]
-    masters = {}
-    instances = [instance_of(instance, masters) for instance in block.getInsts()]
-    rows = []
-    for row in block.getRows():
-        box = row.getBBox()
-        rows.append(rails.Row(box.xMin(), box.xMax(), box.yMin(), box.yMax() - box.yMin(), row.getOrient()))
     core = block.getCoreArea()
-    print(f"bias: {len(instances)} cells of {len(masters)} kinds in {len(rows)} rows")
 
     # rails, straps and ties
     power = power_shapes(block)
     wiring = []
+    strips = {net: rails.strips(rows, rails.rail_band(list(masters.values()), pin))
+              for pin, net in rails.BIAS_PINS.items()}
+    near = {net: [box for instance in instances for box, other in rails.cell_shapes(instance)
+                  if box.layer == "Metal3" and other != net] for net in strips}
+
+    def clear(net, x):
+        return rails.via_clear(x, strips[net], vias, near[net])
+
     columns = rails.strap_columns([box for box, _ in power if box.layer == "Metal4"], core.xMin(), core.xMax(),
-                                  GRID, STRAP_WIDTH)
-    for number, (pin, net) in enumerate(rails.BIAS_PINS.items()):
-        band = rails.rail_band(list(masters.values()), pin)
-        strips = rails.strips(rows, band)
-        wiring.append(rails.Wiring(net, strips, ()))
-        wiring.append(rails.straps(net, [pair[number] for pair in columns], strips, STRAP_WIDTH))
+                                  GRID, BIAS_WIDTH, clear)
+    for number, net in enumerate(strips):
+        wiring.append(rails.Wiring(net, strips[net], ()))
+        wiring.append(rails.straps(net, [pair[number] for pair in columns], strips[net], BIAS_WIDTH))
     ties = rails.ties(instances, vias)
     wiring += ties
 
-    # clearance of everything drawn, and of the power grid's via pads
-    checked = [item for item in wiring if any(box.layer != "Metal3" for box in item.boxes) or item.vias]
+    # clearance of the straps, ties and the power grid's via pads
+    checked = [item for item in wiring if item.vias]
     pads = {}
     for box, net in power:
         if box.layer in ("Metal2", "Metal3"):
             pads.setdefault(net, []).append(box)
     checked += [rails.Wiring(net, tuple(boxes), ()) for net, boxes in pads.items()]
     others = [(box, net) for box, net in power if box.layer not in ("Metal2", "Metal3")]
-    problems = rails.clearance(checked, instances, vias, others)
+    containers = [(box, net) for net, boxes in strips.items() for box in boxes]
+    problems = rails.clearance(checked, instances, vias, others, containers)
     if problems:
         for problem in problems:
             print(f"bias: {problem}", file=sys.stderr)
@@ -132,7 +157,7 @@ def main(argv=None):
         add(block, tech, item)
     odb.write_db(db, args.out)
     with open(args.report, "w") as report:
-        report.write("# bias wiring drawn by flow/bias.py (DBU, 1000 per um)\n")
+        report.write("# Bias wiring written by flow/bias.py draw (DBU, 1000 per um)\n")
         for item in wiring:
             report.write(f"{item.net} {len(item.boxes)} boxes {len(item.vias)} vias\n")
             for box in item.boxes:
@@ -142,6 +167,22 @@ def main(argv=None):
     print(f"bias: {len(rows)} rows of VBIAS and VCAS rails, {len(columns)} pairs of bias straps, "
           f"{len(ties)} enable ties, no spacing problem; wrote {args.out}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("offset", help=offset.__doc__)
+    command.add_argument("placed")
+    command.add_argument("out")
+    command.set_defaults(run=offset)
+    command = commands.add_parser("draw", help=draw.__doc__)
+    command.add_argument("placed")
+    command.add_argument("out")
+    command.add_argument("--report", required=True)
+    command.set_defaults(run=draw)
+    args = parser.parse_args(argv)
+    return args.run(args)
 
 
 if __name__ == "__main__":

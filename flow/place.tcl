@@ -41,9 +41,11 @@ make_tracks Metal3 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal4 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal5 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 
-# supplies, and EN and EN_N of every always-on cell
+# supplies, bias rails of taps and fill, and EN and EN_N of every always-on cell
 add_global_connection -net VCC -pin_pattern {^VCC$} -power
 add_global_connection -net VEE -pin_pattern {^VEE$} -ground
+add_global_connection -net vbias -pin_pattern {^VBIAS$}
+add_global_connection -net vcas -pin_pattern {^VCAS$}
 add_global_connection -net VEE -pin_pattern {^EN_N$}
 add_global_connection -net vcas -pin_pattern {^EN$}
 global_connect
@@ -53,14 +55,18 @@ foreach name {vbias vcas} {
   [$block findNet $name] setSpecial
 }
 
-# pins, each pair on adjacent slots
+# taps at both ends of every row
+if {$::env(TAP_CELL) ne ""} {
+  tapcell -endcap_master $::env(TAP_CELL)
+}
+
+# global placement, pins on the placed cells, then placement again
+global_placement -density $place_density -skip_io
 foreach pair $port_pairs {
   set_io_pin_constraint -pin_names $pair -group -order
 }
 place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 2 -min_distance 0.96
-
-# placement
-global_placement -density $place_density -skip_io
+global_placement -density $place_density
 detailed_placement
 check_placement -verbose
 
@@ -70,13 +76,7 @@ if {[llength $::env(FILL_CELLS)] > 0} {
   check_placement -verbose
 }
 
-# power grid
-set_voltage_domain -power VCC -ground VEE
-define_pdn_grid -name core -pins {Metal4}
-add_pdn_stripe -grid core -layer Metal1 -width 1.2 -followpins
-add_pdn_stripe -grid core -layer Metal4 -width $strap_width -pitch $strap_pitch -offset $strap_offset \
-  -spacing $strap_spacing -starts_with GROUND -extend_to_core_ring
-add_pdn_connect -grid core -layers {Metal1 Metal4} -max_rows 1
-pdngen
+# join the taps and fill
+global_connect
 
-write_db $::env(BLOCK_DIR)/2_place.odb
+write_db $::env(BLOCK_DIR)/1_place.odb

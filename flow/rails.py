@@ -154,30 +154,105 @@ def strips(rows, band):
     return tuple(Box("Metal3", row.x1, y1, row.x2, y2) for row in rows for y1, y2 in [row_band(row, band)])
 
 
+# power straps
+
+def supply_rails(rows):
+    """Heights of the VCC and VEE rails, which lie on the row edges and flip with the rows."""
+    found = {"VCC": set(), "VEE": set()}
+    for row in rows:
+        if row.orient == "R0":
+            found["VEE"].add(row.y)
+            found["VCC"].add(row.y + row.height)
+        elif row.orient == "MX":
+            found["VCC"].add(row.y)
+            found["VEE"].add(row.y + row.height)
+        else:
+            raise RailError(f"a row is {row.orient}; rows must be R0 or MX")
+    if found["VCC"] & found["VEE"]:
+        raise RailError("a VCC rail and a VEE rail fall on one row edge; the rows do not alternate")
+    return {net: sorted(heights) for net, heights in found.items()}
+
+
+def strap_offset(instances, rows, pitch, width, spacing, grid, rail_width):
+    """Offset from the core's left edge of the first VEE strap, with its VCC strap beside it.
+
+    Every strap's via stack onto its rails must keep clear of the cells' Metal2 and Metal3 near the
+    rails (risers to VCC, ties to VEE, enable pins), so the whole rail crossing is kept free. The end
+    straps lie within half a pitch of the row ends, so no end of a rail carries more than a
+    segment between two straps does. The offset nearest a quarter pitch is taken."""
+    if not rows:
+        raise RailError("the block has no rows")
+    x1 = min(row.x1 for row in rows)
+    x2 = max(row.x2 for row in rows)
+    rails = supply_rails(rows)
+    shapes = [box for instance in instances for box, _ in cell_shapes(instance) if box.layer in ("Metal2", "Metal3")]
+    keep = SPACING["Metal2"][2]
+    nets = {"VEE": 0, "VCC": width + spacing}
+
+    def centres(offset, shift):
+        return [x1 + offset + shift + step * pitch for step in range((x2 - x1) // pitch + 2)
+                if x1 + offset + shift + step * pitch + width // 2 <= x2]
+
+    def usable(offset):
+        for net, shift in nets.items():
+            placed = centres(offset, shift)
+            if not placed or placed[0] - x1 > pitch // 2 or x2 - placed[-1] > pitch // 2:
+                return False
+            if placed[0] - width // 2 < x1:
+                return False
+            for centre in placed:
+                for height in rails[net]:
+                    crossing = Box("Metal2", centre - width // 2, height - rail_width // 2,
+                                   centre + width // 2, height + rail_width // 2)
+                    if any(gap(crossing, shape) < keep for shape in shapes):
+                        return False
+        return True
+
+    candidates = sorted(range(0, pitch, grid), key=lambda offset: (abs(offset - pitch // 4), offset))
+    for offset in candidates:
+        if usable(offset):
+            return offset
+    raise RailError(f"no strap offset on the {grid} DBU grid keeps every via stack clear of the cells "
+                    f"and the end straps within half of the {pitch} DBU pitch")
+
+
 # bias straps
 
-def strap_columns(power, core_x1, core_x2, pitch, width, every=2):
-    """Centres of a VBIAS and a VCAS strap in every other gap between the power straps that holds them.
+def strap_columns(power, core_x1, core_x2, grid, width, clear=lambda net, x: True, every=2):
+    """Centres of a VBIAS and a VCAS strap, three columns apart, in every other gap between the power straps.
 
-    The two straps sit on either side of the gap's middle, three columns apart, so each clears
-    the other and the power straps."""
+    In each gap the pair nearest the middle whose vias clear the cells (clear(net, x)) is taken."""
     if not power:
         raise RailError("there are no power straps to place the bias straps between")
     edges = sorted((box.x1, box.x2) for box in power)
-    clear = SPACING["Metal4"][2] + width // 2
+    room = SPACING["Metal4"][2] + width // 2
     pairs = []
     for (_, left), (right, _) in zip(edges, edges[1:]):
-        vbias = round(((left + right) // 2 - pitch) / pitch) * pitch
-        vcas = vbias + 3 * pitch
-        if vbias - clear >= left and vcas + clear <= right:
-            pairs.append((vbias, vcas))
+        middle = (left + right) // 2 - 3 * grid // 2
+        candidates = [x for x in range(left + room + (-(left + room)) % grid, right - room - 3 * grid + 1, grid)]
+        for vbias in sorted(candidates, key=lambda x: (abs(x - middle), x)):
+            if clear("vbias", vbias) and clear("vcas", vbias + 3 * grid):
+                pairs.append((vbias, vbias + 3 * grid))
+                break
     columns = tuple(pairs[::every])
     if not columns:
-        raise RailError(f"no gap between the {len(edges)} power straps holds a pair of bias straps")
+        raise RailError(f"no gap between the {len(edges)} power straps holds a pair of bias straps clear of the cells")
     for vbias, vcas in columns:
         if not (core_x1 <= vbias - width // 2 and vcas + width // 2 <= core_x2):
             raise RailError(f"a bias strap at {vbias} or {vcas} leaves the core ({core_x1} to {core_x2})")
     return columns
+
+
+def via_clear(x, rails, vias, shapes, name=STRAP_VIA):
+    """Whether a strap's vias at x on every rail of its net keep the spacing from the cells' shapes."""
+    for rail in rails:
+        for box in via_boxes(Via(name, x, (rail.y1 + rail.y2) // 2), vias):
+            if box.layer not in SPACING:
+                continue
+            for other in shapes:
+                if other.layer == box.layer and gap(box, other) < needed(box, other):
+                    return False
+    return True
 
 
 def straps(net, columns, rails, width):
@@ -278,11 +353,12 @@ def cell_shapes(instance):
     return [(box, net) for box, net in shapes if box.layer in SPACING]
 
 
-def clearance(wiring, instances, vias, others=()):
+def clearance(wiring, instances, vias, others=(), containers=()):
     """Problems where the drawn wiring comes too near other metal on its layer.
 
     Metal of the same net may touch or overlap a drawn shape, or keep the spacing; obstructions
-    have no net. others are shapes drawn by another step (the power grid), checked the same way."""
+    have no net. others are shapes drawn by another step (the power grid), checked the same way.
+    Two shapes of one net that lie inside one of its containers (a rail) merge into it."""
     drawn = []
     for item in wiring:
         for box in item.boxes:
@@ -291,6 +367,7 @@ def clearance(wiring, instances, vias, others=()):
             for box in via_boxes(via, vias):
                 if box.layer in SPACING:
                     drawn.append((box, item.net))
+    drawn = list(dict.fromkeys(drawn))
     shapes = [shape for instance in instances for shape in cell_shapes(instance)]
     shapes += [(box, net) for box, net in others if box.layer in SPACING]
     problems = []
@@ -299,7 +376,8 @@ def clearance(wiring, instances, vias, others=()):
             if other.layer != box.layer:
                 continue
             distance = gap(box, other)
-            if other_net == net and distance <= 0:
+            if other_net == net and (distance <= 0 or any(
+                    box.inside(outer) and other.inside(outer) for outer, outer_net in containers if outer_net == net)):
                 continue
             least = needed(box, other)
             if distance < least:

@@ -7,16 +7,10 @@ set rows 3
 # core on the 0.48 um columns and 0.42 um tracks, with room for the pins around it
 set core_x 4.80
 set core_y 5.04
-set core_width 124.80
+set core_width 134.40
 set die_width [expr {2 * $core_x + $core_width}]
 set die_height [expr {2 * $core_y + $rows * $row_height}]
 
 set place_density 0.75
-
-# straps at most 21 um apart on each net (Strap pitch of the template guide)
-set strap_width 1.20
-set strap_pitch 20.16
-set strap_offset 5.28
-set strap_spacing 1.20
 
 set port_pairs {{CLK CLK_N} {D D_N} {SI SI_N} {SE SE_N} {Q Q_N}}
