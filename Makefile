@@ -43,24 +43,37 @@ lef: gds $(VENV)/ready
 lef-commit: lef
 	cp $(BUILD)/lef/*.lef lef/
 
-# placed and routed block on the committed LEF, streamed with the cells' GDS; outputs in build/block
+# placed and routed block on the committed LEF, streamed with the cells' GDS, timed with the
+# committed Liberty; outputs in build/block
 BLOCK := $(BUILD)/block
+BLOCK_PHYSICAL := sf_tap sf_fill_2 sf_fill_1
 BLOCK_LEFS := $(BLOCK)/tech.lef lef/sf_site.lef $(foreach c,$(CELLS),lef/$(c).lef)
 BLOCK_ENV := BLOCK_DIR=$(BLOCK) TECH_LEF=$(BLOCK)/tech.lef CELL_LEFS="$(wordlist 2,1000,$(BLOCK_LEFS))" \
-	VERILOG=flow/block.v TAP_CELL="$(filter sf_tap,$(CELLS))" FILL_CELLS="$(filter sf_fill_2 sf_fill_1,$(CELLS))"
+	VERILOG=flow/block.v TAP_CELL="$(filter sf_tap,$(CELLS))" FILL_CELLS="$(filter sf_fill_2 sf_fill_1,$(CELLS))" \
+	RCX_RULES=$(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
 OPENROAD ?= openroad
+STA ?= sta
+FLOW_HOME ?= /opt/orfs/flow
 
 block: gds $(VENV)/ready
 	mkdir -p $(BLOCK)
+	$(PYTHON) flow/netcheck.py flow/block.v --lef $(wordlist 2,1000,$(BLOCK_LEFS)) \
+		--cells "$(filter-out $(BLOCK_PHYSICAL),$(CELLS))"
 	$(PYTHON) flow/techlef.py $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(BLOCK)/tech.lef
-	$(BLOCK_ENV) $(OPENROAD) -no_init -exit -log $(BLOCK)/place.log flow/place.tcl
+	$(BLOCK_ENV) $(OPENROAD) -no_init -exit -log $(BLOCK)/place.log flow/place.tcl > /dev/null
 	$(OPENROAD) -python -exit flow/bias.py offset $(BLOCK)/1_place.odb $(BLOCK)/straps.tcl
-	$(BLOCK_ENV) $(OPENROAD) -no_init -exit -log $(BLOCK)/grid.log flow/grid.tcl
+	$(BLOCK_ENV) $(OPENROAD) -no_init -exit -log $(BLOCK)/grid.log flow/grid.tcl > /dev/null
 	$(OPENROAD) -python -exit flow/bias.py draw $(BLOCK)/2_grid.odb $(BLOCK)/3_bias.odb --report $(BLOCK)/bias.txt
-	$(BLOCK_ENV) $(OPENROAD) -no_init -threads 1 -exit -log $(BLOCK)/route.log flow/route.tcl
+	$(BLOCK_ENV) $(OPENROAD) -no_init -threads 1 -exit -log $(BLOCK)/route.log flow/route.tcl > /dev/null
 	$(KLAYOUT) -zz -r flow/stream.py -rd def_file=$(BLOCK)/6_final.def -rd out=$(BLOCK)/6_final.gds \
 		-rd gds="$(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)" -rd lefs="$(BLOCK_LEFS)" \
 		-rd map_file=flow/sg13g2.map -rd top=slipflop_block
+	for corner in tt ss; do \
+		BLOCK_DIR=$(BLOCK) LIB=lib/slipflop_$$corner.lib CORNER=$$corner SDC=flow/block.sdc \
+			$(STA) -no_init -exit flow/timing.tcl > $(BLOCK)/timing_$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) flow/timing.py --sdc flow/block.sdc --lib tt=lib/slipflop_tt.lib --lib ss=lib/slipflop_ss.lib \
+		--out $(BLOCK)/timing.csv $(BLOCK)/timing_tt.log $(BLOCK)/timing_ss.log
 
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)

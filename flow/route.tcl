@@ -10,7 +10,13 @@ global_route -guide_file $::env(BLOCK_DIR)/route.guide -verbose
 detailed_route -output_drc $::env(BLOCK_DIR)/route_drc.rpt -or_seed 1 -verbose 1
 check_antennas -report_file $::env(BLOCK_DIR)/antenna.rpt
 
-# outputs
+# outputs, and a netlist without the taps and fill for timing
 write_db $::env(BLOCK_DIR)/6_final.odb
 write_def $::env(BLOCK_DIR)/6_final.def
 write_verilog $::env(BLOCK_DIR)/6_final.v
+write_verilog -remove_cells [concat $::env(TAP_CELL) $::env(FILL_CELLS)] $::env(BLOCK_DIR)/6_timing.v
+
+# parasitics of the routed wires
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+write_spef $::env(BLOCK_DIR)/6_final.spef
