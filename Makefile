@@ -136,7 +136,7 @@ bench-compare: extract $(VENV)/ready
 checks: cases crosscheck bench-compare toggle
 	$(MAKE) temperature POINTS="27 125"
 
-signoff: gds lef extract lib verilog
+signoff: gds lef block extract lib verilog
 	signoff run $(CONFIG)
 
 test: $(VENV)/ready

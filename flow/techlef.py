@@ -19,12 +19,12 @@ def with_min_spacing_off(text):
     Metal2 0.225 um from a wide obstruction, which the kit's deck flags (M2.e)."""
     if re.search(r"^\s*USEMINSPACING\b", text, re.MULTILINE):
         raise TechLefError("the technology LEF already sets USEMINSPACING; look at the kit before copying it")
-    units = re.search(r"^\s*UNITS\b.*?^\s*END\s+UNITS\s*$", text, re.MULTILINE | re.DOTALL)
+    units = re.search(r"^\s*UNITS\b.*?^\s*END\s+UNITS[ \t]*\n", text, re.MULTILINE | re.DOTALL)
     if not units:
         raise TechLefError("the technology LEF has no UNITS section")
     if not re.search(r"^\s*LAYER\s+Metal2\b", text[units.end():], re.MULTILINE):
         raise TechLefError("the technology LEF has no Metal2 layer after its UNITS section")
-    return text[:units.end()] + "\n\n" + LINE + "\n" + text[units.end():]
+    return text[:units.end()] + "\n" + LINE + "\n" + text[units.end():]
 
 
 def main(argv=None):
