@@ -1,9 +1,4 @@
 // slipflop routed block
-//
-// A three-stage pipeline: a scan flop picks D or SI, two flops follow, and a latch that is
-// transparent while CLK is low holds the last stage for half a cycle before the output buffer.
-// Every pair is true and complement. EN, EN_N, VCC and VEE are joined by the flow's global
-// connections (EN to VCAS and EN_N to VEE, so every cell is always on).
 
 module slipflop_block (CLK, CLK_N, D, D_N, SI, SI_N, SE, SE_N, Q, Q_N);
   input CLK;
@@ -22,6 +17,8 @@ module slipflop_block (CLK, CLK_N, D, D_N, SI, SI_N, SE, SE_N, Q, Q_N);
   wire vbias, vcas;
 
   // bias reference
+  // EN, EN_N, VCC and VEE stay out of the netlist: the flow ties EN to VCAS and EN_N to VEE by
+  // global connection, so every cell is always on.
   sf_bias u_bias (.VBIAS(vbias), .VCAS(vcas));
 
   // clock buffer

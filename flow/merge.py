@@ -36,3 +36,11 @@ def check_macros(placed, macros):
     missing = [name for name in placed if name not in macros]
     if missing:
         raise MergeError(f"no GDS file holds {', '.join(missing)}")
+
+
+def check_own(own, trees):
+    """No cell that the DEF reader made for the block (its vias) shares a name with a cell in the GDS files."""
+    names = {name for _, cells in trees.values() for name in cells}
+    shared = sorted(set(own) & names)
+    if shared:
+        raise MergeError(f"the block's own cells {', '.join(shared)} share their names with cells of the GDS files")

@@ -1,4 +1,4 @@
-# Block floorplan, power grid and placement
+# Block floorplan and placement
 
 source [file join [file dirname [info script]] settings.tcl]
 
@@ -51,6 +51,7 @@ add_global_connection -net vcas -pin_pattern {^EN$}
 global_connect
 
 # bias nets are drawn by the flow, not routed
+# Their pins run the whole width of every cell, and the detailed router's pin access stalls on them.
 foreach name {vbias vcas} {
   [$block findNet $name] setSpecial
 }
@@ -70,7 +71,7 @@ global_placement -density $place_density
 detailed_placement
 check_placement -verbose
 
-# fill hook
+# fill the gaps
 if {[llength $::env(FILL_CELLS)] > 0} {
   filler_placement $::env(FILL_CELLS)
   check_placement -verbose

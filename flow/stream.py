@@ -1,6 +1,7 @@
 """Stream the routed block's GDS from its DEF and the cells' GDS (klayout -zz)."""
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -43,11 +44,17 @@ def main():
     if top is None:
         print(f"stream: the DEF has no cell {names['top']}", file=sys.stderr)
         return 1
-    placed = sorted({block.cell(instance.cell_index).name for instance in top.each_inst()
-                     if not block.cell(instance.cell_index).name.startswith("VIA")})
+    lef_macros = set()
+    for path in names["lefs"].split():
+        with open(path) as lef:
+            lef_macros |= set(re.findall(r"^\s*MACRO\s+(\S+)\s*$", lef.read(), re.MULTILINE))
+    children = {block.cell(instance.cell_index).name for instance in top.each_inst()}
+    placed = sorted(children & lef_macros)
+    own = sorted(cell.name for cell in block.each_cell() if cell.name != names["top"] and cell.name not in lef_macros)
 
     # each macro filled from its own GDS
     try:
+        merge.check_own(own, trees)
         merge.check_macros(placed, macros)
     except merge.MergeError as error:
         print(f"stream: {error}", file=sys.stderr)

@@ -328,6 +328,13 @@ def test_merge_refuses_clashes_and_odd_files(trees):
         merge.check_trees(trees)
 
 
+def test_merge_refuses_a_via_cell_named_as_a_gds_cell():
+    trees = {"a.gds": (["sf_a"], ["sf_a", "VIA_Via1_YY"])}
+    merge.check_own(["VIA_Via2_YX"], trees)
+    with pytest.raises(merge.MergeError):
+        merge.check_own(["VIA_Via1_YY"], trees)
+
+
 def test_merge_refuses_a_cell_without_gds():
     with pytest.raises(merge.MergeError):
         merge.check_macros(["sf_a", "sf_b"], {"sf_a": "a.gds"})
