@@ -9,9 +9,11 @@ import odb
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rails  # noqa: E402
 
-# power straps at most 21 um apart on each net (template guide, Strap pitch)
+# power straps at most 21 um apart on each net (template guide, Strap pitch), each crossing
+# with two rows of cuts a level, whose Metal2 and Metal3 pads are 0.77 um high
 RAIL_WIDTH = 1200
-POWER_WIDTH = 1200
+PAD_HEIGHT = 770
+POWER_WIDTH = 2400
 POWER_PITCH = 20160
 POWER_SPACING = 1200
 
@@ -92,16 +94,27 @@ def read(path):
     return db, block, masters, instances, rows
 
 
+def tech_vias(tech):
+    vias = {}
+    for name in VIAS:
+        via = tech.findVia(name)
+        if via is None:
+            raise rails.RailError(f"the technology LEF has no via {name}")
+        vias[name] = [box_of(box) for box in via.getBoxes()]
+    return vias
+
+
 def offset(args):
-    """Write the power grid's strap settings with an offset whose via stacks clear the cells."""
+    """Write the power grid's strap settings with offsets whose via stacks clear the cells."""
     _, _, _, instances, rows = read(args.placed)
-    found = rails.strap_offset(instances, rows, POWER_PITCH, POWER_WIDTH, POWER_SPACING, GRID, RAIL_WIDTH)
+    vee, vcc = rails.strap_offsets(instances, rows, POWER_PITCH, POWER_WIDTH, POWER_SPACING, GRID, PAD_HEIGHT)
     with open(args.out, "w") as out:
         out.write("# Written by flow/bias.py offset; do not edit by hand.\n")
         for name, value in (("rail_width", RAIL_WIDTH), ("strap_width", POWER_WIDTH), ("strap_pitch", POWER_PITCH),
-                            ("strap_spacing", POWER_SPACING), ("strap_offset", found)):
+                            ("vee_offset", vee), ("vcc_offset", vcc)):
             out.write(f"set {name} {value / 1000:.3f}\n")
-    print(f"bias: first VEE strap {found / 1000:.3f} um from the core's left edge; wrote {args.out}")
+    print(f"bias: first VEE strap {vee / 1000:.3f} um and first VCC strap {vcc / 1000:.3f} um from the core's "
+          f"left edge; wrote {args.out}")
     return 0
 
 
@@ -109,12 +122,7 @@ def draw(args):
     """Draw the bias rails, bias straps and enable ties after checking their clearance."""
     db, block, masters, instances, rows = read(args.placed)
     tech = db.getTech()
-    vias = {}
-    for name in VIAS:
-        via = tech.findVia(name)
-        if via is None:
-            raise rails.RailError(f"the technology LEF has no via {name}")
-        vias[name] = [box_of(box) for box in via.getBoxes()]
+    vias = tech_vias(tech)
     core = block.getCoreArea()
 
     # rails, straps and ties
@@ -133,7 +141,9 @@ def draw(args):
     for number, net in enumerate(strips):
         wiring.append(rails.Wiring(net, strips[net], ()))
         wiring.append(rails.straps(net, [pair[number] for pair in columns], strips[net], BIAS_WIDTH))
-    ties = rails.ties(instances, vias)
+    drawn = rails.ties(instances, vias)
+    ties = rails.merge_ties(drawn, power, vias)
+    joined = sum(len(before.vias) - len(after.vias) for before, after in zip(drawn, ties))
     wiring += ties
 
     # clearance of the straps, ties and the power grid's via pads
@@ -165,7 +175,8 @@ def draw(args):
             for via in item.vias:
                 report.write(f"  {via.name} {via.x} {via.y}\n")
     print(f"bias: {len(rows)} rows of VBIAS and VCAS rails, {len(columns)} pairs of bias straps, "
-          f"{len(ties)} enable ties, no spacing problem; wrote {args.out}")
+          f"{len(ties)} enable ties ({joined} joined through a strap's via stack), no spacing problem; "
+          f"wrote {args.out}")
     return 0
 
 

@@ -11,6 +11,8 @@ SPACING = {
     "Metal4": (210, 390, 240),
     "Metal5": (210, 390, 240),
 }
+# cuts keep their spacing from every other cut, of any net (V1.b, V2.b, V3.b)
+CUTS = {"Via1": 220, "Via2": 220, "Via3": 220}
 
 # the cells' bias pins, and the nets and pins they join in the block
 BIAS_PINS = {"VBIAS": "vbias", "VCAS": "vcas"}
@@ -173,13 +175,15 @@ def supply_rails(rows):
     return {net: sorted(heights) for net, heights in found.items()}
 
 
-def strap_offset(instances, rows, pitch, width, spacing, grid, rail_width):
-    """Offset from the core's left edge of the first VEE strap, with its VCC strap beside it.
+def strap_offsets(instances, rows, pitch, width, spacing, grid, pad_height):
+    """Offsets from the core's left edge of the first VEE and the first VCC strap.
 
     Every strap's via stack onto its rails must keep clear of the cells' Metal2 and Metal3 near the
-    rails (risers to VCC, ties to VEE, enable pins), so the whole rail crossing is kept free. The end
-    straps lie within half a pitch of the row ends, so no end of a rail carries more than a
-    segment between two straps does. The offset nearest a quarter pitch is taken."""
+    rails (risers to VCC, ties to VEE, enable pins), so the strap's width over the via pads' height
+    is kept free at each crossing. The end straps of each net lie within half a pitch of the row
+    ends, so no end of a rail carries more than a segment between two straps does. Each VCC strap
+    keeps at least the spacing from the VEE straps; of the pairs that do, the one with VCC nearest
+    to the right of VEE is taken, then the VEE offset nearest a quarter pitch."""
     if not rows:
         raise RailError("the block has no rows")
     x1 = min(row.x1 for row in rows)
@@ -187,33 +191,35 @@ def strap_offset(instances, rows, pitch, width, spacing, grid, rail_width):
     rails = supply_rails(rows)
     shapes = [box for instance in instances for box, _ in cell_shapes(instance) if box.layer in ("Metal2", "Metal3")]
     keep = SPACING["Metal2"][2]
-    nets = {"VEE": 0, "VCC": width + spacing}
 
-    def centres(offset, shift):
-        return [x1 + offset + shift + step * pitch for step in range((x2 - x1) // pitch + 2)
-                if x1 + offset + shift + step * pitch + width // 2 <= x2]
-
-    def usable(offset):
-        for net, shift in nets.items():
-            placed = centres(offset, shift)
-            if not placed or placed[0] - x1 > pitch // 2 or x2 - placed[-1] > pitch // 2:
-                return False
-            if placed[0] - width // 2 < x1:
-                return False
-            for centre in placed:
-                for height in rails[net]:
-                    crossing = Box("Metal2", centre - width // 2, height - rail_width // 2,
-                                   centre + width // 2, height + rail_width // 2)
-                    if any(gap(crossing, shape) < keep for shape in shapes):
-                        return False
+    def usable(net, offset):
+        placed = [x1 + offset + step * pitch for step in range((x2 - x1) // pitch + 2)
+                  if x1 + offset + step * pitch + width // 2 <= x2]
+        if not placed or placed[0] - width // 2 < x1:
+            return False
+        if placed[0] - x1 > pitch // 2 or x2 - placed[-1] > pitch // 2:
+            return False
+        for centre in placed:
+            for height in rails[net]:
+                crossing = Box("Metal2", centre - width // 2, height - pad_height // 2,
+                               centre + width // 2, height + pad_height // 2)
+                if any(gap(crossing, shape) < keep for shape in shapes):
+                    return False
         return True
 
-    candidates = sorted(range(0, pitch, grid), key=lambda offset: (abs(offset - pitch // 4), offset))
-    for offset in candidates:
-        if usable(offset):
-            return offset
-    raise RailError(f"no strap offset on the {grid} DBU grid keeps every via stack clear of the cells "
-                    f"and the end straps within half of the {pitch} DBU pitch")
+    valid = {net: [offset for offset in range(0, pitch, grid) if usable(net, offset)] for net in ("VEE", "VCC")}
+    pairs = []
+    for vee in valid["VEE"]:
+        for vcc in valid["VCC"]:
+            apart = (vcc - vee) % pitch
+            if apart >= width + spacing and pitch - apart >= width + spacing:
+                pairs.append((apart, abs(vee - pitch // 4), vee, vcc))
+    if not pairs:
+        raise RailError(f"no pair of strap offsets on the {grid} DBU grid keeps every via stack clear of the "
+                        f"cells, the end straps within half of the {pitch} DBU pitch and VCC off VEE "
+                        f"({len(valid['VEE'])} VEE and {len(valid['VCC'])} VCC offsets clear alone)")
+    _, _, vee, vcc = min(pairs)
+    return vee, vcc
 
 
 # bias straps
@@ -322,6 +328,31 @@ def ties(instances, vias):
     return tuple(wiring)
 
 
+def merge_ties(wiring, power, vias):
+    """Ties whose via lands in a power strap's via stack of the same net, joined through the stack instead.
+
+    Such a tie's cut would overlap the stack's cuts, so it is left out, and the tie's Metal2 must
+    then overlap the stack's Metal2 pad. power holds the grid's boxes with their nets."""
+    merged = []
+    for item in wiring:
+        kept = []
+        for via in item.vias:
+            cuts = [box for box in via_boxes(via, vias) if box.layer in CUTS]
+            clash = [(box, net) for box, net in power for cut in cuts
+                     if box.layer == cut.layer and gap(box, cut) < CUTS[cut.layer]]
+            if not clash:
+                kept.append(via)
+                continue
+            if any(net != item.net for _, net in clash):
+                raise RailError(f"the {item.net} tie's via at ({via.x}, {via.y}) lands on a cut of another net")
+            pads = [box for box, net in power if net == item.net and box.layer == "Metal2"]
+            if not any(gap(metal, pad) <= 0 for metal in item.boxes if metal.layer == "Metal2" for pad in pads):
+                raise RailError(f"the {item.net} tie at ({via.x}, {via.y}) loses its via to a strap's stack "
+                                "but does not reach the stack's Metal2")
+        merged.append(Wiring(item.net, item.boxes, tuple(kept)))
+    return tuple(merged)
+
+
 # clearance
 
 def gap(a, b):
@@ -365,17 +396,22 @@ def clearance(wiring, instances, vias, others=(), containers=()):
             drawn.append((box, item.net))
         for via in item.vias:
             for box in via_boxes(via, vias):
-                if box.layer in SPACING:
+                if box.layer in SPACING or box.layer in CUTS:
                     drawn.append((box, item.net))
     drawn = list(dict.fromkeys(drawn))
     shapes = [shape for instance in instances for shape in cell_shapes(instance)]
-    shapes += [(box, net) for box, net in others if box.layer in SPACING]
+    shapes += [(box, net) for box, net in others if box.layer in SPACING or box.layer in CUTS]
     problems = []
     for number, (box, net) in enumerate(drawn):
         for other, other_net in shapes + drawn[number + 1:]:
             if other.layer != box.layer:
                 continue
             distance = gap(box, other)
+            if box.layer in CUTS:
+                if distance < CUTS[box.layer] and box != other:
+                    problems.append(f"{net} {box.layer} cut at ({box.x1}, {box.y1}) is {distance:.0f} from a cut "
+                                    f"of {other_net} at ({other.x1}, {other.y1}), not {CUTS[box.layer]}")
+                continue
             if other_net == net and (distance <= 0 or any(
                     box.inside(outer) and other.inside(outer) for outer, outer_net in containers if outer_net == net)):
                 continue

@@ -134,37 +134,47 @@ def test_supply_rails_refuse_rows_that_do_not_alternate():
         rails.supply_rails([Row(0, 48000, 0, 20580, "R0"), Row(0, 48000, 20580, 20580, "R0")])
 
 
-def test_strap_offset_nearest_a_quarter_pitch():
-    # 4800 would leave no room for a third VCC strap at 47520 and the second one 20.64 um from the end
-    assert rails.strap_offset([], ROWS, 20160, 1200, 1200, 480, 1200) == 4320
+def offsets(instances=(), rows=ROWS):
+    return rails.strap_offsets(list(instances), rows, 20160, 2400, 1200, 480, 770)
 
 
-def test_strap_offset_moves_off_a_riser_to_vcc():
-    # a Metal2 riser reaching up to the VCC rail under the first choice of VCC strap (6720)
-    riser = cell("sf_riser_1", 48000, obstructions=[Box("Metal2", 6620, 8000, 6820, 20425)])
-    offset = rails.strap_offset([placed(riser)], ROWS, 20160, 1200, 1200, 480, 1200)
-    assert offset != 4800
-    vcc = offset + 2400
-    assert not any(abs(vcc + step * 20160 - 7200) < 600 + 240 + 100 for step in range(3))
+def test_strap_offsets_pair_vcc_with_vee():
+    vee, vcc = offsets()
+    apart = (vcc - vee) % 20160
+    assert 2400 + 1200 <= apart <= 20160 - 2400 - 1200 and vee % 480 == 0 and vcc % 480 == 0
 
 
-def test_strap_offset_fails_when_every_offset_is_blocked():
-    # Metal2 along the whole VEE rail
-    blocked = cell("sf_blocked_1", 48000, obstructions=[Box("Metal2", 0, 700, 48000, 900)])
-    with pytest.raises(RailError):
-        rails.strap_offset([placed(blocked)], ROWS, 20160, 1200, 1200, 480, 1200)
+def test_strap_offsets_move_off_a_riser_to_vcc():
+    # a Metal2 riser reaching up to the VCC rail under the first choice of VCC strap
+    vee, vcc = offsets()
+    riser = cell("sf_riser_1", 48000, obstructions=[Box("Metal2", vcc - 100, 8000, vcc + 100, 20425)])
+    moved = offsets([placed(riser)])
+    assert moved[1] != vcc
+    assert all(abs(moved[1] + step * 20160 - vcc) >= 1200 + 100 + 240 for step in range(3))
 
 
-def test_strap_offset_keeps_the_end_straps_within_half_a_pitch():
-    # the widest row three straps a net at a 20.16 um pitch can serve, and one column more
-    for width, works in ((58080, True), (58560, False)):
+@pytest.mark.parametrize("low, works", [(20580 - 385 - 240, True), (20580 - 385 - 235, False)])
+def test_strap_offsets_keep_the_spacing_from_the_pads(low, works):
+    # Metal2 across the whole row just under the VCC rail's via pads, 240 and 235 from them
+    wall = cell("sf_wall_1", 48000, obstructions=[Box("Metal2", 0, low - 200, 48000, low)])
+    if works:
+        offsets([placed(wall)])
+    else:
+        with pytest.raises(RailError):
+            offsets([placed(wall)])
+
+
+def test_strap_offsets_keep_the_end_straps_within_half_a_pitch():
+    # the widest row three straps a net at a 20.16 um pitch can serve, with VCC 3.6 um off VEE,
+    # and one column more
+    for width, works in ((56640, True), (57120, False)):
         rows = [Row(0, width, 0, 20580, "R0"), Row(0, width, 20580, 20580, "MX")]
         if works:
-            offset = rails.strap_offset([], rows, 20160, 1200, 1200, 480, 1200)
-            assert offset + 2400 <= 10080 and width - (offset + 2 * 20160) <= 10080
+            for offset in offsets(rows=rows):
+                assert offset <= 10080 and width - (offset + 2 * 20160) <= 10080
         else:
             with pytest.raises(RailError):
-                rails.strap_offset([], rows, 20160, 1200, 1200, 480, 1200)
+                offsets(rows=rows)
 
 
 # bias straps
@@ -255,6 +265,24 @@ def test_cells_without_enable_pins_get_no_ties():
     assert rails.ties([placed(cell(EN=None, EN_N=None))], VIAS) == ()
 
 
+def test_merge_ties_joins_a_tie_through_a_strap_stack():
+    (en, en_n) = rails.ties([placed(cell())], VIAS)
+    # a VEE stack's cut and Metal2 pad over the EN_N tie's via, and one just clear of it
+    stack = [(Box("Via1", 9505, 205, 9695, 395), "VEE"), (Box("Metal2", 8400, -385, 10800, 385), "VEE")]
+    merged = rails.merge_ties((en, en_n), stack, VIAS)
+    assert merged[0] == en and merged[1].vias == () and merged[1].boxes == en_n.boxes
+    clear = [(Box("Via1", 9695 + 220, 205, 9695 + 410, 395), "VEE")]
+    assert rails.merge_ties((en, en_n), clear, VIAS) == (en, en_n)
+
+
+def test_merge_ties_refuses_a_stack_it_cannot_join():
+    (_, en_n) = rails.ties([placed(cell())], VIAS)
+    with pytest.raises(RailError):
+        rails.merge_ties((en_n,), [(Box("Via1", 9505, 205, 9695, 395), "VCC")], VIAS)
+    with pytest.raises(RailError):
+        rails.merge_ties((en_n,), [(Box("Via1", 9505, 205, 9695, 395), "VEE")], VIAS)
+
+
 # clearance
 
 def one_box(net, box):
@@ -299,6 +327,13 @@ def test_clearance_checks_vias_and_the_power_grid():
     assert rails.clearance(via, [], VIAS, others=far) == []
     with pytest.raises(RailError):
         rails.clearance([Wiring("vcas", (), (Via("Via9", 0, 0),))], [], VIAS)
+
+
+def test_clearance_keeps_cuts_apart_even_on_one_net():
+    tie = [Wiring("VEE", (), (Via("Via1_YY", 5000, 300),))]
+    for cut_x, works in ((5000 + 190 + 220, True), (5000 + 190 + 215, False), (5100, False)):
+        grid = [(Box("Via1", cut_x - 95, 205, cut_x + 95, 395), "VEE")]
+        assert (rails.clearance(tie, [], VIAS, others=grid) == []) == works
 
 
 def test_gap_is_the_same_both_ways():
