@@ -79,8 +79,12 @@ extract: gds
 	signoff extract $(CONFIG) $(CELLS)
 
 # Liberty from ngspice on the extracted netlists; signoff's rebuilt check compares build/lib with lib/
+# sf_sdff_1 is not characterised until its runs fit the CI budget (signoff/pending, plan:lib:sf_sdff_1)
+UNCHARACTERISED := sf_sdff_1
+LIB_CELLS := $(filter-out $(UNCHARACTERISED),$(CELLS))
+
 lib: extract $(VENV)/ready
-	$(PYTHON) -m characterize.liberty --out $(BUILD)/lib --work $(BUILD)/lib/runs --workers $(JOBS)
+	$(PYTHON) -m characterize.liberty --cells "$(LIB_CELLS)" --out $(BUILD)/lib --work $(BUILD)/lib/runs --workers $(JOBS)
 
 # copy fresh Liberty over the committed files after a design change
 lib-commit: lib

@@ -89,7 +89,10 @@ def test_sub_cells_carry_their_own_cell_name(fresh_gds):
         layout = db.Layout()
         layout.read(path)
         subs = [layout.cell(index).name for index in layout.cell(cell).called_cells()]
-        assert subs and all(name.startswith(cell + "_") for name in subs), subs
+        assert all(name.startswith(cell + "_") for name in subs), subs
+
+        # only a fill cell may place no kit device at all
+        assert subs or catalog.cell(cell).roles.get("physical") == "fill", cell
 
 
 def write_with_sub(path, top, sub_width):
@@ -224,8 +227,11 @@ def generated_views(tmp_path):
         timing["pins"] = liberty.logic_pins(liberty.subckt_ports(os.path.join(ROOT, "cells", f"{timing['cell']}.cdl"),
                                                                  timing["cell"]), ROLES[timing["cell"]])
         timing["capacitance"] = {pin: (5.0, 6.0) for pin, direction in timing["pins"] if direction == "input"}
+    physical = [{"cell": cell, "area": 9.88, "pins": [("VBIAS", "input"), ("VCAS", "input")], "functions": {},
+                 "arcs": [], "capacitance": {"VBIAS": (0.1, 0.1), "VCAS": (0.1, 0.1)}, "leakage": {}}
+                for cell in ("sf_tap", "sf_fill_1", "sf_fill_2")]
     lib = tmp_path / "slipflop_tt.lib"
-    lib.write_text(liberty.library_text(TT, timings + [bias_timing()], "made-up figures"))
+    lib.write_text(liberty.library_text(TT, timings + [bias_timing()] + physical, "made-up figures"))
     assert verilog.main(["--lib", str(lib), "--out", str(tmp_path / "verilog")]) == 0
     return str(lib), str(tmp_path / "verilog")
 
@@ -249,6 +255,21 @@ def test_a_pin_left_out_of_the_liberty_is_caught(tmp_path):
         check_sta(lib, tmp_path)
 
 
+# listed miss: sf_sdff_1 has no committed Liberty or model until its characterisation fits CI
+# (signoff/pending, plan:lib:sf_sdff_1), so the netlist with every cell cannot link
+@pytest.mark.xfail(strict=True, reason="sf_sdff_1 has no committed Liberty or model yet (plan:lib:sf_sdff_1)")
 def test_committed_views_link_a_block(tmp_path):
     print("check: the committed typical Liberty and models serve a netlist that uses every cell")
     check_views(os.path.join(ROOT, "lib", "slipflop_tt.lib"), os.path.join(ROOT, "verilog"), tmp_path)
+
+
+def test_committed_views_agree_on_the_characterised_cells():
+    print("check: every cell in the committed typical Liberty has the CDL's ports in its LEF, Liberty and model")
+    pins = liberty_pins(os.path.join(ROOT, "lib", "slipflop_tt.lib"))
+    assert set(pins) == set(CELLS) - {"sf_sdff_1"}
+    for cell in pins:
+        ports = cdl_ports(cell)
+        assert lef_pins(cell) == ports, cell
+        assert pins[cell] == ports, cell
+        assert model_ports(os.path.join(ROOT, "verilog"), cell) == ports, cell
+

@@ -14,4 +14,7 @@ module every_cell (clk, clk_n, d, d_n, si, si_n, se, se_n, en, en_n, q, q_n, lq,
                  .VBIAS(vbias), .VCAS(vcas), .Q(q), .Q_N(q_n));
   sf_sdff_1 scan_flop (.D(d), .D_N(d_n), .SI(si), .SI_N(si_n), .SE(se), .SE_N(se_n), .CLK(clock), .CLK_N(clock_n),
                        .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas), .Q(sq), .Q_N(sq_n));
+  sf_tap tap (.VBIAS(vbias), .VCAS(vcas));
+  sf_fill_1 narrow_fill (.VBIAS(vbias), .VCAS(vcas));
+  sf_fill_2 fill (.VBIAS(vbias), .VCAS(vcas));
 endmodule
