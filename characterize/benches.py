@@ -22,6 +22,16 @@ HELD_LOW = 2.2
 # because a DC operating point of a latch in hold can land on its unstable balance point.
 SETTLE = ["tran 2p 300p", "let last = length(time) - 1"]
 
+# A split tree's disabled copies float nodes between two off devices, and at 27 C and below
+# their operating point was seen to fail outright or to take minutes. They are solved at
+# HOT_START first, where leakage holds those nodes, and carried down a DC sweep of the
+# temperature to the header's; the nodes under off select switches start near VEE, and VBIAS
+# and VCAS near the values sf_bias makes (guesses for the first step, not holds).
+HOT_START = 125
+BIAS_GUESS = 0.8
+CASCODE_GUESS = 1.2
+TEMPERATURE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
 BIAS_NETLIST = f"build/extracted/{REFERENCE}.spice"
 
 # A disabled tree leaves its emitter and tail nodes on leakage alone, and the default 100
@@ -46,6 +56,13 @@ FIGURES = {
     "disabled": {"disabled_current": max},
 }
 
+# A split tree leaves one half without current in every state, so its nodes float. The voltage
+# limits of that idle half are figures of their own, judged and reported apart; its collector
+# currents are leakage and stay in hbt_ic_max with every other HBT.
+IDLE = "idle_"
+IDLE_FIGURES = ("hbt_vce_max", "hbt_vbc_max", "nmos_vgs_max", "nmos_vgd_max", "nmos_vds_max")
+GROUND = "VEE"
+
 # Both ways solve the same circuits to ngspice's tolerances, far inside these.
 TOLERANCES = {
     "hbt_vce_max": (0.001, "V"), "hbt_vbc_max": (0.001, "V"), "hbt_ic_max": (0.0001, "mA"),
@@ -59,6 +76,104 @@ EXTREMES = {max: "vecmax", min: "vecmin"}
 
 class BenchError(ValueError):
     pass
+
+
+def split_trees(cell):
+    """Trees of CELL with two halves, each as its two clock pairs."""
+    return [(tree[:2], tree[2:]) for tree in CELLS[cell].get("trees", []) if len(tree) == 4]
+
+
+def figures(kind, cell=None):
+    """Figure names of a bench of KIND and how its copies combine, with CELL's idle-half figures."""
+    if kind not in FIGURES:
+        raise BenchError(f"no bench kind {kind!r}; the kinds are {', '.join(FIGURES)}")
+    result = dict(FIGURES[kind])
+    if kind == "limits" and cell is not None and split_trees(cell):
+        result.update({IDLE + name: FIGURES[kind][name] for name in IDLE_FIGURES})
+    return result
+
+
+def tolerance(name):
+    """Tolerance of a figure when two ways of running a bench are compared."""
+    return TOLERANCES[name.removeprefix(IDLE)]
+
+
+@dataclass(frozen=True)
+class Half:
+    """One half of a split tree: the true select, the level of it that turns the half on, its devices
+    and the node between its select switch and the mirror below."""
+    select: str
+    on: int
+    devices: frozenset
+    below: str
+
+
+def halves(cell, schematic):
+    """The halves of every split tree of CELL, traced in its schematic from the clock pairs.
+
+    A half holds its clock pair, the pair standing on the clock pair's own collector, and the
+    NMOS stack below its tail node; the one gate in that stack on a select pin says when it is on.
+    """
+    by_name = {device.name.upper(): device for device in schematic.devices}
+    hbts = schematic.of_model("npn13G2")
+    nmos = schematic.of_model("sg13_lv_nmos")
+    pins = {}
+    for true, complement in CELLS[cell].get("selects", []):
+        pins[true], pins[complement] = (true, 1), (true, 0)
+    result = []
+    for pairs in split_trees(cell):
+        # find each half's clock pair and tail node
+        clocks = []
+        for pair in pairs:
+            devices = [by_name.get(name.upper()) for name in pair]
+            if any(device is None or device.model.lower() != "npn13g2" for device in devices):
+                raise BenchError(f"{cell}: clock pair {', '.join(pair)} is not two npn13G2 of the schematic")
+            tails = {device.nets[2] for device in devices}
+            if len(tails) != 1:
+                raise BenchError(f"{cell}: clock pair {', '.join(pair)} has emitters on {sorted(tails)}")
+            clocks.append((devices, tails.pop()))
+
+        traced = []
+        for position, (devices, tail) in enumerate(clocks):
+            other = {device.nets[0] for device in clocks[1 - position][0]}
+            own = {device.nets[0] for device in devices} - other
+            members = {device.name for device in devices}
+            members |= {device.name for device in hbts if device.nets[2] in own}
+
+            # walk down the stack from the tail node through NMOS channels
+            switches, seen, frontier = [], {tail}, [tail]
+            while frontier:
+                node = frontier.pop()
+                for device in nmos:
+                    drain, gate, source = device.nets[:3]
+                    if node not in (drain, source) or device.name in members:
+                        continue
+                    members.add(device.name)
+                    if gate in pins:
+                        switches.append(pins[gate] + (source if node == drain else drain,))
+                    for next_node in (drain, source):
+                        if next_node not in seen and next_node != GROUND:
+                            seen.add(next_node)
+                            frontier.append(next_node)
+            if len(switches) != 1:
+                raise BenchError(f"{cell}: the half of {', '.join(pairs[position])} has "
+                                 f"{len(switches)} select switches, not one")
+            traced.append(Half(*switches[0][:2], frozenset(members), switches[0][2]))
+        first, second = traced
+        if first.select != second.select or first.on == second.on:
+            raise BenchError(f"{cell}: the halves of {', '.join(pairs[0] + pairs[1])} are not "
+                             f"turned on by opposite levels of one select")
+        result += traced
+    return result
+
+
+def idle_devices(cell, schematic, state):
+    """Names of the devices in the halves that STATE's selects leave off."""
+    idle = set()
+    for half in halves(cell, schematic):
+        if state[half.select] != half.on:
+            idle |= half.devices
+    return idle
 
 
 @dataclass(frozen=True)
@@ -120,6 +235,13 @@ def _copy(cell, schematic, copy, vee="0"):
         other = f"{{vdd-{SWING}}}" if copy.state[true] else "{vdd}"
         lines.append(f"v{high} {high} 0 {level}")
         lines.append(f"v{low} {low} 0 {other}")
+    for true, complement in roles.get("selects", []):
+        high = f"{true.lower()}_{index}"
+        low = f"{complement.lower()}_{index}"
+        nodes[true], nodes[complement] = high, low
+        level, other = (CMOS_HIGH, 0) if copy.state[true] else (0, CMOS_HIGH)
+        lines.append(f"v{high} {high} 0 {level}")
+        lines.append(f"v{low} {low} 0 {other}")
     for true, complement in roles["outputs"]:
         nodes[true] = f"{true.lower()}_{index}"
         nodes[complement] = f"{complement.lower()}_{index}"
@@ -147,6 +269,12 @@ def _copy(cell, schematic, copy, vee="0"):
             settings.append(f"v({target})={value}")
     if settings:
         lines.append(".ic " + " ".join(settings))
+
+    # start the node under an off select switch at VEE
+    starts = [f"v(xdut{index}.{half.below.lower()})=0" for half in halves(cell, schematic)
+              if copy.state[half.select] != half.on]
+    if starts:
+        lines.append(".nodeset " + " ".join(starts))
     return lines, nodes, bool(settings)
 
 
@@ -183,19 +311,27 @@ def _pick(name, expressions, pick, transient=True):
 def _terms(kind, cell, schematic, copy, nodes, prefix):
     """Expressions of every figure of one copy, by figure name."""
     if kind == "limits":
-        terms = {name: [] for name in FIGURES["limits"]}
+        terms = {name: [] for name in figures("limits", cell)}
+        idle = idle_devices(cell, schematic, copy.state) if copy.state is not None else set()
+
+        def group(device):
+            return IDLE if device.name in idle else ""
+
         for device in schematic.of_model("npn13G2"):
             c, b, e = (_net(nodes, prefix, net) for net in device.nets[:3])
-            terms["hbt_vce_max"].append(f"{c}-{e}")
-            terms["hbt_vbc_max"].append(f"{b}-{c}")
+            terms[group(device) + "hbt_vce_max"].append(f"{c}-{e}")
+            terms[group(device) + "hbt_vbc_max"].append(f"{b}-{c}")
             terms["hbt_ic_max"].append(f"@q.{prefix}.{device.name.lower()}.qnpn13g2[ic]*1e3")
         for device in schematic.of_model("sg13_lv_nmos"):
             d, g, s = (_net(nodes, prefix, net) for net in device.nets[:3])
-            terms["nmos_vgs_max"].append(f"abs({g}-{s})")
-            terms["nmos_vgd_max"].append(f"abs({g}-{d})")
-            terms["nmos_vds_max"].append(f"abs({d}-{s})")
+            terms[group(device) + "nmos_vgs_max"].append(f"abs({g}-{s})")
+            terms[group(device) + "nmos_vgd_max"].append(f"abs({g}-{d})")
+            terms[group(device) + "nmos_vds_max"].append(f"abs({d}-{s})")
         if not terms["hbt_vce_max"] or not terms["nmos_vgs_max"]:
             raise BenchError(f"{cell}: the schematic has no npn13G2 or no sg13_lv_nmos")
+        empty = [name for name, expressions in terms.items() if not expressions]
+        if empty:
+            raise BenchError(f"{cell}: copy {copy.index} has no device for {', '.join(empty)}")
         return terms
     supply = nodes["VCC"]
     if kind == "disabled":
@@ -204,9 +340,9 @@ def _terms(kind, cell, schematic, copy, nodes, prefix):
     for true, complement in CELLS[cell]["outputs"]:
         low = nodes[complement] if CELLS[cell]["function"][true](copy.state) else nodes[true]
         swings.append(f"(v(vcc)-v({low}))*1e3")
-    for left, right in CELLS[cell]["trees"]:
-        currents.append(f"(@q.{prefix}.{left.lower()}.qnpn13g2[ic]"
-                        f"+@q.{prefix}.{right.lower()}.qnpn13g2[ic])*1e6")
+    for tree in CELLS[cell]["trees"]:
+        currents.append("(" + "+".join(f"@q.{prefix}.{name.lower()}.qnpn13g2[ic]" for name in tree)
+                        + ")*1e6")
     return {"swing_min": swings, "swing_max": swings, "tail_min": currents,
             "tail_max": currents, "power": [f"-v({supply})*i({supply})*1e3"]}
 
@@ -215,7 +351,30 @@ def copy_name(name, copy):
     return f"{name}_{copy.index}"
 
 
-def bench_deck(kind, cell, schematic, chosen, direct=False):
+def cooling(temperature):
+    """Control lines of a DC sweep of the temperature from the hot start down to TEMPERATURE,
+    or none at or above the hot start."""
+    if isinstance(temperature, bool) or not isinstance(temperature, (int, float)) \
+            or not math.isfinite(temperature):
+        raise BenchError(f"a split tree's disabled copies need the run's temperature, not {temperature!r}")
+    if temperature >= HOT_START:
+        return []
+    return [f"dc temp {HOT_START:g} {temperature:g} {temperature - HOT_START:g}",
+            "let last = length(v(vcc)) - 1"]
+
+
+def header_temperature(header):
+    """The temperature that a header's .temp line sets, or None."""
+    found = TEMPERATURE.findall(header)
+    if len(found) != 1:
+        return None
+    try:
+        return float(found[0])
+    except ValueError:
+        return None
+
+
+def bench_deck(kind, cell, schematic, chosen, direct=False, temperature=None):
     """Circuit and control text for the chosen copies side by side; the circuit lacks models and netlists."""
     if not chosen:
         raise BenchError(f"{kind} bench of {cell} has no copies")
@@ -233,17 +392,32 @@ def bench_deck(kind, cell, schematic, chosen, direct=False):
         measured.append((copy, nodes, f"xdut{copy.index}"))
         held = held or holds
 
+    # carry a split tree's disabled copies down from a hot start
+    swept = []
+    if not held and split_trees(cell) and any(copy.state is not None and not copy.enabled
+                                              for copy in chosen):
+        swept = cooling(temperature)
+    if split_trees(cell):
+        body.insert(0, f".nodeset v(vbias)={BIAS_GUESS} v(vcas)={CASCODE_GUESS}")
+
     # each copy's figures, then the worst of every figure over the copies
-    control = list(SETTLE if held else ["op"])
+    named = figures(kind, cell)
+    if held:
+        control = list(SETTLE)
+    elif swept:
+        control = list(swept)
+    else:
+        control = ["op"]
     for copy, nodes, prefix in measured:
         for name, expressions in _terms(kind, cell, schematic, copy, nodes, prefix).items():
-            extreme = EXTREMES[FIGURES[kind][name]]
-            control += _pick(copy_name(name, copy), expressions, extreme, transient=held)
-    for name, worst in FIGURES[kind].items():
+            extreme = EXTREMES[named[name]]
+            control += _pick(copy_name(name, copy), expressions, extreme,
+                             transient=held or bool(swept))
+    for name, worst in named.items():
         control += _pick(name, [copy_name(name, copy) for copy in chosen], EXTREMES[worst], transient=False)
-    control.append("print " + " ".join(FIGURES[kind]))
+    control.append("print " + " ".join(named))
     for copy in chosen:
-        control.append("print " + " ".join(copy_name(name, copy) for name in FIGURES[kind]))
+        control.append("print " + " ".join(copy_name(name, copy) for name in named))
     options = [CONVERGENCE] if direct else [CONVERGENCE, DIRECT_SKIPPED]
     return "\n".join(options + _sources() + body), "\n".join(control)
 
@@ -267,47 +441,48 @@ def decks(kind, cell, schematic, header, netlists, apart=False):
         groups = [free] + [[copy] for copy in chosen if holds(cell, copy)]
     result = []
     for group in groups:
-        circuit, control = bench_deck(kind, cell, schematic, group, direct=apart)
+        circuit, control = bench_deck(kind, cell, schematic, group, direct=apart,
+                                      temperature=header_temperature(header))
         name = f"{kind}_{cell}/copy{group[0].index}" if len(group) == 1 else f"{kind}_{cell}/copies"
-        figures = tuple(FIGURES[kind]) + tuple(copy_name(figure, copy) for copy in group
-                                               for figure in FIGURES[kind])
+        named = figures(kind, cell)
+        printed = tuple(named) + tuple(copy_name(figure, copy) for copy in group for figure in named)
         result.append(ngspice.Deck(name=name,
                                    circuit="\n".join([header.rstrip()] + includes) + "\n" + circuit,
-                                   control=control, figures=figures))
+                                   control=control, figures=printed))
     return result
 
 
-def copy_figures(kind, copy, figures):
+def copy_figures(kind, copy, printed, cell=None):
     """One copy's own figures out of a deck's, or None when the deck did not hold it."""
-    names = {name: copy_name(name, copy) for name in FIGURES[kind]}
-    if not all(name in figures for name in names.values()):
+    names = {name: copy_name(name, copy) for name in figures(kind, cell)}
+    if not all(name in printed for name in names.values()):
         return None
-    return {name: figures[name_of_copy] for name, name_of_copy in names.items()}
+    return {name: printed[name_of_copy] for name, name_of_copy in names.items()}
 
 
-def combine(kind, results):
+def combine(kind, results, cell=None):
     """Combine the decks' figures into the bench's: the worst of each."""
     if not results:
         raise BenchError(f"{kind}: no copy gave figures")
-    return {name: pick(figures[name] for figures in results) for name, pick in FIGURES[kind].items()}
+    return {name: pick(found[name] for found in results) for name, pick in figures(kind, cell).items()}
 
 
-def disagreements(kind, together, apart):
+def disagreements(kind, together, apart, cell=None):
     """Figures of the shared deck that differ from the separate decks' by more than the tolerance."""
     found = []
-    for name in FIGURES[kind]:
-        tolerance, unit = TOLERANCES[name]
+    for name in figures(kind, cell):
+        allowed, unit = tolerance(name)
         values = []
-        for way, figures in (("shared deck", together), ("separate decks", apart)):
-            value = figures.get(name)
+        for way, printed in (("shared deck", together), ("separate decks", apart)):
+            value = printed.get(name)
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
                 raise BenchError(f"{kind}: the {way} gave {name} = {value!r}")
             values.append(value)
         difference = abs(values[0] - values[1])
-        if difference > tolerance:
+        if difference > allowed:
             found.append(f"{name}: shared deck {values[0]:.6g} {unit}, separate decks "
                          f"{values[1]:.6g} {unit}, difference {difference:.3g} {unit} "
-                         f"beyond {tolerance:g} {unit}")
+                         f"beyond {allowed:g} {unit}")
     return found
 
 
@@ -328,8 +503,8 @@ def compare(kind, cell, point, work, netlists, schematic, workers=2):
         way = "apart" if apart else "together"
         batch = [ngspice.Deck(name=f"{way}/{deck.name}", circuit=deck.circuit,
                               control=deck.control, figures=deck.figures) for deck in batch]
-        runs[apart] = combine(kind, list(ngspice.run_many(batch, work, workers=workers).values()))
-    return runs[False], runs[True], disagreements(kind, runs[False], runs[True])
+        runs[apart] = combine(kind, list(ngspice.run_many(batch, work, workers=workers).values()), cell)
+    return runs[False], runs[True], disagreements(kind, runs[False], runs[True], cell)
 
 
 def compare_main(argv):
@@ -355,10 +530,10 @@ def compare_main(argv):
                 work = os.path.join(args.work, f"{kind}_{cell}")
                 together, apart, differing = compare(kind, cell, point, work, netlists, schematic,
                                                      workers=args.workers)
-                for name in FIGURES[kind]:
-                    tolerance, unit = TOLERANCES[name]
+                for name in figures(kind, cell):
+                    allowed, unit = tolerance(name)
                     print(f"  {name}: shared deck {together[name]:.6g} {unit}, separate decks "
-                          f"{apart[name]:.6g} {unit}, tolerance {tolerance:g} {unit}")
+                          f"{apart[name]:.6g} {unit}, tolerance {allowed:g} {unit}")
                 found += [f"{kind} of {cell}: {line}" for line in differing]
     except (BenchError, cdl.CdlError, ngspice.NgspiceError, OSError) as error:
         print(f"benches: {error}", file=sys.stderr)
@@ -400,14 +575,14 @@ def main(argv=None):
         chosen = copies(args.kind, args.cell, header)
         results = []
         for deck in decks(args.kind, args.cell, schematic, header, netlists, apart=args.apart):
-            figures = ngspice.run(deck, os.environ["SIGNOFF_DIR"])
+            printed = ngspice.run(deck, os.environ["SIGNOFF_DIR"])
             for copy in chosen:
-                own = copy_figures(args.kind, copy, figures)
+                own = copy_figures(args.kind, copy, printed, args.cell)
                 if own is not None:
                     print(f"# {deck.name}, copy {copy.index} ({copy.label()}): "
                           + ", ".join(f"{name} {value:.6g}" for name, value in own.items()))
-            results.append(figures)
-        for name, value in combine(args.kind, results).items():
+            results.append(printed)
+        for name, value in combine(args.kind, results, args.cell).items():
             print(f"{name} = {value:.9g}")
     except (BenchError, cdl.CdlError, ngspice.NgspiceError, OSError) as error:
         print(f"benches: {error}", file=sys.stderr)

@@ -454,3 +454,228 @@ def test_compare_command_without_netlists_fails(tmp_path, capsys):
     status = benches.main(["compare", "--work", str(tmp_path),
                            "--netlists", str(tmp_path / "none" / "{cell}.spice")])
     assert status == 1 and "missing" in capsys.readouterr().err
+
+
+# the scan flop: selects, the split tree and its idle half
+
+def test_halves_of_the_scan_flop_follow_their_select_switches():
+    found = benches.halves("sf_sdff_1", read("sf_sdff_1"))
+    for half in found:
+        print(f"on at SE = {half.on}: {sorted(half.devices)}, under the switch {half.below}")
+    by_level = {half.on: half for half in found}
+    assert by_level[0].devices == {"XQMD", "XQMD_N", "XQMCD", "XQMCD_N", "XMMCD", "XMMSD", "XMMMD"}
+    assert by_level[1].devices == {"XQMS", "XQMS_N", "XQMCS", "XQMCS_N", "XMMCS", "XMMSS", "XMMMS"}
+    assert (by_level[0].below, by_level[1].below) == ("MMIDD", "MMIDS")
+    assert {half.select for half in found} == {"SE"}
+    assert benches.halves("sf_dff_1", read("sf_dff_1")) == []
+
+
+@pytest.mark.parametrize("select, idle, busy", [(0, "XQMS", "XQMD"), (1, "XQMD", "XQMS")])
+def test_idle_half_is_the_one_the_select_leaves_off(select, idle, busy):
+    schematic = read("sf_sdff_1")
+    state = {"D": 1, "SI": 0, "CLK": 1, "SE": select, "M": 1, "S": 1}
+    found = benches.idle_devices("sf_sdff_1", schematic, state)
+    print(f"SE {select}: idle {sorted(found)}")
+    assert idle in found and busy not in found
+    assert "XQMH" not in found and "XQSC" not in found
+
+
+def scan_copy(select, enabled=True):
+    state = {"D": 1, "SI": 0, "CLK": 1, "SE": select}
+    if enabled:
+        state.update(M=1, S=1)
+    return Copy(3, state, enabled)
+
+
+@pytest.mark.parametrize("select", [0, 1])
+def test_selects_are_driven_at_cmos_levels(select):
+    circuit, _ = deck("limits", "sf_sdff_1", [scan_copy(select)])
+    lines = circuit.splitlines()
+    true, complement = ("1.2", "0") if select else ("0", "1.2")
+    print([line for line in lines if line.startswith("vse")])
+    assert f"vse_3 se_3 0 {true}" in lines and f"vse_n_3 se_n_3 0 {complement}" in lines
+    assert not any(line.startswith("vse") and "vdd" in line for line in lines)
+    assert "xdut3 d_3 d_n_3 si_3 si_n_3 se_3 se_n_3 clk_3 clk_n_3 en_on en_n_on vbias vcas " \
+           "q_3 q_n_3 vcc_3 0 sf_sdff_1" in lines
+
+
+@pytest.mark.parametrize("select, idle, busy", [(0, "xqms", "xqmd"), (1, "xqmd", "xqms")])
+def test_idle_half_has_figures_of_its_own(select, idle, busy):
+    schematic = read("sf_sdff_1")
+    copy = scan_copy(select)
+    _, control = benches.bench_deck("limits", "sf_sdff_1", schematic, [copy])
+    _, nodes, _ = benches._copy("sf_sdff_1", schematic, copy)
+    own = gathered(control, "idle_hbt_vbc_max_3_all")
+    rest = gathered(control, "hbt_vbc_max_3_all")
+    devices = {device.name.lower(): device for device in schematic.of_model("npn13G2")}
+
+    def vbc(name):
+        collector, base, _ = (benches._net(nodes, "xdut3", net) for net in devices[name].nets[:3])
+        return f"{base}-{collector}"
+
+    print(f"SE {select}: idle VBC {own}")
+    assert len(own) == 4 and len(rest) == len(devices) - 4
+    assert vbc(idle) in own and vbc(idle) not in rest
+    assert vbc(busy) in rest and vbc(busy) not in own
+    assert len(gathered(control, "idle_nmos_vds_max_3_all")) == 3
+    assert len(gathered(control, "hbt_ic_max_3_all")) == len(devices)
+
+
+def test_split_tree_current_is_all_four_clock_transistors():
+    _, control = deck("swing", "sf_sdff_1", [Copy(1, scan_copy(1).state, True, "0")])
+    currents = gathered(control, "tail_min_1_all")
+    print(currents)
+    assert currents[0] == ("(@q.xdut1.xqmcd.qnpn13g2[ic]+@q.xdut1.xqmcd_n.qnpn13g2[ic]"
+                           "+@q.xdut1.xqmcs.qnpn13g2[ic]+@q.xdut1.xqmcs_n.qnpn13g2[ic])*1e6")
+    assert currents[1] == "(@q.xdut1.xqsc.qnpn13g2[ic]+@q.xdut1.xqsc_n.qnpn13g2[ic])*1e6"
+
+
+def test_scan_flop_copies_cover_both_selects():
+    limits_copies = benches.copies("limits", "sf_sdff_1")
+    print(f"{len(limits_copies)} device-limit copies")
+    assert len([copy for copy in limits_copies if copy.enabled]) == 32
+    assert len([copy for copy in limits_copies if not copy.enabled]) == 16
+    assert len(benches.copies("swing", "sf_sdff_1")) == 32 * 3
+    for enabled in (True, False):
+        assert {copy.state["SE"] for copy in limits_copies if copy.enabled == enabled} == {0, 1}
+
+
+def test_idle_figures_only_for_split_trees():
+    names = benches.figures("limits", "sf_sdff_1")
+    print(sorted(names))
+    assert set(names) == set(benches.FIGURES["limits"]) | {f"idle_{name}" for name in benches.IDLE_FIGURES}
+    assert "idle_hbt_ic_max" not in names
+    assert benches.figures("limits", "sf_dff_1") == benches.FIGURES["limits"]
+    assert benches.figures("swing", "sf_sdff_1") == benches.FIGURES["swing"]
+    for name in names:
+        assert limits.KINDS[name.removeprefix("idle_")] == "max"
+        assert benches.tolerance(name) == benches.TOLERANCES[name.removeprefix("idle_")]
+
+
+@pytest.mark.parametrize("order", [(0.31, 0.52), (0.52, 0.31)])
+def test_combine_takes_the_worst_idle_figure_in_either_order(order):
+    results = [{name: value for name in benches.figures("limits", "sf_sdff_1")} for value in order]
+    combined = benches.combine("limits", results, "sf_sdff_1")
+    print(f"copies {order}: {combined['idle_hbt_vbc_max']}")
+    assert all(value == 0.52 for value in combined.values())
+    with pytest.raises(KeyError):
+        benches.combine("limits", [{name: 1.0 for name in benches.FIGURES["limits"]}], "sf_sdff_1")
+
+
+def scan_schematic(change):
+    """The scan flop's schematic with one device line changed, as a Subckt."""
+    schematic = read("sf_sdff_1")
+    devices = [cdl.Device(device.name, device.model, list(device.nets), device.params)
+               for device in schematic.devices]
+    change(devices)
+    return cdl.Subckt("sf_sdff_1", schematic.ports, schematic.directions, devices)
+
+
+def rewire(name, position, net):
+    def change(devices):
+        next(device for device in devices if device.name == name).nets[position] = net
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (rewire("XMMSS", 1, "SE_N"), "not turned on by opposite levels"),
+    (rewire("XMMSS", 1, "VCAS"), "has 0 select switches"),
+    (rewire("XMMCS", 1, "SE"), "has 2 select switches"),
+    (rewire("XQMCS_N", 2, "MTAILD"), "has emitters on"),
+    (lambda devices: devices.remove(next(d for d in devices if d.name == "XQMCD")), "is not two npn13G2"),
+    (rewire("XMMCS", 0, "MTAILD"), "has 2 select switches"),
+])
+def test_split_tree_that_does_not_trace_fails(change, message):
+    schematic = scan_schematic(change)
+    with pytest.raises(BenchError, match=message) as caught:
+        benches.halves("sf_sdff_1", schematic)
+    print(f"raised: {caught.value}")
+
+
+def test_disabled_scan_copies_cool_down_from_the_hot_start():
+    chosen = benches.copies("disabled", "sf_sdff_1")
+    circuit, control = benches.bench_deck("disabled", "sf_sdff_1", read("sf_sdff_1"), chosen, temperature=27)
+    lines = control.splitlines()
+    print(lines[:2])
+    assert lines[:2] == ["dc temp 125 27 -98", "let last = length(v(vcc)) - 1"]
+    assert "let disabled_current_1_all[0] = trace[last]" in lines
+    assert f".nodeset v(vbias)={benches.BIAS_GUESS} v(vcas)={benches.CASCODE_GUESS}" in circuit.splitlines()
+    se_low = next(copy for copy in chosen if copy.state["SE"] == 0)
+    assert f".nodeset v(xdut{se_low.index}.mmids)=0" in circuit.splitlines()
+    _, hot = benches.bench_deck("disabled", "sf_sdff_1", read("sf_sdff_1"), chosen, temperature=125)
+    assert hot.splitlines()[0] == "op" and "trace[last]" not in hot
+    _, plain = deck("disabled", "sf_dff_1", benches.copies("disabled", "sf_dff_1"))
+    assert plain.splitlines()[0] == "op"
+
+
+@pytest.mark.parametrize("temperature", [None, float("nan"), "27", True])
+def test_disabled_scan_copies_without_a_temperature_fail(temperature):
+    with pytest.raises(BenchError, match="temperature"):
+        benches.bench_deck("disabled", "sf_sdff_1", read("sf_sdff_1"),
+                           benches.copies("disabled", "sf_sdff_1"), temperature=temperature)
+
+
+@pytest.mark.parametrize("header, expected", [
+    (SIGNOFF_HEADER, 27.0), ("* h\n.TEMP -40\n", -40.0), ("* h\n.temp 27\n.temp 125\n", None),
+    ("* no temperature\n", None), ("* h\n.temp hot\n", None)])
+def test_header_temperature(header, expected):
+    print(f"{header!r} sets {expected}")
+    assert benches.header_temperature(header) == expected
+
+
+def test_decks_of_the_scan_flop_take_the_header_temperature():
+    schematic = read("sf_sdff_1")
+    netlists = ["build/extracted/sf_sdff_1.spice", "build/extracted/sf_bias.spice"]
+    built = benches.decks("limits", "sf_sdff_1", schematic, "* h\n.temp -40\n.param vdd=2.375\n", netlists)
+    print([item.name for item in built[:3]], built[0].control.splitlines()[0])
+    assert built[0].name == "limits_sf_sdff_1/copies"
+    assert built[0].control.splitlines()[0] == "dc temp 125 -40 -165"
+    assert len(built) == 1 + 32
+    with pytest.raises(BenchError, match="temperature"):
+        benches.decks("disabled", "sf_sdff_1", schematic, "* h\n.param vdd=2.375\n", netlists)
+
+
+def test_cooling_picks_the_last_point(tmp_path):
+    # a diode's voltage after the sweep down is its voltage at the target temperature
+    circuit = "vcc vcc 0 1\nr1 vcc a 100k\nd1 a 0 dmodel\n.model dmodel d is=1e-14\n.temp 27"
+    lines = benches.cooling(27.0) + benches._pick("swept", ["v(a)"], "vecmax", transient=True)
+    cooled = ngspice.Deck(name="cooling/swept", circuit=circuit, control="\n".join(lines + ["print swept"]),
+                          figures=("swept",), timeout=60)
+    direct = ngspice.Deck(name="cooling/direct", circuit=circuit, control="op\nlet direct = v(a)\nprint direct",
+                          figures=("direct",), timeout=60)
+    swept = ngspice.run(cooled, str(tmp_path))["swept"]
+    plain = ngspice.run(direct, str(tmp_path))["direct"]
+    print(f"diode at 27 C: {swept} V after the sweep, {plain} V directly")
+    # the sweep's last point agrees to ngspice's own tolerance (reltol 1e-3); at 125 C the
+    # diode sits about 0.2 V lower
+    assert swept == pytest.approx(plain, rel=1e-3)
+    assert benches.cooling(27.0)[0] == "dc temp 125 27 -98"
+
+
+def test_limits_file_holds_the_scan_flop_as_the_flop():
+    import tomllib
+    with open(limits.LIMITS_FILE, "rb") as handle:
+        data = tomllib.load(handle)
+    rows = {row["name"]: row for row in data["spec"]}
+    benches_named = {entry["name"]: entry for entry in data["bench"]}
+    flop = [row for row in rows.values()
+            if row["figure"].split(".")[0] in {f"{kind}_sf_dff_1" for kind in benches.FIGURES}]
+    print(f"{len(flop)} rows of sf_dff_1's benches")
+    assert len(flop) == 13
+    for row in flop:
+        twin = next(other for other in rows.values()
+                    if other["figure"] == row["figure"].replace("sf_dff_1", "sf_sdff_1")
+                    and other.get("stretch") == row.get("stretch"))
+        for key in ("min", "max", "corners", "at", "unit"):
+            assert twin.get(key) == row.get(key), (row["name"], key)
+    for kind in ("swing", "limits", "disabled"):
+        entry = benches_named[f"{kind}_sf_sdff_1"]
+        assert entry["command"] == f"python3 -m characterize.benches {kind} sf_sdff_1"
+    for name in benches.IDLE_FIGURES:
+        idle = rows[f"idle_{name}_sf_sdff_1"]
+        base = rows[f"{name}_sf_sdff_1"]
+        print(f"idle_{name}: max {idle['max']} {idle['unit']}")
+        assert idle["figure"] == f"limits_sf_sdff_1.idle_{name}"
+        assert (idle["max"], idle["at"], idle.get("corners")) == (base["max"], base["at"], base.get("corners"))
+    power = next(row for row in rows.values() if row["figure"] == "swing_sf_sdff_1.power")
+    assert power["max"] == rows["flop_power"]["max"]
