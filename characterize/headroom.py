@@ -11,12 +11,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from characterize import limits, ngspice
-from characterize.benches import CONVERGENCE
+from characterize.benches import BIAS_GUESS, CASCODE_GUESS, CONVERGENCE
 from characterize.ngspice import Deck, NgspiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 LATCH_TREE = ROOT / "characterize" / "latch_tree.sp"
 LATCH_CELL = ROOT / "cells" / "sf_lat_1.cdl"
+SPLIT_TREE = ROOT / "characterize" / "split_tree.sp"
+SCAN_CELL = ROOT / "cells" / "sf_sdff_1.cdl"
 LIMITS = ROOT / limits.LIMITS_FILE
 BIAS_SCHEMATIC = ROOT / "cells" / "sf_bias.cdl"
 EXTRACTED_BUFFER = ROOT / "build" / "extracted" / "sf_buf_1.spice"
@@ -28,6 +30,8 @@ SUPPLIES = (2.375, 2.625)
 PLAN_SUPPLY = 2.5
 CORNERS = ("tt", "ss")
 PHASES = ("clk-high", "clk-low")
+SPLIT_TEMPERATURES = (-40, 125)
+HALVES = ("d-on", "si-on")
 
 CML_SWING = 0.30
 ENABLE_HIGH = 1.2
@@ -38,13 +42,16 @@ FULL_SWITCH_RATIO = 99
 FULL_SWITCH_FACTOR = 1.4
 SATURATION_DROP = 0.01
 
-# tree devices that the cell has and the study leaves out: the EN switches
+# tree devices that the cell has and the study leaves out: the EN switches, and the slave of
+# sf_sdff_1 beside its split master
 CELL_ONLY = {"xmen", "xmenn"}
+SLAVE = {"xrq", "xrq_n", "xqsd", "xqsd_n", "xqsh", "xqsh_n", "xqsc", "xqsc_n", "xmsc", "xmsm"}
 SIZES = ("w", "l", "ng", "nx", "le", "we")
 
 SINGLE = "single device"
 EXTRACTED = "extracted sf_buf_1"
 SCHEMATIC = "schematic latch tree"
+SPLIT = "schematic split tree"
 DERIVED = "derived"
 
 
@@ -85,12 +92,14 @@ class Row:
 
 @dataclass
 class Tree:
-    """Devices of one current tree, named by their ngspice paths and nodes."""
+    """Devices of one current tree, named by their ngspice paths and nodes; IDLE holds the paths
+    of devices that carry no current by design, judged apart."""
     instance: str
     hbts: list = field(default_factory=list)
     stacks: list = field(default_factory=list)
     nmos: list = field(default_factory=list)
     outputs: tuple = ()
+    idle: set = field(default_factory=set)
 
 
 @dataclass(frozen=True)
@@ -104,11 +113,16 @@ class Hbt:
 
 @dataclass(frozen=True)
 class Stack:
+    """A cascode from TOP to MIDDLE over a mirror to VEE, with select switches from MIDDLE to
+    LOWER between them in a split tree. An idle stack carries no current and has no margins."""
     name: str
     top: str
     middle: str
     cascodes: tuple
     mirrors: tuple
+    switches: tuple = ()
+    lower: str = ""
+    idle: bool = False
 
 
 @dataclass(frozen=True)
@@ -153,13 +167,15 @@ def tree_probes(tree):
     for hbt in tree.hbts:
         nodes |= {hbt.collector, hbt.base, hbt.emitter}
     for stack in tree.stacks:
-        nodes |= {stack.top, stack.middle}
+        nodes |= {stack.top, stack.middle} | ({stack.lower} if stack.switches else set())
     for device in tree.nmos:
         nodes |= {device.drain, device.source}
     voltages = voltage_figures(nodes)
     expressions = {name: f"v({node})" for node, name in voltages.items()}
     for stack in tree.stacks:
-        for path in stack.cascodes + stack.mirrors:
+        if stack.idle:
+            continue
+        for path in stack.cascodes + stack.switches + stack.mirrors:
             expressions[vector_name("vdss", path)] = device_parameter(path, "vdss")
         for path in stack.cascodes:
             expressions[vector_name("ids", path)] = device_parameter(path, "ids")
@@ -197,8 +213,9 @@ def least(items, key):
     return min(items, key=key)
 
 
-def stack_margin(top, cascode_vdss, mirror_vdss):
-    return top - (cascode_vdss + mirror_vdss)
+def stack_margin(top, cascode_vdss, mirror_vdss, switch_vds=0.0):
+    """What the stack top has above the cascode's and the mirror's VDSsat and a switch's drop."""
+    return top - (cascode_vdss + switch_vds + mirror_vdss)
 
 
 def judge_at_most(value, limit):
@@ -240,29 +257,43 @@ def tree_results(tree, figures, voltages):
 
     # measure the tail and follower stacks
     for stack in tree.stacks:
+        top = volt(stack.top)
+        middle = volt(stack.middle)
+        lower = volt(stack.lower) if stack.switches else middle
+        results[f"{stack.name} top"] = top
+        if stack.switches:
+            results[f"{stack.name} switch VDS"] = middle - lower
+        if stack.idle:
+            results[f"{stack.name} middle"] = middle
+            continue
         cascode_vdss = greatest((figure(figures, vector_name("vdss", path))
                                  for path in stack.cascodes), key=float)
         mirror_vdss = greatest((figure(figures, vector_name("vdss", path))
                                 for path in stack.mirrors), key=float)
-        top = volt(stack.top)
-        middle = volt(stack.middle)
-        results[f"{stack.name} top"] = top
         results[f"{stack.name} cascode VDSsat"] = cascode_vdss
         results[f"{stack.name} mirror VDSsat"] = mirror_vdss
-        results[f"{stack.name} mirror VDS"] = middle
-        results[f"{stack.name} margin"] = stack_margin(top, cascode_vdss, mirror_vdss)
+        results[f"{stack.name} mirror VDS"] = lower
+        if stack.switches:
+            results[f"{stack.name} switch VDSsat"] = least(
+                (figure(figures, vector_name("vdss", path)) for path in stack.switches), key=float)
+        results[f"{stack.name} margin"] = stack_margin(top, cascode_vdss, mirror_vdss,
+                                                       middle - lower)
         results[f"{stack.name} cascode margin"] = top - middle - cascode_vdss
-        results[f"{stack.name} mirror margin"] = middle - mirror_vdss
+        results[f"{stack.name} mirror margin"] = lower - mirror_vdss
         results[f"{stack.name} current"] = sum(abs(figure(figures, vector_name("ids", path)))
                                                for path in stack.cascodes)
 
-    # pick the largest device voltages
-    widest = greatest(hbts, key=lambda item: item[3])
-    results["largest HBT VCE"] = widest[3]
-    results["largest HBT VCE device"] = widest[0].path
-    nmos = greatest(tree.nmos, key=lambda device: abs(volt(device.drain) - volt(device.source)))
-    results["largest NMOS VDS"] = abs(volt(nmos.drain) - volt(nmos.source))
-    results["largest NMOS VDS device"] = nmos.path
+    # pick the largest device voltages, of the idle devices apart
+    groups = [("", False)] + ([("idle ", True)] if tree.idle else [])
+    for label, idle in groups:
+        widest = greatest((item for item in hbts if (item[0].path in tree.idle) == idle),
+                          key=lambda item: item[3])
+        results[f"{label}largest HBT VCE"] = widest[3]
+        results[f"{label}largest HBT VCE device"] = widest[0].path
+        nmos = greatest((device for device in tree.nmos if (device.path in tree.idle) == idle),
+                        key=lambda device: abs(volt(device.drain) - volt(device.source)))
+        results[f"{label}largest NMOS VDS"] = abs(volt(nmos.drain) - volt(nmos.source))
+        results[f"{label}largest NMOS VDS device"] = nmos.path
     if tree.outputs:
         true, complement = tree.outputs
         results["swing"] = abs(volt(true) - volt(complement))
@@ -445,19 +476,26 @@ def device_sizes(text, name):
     return devices
 
 
-def tree_differences(tree_text, cell_text):
-    """Where the schematic latch tree leaves sf_lat_1's devices, by device name (its role)."""
-    tree = device_sizes(tree_text, "latch_tree")
-    cell = device_sizes(cell_text, "sf_lat_1")
+def tree_differences(tree_text, cell_text, tree_name="latch_tree", cell_name="sf_lat_1",
+                     cell_only=CELL_ONLY):
+    """Where a schematic study tree leaves its cell's devices, by device name (its role)."""
+    tree = device_sizes(tree_text, tree_name)
+    cell = device_sizes(cell_text, cell_name)
+    label = tree_name.replace("_", " ")
     differences = []
-    for name in sorted(set(tree) | (set(cell) - CELL_ONLY)):
+    for name in sorted(set(tree) | (set(cell) - cell_only)):
         if name not in cell:
-            differences.append(f"{name} is in the latch tree, not in sf_lat_1")
+            differences.append(f"{name} is in the {label}, not in {cell_name}")
         elif name not in tree:
-            differences.append(f"{name} of sf_lat_1 is missing from the latch tree")
+            differences.append(f"{name} of {cell_name} is missing from the {label}")
         elif tree[name] != cell[name]:
-            differences.append(f"{name} is {tree[name]} in the latch tree, {cell[name]} in sf_lat_1")
+            differences.append(f"{name} is {tree[name]} in the {label}, {cell[name]} in {cell_name}")
     return differences
+
+
+def split_differences(tree_text, cell_text):
+    """Where the schematic split tree leaves the master of sf_sdff_1."""
+    return tree_differences(tree_text, cell_text, "split_tree", "sf_sdff_1", CELL_ONLY | SLAVE)
 
 
 def latch_deck(name, corner, temperature, supply, phase):
@@ -484,6 +522,149 @@ def latch_deck(name, corner, temperature, supply, phase):
     deck = Deck(name=name, circuit=circuit, control=probe_control(expressions),
                 figures=tuple(expressions))
     return deck, tree, voltages
+
+
+# schematic split tree
+
+SPLIT_PINS = ("d", "d_n", "si", "si_n", "hold", "hold_n", "clk", "clk_n", "se", "se_n", "m", "m_n",
+              "vbias", "vcas", "vcc", "vee")
+SPLIT_HALVES = {
+    "d": ("mtaild", "mseld", "mmidd", "xmmcd", "xmmsd", "xmmmd"),
+    "si": ("mtails", "msels", "mmids", "xmmcs", "xmmss", "xmmms"),
+}
+
+
+def split_tree(on, instance="xsplit"):
+    """The master tree of sf_sdff_1 with half ON ("d" or "si") conducting and the other idle."""
+    if on not in SPLIT_HALVES:
+        raise StudyError(f"no half {on!r} in the split tree; the halves are {', '.join(SPLIT_HALVES)}")
+
+    def node(name):
+        return name if name in SPLIT_PINS else f"{instance}.{name}"
+
+    hbts = [
+        ("xqmh", 1, "m_n", "hold", "mhold", None),
+        ("xqmh_n", 1, "m", "hold_n", "mhold", None),
+        ("xqmd", 1, "m_n", "d", "mdata", "d"),
+        ("xqmd_n", 1, "m", "d_n", "mdata", "d"),
+        ("xqms", 1, "m_n", "si", "mscan", "si"),
+        ("xqms_n", 1, "m", "si_n", "mscan", "si"),
+        ("xqmcd", 2, "mdata", "clks_n", "mtaild", "d"),
+        ("xqmcd_n", 2, "mhold", "clks", "mtaild", "d"),
+        ("xqmcs", 2, "mscan", "clks_n", "mtails", "si"),
+        ("xqmcs_n", 2, "mhold", "clks", "mtails", "si"),
+        ("xqf", None, "vcc", "clk", "clks", None),
+        ("xqf_n", None, "vcc", "clk_n", "clks_n", None),
+    ]
+    tree = Tree(instance=instance, outputs=("m", "m_n"))
+    for name, level, collector, base, emitter, half in hbts:
+        idle = half is not None and half != on
+        if level is None:
+            group = "follower"
+        else:
+            group = f"{'idle ' if idle else ''}level {level}"
+        path = f"{instance}.{name}"
+        tree.hbts.append(Hbt(path, group, node(collector), node(base), node(emitter)))
+        if idle:
+            tree.idle.add(path)
+
+    # tail stacks, the off half's idle
+    for half, (top, middle, lower, cascode, switch, mirror) in SPLIT_HALVES.items():
+        idle = half != on
+        paths = [f"{instance}.{name}" for name in (cascode, switch, mirror)]
+        tree.stacks.append(Stack("idle tail" if idle else "tail", node(top), node(middle),
+                                 (paths[0],), (paths[2],), (paths[1],), node(lower), idle))
+        tree.nmos += [Nmos(paths[0], node(top), node(middle)),
+                      Nmos(paths[1], node(middle), node(lower)),
+                      Nmos(paths[2], node(lower), "0")]
+        if idle:
+            tree.idle |= set(paths)
+    for name, top, middle, cascode, mirror in (
+            ("follower sink", "clks", "fmid", "xmfc", "xmfm"),
+            ("follower sink complement", "clks_n", "fmid_n", "xmfc_n", "xmfm_n")):
+        paths = (f"{instance}.{cascode}", f"{instance}.{mirror}")
+        tree.stacks.append(Stack(name, node(top), node(middle), (paths[0],), (paths[1],)))
+        tree.nmos += [Nmos(paths[0], node(top), node(middle)), Nmos(paths[1], node(middle), "0")]
+    return tree
+
+
+def split_deck(name, corner, temperature, supply, phase, half):
+    """The split tree with CLK at PHASE and half HALF ("d-on" or "si-on") selected."""
+    on = half.removesuffix("-on")
+    tree = split_tree(on)
+    voltages, expressions = tree_probes(tree)
+    expressions.update(v_vbias="v(vbias)", v_vcas="v(vcas)")
+    high, low = f"{supply}", f"{supply - CML_SWING:.4f}"
+    clock, clock_n = (high, low) if phase == "clk-high" else (low, high)
+    select, select_n = (ENABLE_HIGH, 0) if on == "si" else (0, ENABLE_HIGH)
+    circuit = "\n".join(ngspice.model_lines(corner) + [
+        CONVERGENCE,
+        f".include {SPLIT_TREE}",
+        f".include {BIAS_SCHEMATIC}",
+        f".temp {temperature}",
+        f"vcc vcc 0 {supply}",
+        f"vd d 0 {high}",
+        f"vd_n d_n 0 {low}",
+        f"vsi si 0 {high}",
+        f"vsi_n si_n 0 {low}",
+        f"vhold hold 0 {high}",
+        f"vhold_n hold_n 0 {low}",
+        f"vclk clk 0 {clock}",
+        f"vclk_n clk_n 0 {clock_n}",
+        f"vse se 0 {select}",
+        f"vse_n se_n 0 {select_n}",
+        "xbias vbias vcas vcc 0 sf_bias",
+        "xsplit d d_n si si_n hold hold_n clk clk_n se se_n m m_n vbias vcas vcc 0 split_tree",
+        # guesses that the operating point was seen to need beside the idle half's floating nodes
+        f".nodeset v(vbias)={BIAS_GUESS} v(vcas)={CASCODE_GUESS}",
+    ])
+    deck = Deck(name=name, circuit=circuit, control=probe_control(expressions),
+                figures=tuple(expressions))
+    return deck, tree, voltages
+
+
+# The select switch's drop in the split tree is checked against the switch alone, driven at the
+# tree's current with its source on the tree's mirror drain, at one point of the study.
+SWITCH_CHECK_RUN = "headroom/split/ss/2.375/-40/clk-high/d-on"
+SWITCH_TOLERANCE = 0.02
+
+
+def switch_check_deck(name, corner, temperature, source, current, sizes):
+    """One select switch, gate on the CMOS high level, CURRENT forced into its drain."""
+    circuit = "\n".join(ngspice.model_lines(corner) + [
+        f".temp {temperature}",
+        f"vgate gate 0 {ENABLE_HIGH}",
+        f"vsource source 0 {source:.6f}",
+        f"idrain 0 drain {current:.6e}",
+        f"xswitch drain gate source 0 sg13_lv_nmos {sizes}",
+    ])
+    control = "\n".join(["op", "let drop = v(drain) - v(source)", "print drop"])
+    return Deck(name=name, circuit=circuit, control=control, figures=("drop",))
+
+
+def switch_sizes(text, device="xmmsd"):
+    model, sizes = device_sizes(text, "split_tree").get(device, (None, None))
+    if model != "sg13_lv_nmos":
+        raise StudyError(f"the split tree has no sg13_lv_nmos {device}")
+    return " ".join(f"{key}={sizes[key]}" for key in ("w", "l", "ng") if key in sizes)
+
+
+def check_switch(rows, run, second, tolerance=SWITCH_TOLERANCE):
+    """Judge the study's switch drop at RUN against the separate run's; a disagreement stops the study."""
+    found = {row.quantity: row.value for row in rows if row.run == run}
+    if "tail switch VDS" not in found:
+        raise StudyError(f"{run}: no switch drop to check")
+    first = found["tail switch VDS"]
+    if not (first > 0 and second > 0):
+        raise StudyError(f"{run}: switch drops {first} and {second} V are not both positive")
+    difference = abs(first - second) / max(first, second)
+    text = (f"switch drop {first * 1e3:.2f} mV in the tree, {second * 1e3:.2f} mV alone, "
+            f"{difference:.2%} apart")
+    if difference > tolerance:
+        raise StudyError(f"{run}: {text}, beyond {tolerance:.0%}")
+    return Row(run, "tail switch VDS, switch alone", second, "V", SPLIT,
+               limit=f"within {tolerance:.0%} of the tree's", margin=tolerance - difference,
+               status="agrees", based_on=text)
 
 
 # single devices
@@ -638,6 +819,14 @@ def build_decks(netlist, spec):
                 deck, tree, voltages = latch_deck(name, corner, temperature, supply, phase)
                 decks.append(deck)
                 studies[name] = (tree, voltages, SCHEMATIC)
+    for corner, supply in points:
+        for temperature in SPLIT_TEMPERATURES:
+            for phase in PHASES:
+                for half in HALVES:
+                    name = f"headroom/split/{corner}/{supply}/{temperature}/{phase}/{half}"
+                    deck, tree, voltages = split_deck(name, corner, temperature, supply, phase, half)
+                    decks.append(deck)
+                    studies[name] = (tree, voltages, SPLIT)
     return decks, studies
 
 
@@ -649,17 +838,22 @@ def tree_rows(name, results, source, figures, spec):
             rows.append(Row(name, quantity, results[quantity], **volts))
     rows.append(Row(name, "VBIAS", figure(figures, "v_vbias"), **volts))
     rows.append(Row(name, "VCAS", figure(figures, "v_vcas"), **volts))
-    for level in ("level 1", "level 2"):
+    for level in ("level 1", "level 2", "idle level 1", "idle level 2"):
         key = f"{level} VBC"
         if key in results:
             margin, status = judge_at_most(results[key], spec.vbc)
             rows.append(Row(name, f"{level} forward VBC", results[key], limit=f"<= {spec.vbc}",
                             margin=margin, status=status, **volts))
+    for part in ("top", "middle", "switch VDS"):
+        if f"idle tail {part}" in results:
+            rows.append(Row(name, f"idle tail {part}", results[f"idle tail {part}"], **volts))
     for stack in ("tail", "follower sink", "follower sink complement"):
         if f"{stack} top" not in results:
             continue
-        for part in ("top", "cascode VDSsat", "mirror VDSsat", "mirror VDS"):
-            rows.append(Row(name, f"{stack} {part}", results[f"{stack} {part}"], **volts))
+        for part in ("top", "cascode VDSsat", "mirror VDSsat", "mirror VDS", "switch VDS",
+                     "switch VDSsat"):
+            if f"{stack} {part}" in results:
+                rows.append(Row(name, f"{stack} {part}", results[f"{stack} {part}"], **volts))
         for part in ("margin", "cascode margin", "mirror margin"):
             value = results[f"{stack} {part}"]
             rows.append(Row(name, f"{stack} {part}", value, limit=">= 0",
@@ -676,6 +870,11 @@ def tree_rows(name, results, source, figures, spec):
     rows.append(Row(name, "largest NMOS VDS", results["largest NMOS VDS"],
                     limit=f"<= {spec.nmos}", margin=margin, status=status,
                     based_on=results["largest NMOS VDS device"], **volts))
+    if "idle largest HBT VCE" in results:
+        for quantity, limit in (("idle largest HBT VCE", spec.vce), ("idle largest NMOS VDS", spec.nmos)):
+            margin, status = judge_at_most(results[quantity], limit)
+            rows.append(Row(name, quantity, results[quantity], limit=f"<= {limit}", margin=margin,
+                            status=status, based_on=results[f"{quantity} device"], **volts))
     margin, status = judge_band(results["swing"], spec.band)
     rows.append(Row(name, "swing", results["swing"], limit=f"{spec.band[0]} to {spec.band[1]}",
                     margin=margin, status=status, **volts))
@@ -744,7 +943,7 @@ def collect(decks, studies, results, spec):
                     margin=margin, status=status, based_on=f"{upper_run} and {spec.vbc} V"))
 
     # pick the worst margins at the supply limits
-    for source in (EXTRACTED, SCHEMATIC):
+    for source in (EXTRACTED, SCHEMATIC, SPLIT):
         judged = {}
         for row in rows:
             if (row.source == source and row.margin is not None and row.quantity != "swing"
@@ -761,6 +960,22 @@ def collect(decks, studies, results, spec):
 
 def run_supply(name):
     return float(name.split("/")[3])
+
+
+def run_switch_check(rows, studies, results, work):
+    """Run the select switch alone at the check run's current and source, and judge the drop."""
+    run = SWITCH_CHECK_RUN
+    if run not in studies or run not in results:
+        raise StudyError(f"{run}: the switch check needs this run of the study")
+    tree, voltages, _ = studies[run]
+    stack = next(stack for stack in tree.stacks if stack.name == "tail")
+    source = node_voltage(results[run], voltages, stack.lower)
+    current = abs(figure(results[run], vector_name("ids", stack.cascodes[0])))
+    corner, temperature = run.split("/")[2], int(run.split("/")[4])
+    deck = switch_check_deck("headroom/switch-check", corner, temperature, source, current,
+                             switch_sizes(SPLIT_TREE.read_text()))
+    second = ngspice.run(deck, work)["drop"]
+    return check_switch(rows, run, second)
 
 
 def write_rows(path, rows, inputs):
@@ -797,16 +1012,21 @@ def main(argv=None):
             raise StudyError(f"{args.netlist} is missing; run signoff extract first")
         spec = read_limits()
 
-        # hold the schematic tree to the latch cell's devices
+        # hold the schematic trees to their cells' devices
         differences = tree_differences(LATCH_TREE.read_text(), LATCH_CELL.read_text())
         if differences:
             raise StudyError("the latch tree has drifted from sf_lat_1: " + "; ".join(differences))
+        differences = split_differences(SPLIT_TREE.read_text(), SCAN_CELL.read_text())
+        if differences:
+            raise StudyError("the split tree has drifted from sf_sdff_1: " + "; ".join(differences))
 
         inputs = {label: f"{shown(path)} sha256 {file_digest(path)}" for label, path in (
             ("extracted sf_buf_1", args.netlist),
             ("sf_bias schematic", BIAS_SCHEMATIC),
             ("latch tree", LATCH_TREE),
             ("sf_lat_1 schematic", LATCH_CELL),
+            ("split tree", SPLIT_TREE),
+            ("sf_sdff_1 schematic", SCAN_CELL),
             ("limits", LIMITS),
         )}
         inputs["band and device limits"] = (f"swing {spec.band[0]} to {spec.band[1]} V, "
@@ -821,8 +1041,9 @@ def main(argv=None):
         results = ngspice.run_many(decks, args.work, workers=args.workers,
                                    report=lambda line: print(line, flush=True))
 
-        # judge the figures and write them
+        # judge the figures, check the switch drop a second way, and write them
         rows = collect(decks, studies, results, spec)
+        rows.append(run_switch_check(rows, studies, results, args.work))
         elapsed = time.monotonic() - start
         inputs["runs"] = f"{len(decks)} on {args.workers} workers, {elapsed:.0f} s"
         write_rows(args.out, rows, inputs)

@@ -14,11 +14,11 @@ Run the study from the repository root:
 
    make headroom
 
-This runs ``python -m characterize.headroom --workers 6`` in the project's virtual environment. On a machine shared with other work, give fewer workers (``build/venv/bin/python -m characterize.headroom --workers 2``). The script first runs ``signoff extract signoff/slipflop.toml sf_buf_1``, so the sf_buf_1 figures belong to the layout in ``build/gds``. Use ``--no-extract`` to keep the netlist that is already in ``build/extracted``. It then spreads 80 ngspice runs over the workers through the runner in ``characterize/ngspice.py``, one ngspice at a time in each worker and one thread in each ngspice. A run that fails stops the study with the run's name and nothing is written. A run fails when ngspice is missing, exits with a non-zero code, prints an error or fatal line, reports a failed measure, leaves a figure out or prints it as something other than a finite number, or is still running after its time-out (120 s by default, ``--timeout``). Two messages are expected and are not errors: the rppd model's "greater than specified by vmax" warnings at high temperature, and the VBIC model's note that its temperature limiting function received NaN, which ngspice prints once, before the analysis, for every deck with an npn13G2.
+This runs ``python -m characterize.headroom --workers 6`` in the project's virtual environment. On a machine shared with other work, give fewer workers (``build/venv/bin/python -m characterize.headroom --workers 2``). The script first runs ``signoff extract signoff/slipflop.toml sf_buf_1``, so the sf_buf_1 figures belong to the layout in ``build/gds``. Use ``--no-extract`` to keep the netlist that is already in ``build/extracted``. It then spreads 112 ngspice runs over the workers through the runner in ``characterize/ngspice.py``, one ngspice at a time in each worker and one thread in each ngspice. A run that fails stops the study with the run's name and nothing is written. A run fails when ngspice is missing, exits with a non-zero code, prints an error or fatal line, reports a failed measure, leaves a figure out or prints it as something other than a finite number, or is still running after its time-out (120 s by default, ``--timeout``). One more run follows, the select switch of the split tree alone, which checks the switch's drop (see Headroom in the split tree). Two messages are expected and are not errors: the rppd model's "greater than specified by vmax" warnings at high temperature, and the VBIC model's note that its temperature limiting function received NaN, which ngspice prints once, before the analysis, for every deck with an npn13G2.
 
-The swing band and the device limits come from the specification's own rows in ``signoff/slipflop.limits.toml``, and the study stops if those rows are missing or disagree with each other. It also stops if a device of the latch tree has a name, model or size that differs from its counterpart in the sf_lat_1 schematic.
+The swing band and the device limits come from the specification's own rows in ``signoff/slipflop.limits.toml``, and the study stops if those rows are missing or disagree with each other. It also stops if a device of the latch tree has a name, model or size that differs from its counterpart in the sf_lat_1 schematic, or a device of the split tree from its counterpart in the sf_sdff_1 schematic.
 
-The figures in this chapter come from the run of 2026-12-20, ``build/venv/bin/python -m characterize.headroom --workers 2``, which took 39 s on this 8-core machine, extraction included. Earlier runs of the study took 11 to 20 s on 6 workers and 38 to 40 s on one worker, and gave identical figures on one worker and on six. The first lines of the CSV file record the inputs below, the limits read and the run time.
+The figures in this chapter come from the run of 2026-12-21, ``build/venv/bin/python -m characterize.headroom --workers 3 --no-extract``, which took 43 s on this 8-core machine with the sf_buf_1 netlist already extracted. Its buffer and latch figures are identical to those of the run before it, which had no split tree. Earlier runs of the study took 11 to 20 s on 6 workers and 38 to 40 s on one worker, and gave identical figures on one worker and on six. The first lines of the CSV file record the inputs below, the limits read and the run time.
 
 .. list-table:: Inputs of the run reported here
    :header-rows: 1
@@ -28,7 +28,7 @@ The figures in this chapter come from the run of 2026-12-20, ``build/venv/bin/py
      - sha256 (first 16 digits)
    * - extracted sf_buf_1
      - ``build/extracted/sf_buf_1.spice``
-     - 0715929fce08c6af
+     - 45596c0bc9c8dcbd
    * - sf_bias schematic
      - ``cells/sf_bias.cdl``
      - 83c64343e2cdca0c
@@ -38,9 +38,15 @@ The figures in this chapter come from the run of 2026-12-20, ``build/venv/bin/py
    * - sf_lat_1 schematic
      - ``cells/sf_lat_1.cdl``
      - 3ff51448778f2aff
+   * - split tree
+     - ``characterize/split_tree.sp``
+     - 3d1d3804d95f978a
+   * - sf_sdff_1 schematic
+     - ``cells/sf_sdff_1.cdl``
+     - 4de05b581e084563
    * - specification
      - ``signoff/slipflop.limits.toml``
-     - bb554e1a535015d0
+     - 5c9ea8f4d77e9e51
 
 sf_bias sets VBIAS and VCAS for every tree, so a change to it moves the tail current, VCAS and every stack margin below. Its reference now sets the swing at about 7/57 of VCC, which is 307 mV at 2.5 V. Rerun the study after such a change and update this chapter.
 
@@ -68,10 +74,18 @@ Circuits
    * - ``headroom/latch/CORNER/VCC/T/PHASE``
      - ``characterize/latch_tree.sp`` with D and HOLD at VCC, D_N and HOLD_N at VCC - 0.3 V, the clock pins at CML levels, VBIAS and VCAS from the sf_bias schematic
      - schematic latch tree
+   * - ``headroom/split/CORNER/VCC/T/PHASE/HALF``
+     - ``characterize/split_tree.sp`` with D, SI and HOLD at VCC, D_N, SI_N and HOLD_N at VCC - 0.3 V, the clock pins at CML levels, SE and SE_N at 0 and 1.2 V, VBIAS and VCAS from the sf_bias schematic
+     - schematic split tree
+   * - ``headroom/switch-check``
+     - the select switch alone (w = 16 um, l = 0.13 um, ng = 8), gate at 1.2 V, source held at the mirror drain of ``headroom/split/ss/2.375/-40/clk-high/d-on`` and that run's tail current forced into its drain
+     - single device
 
-CORNER is ``tt`` (mos_tt, hbt_typ, res_typ, cap_typ) or ``ss`` (mos_ss, hbt_wcs, res_wcs, cap_wcs). T is -40, 27, 125 or 150 C, and VCC is 2.375 or 2.625 V. PHASE is ``clk-high`` (data pair conducting) or ``clk-low`` (hold pair conducting). The latch tree also runs at tt and VCC = 2.5 V, for comparison with the plan.
+CORNER is ``tt`` (mos_tt, hbt_typ, res_typ, cap_typ) or ``ss`` (mos_ss, hbt_wcs, res_wcs, cap_wcs). T is -40, 27, 125 or 150 C, and VCC is 2.375 or 2.625 V. PHASE is ``clk-high`` (data pair conducting) or ``clk-low`` (hold pair conducting) in the latch tree, which is transparent while CLK is high. The split tree is a flop's master, transparent while CLK is low, so there ``clk-high`` is the hold pair and ``clk-low`` the data pair conducting. HALF is ``d-on`` (SE at 0 V, SE_N at 1.2 V) or ``si-on`` (SE at 1.2 V, SE_N at 0 V), and the split tree runs only at -40 and 125 C. The latch tree also runs at tt and VCC = 2.5 V, for comparison with the plan.
 
 The latch tree is a schematic written for this study. Its level-1 data pair and hold pair share one pair of rppd loads (w = 1 um, l = 2 um, as in the cells). The level-2 clock pair sits under them, and its bases are driven through two npn13G2 emitter followers. The tail is a cascode (w = 8 um, l = 0.13 um, ng = 4) on VCAS over a mirror (w = 8 um, l = 0.5 um, ng = 4) on VBIAS. Each follower sink is a cascode (w = 4 um, l = 0.13 um, ng = 2) over a mirror (w = 3.2 um, l = 0.5 um, ng = 2), which makes about 0.4 of the tail current. Every device has the name, model and size of its counterpart in the sf_lat_1 schematic. The hold pair's bases are driven at the held CML levels instead of from the outputs, so the operating point is unique. The tree has no EN switch, so its mirror gates take VBIAS directly, and no select switch.
+
+The split tree is the master of the sf_sdff_1 schematic with its clock followers, written for this study in the same way. Its two halves each have a data pair, a clock pair and a tail stack of a cascode, a select switch (w = 16 um, l = 0.13 um, ng = 8, gate on SE_N in half D and on SE in half SI) and a mirror, and they share the hold pair and the loads. Every device has the name, model and size of its counterpart in the sf_sdff_1 schematic. As in the latch tree, the hold pair's bases are driven at the held levels and the mirror gates take VBIAS directly. The slave of sf_sdff_1 is a plain latch tree and is left out. The half that the select leaves off carries no current, so its nodes float, and its devices are judged on rows of their own (``idle``).
 
 The margins are defined as follows. Voltages are taken at the device terminals, and the limits are the specification's.
 
@@ -94,8 +108,11 @@ The margins are defined as follows. Voltages are taken at the device terminals, 
      - the PSP model's own saturation voltage, the operating-point value ``vdss``
      - none, reported only
    * - stack margin
-     - cascode drain voltage less the sum of the cascode's and the mirror's VDSsat
+     - cascode drain voltage less the sum of the cascode's and the mirror's VDSsat and, in a split tree, the select switch's VDS
      - at least 0
+   * - switch drop
+     - select switch VDS, in the conducting half of a split tree
+     - none, reported only
    * - cascode margin
      - cascode VDS less its VDSsat
      - at least 0
@@ -300,6 +317,64 @@ The level-1 forward VBC equals the swing and stays at least 79 mV below 0.4 V (`
 
 The stack margin is positive in every run. The least is 28 mV at tt, 2.375 V and -40 C (``headroom/latch/tt/2.375/-40/clk-high``), and the mirror of that run is already 5 mV short of its VDSsat. The mirror margin is negative in 12 of the 16 runs at the supply limits and in every run at 2.375 V, as low as -143 mV (``headroom/latch/ss/2.375/150/clk-high``) and -124 mV within the band temperatures (``headroom/latch/ss/2.375/125/clk-high``). At 2.625 V it is negative from 125 C, by 16 mV at tt and 42 mV at ss. The follower sinks' mirrors fall short at 2.375 V from 125 C at tt and from 27 C at ss (at ss -4 mV at 27 C, -72 mV at 125 C and -90 mV at 150 C) and at ss, 2.625 V and 150 C (-7 mV).
 
+Headroom in the split tree
+--------------------------
+
+The split tree gives the same node voltages and margins with either half on and in either phase, to within 0.01 mV, apart from the follower sinks and the idle half. The first two tables therefore show the runs with CLK high and half D on. The follower-sink margin is the least over both sinks, both phases and both halves.
+
+.. table:: Nodes of the split tree with CLK high and half D on (schematic split tree, runs headroom/split/CORNER/VCC/T/clk-high/d-on)
+
+   ======  =======  =====  ====================  =================  ===============================  =========  ==========  ================  ==============  ==================  =================  =================
+   corner  VCC (V)  T (C)  level-1 emitters (V)  level-2 bases (V)  level-2 emitters, stack top (V)  tail (uA)  swing (mV)  switch drop (mV)  mirror VDS (V)  cascode VDSsat (V)  switch VDSsat (V)  mirror VDSsat (V)
+   ======  =======  =====  ====================  =================  ===============================  =========  ==========  ================  ==============  ==================  =================  =================
+   tt      2.375    -40    1.477                 1.504              0.608                            477        278         38.3              0.275           0.261               0.332              0.315
+   tt      2.375    125    1.620                 1.658              0.904                            453        265         49.4              0.339           0.285               0.355              0.479
+   tt      2.625    -40    1.722                 1.752              0.850                            538        313         65.3              0.350           0.266               0.282              0.325
+   tt      2.625    125    1.863                 1.903              1.143                            515        301         79.0              0.407           0.292               0.315              0.494
+   ss      2.375    -40    1.471                 1.499              0.596                            432        273         35.9              0.248           0.243               0.307              0.306
+   ss      2.375    125    1.612                 1.650              0.887                            406        258         46.1              0.306           0.268               0.330              0.468
+   ss      2.625    -40    1.715                 1.746              0.838                            491        311         62.7              0.321           0.249               0.263              0.315
+   ss      2.625    125    1.854                 1.895              1.125                            466        296         75.4              0.372           0.275               0.294              0.481
+   ======  =======  =====  ====================  =================  ===============================  =========  ==========  ================  ==============  ==================  =================  =================
+
+.. table:: Margins of the split tree (schematic split tree, runs headroom/split/CORNER/VCC/T/clk-high/d-on, follower sinks over both phases and halves)
+
+   ======  =======  =====  =======================  =======================  =================  ===================  ==================  ================================  ===============  ====================
+   corner  VCC (V)  T (C)  level-1 VBC margin (mV)  level-2 VBC margin (mV)  stack margin (mV)  cascode margin (mV)  mirror margin (mV)  follower-sink mirror margin (mV)  largest VCE (V)  largest NMOS VDS (V)
+   ======  =======  =====  =======================  =======================  =================  ===================  ==================  ================================  ===============  ====================
+   tt      2.375    -40    122                      373                      -7                 33                   -40                 53                                1.170            1.128
+   tt      2.375    125    135                      362                      90                 230                  -140                -43                               1.016            1.211
+   tt      2.625    -40    87                       371                      194                169                  25                  143                               1.173            1.276
+   tt      2.625    125    99                       360                      278                365                  -87                 41                                1.020            1.358
+   ss      2.375    -40    127                      371                      11                 69                   -58                 29                                1.175            1.157
+   ss      2.375    125    142                      362                      105                268                  -162                -72                               1.024            1.244
+   ss      2.625    -40    89                       369                      211                205                  6                   120                               1.178            1.305
+   ss      2.625    125    104                      359                      294                403                  -109                13                                1.029            1.392
+   ======  =======  =====  =======================  =======================  =================  ===================  ==================  ================================  ===============  ====================
+
+The select switch is in triode in every run, with a drop of 36 to 79 mV against a VDSsat of 263 to 355 mV. The stack top is within 3 mV of the latch tree's at the same point, so the drop comes out of the cascode and the mirror. Against the latch tree at the same points, the stack margin falls by 32 to 72 mV, the mirror margin by 32 to 71 mV, and the tail current by 13 to 25 uA. The stack margin is -7 mV at tt, 2.375 V and -40 C (``headroom/split/tt/2.375/-40/clk-high/d-on``), where the latch tree keeps 28 mV, and 11 mV at ss at the same point. The mirror margin is negative in 6 of the 8 points and reaches -162 mV (``headroom/split/ss/2.375/125/clk-high/d-on``). At that point the tail carries 406 uA and the master's swing is 257.9 mV, 0.1 mV under the band's lower bound. No bench judges that swing, because the swing bench reads only the outputs of sf_sdff_1, which the slave drives.
+
+The forward VBC, VCE and NMOS VDS limits are met. The level-1 forward VBC stays at least 87 mV below 0.4 V (``headroom/split/tt/2.625/-40/clk-high/d-on``), the largest VCE is 1.178 V on the follower of the low clock input, and the largest NMOS VDS is 1.392 V on the follower cascode (``headroom/split/ss/2.625/125/clk-high/d-on``).
+
+.. table:: The idle half of the split tree, greatest over both phases and halves (schematic split tree, runs headroom/split/CORNER/VCC/T/PHASE/HALF)
+
+   ======  =======  =====  =====================  ==========================  ===========================  ===========================
+   corner  VCC (V)  T (C)  idle tail node (V)     across the off switch (V)   largest VCE, idle half (V)   largest NMOS VDS, idle (V)
+   ======  =======  =====  =====================  ==========================  ===========================  ===========================
+   tt      2.375    -40    0.984                  0.936                       0.902                        0.936
+   tt      2.375    125    1.267                  0.945                       0.838                        0.945
+   tt      2.625    -40    1.226                  1.053                       0.907                        1.053
+   tt      2.625    125    1.509                  1.062                       0.811                        1.062
+   ss      2.375    -40    1.130                  0.926                       0.758                        0.926
+   ss      2.375    125    1.321                  0.954                       0.788                        0.954
+   ss      2.625    -40    1.305                  1.031                       0.828                        1.031
+   ss      2.625    125    1.564                  1.069                       0.761                        1.069
+   ======  =======  =====  =====================  ==========================  ===========================  ===========================
+
+In the idle half, the tail node floats up to 1.564 V and the cascode passes about VCAS less a threshold to its source, so the off select switch holds 0.93 to 1.07 V and is the idle half's most stressed NMOS. Its idle clock transistor has the largest VCE, at most 0.907 V (``headroom/split/tt/2.625/-40/clk-high/si-on``). Both stay far inside their limits. The device-limit bench judges the same devices in the cell with EN high and low (``limits_sf_sdff_1``, the ``idle_`` figures).
+
+The switch drop is checked by a second run. ``headroom/switch-check`` drives the select switch alone at the current and source voltage of ``headroom/split/ss/2.375/-40/clk-high/d-on``, and its drop of 35.93 mV agrees with the 35.93 mV in the tree to better than 0.01 %. The study stops if the two differ by more than 2 %, so a drop counted twice, taken across the wrong device or with its sign reversed is caught.
+
 Comparison with the plan
 ------------------------
 
@@ -323,6 +398,7 @@ The study leaves these limits missed or figures corrected. None of them was fixe
 - The swing lower bound is 257.3 mV at ss and 252.3 mV at tt (``headroom/switch/ss/125`` and ``headroom/switch/tt/125``). The specification's 258 mV covers it, and the plan's 250 mV did not.
 - The tail mirror is out of saturation by the model's VDSsat in many runs, down to -112 mV in sf_buf_1 (``headroom/buffer/ss/2.375/150``) and -143 mV in the latch tree (``headroom/latch/ss/2.375/150/clk-high``). At 2.375 V it falls short in the latch tree at every temperature, by 5 mV at tt and 26 mV at ss even at -40 C, and in sf_buf_1 from 27 C at ss (-25 mV) and from 125 C at tt. At 2.625 V it falls short from 125 C (sf_buf_1 at ss -12 mV, the latch tree -16 mV at tt and -42 mV at ss). The follower sinks' mirrors fall short at 2.375 V from 27 C at ss and from 125 C at tt, down to -72 mV at 125 C and -90 mV at 150 C. The cause is visible in the node tables. VCAS is the divider tap at 9/19 of VCC (1.125 V at 2.375 V and 1.243 V at 2.625 V) rather than the fixed 1.2 V of the plan, and the mirror's VDSsat grows from about 0.31 V at -40 C to about 0.51 V at 150 C as VBIAS rises. The tail current follows VCC as a result, from 425 to 552 uA in the latch tree, although the swing stays inside the band in every run.
 - The stack margin of the latch tree is 28 to 43 mV at 2.375 V and -40 C, not the 0.19 V of the plan.
+- The select switch of the split tree takes 36 to 79 mV more from the stack. Its stack margin is -7 mV at tt, 2.375 V and -40 C (``headroom/split/tt/2.375/-40/clk-high/d-on``) and 11 mV at ss there, and its mirror margin reaches -162 mV at ss, 2.375 V and 125 C, where the master's swing is 257.9 mV, under the band.
 - The plan's first-simulation VBE is 2.4 to 3.2 mV lower than the study's, and its 99:1 figures are confirmed.
 
 What was not run
@@ -331,7 +407,7 @@ What was not run
 - The ff corner, and the tt and ss corners at VCC = 2.5 V except for the latch tree at tt.
 - Any tree with EN low or a disabled stack. The off state is left to the device-limit bench.
 - Extracted latches and flip-flops. sf_lat_1 and sf_dff_1 are drawn now, but the two-level figures still come from the schematic latch tree. It has the devices and sizes of the sf_lat_1 schematic, without its wiring or EN switches. The sf_buf_1 extraction holds capacitance only, which does not change a DC operating point.
-- A stack with a select switch, as in the split trees of sf_sdff_1 and sf_edff_1. The extra device takes more of the stack margin.
+- The split tree at 27 and 150 C, and the split trees of sf_edff_1 and of the reset and set flops, which are not drawn yet. The split tree of sf_sdff_1 is run from its schematic only, with its selects held. A select changing while CLK is high is left to the select-skew bench (``doc/select_skew.rst``).
 - sf_efdrv_1 driving sf_buf_1, which the design review asks for. The cell is not drawn yet.
 - Transient runs, mismatch and statistical models. Every figure is a DC operating point or a DC sweep with the corner models.
 - Model validity. The HBT model card is stated for -40 to 125 C and for VCE from 0.4 V, so the 150 C figures and the saturation points are extrapolations.

@@ -348,3 +348,161 @@ def test_study_deck_with_bad_ngspice_output_fails(tmp_path, monkeypatch, body, k
         ngspice.run(deck, tmp_path / "work")
     print(f"  raised {caught.value.kind}: {caught.value}")
     assert caught.value.kind == kind
+
+
+# the split tree of sf_sdff_1
+
+def small_split(idle_vce=0.75, busy_vce=0.85, idle_vds=0.93, top=0.60, middle=0.28, lower=0.25):
+    """A tree with one stack through a select switch and an idle half of one HBT and one NMOS."""
+    tree = Tree(instance="x", outputs=("z", "z_n"))
+    tree.hbts += [Hbt("x.q1", "level 1", "z_n", "a", "x.e"),
+                  Hbt("x.q2", "level 1", "z", "a_n", "x.e"),
+                  Hbt("x.qi", "idle level 1", "z", "a", "x.ei")]
+    tree.stacks.append(Stack("tail", "x.e", "x.m", ("x.mc",), ("x.mm",), ("x.ms",), "x.l"))
+    tree.nmos += [Nmos("x.mc", "x.e", "x.m"), Nmos("x.ms", "x.m", "x.l"), Nmos("x.mm", "x.l", "0"),
+                  Nmos("x.mi", "x.mi_d", "0")]
+    tree.idle |= {"x.qi", "x.mi"}
+    figures = {"v_a": 2.5, "v_a_n": 2.2, "v_z": 2.5, "v_z_n": 2.2, "v_x_e": top, "v_x_m": middle,
+               "v_x_l": lower, "v_x_ei": 2.5 - idle_vce, "v_x_mi_d": idle_vds,
+               "vdss_x_mc": 0.24, "vdss_x_ms": 0.30, "vdss_x_mm": 0.30, "ids_x_mc": 0.43e-3}
+    figures["v_x_e"] = 2.2 - busy_vce if top is None else top
+    voltages = {node: f"v_{node.replace('.', '_')}" for node in
+                ("a", "a_n", "z", "z_n", "x.e", "x.m", "x.l", "x.ei", "x.mi_d")}
+    return tree, figures, voltages
+
+
+def test_split_stack_margin_takes_the_switch_drop():
+    print("check: the stack needs the cascode's and mirror's VDSsat and the switch's drop")
+    tree, figures, voltages = small_split()
+    results = headroom.tree_results(tree, figures, voltages)
+    assert results["tail switch VDS"] == pytest.approx(0.03)
+    assert results["tail mirror VDS"] == pytest.approx(0.25)
+    assert results["tail margin"] == pytest.approx(0.60 - (0.24 + 0.03 + 0.30))
+    assert results["tail cascode margin"] == pytest.approx(0.60 - 0.28 - 0.24)
+    assert results["tail mirror margin"] == pytest.approx(0.25 - 0.30)
+    assert results["tail margin"] == pytest.approx(results["tail cascode margin"]
+                                                   + results["tail mirror margin"])
+
+
+@pytest.mark.parametrize("top, status", [(0.5699, "miss"), (0.5701, "pass")])
+def test_split_stack_just_past_its_margin(top, status):
+    print(f"check: a split stack top at {top} V is a {status}")
+    tree, figures, voltages = small_split(top=top)
+    rows = headroom.tree_rows("t/split", headroom.tree_results(tree, figures, voltages),
+                              headroom.SPLIT, {"v_vbias": 0.77, "v_vcas": 1.12}, SPEC)
+    found = {row.quantity: row for row in rows}
+    assert found["tail margin"].status == status
+    assert found["tail switch VDS"].value == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("idle_vce, busy_vce", [(1.3, 0.75), (0.75, 0.95)])
+def test_idle_devices_are_judged_apart(idle_vce, busy_vce):
+    print(f"check: idle VCE {idle_vce} and working VCE {busy_vce} stay apart")
+    tree, figures, voltages = small_split(idle_vce=idle_vce, top=None, busy_vce=busy_vce)
+    results = headroom.tree_results(tree, figures, voltages)
+    assert results["idle largest HBT VCE"] == pytest.approx(idle_vce)
+    assert results["idle largest HBT VCE device"] == "x.qi"
+    assert results["largest HBT VCE"] == pytest.approx(2.5 - (2.2 - busy_vce))
+    assert results["idle largest NMOS VDS device"] == "x.mi"
+    assert results["largest NMOS VDS device"] != "x.mi"
+
+
+def test_idle_device_past_its_limit_is_a_miss():
+    print("check: an idle NMOS at 1.6501 V is a miss in its own row")
+    tree, figures, voltages = small_split(idle_vds=1.6501)
+    rows = headroom.tree_rows("t/split", headroom.tree_results(tree, figures, voltages),
+                              headroom.SPLIT, {"v_vbias": 0.77, "v_vcas": 1.12}, SPEC)
+    found = {row.quantity: row for row in rows}
+    assert found["idle largest NMOS VDS"].status == "miss"
+    assert found["largest NMOS VDS"].status == "pass"
+
+
+@pytest.mark.parametrize("on, off", [("d", "si"), ("si", "d")])
+def test_split_tree_idles_the_unselected_half(on, off):
+    print(f"check: with half {on} on, half {off} is idle")
+    tree = headroom.split_tree(on)
+    idle = {path.split(".")[1] for path in tree.idle}
+    letter = {"d": "d", "si": "s"}
+    assert idle == {f"xqm{letter[off]}", f"xqm{letter[off]}_n", f"xqmc{letter[off]}",
+                    f"xqmc{letter[off]}_n", f"xmmc{letter[off]}", f"xmms{letter[off]}",
+                    f"xmmm{letter[off]}"}
+    busy = next(stack for stack in tree.stacks if stack.name == "tail")
+    assert busy.switches == (f"xsplit.xmms{letter[on]}",) and not busy.idle
+    assert next(stack for stack in tree.stacks if stack.name == "idle tail").idle
+    with pytest.raises(StudyError):
+        headroom.split_tree("both")
+
+
+@pytest.mark.parametrize("half, se, se_n", [("d-on", "0", "1.2"), ("si-on", "1.2", "0")])
+def test_split_deck_drives_the_selects_at_cmos_levels(half, se, se_n):
+    print(f"check: {half} drives SE at {se} V and SE_N at {se_n} V")
+    deck, _, _ = headroom.split_deck("headroom/split/tt/2.375/-40/clk-high/" + half,
+                                     "tt", -40, 2.375, "clk-high", half)
+    lines = deck.circuit.splitlines()
+    assert f"vse se 0 {se}" in lines and f"vse_n se_n 0 {se_n}" in lines
+    assert "vclk clk 0 2.375" in lines and "vclk_n clk_n 0 2.0750" in lines
+
+
+def test_split_tree_holds_the_scan_flop_master():
+    print("check: the schematic split tree has sf_sdff_1's master devices and sizes, by name")
+    assert headroom.split_differences(headroom.SPLIT_TREE.read_text(),
+                                      headroom.SCAN_CELL.read_text()) == []
+
+
+@pytest.mark.parametrize("change, found", [
+    (("xmmss msels se mmids vee sg13_lv_nmos w=16u", "xmmss msels se mmids vee sg13_lv_nmos w=8u"),
+     "xmmss is"),
+    (("xqmcs_n mhold clks mtails vee npn13G2 Nx=1 le=0.9u we=0.07u\n", ""), "xqmcs_n of sf_sdff_1"),
+    (("xqms m_n si", "xqmx m_n si"), "xqmx is in the split tree"),
+])
+def test_split_tree_that_leaves_the_cell_fails(change, found):
+    print(f"check: a split tree changed by {change} is caught")
+    text = headroom.SPLIT_TREE.read_text()
+    assert change[0] in text
+    differences = headroom.split_differences(text.replace(change[0], change[1], 1),
+                                             headroom.SCAN_CELL.read_text())
+    print(f"  found: {differences}")
+    assert any(found in line for line in differences)
+
+
+def switch_rows(value):
+    return [headroom.Row("run/a", "tail switch VDS", value, "V", headroom.SPLIT)]
+
+
+@pytest.mark.parametrize("first, second, agrees", [
+    (0.0360, 0.0360 * 1.0199, True), (0.0360 * 1.0199, 0.0360, True),
+    (0.0360, 0.0360 * 1.0205, False), (0.0360 * 1.0205, 0.0360, False),
+    (0.0360, 0.0180, False)])
+def test_switch_check_just_past_its_tolerance(first, second, agrees):
+    print(f"check: switch drops {first} and {second} V {'agree' if agrees else 'disagree'}")
+    if agrees:
+        row = headroom.check_switch(switch_rows(first), "run/a", second)
+        assert row.status == "agrees" and row.margin >= 0
+    else:
+        with pytest.raises(StudyError, match="apart"):
+            headroom.check_switch(switch_rows(first), "run/a", second)
+
+
+@pytest.mark.parametrize("rows, second", [([], 0.036), (switch_rows(-0.036), 0.036),
+                                          (switch_rows(0.036), 0.0)])
+def test_switch_check_without_a_drop_fails(rows, second):
+    print(f"check: a switch check on {rows} against {second} fails")
+    with pytest.raises(StudyError):
+        headroom.check_switch(rows, "run/a", second)
+
+
+def test_switch_sizes_come_from_the_split_tree():
+    print("check: the check's switch has the split tree's sizes")
+    assert headroom.switch_sizes(headroom.SPLIT_TREE.read_text()) == "w=16u l=0.13u ng=8"
+    with pytest.raises(StudyError):
+        headroom.switch_sizes(headroom.SPLIT_TREE.read_text(), "xmissing")
+
+
+def test_switch_check_deck_forces_the_tree_current():
+    deck = headroom.switch_check_deck("headroom/switch-check", "ss", -40, 0.2477, 4.3187e-4,
+                                      "w=16u l=0.13u ng=8")
+    lines = deck.circuit.splitlines()
+    print("\n".join(lines[-5:]))
+    assert "idrain 0 drain 4.318700e-04" in lines and "vsource source 0 0.247700" in lines
+    assert "xswitch drain gate source 0 sg13_lv_nmos w=16u l=0.13u ng=8" in lines
+    assert "vgate gate 0 1.2" in lines
