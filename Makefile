@@ -20,7 +20,7 @@ JOBS ?= $(shell nproc)
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all views gds lef lef-commit extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom hookup cases crosscheck bench-compare checks signoff test clean
+.PHONY: all views gds lef lef-commit extract lib lib-commit verilog verilog-commit temperature temperature-commit toggle toggle-commit headroom hookup select-skew cases crosscheck bench-compare checks signoff test clean
 
 all: views signoff
 
@@ -87,6 +87,10 @@ headroom: $(VENV)/ready
 # sf_bias feeding sf_dff_1: fan-out, wake-up and EN sequencing, into doc/hookup.csv
 hookup: extract $(VENV)/ready
 	$(PYTHON) -m characterize.hookup --workers 2
+
+# select pair of sf_sdff_1 changing with skew while CLK is high, into doc/select_skew.csv and .rst
+select-skew: extract $(VENV)/ready
+	$(PYTHON) -m characterize.select_skew --workers 3
 
 # the second review's first case must still reproduce on the extracted buffer
 cases: extract $(VENV)/ready

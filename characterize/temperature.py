@@ -21,6 +21,7 @@ HAND_TOLERANCE = 0.05
 RECORD_TOLERANCE = 0.01
 TIMING_PS = 0.5
 NO_CLOCK = "no clock"
+UNTIMED = "clock timing not characterised: the characteriser does not drive selects yet"
 CONFIG = "signoff/slipflop.toml"
 
 
@@ -34,6 +35,11 @@ def logic_cells():
 
 def clocked_cells():
     return [cell for cell in logic_cells() if CELLS[cell].get("clock")]
+
+
+def timed_cells():
+    """Clocked cells whose clock-to-Q, setup and hold the characteriser can take."""
+    return [cell for cell in clocked_cells() if not CELLS[cell].get("selects")]
 
 
 def point_corner(corner, point):
@@ -52,7 +58,7 @@ def larger(pair, label):
 def clock_timing(points, corners, netlists, work, workers, config=CONFIG):
     """Clock-to-Q, setup and hold of the clocked cells at each corner and point, the larger of rise and fall."""
     _, fixture_of = liberty.read_config(config)
-    cells = clocked_cells()
+    cells = timed_cells()
     paths = {cell: os.path.abspath(netlists.format(cell=cell)) for cell in cells}
     named = [point_corner(corner, point) for corner in corners for point in points]
     found = liberty.nominal_timing(cells, named, paths, os.path.abspath(netlists.format(cell=REFERENCE)),
@@ -115,9 +121,10 @@ def rows(combined, points, corners, timing):
                 figures = combined.get((corner, point, cell))
                 if figures is None:
                     raise TableError(f"no result for {cell} at {corner}, {point} C")
-                clocked = timing.get((corner, point, cell)) if "clock" in CELLS[cell] else {}
+                clocked = timing.get((corner, point, cell)) if cell in timed_cells() else {}
                 if clocked is None:
                     raise TableError(f"no clock timing for {cell} at {corner}, {point} C")
+                note = "" if clocked else UNTIMED if cell in clocked_cells() else NO_CLOCK
                 table.append({
                     "cell": cell, "corner": corner, "temp": point,
                     "swing_min_mv": figures["swing_min"],
@@ -127,7 +134,7 @@ def rows(combined, points, corners, timing):
                     "clock_to_q_ps": clocked.get("clock_to_q", ""),
                     "setup_ps": clocked.get("setup", ""),
                     "hold_ps": clocked.get("hold", ""),
-                    "note": "" if clocked else NO_CLOCK,
+                    "note": note,
                 })
     return table
 
@@ -218,7 +225,10 @@ def write_rst(table, path, check, run):
              "Clock-to-Q, setup and hold come from the Liberty characteriser's own runs at each point, at 10 ps "
              "input slew and 10 fF on each output, and each is the larger of its rise and fall values. Setup and "
              "hold are taken to the rising clock edge of sf_dff_1 and to the falling clock edge of sf_lat_1, "
-             "where the latch closes. Cells without a clock have no such columns.", "",
+             "where the latch closes. Cells without a clock have no such columns, and neither has sf_sdff_1, because "
+             "the characteriser does not drive its selects yet. Its rows give the least and greatest over every state "
+             "of D, SI, SE and CLK and both stored bits, and its tree current counts both halves of the master's "
+             "split tree.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - cell", "     - corner", "     - temperature", "     - swing (mV)",
              "     - tree current (uA)", "     - clock-to-Q, setup, hold"]

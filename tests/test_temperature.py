@@ -95,8 +95,45 @@ def test_cells_without_clock_say_so():
     timing = {("tt", 27, cell): TIMING for cell in temperature.clocked_cells()}
     table = temperature.rows(combined, [27], ["tt"], timing)
     assert table[0]["note"] == "no clock" and table[0]["clock_to_q_ps"] == ""
-    clocked = [entry for entry in table if entry["cell"] in temperature.clocked_cells()]
+    clocked = [entry for entry in table if entry["cell"] in temperature.timed_cells()]
     assert clocked and all(entry["note"] == "" and entry["setup_ps"] == 4.7 for entry in clocked)
+
+
+def test_scan_flop_rows_say_why_they_have_no_timing():
+    figures = {"swing_min": 290.0, "swing_max": 291.0, "tail_min": 500.0, "tail_max": 501.0}
+    combined = {("tt", 27, cell): figures for cell in temperature.logic_cells()}
+    timing = {("tt", 27, cell): TIMING for cell in temperature.timed_cells()}
+    table = temperature.rows(combined, [27], ["tt"], timing)
+    scan = next(entry for entry in table if entry["cell"] == "sf_sdff_1")
+    print(scan["note"])
+    assert "sf_sdff_1" in temperature.clocked_cells() and "sf_sdff_1" not in temperature.timed_cells()
+    assert scan["note"] == temperature.UNTIMED and scan["clock_to_q_ps"] == ""
+    assert scan["tail_min_ua"] == 500.0
+
+
+def test_scan_flop_is_left_out_of_the_clock_timing(monkeypatch, tmp_path):
+    asked = []
+
+    def fake(cells, corners, *rest, **options):
+        asked.extend(cells)
+        return {(corner.name, cell): {kind: {"rise": 1.0, "fall": 2.0} for kind in ("clock_to_q", "setup", "hold")}
+                for corner in corners for cell in cells}
+
+    monkeypatch.setattr(temperature.liberty, "nominal_timing", fake)
+    monkeypatch.setattr(temperature.liberty, "read_config", lambda config: (None, lambda cell: ""))
+    timing = temperature.clock_timing([27], ["tt"], str(tmp_path / "{cell}.spice"), str(tmp_path), 1)
+    print(f"asked for {asked}")
+    assert "sf_sdff_1" not in asked and "sf_dff_1" in asked
+    assert timing[("tt", 27, "sf_dff_1")]["clock_to_q"] == 2.0
+
+
+def test_scan_flop_swing_runs_every_state(tmp_path):
+    for cell in temperature.logic_cells() + [temperature.REFERENCE]:
+        (tmp_path / f"{cell}.spice").write_text(f"* stand-in for {cell}\n")
+    built = temperature.decks([27], ["tt"], str(tmp_path / "{cell}.spice"))
+    scan = [deck.name for deck in built if "/swing_sf_sdff_1/" in deck.name]
+    print(f"{len(scan)} decks of sf_sdff_1, first {scan[0]}")
+    assert len(scan) == 32 and scan[0] == "temperature/tt/27/swing_sf_sdff_1/copy1"
 
 
 def test_clocked_cell_without_timing_fails():
