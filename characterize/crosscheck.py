@@ -10,8 +10,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice
-from .benches import CONVERGENCE, FIGURES
+from slipflop import cdl
+
+from . import benches, ngspice
+from .benches import CONVERGENCE, IDLE, IDLE_FIGURES
 from .cells import CELLS, CMOS_HIGH, SWING, states
 from .headroom import StudyError, parse_subckt
 
@@ -140,7 +142,7 @@ def bench_run(kind, cell, point, work, parameters):
     if result.returncode != 0:
         raise CrosscheckError(f"{kind} bench of {cell} exited with {result.returncode}: "
                               f"{result.stderr.strip()}")
-    return bench_figures(result.stdout, list(FIGURES[kind]))
+    return bench_figures(result.stdout, list(benches.figures(kind, cell)))
 
 
 # Liberty
@@ -477,6 +479,241 @@ def check_enable(work, liberty_text):
                     relative=0.05)]
 
 
+# the scan flop
+
+SCAN_CELL = "sf_sdff_1"
+
+# A hot point, where the bench reaches its disabled copies by a plain operating point; the copies
+# hold a bit with CLK high, with either select, enabled and disabled.
+SCAN_POINT = ("tt", 2.625, 125)
+SCAN_STATES = [({"D": 0, "SI": 1, "CLK": 1, "SE": 0, "M": 1, "S": 1}, True),
+               ({"D": 1, "SI": 0, "CLK": 1, "SE": 1, "M": 0, "S": 0}, True),
+               ({"D": 0, "SI": 1, "CLK": 1, "SE": 0}, False),
+               ({"D": 1, "SI": 0, "CLK": 1, "SE": 1}, False)]
+SCAN_SETTLE = "tran 1p 400p"
+SELECT_PORTS = ("se", "se_n")
+
+
+def scan_halves(devices):
+    """Each half of a split master by the select port on its switch's gate: its device names and
+    the tail nodes its clock pair stands on.
+
+    Traced in the extracted netlist: the NMOS stack through the switch, the HBTs standing on
+    that stack, and the pair standing on those HBTs' collectors that the other half does not share."""
+    nmos = [(name, nets[:3]) for name, model, nets in devices if model == "sg13_lv_nmos"]
+    hbts = [(name, nets[:3]) for name, model, nets in devices if model == "npn13g2"]
+    found = {}
+    for port in SELECT_PORTS:
+        seeds = {node for name, (drain, gate, source) in nmos if gate == port for node in (drain, source)}
+        if not seeds:
+            raise CrosscheckError(f"no NMOS has its gate on {port}")
+        stack, members, frontier = set(seeds) - {"vee"}, set(), list(set(seeds) - {"vee"})
+        while frontier:
+            node = frontier.pop()
+            for name, (drain, gate, source) in nmos:
+                if node in (drain, source) and name not in members:
+                    members.add(name)
+                    for other in (drain, source):
+                        if other != "vee" and other not in stack:
+                            stack.add(other)
+                            frontier.append(other)
+        clocks = [(name, nets) for name, nets in hbts if nets[2] in stack]
+        if not clocks:
+            raise CrosscheckError(f"no HBT stands on the stack under the {port} switch")
+        found[port] = (members, clocks)
+    halves = {}
+    for port, (members, clocks) in found.items():
+        other = next(value for key, value in found.items() if key != port)
+        own = {nets[0] for _, nets in clocks} - {nets[0] for _, nets in other[1]}
+        pairs = {name for name, nets in hbts if nets[2] in own}
+        if not pairs:
+            raise CrosscheckError(f"no data pair stands on the half under the {port} switch")
+        halves[port] = (members | {name for name, _ in clocks} | pairs, {nets[2] for _, nets in clocks})
+    shared = halves["se"][0] & halves["se_n"][0]
+    if shared:
+        raise CrosscheckError(f"the halves share {sorted(shared)}")
+    return halves
+
+
+def tree_currents(cascodes, tails, emitters, current):
+    """Tree currents by tail node, the master's two tails taken as one tree.
+
+    CASCODES are (name, nets) of NMOS on VCAS, TAILS the master's tail nodes, EMITTERS the emitter
+    nodes of HBTs whose collector is not VCC (no follower), CURRENT a name's drain current."""
+    trees = {}
+    for name, nets in cascodes:
+        top = {nets[0], nets[2]} & emitters
+        if not top:
+            continue
+        key = "master" if top & tails else min(top)
+        trees[key] = trees.get(key, 0.0) + current(name)
+    if "master" not in trees or len(trees) != 2:
+        raise CrosscheckError(f"the cascodes make the trees {sorted(trees)}, not the master and one more")
+    return trees
+
+
+def scan_copy_lines(copy, ports):
+    """Sources and instance of one copy of the scan flop, every pin on its own source."""
+    roles = CELLS[SCAN_CELL]
+    nodes = copy_nodes(copy, ports)
+    lines = [f"vvcc{copy.index} {nodes['vcc']} 0 {{vdd}}", f"vvee{copy.index} {nodes['vee']} 0 0",
+             f"vvbias{copy.index} vbias {nodes['vbias']} 0", f"vvcas{copy.index} vcas {nodes['vcas']} 0"]
+    driven = {"vcc", "vee", "vbias", "vcas"}
+    for true, complement in roles["inputs"]:
+        high, low = ("{vdd}", f"{{vdd-{SWING}}}") if copy.state[true] else (f"{{vdd-{SWING}}}", "{vdd}")
+        lines += [f"vin{copy.index}_{true.lower()} {nodes[true.lower()]} 0 {high}",
+                  f"vin{copy.index}_{complement.lower()} {nodes[complement.lower()]} 0 {low}"]
+        driven |= {true.lower(), complement.lower()}
+    for true, complement in roles["selects"]:
+        high, low = (CMOS_HIGH, 0) if copy.state[true] else (0, CMOS_HIGH)
+        lines += [f"vsel{copy.index}_{true.lower()} {nodes[true.lower()]} 0 {high}",
+                  f"vsel{copy.index}_{complement.lower()} {nodes[complement.lower()]} 0 {low}"]
+        driven |= {true.lower(), complement.lower()}
+    on, off = (pin.lower() for pin in roles["enable"])
+    lines += [f"ven{copy.index} {nodes[on]} 0 {CMOS_HIGH if copy.enabled else 0}",
+              f"ven{copy.index}_n {nodes[off]} 0 {0 if copy.enabled else CMOS_HIGH}"]
+    driven |= {on, off} | {pin.lower() for pair in roles["outputs"] for pin in pair}
+    loose = [port for port in ports if port not in driven]
+    if loose:
+        raise CrosscheckError(f"{SCAN_CELL}: no role for ports {', '.join(loose)}")
+    lines.append(f"xc{copy.index} " + " ".join(nodes[port] for port in ports) + f" {SCAN_CELL}")
+
+    # hold the stored bits at the bench's levels, on the master and the slave
+    if copy.enabled:
+        held = []
+        for bit, ((true, complement), _) in roles["stored"].items():
+            high, low = (true, complement) if copy.state[bit] else (complement, true)
+            for net, value in ((high, benches.HELD_HIGH), (low, benches.HELD_LOW)):
+                held.append(f"v({net_name(nodes, copy, net.lower())})={value}")
+        lines.append(".ic " + " ".join(held))
+    return lines, nodes
+
+
+def own_scan(work, point, copies):
+    """Device voltages of the working and the idle half, and tree currents, of each copy, from
+    one transient of every copy side by side; the idle half is the one whose select gate is low."""
+    corner, vdd, temperature = point
+    path, ports, devices = extracted_cell(SCAN_CELL)
+    bias = EXTRACTED / "sf_bias.spice"
+    if not bias.is_file():
+        raise CrosscheckError(f"{bias} is missing; run make extract first")
+    halves = scan_halves(devices)
+    lines = ngspice.model_lines(corner) + [
+        CONVERGENCE, f".include {path}", f".include {bias}", f".temp {temperature}",
+        f".param vdd={vdd}", "vbias_vcc bias_vcc 0 {vdd}", "xbias vbias vcas bias_vcc 0 sf_bias",
+        f".nodeset v(vbias)={benches.BIAS_GUESS} v(vcas)={benches.CASCODE_GUESS}"]
+    probes, layout = {}, []
+    for copy in copies:
+        copy_text, nodes = scan_copy_lines(copy, ports)
+        lines += copy_text
+        for node in {net_name(nodes, copy, net) for _, model, nets in devices if model in ("npn13g2", "sg13_lv_nmos")
+                     for net in nets[:3]} - {"0"}:
+            probes.setdefault(node, f"n{len(probes)}")
+        layout.append((copy, nodes))
+
+    # every node at the last time point, and the drain current of every cascode on VCAS
+    control = [SCAN_SETTLE, "let last = length(time) - 1"]
+    for node, label in probes.items():
+        control += [f"let trace = v({node})", f"let {label} = trace[last]"]
+    cascodes = [(name, nets) for name, model, nets in devices if model == "sg13_lv_nmos" and nets[1] == "vcas"]
+    currents = {}
+    for copy, _ in layout:
+        for name, _ in cascodes:
+            label = f"ids{copy.index}_{name}"
+            control.append(f"let {label} = abs(@n.xc{copy.index}.{name}.nsg13_lv_nmos[ids])")
+            currents[(copy.index, name)] = label
+    names = list(probes.values()) + list(currents.values())
+    for start in range(0, len(names), 8):
+        control.append("print " + " ".join(names[start:start + 8]))
+    deck = ngspice.Deck(name=f"crosscheck/scan_{SCAN_CELL}", circuit="\n".join(lines),
+                        control="\n".join(control), figures=tuple(names))
+    figures = ngspice.run(deck, work)
+    volts = {node: figures[label] for node, label in probes.items()}
+
+    # judge each copy's halves by the voltage on its select gates
+    emitters = {nets[2] for _, model, nets in devices if model == "npn13g2" and nets[0] != "vcc"}
+    tails = halves["se"][1] | halves["se_n"][1]
+    found = {}
+    for copy, nodes in layout:
+        low = [port for port in SELECT_PORTS if volts[net_name(nodes, copy, port)] < CMOS_HIGH / 2]
+        if len(low) != 1:
+            raise CrosscheckError(f"copy {copy.index}: select gates low on {low}, not on one")
+        idle = halves[low[0]][0]
+        groups = {"": ([], []), IDLE: ([], [])}
+        for name, model, nets in devices:
+            if model in ("npn13g2", "sg13_lv_nmos"):
+                terminals = tuple(net_name(nodes, copy, net) for net in nets[:3])
+                groups[IDLE if name in idle else ""][model == "sg13_lv_nmos"].append(terminals)
+        result = {}
+        for prefix, (hbts, nmos) in groups.items():
+            for name, value in device_voltages(hbts, nmos, volts).items():
+                result[prefix + name] = value
+        trees = tree_currents(cascodes, tails, emitters,
+                              lambda name: figures[currents[(copy.index, name)]] * 1e6)
+        found[copy.index] = (result, trees)
+    return found
+
+
+def bench_scan(work, point, copies):
+    """The benches' own figures of each copy, from their decks as the bench builds them."""
+    corner, vdd, temperature = point
+    schematic = cdl.read(str(ROOT / "cells" / f"{SCAN_CELL}.cdl"), SCAN_CELL)
+    netlists = [EXTRACTED / f"{SCAN_CELL}.spice", EXTRACTED / "sf_bias.spice"]
+    for path in netlists:
+        if not path.is_file():
+            raise CrosscheckError(f"{path} is missing; run make extract first")
+    header = "\n".join([f"* {corner} temp={temperature} vdd={vdd}"] + ngspice.model_lines(corner)
+                       + [f".temp {temperature}", f".param vdd={vdd}"]
+                       + [f".include {path}" for path in netlists])
+    found = {}
+    for copy in copies:
+        for kind in ("limits", "swing"):
+            if kind == "swing" and not copy.enabled:
+                continue
+            chosen = benches.Copy(copy.index, copy.state, copy.enabled, "0" if kind == "swing" else None)
+            circuit, control = benches.bench_deck(kind, SCAN_CELL, schematic, [chosen], temperature=temperature)
+            named = benches.figures(kind, SCAN_CELL)
+            deck = ngspice.Deck(name=f"crosscheck/bench_{kind}_{SCAN_CELL}_{copy.index}",
+                                circuit=header + "\n" + circuit, control=control,
+                                figures=tuple(benches.copy_name(name, chosen) for name in named))
+            printed = ngspice.run(deck, work)
+            found.setdefault(copy.index, {}).update(benches.copy_figures(kind, chosen, printed, SCAN_CELL))
+    return found
+
+
+def check_scan(work):
+    """The scan flop's device voltages, the idle half's apart, and its tree currents, copy by copy."""
+    copies = [Copy(index, state, enabled) for index, (state, enabled) in enumerate(SCAN_STATES, 1)]
+    bench = bench_scan(work, SCAN_POINT, copies)
+    own = own_scan(work, SCAN_POINT, copies)
+    results = []
+    # Both solve the same netlist and models, one copy a deck against all copies in one deck
+    # over a longer transient, so they differ by the solver's tolerances; 5 mV and 2 % still show
+    # a device counted in the wrong half, a select read the wrong way round or a half's current
+    # left out of the master tree (a factor of two).
+    for copy in copies:
+        label = f"{SCAN_CELL} copy {copy.index} ({'SE high' if copy.state['SE'] else 'SE low'}, "
+        label += "enabled)" if copy.enabled else "disabled)"
+        voltages, trees = own[copy.index]
+        for prefix in ("", IDLE):
+            for name in ("hbt_vce_max", "hbt_vbc_max", "nmos_vds_max"):
+                results.append(compare(f"{label} {prefix}{name}", bench[copy.index][prefix + name],
+                                       voltages[prefix + name], "V", absolute=0.005))
+
+            # extracted fingers have source and drain either way round, so the gate's stress is
+            # compared as the larger of VGS and VGD
+            gate = [prefix + "nmos_vgs_max", prefix + "nmos_vgd_max"]
+            results.append(compare(f"{label} {prefix}nmos gate, the larger of VGS and VGD",
+                                   max(bench[copy.index][name] for name in gate),
+                                   max(voltages[name] for name in gate), "V", absolute=0.005))
+        if copy.enabled:
+            results.append(compare(f"{label} tail_min against the cascode currents",
+                                   bench[copy.index]["tail_min"], min(trees.values()), "uA", relative=0.02))
+            results.append(compare(f"{label} tail_max against the cascode currents",
+                                   bench[copy.index]["tail_max"], max(trees.values()), "uA", relative=0.02))
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="compare bench and Liberty figures with a "
                                                  "second method at one point")
@@ -491,7 +728,7 @@ def main(argv=None):
         liberty_text = Path(args.liberty).read_text()
         for check in (lambda: check_limits(work), lambda: check_collector_current(work),
                       lambda: check_power(work, liberty_text), lambda: check_disabled(work),
-                      lambda: check_enable(work, liberty_text)):
+                      lambda: check_enable(work, liberty_text), lambda: check_scan(work)):
             for result in check():
                 print(f"crosscheck: {result.text}", flush=True)
                 results.append(result)

@@ -214,3 +214,87 @@ def test_command_without_liberty_fails(tmp_path, capsys):
     print("a missing Liberty gives status", status)
     assert status == 1
     assert "failed" in capsys.readouterr().err
+
+
+# the scan flop
+
+SPLIT = """* split master, as an extraction might list it
+.subckt sf_sdff_1 D D_N SI SI_N SE SE_N CLK CLK_N EN EN_N VBIAS VCAS Q Q_N VCC VEE
+XQMH m_n m mhold VEE npn13g2 nx=1
+XQMH_N m m_n mhold VEE npn13g2 nx=1
+XQMD m_n D mdata VEE npn13g2 nx=1
+XQMD_N m D_N mdata VEE npn13g2 nx=1
+XQMCD mdata clks_n mtaild VEE npn13g2 nx=1
+XQMCD_N mhold clks mtaild VEE npn13g2 nx=1
+XQMS m_n SI mscan VEE npn13g2 nx=1
+XQMS_N m SI_N mscan VEE npn13g2 nx=1
+XQMCS mscan clks_n mtails VEE npn13g2 nx=1
+XQMCS_N mhold clks mtails VEE npn13g2 nx=1
+XQSC sdata clks stail VEE npn13g2 nx=1
+XQF VCC CLK clks VEE npn13g2 nx=1
+X0 mtaild VCAS mseld VEE sg13_lv_nmos w=2u l=0.13u
+X1 mseld VCAS mtaild VEE sg13_lv_nmos w=2u l=0.13u
+X2 mmidd SE_N mseld VEE sg13_lv_nmos w=2u l=0.13u
+X3 mmidd vg VEE VEE sg13_lv_nmos w=2u l=0.5u
+X4 mtails VCAS msels VEE sg13_lv_nmos w=2u l=0.13u
+X5 msels SE mmids VEE sg13_lv_nmos w=2u l=0.13u
+X6 VEE vg mmids VEE sg13_lv_nmos w=2u l=0.5u
+X7 stail VCAS smid VEE sg13_lv_nmos w=2u l=0.13u
+X8 clks VCAS fmid VEE sg13_lv_nmos w=2u l=0.13u
+.ends sf_sdff_1
+"""
+
+
+def split_devices(text=SPLIT, order=1):
+    _, devices = crosscheck.parse_subckt(text, "sf_sdff_1")
+    return devices[::order]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_scan_halves_are_traced_from_the_select_switches(order):
+    halves = crosscheck.scan_halves(split_devices(order=order))
+    for port, (names, tails) in sorted(halves.items()):
+        print(f"{port}: {sorted(names)} on {tails}")
+    assert halves["se_n"][0] == {"x0", "x1", "x2", "x3", "xqmcd", "xqmcd_n", "xqmd", "xqmd_n"}
+    assert halves["se"][0] == {"x4", "x5", "x6", "xqmcs", "xqmcs_n", "xqms", "xqms_n"}
+    assert (halves["se_n"][1], halves["se"][1]) == ({"mtaild"}, {"mtails"})
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X5 msels SE mmids", "X5 msels VCAS mmids"), "no NMOS has its gate on se"),
+    (("X4 mtails VCAS msels", "X4 mtailx VCAS msels"), "no HBT stands"),
+    (("XQMCS mscan clks_n mtails", "XQMCS mhold clks_n mtails"), "no data pair"),
+])
+def test_scan_halves_that_do_not_trace_fail(change, message):
+    with pytest.raises(CrosscheckError, match=message) as caught:
+        crosscheck.scan_halves(split_devices(SPLIT.replace(*change)))
+    print(f"raised: {caught.value}")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tree_currents_put_both_master_tails_in_one_tree(order):
+    devices = split_devices()
+    cascodes = [(name, nets) for name, model, nets in devices if model == "sg13_lv_nmos" and nets[1] == "vcas"][::order]
+    emitters = {nets[2] for _, model, nets in devices if model == "npn13g2" and nets[0] != "vcc"}
+    current = {"x0": 100.0, "x1": 150.0, "x4": 0.01, "x7": 240.0, "x8": 200.0}
+    trees = crosscheck.tree_currents(cascodes, {"mtaild", "mtails"}, emitters, current.__getitem__)
+    print(trees)
+    assert trees == {"master": pytest.approx(250.01), "stail": 240.0}
+    with pytest.raises(CrosscheckError, match="not the master"):
+        crosscheck.tree_currents(cascodes, set(), emitters, current.__getitem__)
+
+
+@pytest.mark.parametrize("select", [0, 1])
+def test_scan_copy_drives_selects_at_cmos_levels_and_holds_its_bits(select):
+    ports = [port.lower() for port in "D D_N SI SI_N SE SE_N CLK CLK_N EN EN_N VBIAS VCAS Q Q_N VCC VEE".split()]
+    state = {"D": 1, "SI": 0, "CLK": 1, "SE": select, "M": 1, "S": 1}
+    lines, _ = crosscheck.scan_copy_lines(Copy(3, state, True), ports)
+    text = "\n".join(lines)
+    print(text)
+    high, low = ("1.2", "0") if select else ("0", "1.2")
+    assert f"vsel3_se c3_se 0 {high}" in text and f"vsel3_se_n c3_se_n 0 {low}" in text
+    assert "v(xc3.m)=2.5 v(xc3.m_n)=2.2 v(c3_q)=2.5 v(c3_q_n)=2.2" in text
+    lines, _ = crosscheck.scan_copy_lines(Copy(4, {"D": 1, "SI": 0, "CLK": 1, "SE": select}, False), ports)
+    assert not any(line.startswith(".ic") for line in lines)
+    with pytest.raises(CrosscheckError, match="spare"):
+        crosscheck.scan_copy_lines(Copy(3, state, True), ports + ["spare"])
