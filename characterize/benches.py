@@ -294,7 +294,7 @@ def _pick(name, expressions, pick, transient=True):
     """Control lines that gather each expression's final value into a vector and pick its extreme.
 
     Device currents (@...) and operating-point values are single numbers already; node
-    expressions of a transient are vectors and give their last element.
+    expressions of a transient or a sweep are vectors and give their last element.
     """
     vector = f"{name}_all"
     lines = [f"let {vector} = vector({len(expressions)})"]
