@@ -282,6 +282,10 @@ SE and SE_N are the gates of the two select switches, so they draw no static cur
      - 1
      - 1
 
+sf_sdff_1 is 125 columns (60.00 um) wide and 1234.8 um2 in area, 25 % more than sf_dff_1, for the second data pair, the second clock pair and the second tail stack (``template.rst``, Placement). It passes signoff's drc, lvs, pex, lef, abutment and original checks, and its own benches and specification rows run in signoff's spec check.
+
+The scan flop has no Liberty file and no Verilog model yet, so its timing at tt and ss is not given here. Its characterisation takes 25 to 35 s for each run of a clock arc, against about 6 s for sf_dff_1, and with the select and the second data input as side states it needs 804 runs and 80 setup and hold searches over the three corners, about 100 minutes on three workers. That does not fit the project's 60-minute CI, so ``make lib`` leaves sf_sdff_1 out until the characteriser takes the slowest side state once and cuts its pin-energy and capacitance runs (``plan:lib:sf_sdff_1`` in signoff/pending). Until then a timing tool sees no sf_sdff_1, and the routed block times around it.
+
 sf_bias
 -------
 

@@ -59,8 +59,11 @@ not built yet, the column names the row of the pending list that holds it.
        to lose its bit.
      - Selects must be stable while CLK is high. Liberty gives every select
        a setup to the rising edge and a hold to the falling edge.
-     - sf_sdff_1 is not built yet (``plan:cell:sf_sdff_1``), nor is the
-       skewed-select bench (``plan:bench:select_skew``).
+     - The select-skew bench (``make select-skew``, ``select_skew.rst``)
+       changes SE and SE_N with skew in both orders while CLK is high on
+       the extracted sf_sdff_1 and checks the stored bit afterwards. The
+       Liberty's select setup and hold wait for sf_sdff_1's
+       characterisation (``plan:lib:sf_sdff_1``).
    * - R5
      - high
      - sf_edff_1 used EN low as its hold mode, which also shut off every
@@ -77,9 +80,12 @@ not built yet, the column names the row of the pending list that holds it.
        Verilog and Liberty function.
      - signoff's logic, liberty and arcs checks on sf_buf_1, sf_lat_1 and
        sf_dff_1 at tt, ss and ff, with EN held at 1.2 V and EN_N at 0 V as
-       bias pins; EN is in no Verilog or Liberty function. The cells with
-       select, set and reset pins are not built yet and are held by their
-       own cell rows.
+       bias pins; EN is in no Verilog or Liberty function. sf_sdff_1's
+       benches drive SE and SE_N at 0 and 1.2 V, and signoff's
+       configuration gives them those levels; its logic and arcs checks
+       wait for its Liberty (``plan:lib:sf_sdff_1``). The cells with set
+       and reset pins are not built yet and are held by their own cell
+       rows.
    * - R7
      - medium
      - ZE and ZE_N sit one VBE below the CML levels, so into a latch input
