@@ -214,7 +214,7 @@ The four new flip-flops are taken as 1.4 times sf_dff_1's netlist. On 8 cores th
 - search brackets taken from the search at the nominal slews, which saves about a third of each search,
 - a CI that characterises the central cells first, so that a break is reported before the whole budget is spent.
 
-The first characterisation of sf_sdff_1 (``python -m characterize.liberty --cells sf_sdff_1`` on 3 workers, on a machine shared with other ngspice work, 2026-12-21) was far beyond this projection. Its clock arcs are planned in every side state of D, SI and SE, so it needs 804 decks with 2436 transients and 80 setup and hold searches over the three corners, against 169 decks and 48 searches for sf_dff_1, and each arc deck took 25 to 35 s where one of sf_dff_1 took about 6 s. The first 104 decks took 17 minutes. The whole cell would take well over an hour of CI, so ``make lib`` leaves it out (``plan:lib:sf_sdff_1``), and the characteriser must take the slowest side state once and cut its pin-energy and capacitance runs before the scan flop can join CI.
+The first characterisation of sf_sdff_1 (``python -m characterize.liberty --cells sf_sdff_1`` on 3 workers, on a machine shared with other ngspice work, 2026-12-21) was far beyond this projection. Its clock arcs are planned in every side state of D, SI and SE, so it needs 804 decks with 2436 transients and 80 setup and hold searches over the three corners, against 162 decks and 48 searches for sf_dff_1, and each arc deck took 25 to 35 s where one of sf_dff_1 took about 6 s. The first 104 decks took 17 minutes. The whole cell would take well over an hour of CI, so ``make lib`` leaves it out (``plan:lib:sf_sdff_1``), and the characteriser must take the slowest side state once and cut its pin-energy and capacitance runs before the scan flop can join CI.
 
 The routed block (``make block``) runs after the layouts and before the characterisation. It took 95 s on the loaded machine of the first characterisation, and signoff's routed check of it took 118 s.
 
