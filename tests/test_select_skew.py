@@ -261,10 +261,10 @@ def test_report_names_its_command(tmp_path):
     command = "python -m characterize.select_skew --workers 3"
     select_skew.write_csv(found, tmp_path / "skew.csv", command)
     kept = select_skew.largest_kept(found)
-    select_skew.write_rst(found, kept, ["a check"], tmp_path / "skew.rst", command, 12.0, NETLIST)
+    select_skew.write_rst(found, kept, ["a check"], tmp_path / "skew.rst", command, 12.0, NETLIST, 20)
     header = (tmp_path / "skew.csv").read_text().splitlines()[0]
     text = (tmp_path / "skew.rst").read_text()
     print(header)
     assert command in header and command in text
-    assert "kept up to 0 ps, not at 10 ps (why)" in text
+    assert "kept up to 0 ps, not at 10 ps (why)" in text and "in 20 ps steps" in text
     assert math.isclose(float((tmp_path / "skew.csv").read_text().splitlines()[2].split(",")[-4]), 1.0)
