@@ -376,7 +376,7 @@ def write_rst(rows, found, checks, path, command, seconds, netlist, step=SKEW_ST
         lines += [f"   * - {corner}, {vdd} V, {temperature} C", f"     - SE {'rises' if transition == 'rise' else 'falls'}",
                   f"     - {first} ({order})", f"     - {'none' if kept is None else kept}",
                   f"     - {'none' if failed is None else failed}"]
-    lines += ["", "Where a skew is not kept:", ""]
+    lines += ["", "For each change and order:", ""]
     lines += [f"- {line}" for line in summary_lines(rows, found)]
     overlap = [row for row in rows if row["order"] == "overlap"]
     if overlap:
