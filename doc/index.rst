@@ -10,6 +10,7 @@ The guide has these chapters:
 - ``headroom.rst``, the headroom and swing study that sets the swing band and the device limits
 - ``temperature.rst``, swing and tree current from -40 to 150 C (generated)
 - ``toggle.rst``, the divide-by-two toggle rate of sf_dff_1 (generated)
+- ``select_skew.rst``, sf_sdff_1 holding its bit while its select pair changes with skew (generated)
 - ``block.rst``, the routed block that places and routes the row cells
 - ``signoff.rst``, how the library is signed off and what the pending list holds
 - ``design_review.rst``, the review findings and what covers each
