@@ -21,7 +21,7 @@ HAND_TOLERANCE = 0.05
 RECORD_TOLERANCE = 0.01
 TIMING_PS = 0.5
 NO_CLOCK = "no clock"
-UNTIMED = "clock timing not characterised: the characteriser does not drive selects yet"
+UNTIMED = "clock timing not characterised: a cell with selects is left out of the clock searches until plan:lib:sf_sdff_1"
 CONFIG = "signoff/slipflop.toml"
 
 
