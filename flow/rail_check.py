@@ -544,7 +544,7 @@ UNIT = re.compile(r"\s*([0-9.eE+-]+)\s*([munpf]?)W\s*")
 PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
-def supply_currents(path):
+def supply_currents(path, passive=()):
     """Each cell's highest static power over its states, divided by VCC, in A."""
     library = read_liberty(path)
     unit = UNIT.fullmatch(library.attributes.get("leakage_power_unit", ""))
@@ -575,6 +575,10 @@ def supply_currents(path):
         except ValueError:
             raise RailError(f"{path}: cell {name} has a static power that is not a number") from None
         if not powers:
+            continue
+
+        # a cell given as passive may state a cell leakage of exactly zero, and nothing else may
+        if name in passive and powers == [0.0] and not cell.find("leakage_power"):
             continue
         if min(powers) <= 0 or not all(math.isfinite(power) for power in powers):
             raise RailError(f"{path}: cell {name} has a static power of {min(powers):g}")
@@ -1003,7 +1007,7 @@ def main(argv=None):
         views = Views()
         for lef in args.lef:
             read_lef(lef, views)
-        currents, temperature, volts = supply_currents(args.lib)
+        currents, temperature, volts = supply_currents(args.lib, set(args.passive))
         design = read_def(args.def_path)
         outcome = check(design, views, currents, set(args.passive))
         lines = report(outcome, design, args.def_path, args.lib, temperature, volts, currents)

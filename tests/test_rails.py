@@ -433,8 +433,12 @@ def test_kit_technology_lef_gives_single_cut_vias():
 
 
 def test_committed_liberty_gives_the_fast_corner_currents():
-    currents, temperature, volts = rail_check.supply_currents(ROOT / "lib" / "slipflop_ff.lib")
+    physical = {"sf_tap", "sf_fill_1", "sf_fill_2"}
+    currents, temperature, volts = rail_check.supply_currents(ROOT / "lib" / "slipflop_ff.lib", physical)
     assert (temperature, volts) == (125.0, 2.625)
     assert currents["sf_buf_1"] > 0.5e-3
+    assert not physical & set(currents)
+    with pytest.raises(rail_check.RailError, match="sf_tap has a static power of 0"):
+        rail_check.supply_currents(ROOT / "lib" / "slipflop_ff.lib")
     for name in ("sf_buf_1", "sf_lat_1", "sf_dff_1", "sf_bias"):
         assert currents[name] < 2e-3
