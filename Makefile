@@ -43,6 +43,8 @@ lef: gds $(VENV)/ready
 lef-commit: lef
 	cp $(BUILD)/lef/*.lef lef/
 
+FLOW_HOME ?= /opt/orfs/flow
+
 # placed and routed block on the committed LEF, streamed with the cells' GDS, timed with the
 # committed Liberty; outputs in build/block
 BLOCK := $(BUILD)/block
@@ -53,7 +55,6 @@ BLOCK_ENV := BLOCK_DIR=$(BLOCK) TECH_LEF=$(BLOCK)/tech.lef CELL_LEFS="$(wordlist
 	RCX_RULES=$(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
 OPENROAD ?= openroad
 STA ?= sta
-FLOW_HOME ?= /opt/orfs/flow
 
 block: gds $(VENV)/ready
 	mkdir -p $(BLOCK)

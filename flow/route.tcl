@@ -18,5 +18,10 @@ write_verilog -remove_cells [concat $::env(TAP_CELL) $::env(FILL_CELLS)] $::env(
 
 # parasitics of the routed wires
 define_process_corner -ext_model_index 0 X
+# OpenRCX crashes on a rules file that is not there, so stop first
+if {![file isfile $::env(RCX_RULES)]} {
+    puts stderr "route: no extraction rules at $::env(RCX_RULES); set FLOW_HOME"
+    exit 1
+}
 extract_parasitics -ext_model_file $::env(RCX_RULES)
 write_spef $::env(BLOCK_DIR)/6_final.spef
