@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -357,3 +358,51 @@ def test_functionless_cell_with_a_state_fails(tmp_path):
     text = path.read_text().replace('      function : "IQ";\n', "").replace('      function : "IQN";\n', "")
     (tmp_path / "state.lib").write_text(text)
     assert verilog.main(["--lib", str(tmp_path / "state.lib"), "--out", str(tmp_path / "verilog")]) == 1
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SHUT_OFF_BENCH = """`timescale 1ps / 10fs
+module bench;
+  reg a, clk, d, en, en_n;
+  wire z, z_n, lq, lq_n, fq, fq_n;
+  wire vbias, vcas;
+  sf_bias reference (.VBIAS(vbias), .VCAS(vcas));
+  sf_buf_1 buffer (.A(a), .A_N(~a), .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas), .Z(z), .Z_N(z_n));
+  sf_lat_1 latch (.D(d), .D_N(~d), .CLK(clk), .CLK_N(~clk), .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas),
+                  .Q(lq), .Q_N(lq_n));
+  sf_dff_1 flop (.D(d), .D_N(~d), .CLK(clk), .CLK_N(~clk), .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas),
+                 .Q(fq), .Q_N(fq_n));
+  task show;
+    $display("buffer %b%b latch %b%b flop %b%b", z, z_n, lq, lq_n, fq, fq_n);
+  endtask
+  initial begin
+    a = 0; clk = 0; d = 0; en = 1; en_n = 0;
+    #5000 clk = 1;
+    #5000 clk = 0;
+    #5000 show; en = 0;
+    #1000 en_n = 1;
+    #5000 show; a = 1; d = 1;
+    #5000 clk = 1;
+    #5000 show; clk = 0;
+    #5000 a = 0; d = 0;
+    #5000 show;
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_committed_models_give_ones_with_the_tree_shut_off(tmp_path):
+    print("check: the committed models of sf_buf_1, sf_lat_1 and sf_dff_1 give 1 on both outputs with EN low "
+          "and EN_N high, as the transistors do, through a new input and a clock pulse")
+    (tmp_path / "bench.v").write_text(SHUT_OFF_BENCH)
+    files = [str(ROOT / "verilog" / f"{cell}.v") for cell in ("sf_buf_1", "sf_lat_1", "sf_dff_1", "sf_bias")]
+    compiled = subprocess.run([tool("iverilog"), "-gspecify", "-o", str(tmp_path / "bench.vvp"),
+                               str(tmp_path / "bench.v")] + files, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    lines = [line for line in run.stdout.splitlines() if line.startswith("buffer")]
+    for line in lines:
+        print(f"  {line}")
+    assert lines == ["buffer 01 latch 01 flop 01"] + ["buffer 11 latch 11 flop 11"] * 3
