@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from slipflop import catalog
+
 GENERATOR = "characterize/verilog.py"
 
 # the table entry that each specify value is read from
@@ -241,12 +243,30 @@ def timing_checks(library, cell, group):
     return lines
 
 
+def enable_pair(name, inputs):
+    """The catalogue's EN and EN_N pins of cell NAME, or None for a cell without a tree."""
+    try:
+        roles = catalog.cell(name).roles
+    except catalog.CatalogError as error:
+        raise LibertyError(str(error)) from None
+    pair = roles.get("enable")
+    if pair and any(pin not in inputs for pin in pair):
+        raise LibertyError(f"{name}: the enable pins {' and '.join(pair)} are not both inputs of the Liberty cell")
+    return pair
+
+
+def gated(expression_text, enabled):
+    """EXPRESSION_TEXT while the tree is on, else 1."""
+    return f"{expression_text} | ~{enabled}" if enabled else expression_text
+
+
 def module(library, cell, source):
     """Behavioural Verilog of one Liberty cell, with its specify block."""
     name = cell.arguments[0]
     pins = [(pin.arguments[0], pin.attributes.get("direction")) for pin in cell.find("pin")]
     if not pins or any(direction not in ("input", "output") for _, direction in pins):
         raise LibertyError(f"{name}: every pin needs the direction input or output")
+    enable = enable_pair(name, [pin for pin, direction in pins if direction == "input"])
     supplies = [group.arguments[0] for group in cell.find("pg_pin")]
     if not supplies:
         raise LibertyError(f"{name}: no pg_pin, so the model would have no supply ports")
@@ -275,6 +295,17 @@ def module(library, cell, source):
         lines += ["endmodule", ""]
         return "\n".join(lines)
 
+    # tree on or shut off
+    enabled = None
+    if enable:
+        true, complement = enable
+        enabled = "tree_on"
+        lost = " and the stored bit is lost" if latches or flops else ""
+        lines += [f"  // {true} low with {complement} high shuts the tree off: both outputs sit at VCC, a 1{lost}.",
+                  "  // Both high is x. Both low leaves the mirror gates floating and is taken as on.",
+                  f"  wire {enabled};",
+                  f"  assign {enabled} = ({true} & {complement}) ? 1'bx : {true} | ~{complement};", ""]
+
     # stored bit
     state = None
     if latches or flops:
@@ -284,16 +315,25 @@ def module(library, cell, source):
         state = group.arguments
         lines.append("  reg stored;")
         if latches:
-            enable, data = group.attributes.get("enable"), group.attributes.get("data_in")
-            if not enable or not data:
+            clock, data = group.attributes.get("enable"), group.attributes.get("data_in")
+            if not clock or not data:
                 raise LibertyError(f"{name}: the latch group needs enable and data_in")
-            lines += [f"  always @({enable} or {data})", f"    if ({expression(enable)})",
-                      f"      stored = {expression(data)};"]
+            if enabled:
+                lines += [f"  always @({clock} or {data} or {enabled})", f"    if ({enabled} !== 1'b1)",
+                          "      stored = 1'bx;", f"    else if ({expression(clock)})",
+                          f"      stored = {expression(data)};"]
+            else:
+                lines += [f"  always @({clock} or {data})", f"    if ({expression(clock)})",
+                          f"      stored = {expression(data)};"]
         else:
             clock, data = group.attributes.get("clocked_on"), group.attributes.get("next_state")
             if not clock or not re.fullmatch(r"\w+", clock) or not data:
                 raise LibertyError(f"{name}: the ff group needs a plain clocked_on pin and next_state")
-            lines += [f"  always @(posedge {clock})", f"    stored <= {expression(data)};"]
+            if enabled:
+                lines += [f"  always @(posedge {clock} or negedge {enabled})", f"    if ({enabled} !== 1'b1)",
+                          "      stored <= 1'bx;", "    else", f"      stored <= {expression(data)};"]
+            else:
+                lines += [f"  always @(posedge {clock})", f"    stored <= {expression(data)};"]
         lines.append("")
 
     # outputs
@@ -301,10 +341,18 @@ def module(library, cell, source):
         if not function:
             raise LibertyError(f"{name}: output {pin} has no function")
         if state and function in state:
-            gate = "buf" if function == state[0] else "not"
-            lines.append(f"  {gate} ({pin}, stored);")
+            source_bit = "stored" if function == state[0] else "~stored"
+            if enabled:
+                lines.append(f"  assign {pin} = {gated(source_bit, enabled)};")
+            else:
+                lines.append(f"  {'buf' if function == state[0] else 'not'} ({pin}, stored);")
         elif state:
             raise LibertyError(f"{name}: output {pin} follows {function!r}, not the stored bit")
+        elif enabled:
+            text_of = expression(function)
+            if not re.fullmatch(r"~?\w+", text_of):
+                text_of = f"({text_of})"
+            lines.append(f"  assign {pin} = {gated(text_of, enabled)};")
         elif re.fullmatch(r"\w+", function):
             lines.append(f"  buf ({pin}, {function});")
         elif re.fullmatch(r"!\w+", function):

@@ -20,7 +20,7 @@ sf_buf_1 is the differential buffer, Z = A. It is the one-input case of the sing
      - Z follows A, Z_N follows A_N
    * - EN, EN_N
      - CMOS (0 and 1.2 V)
-     - EN high and EN_N low turn the tree on
+     - EN high and EN_N low turn the tree on. With EN low and EN_N high, Z and Z_N sit at VCC, and the model gives 1 on both
    * - VBIAS, VCAS
      - bias rails
      - from sf_bias, gate load only
@@ -76,7 +76,10 @@ sf_dff_1 is the master-slave flip-flop on the rising edge of CLK: a master latch
    * - Q, Q_N
      - CML out
      - sf_lat_1: Q follows D while CLK is high; sf_dff_1: Q takes D at the rising edge of CLK
-   * - EN, EN_N, VBIAS, VCAS, VCC, VEE
+   * - EN, EN_N
+     - as sf_buf_1
+     - With EN low, the model gives 1 on Q and Q_N and loses the stored bit, so Q is x after EN rises until the latch is transparent or the flop is clocked
+   * - VBIAS, VCAS, VCC, VEE
      - as sf_buf_1
      -
 

@@ -77,10 +77,11 @@ not built yet, the column names the row of the pending list that holds it.
        VCC or driven to 2.5 V on thin-oxide gates.
      - Every CMOS-level input has levels of 0 and 1.2 V, sf_cmos2cml's
        outputs have their own stated levels, and EN is kept out of every
-       Verilog and Liberty function.
+       Liberty function.
      - signoff's logic, liberty and arcs checks on sf_buf_1, sf_lat_1 and
        sf_dff_1 at tt, ss and ff, with EN held at 1.2 V and EN_N at 0 V as
-       bias pins; EN is in no Verilog or Liberty function. sf_sdff_1's
+       bias pins. EN is in no Liberty function, and the Verilog models read
+       EN and EN_N only for the shut-off state (U1). sf_sdff_1's
        benches drive SE and SE_N at 0 and 1.2 V, and signoff's
        configuration gives them those levels; its logic and arcs checks
        wait for its Liberty (``plan:lib:sf_sdff_1``). The cells with set
@@ -227,6 +228,22 @@ The same work found that a row of sf_buf_1 at the highest tree current
 needs Metal4 straps at most about 21.5 um apart to keep its rail under
 0.8 mA per um at 125 C, which the plan's 30 um does not meet. That is a
 row of the pending list (``plan:case:strap_pitch``) for the block flow.
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - Fault
+     - Failing case
+     - Fix
+   * - U1
+     - The Verilog models ignored EN and EN_N, so a disabled cell
+       simulated as a working one.
+     - The models give 1 on both outputs with EN low and EN_N high, as
+       the transistors do. A unit test runs the committed models.
 
 You can find every open row, including the ones named above, in
 signoff/pending.

@@ -21,8 +21,13 @@ module sf_buf_1 (
   output Z;
   output Z_N;
 
-  buf (Z, A);
-  buf (Z_N, A_N);
+  // EN low with EN_N high shuts the tree off: both outputs sit at VCC, a 1.
+  // Both high is x. Both low leaves the mirror gates floating and is taken as on.
+  wire tree_on;
+  assign tree_on = (EN & EN_N) ? 1'bx : EN | ~EN_N;
+
+  assign Z = A | ~tree_on;
+  assign Z_N = A_N | ~tree_on;
 
   specify
     // cell_rise and cell_fall of A to Z at input slew 10 ps and load 10 fF

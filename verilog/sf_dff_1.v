@@ -23,12 +23,20 @@ module sf_dff_1 (
   output Q;
   output Q_N;
 
-  reg stored;
-  always @(posedge CLK)
-    stored <= D;
+  // EN low with EN_N high shuts the tree off: both outputs sit at VCC, a 1 and the stored bit is lost.
+  // Both high is x. Both low leaves the mirror gates floating and is taken as on.
+  wire tree_on;
+  assign tree_on = (EN & EN_N) ? 1'bx : EN | ~EN_N;
 
-  buf (Q, stored);
-  not (Q_N, stored);
+  reg stored;
+  always @(posedge CLK or negedge tree_on)
+    if (tree_on !== 1'b1)
+      stored <= 1'bx;
+    else
+      stored <= D;
+
+  assign Q = stored | ~tree_on;
+  assign Q_N = ~stored | ~tree_on;
 
   specify
     // cell_rise and cell_fall of CLK to Q at input slew 10 ps and load 10 fF
