@@ -141,7 +141,7 @@ Timing
 OpenSTA times the routed netlist without the taps and fill, with the committed Liberty of each corner (``lib/slipflop_tt.lib`` and ``lib/slipflop_ss.lib``) and the parasitics that OpenROAD's extraction (OpenRCX) found on the routed wires. The extraction rules are those of OpenROAD-flow-scripts for the kit, which have one corner, so the same parasitics serve tt and ss. ``flow/block.sdc`` holds the constraints:
 
 - a 100 ps clock on CLK and a clock of the same period on CLK_N with the opposite waveform, both propagated, so that the latch fed by the complement clock is timed;
-- inputs arriving 20 ps after the rising edge of CLK with a 10 ps transition, outputs required 20 ps before the next rising edge, 10 fF on each output.
+- inputs arriving 20 ps after the rising edge of CLK with a 10 ps transition, outputs required 20 ps before the next rising edge, 10 fF on each output. SE and SE_N are not timed in the block, and they must change as the guide to sf_sdff_1 in ``cells.rst`` says.
 
 .. list-table:: Post-route timing at 100 ps (``make block``, commit 0d899de)
    :header-rows: 1

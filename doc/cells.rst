@@ -152,7 +152,7 @@ In the sign-off run of this revision both cells kept every row: swing 262.8 to 3
      - D 9.2 fF, CLK 3.1 fF
      - 2.88 mW
 
-All of a CML cell's power is static, so the power column is the Liberty leakage of the enabled cell, with sf_bias on a supply of its own. The clock arcs were characterised from rest, which is their slowest case. A clock edge a few nanoseconds earlier shortens clock-to-Q by up to about 4 %, so a hold analysis on an active block sees shorter delays than the tables.
+All of a CML cell's power is static, so the power column is the Liberty leakage of the enabled cell, with sf_bias on a supply of its own. The clock arcs were characterised from rest, which is their slowest case. A running clock shortens clock-to-Q below the tables, because the HBTs' self-heating settles over a few nanoseconds, and the shortening exceeds the Liberty's 5 % tolerance at a 2 ns clock period and at the block's 10 GHz clock. A hold analysis on an active block must allow for it.
 
 The divide-by-two toggle rate of sf_dff_1, with Q_N fed back to D and a second flip-flop as its load, is in ``toggle.rst``. On the extracted netlist it is 17.2 GHz at tt and 6.1 GHz at ss, both limited by the 258 mV swing bound, and the logic keeps toggling with a smaller swing up to 38.9 GHz and 27.5 GHz.
 
@@ -259,7 +259,7 @@ The select switch (16 um, l = 0.13 um) is twice as wide as the cascode, because 
      - as sf_buf_1
      -
 
-SE and SE_N are the gates of the two select switches, so they draw no static current and load a driver with gate capacitance only. Drive them as a true and complement pair between 0 and 1.2 V (sf_cmos2cml makes such a pair from one CMOS signal, once it is drawn), never with CML levels, and never above 1.65 V. Both must not be high together for long, nor both low, and a change is allowed only while CLK is low. While CLK is high the master holds its bit through the shared hold pair, whose current comes from whichever half is on. If SE and SE_N change then, the current passes from one half to the other, and a skew between the two edges either starves the hold pair (SE_N falling before SE rises) or doubles its current (the opposite order), as the design review's finding R4 describes. The Liberty therefore gives SE and SE_N a setup to the rising edge and a hold to the falling edge of CLK, and a timing tool holds a scan-enable path to both.
+SE and SE_N are the gates of the two select switches, so they draw no static current and load a driver with gate capacitance only. Drive them as a true and complement pair between 0 and 1.2 V (sf_cmos2cml makes such a pair from one CMOS signal, once it is drawn), never with CML levels, and never above 1.65 V. Both must not be high together for long, nor both low. A change is allowed only while CLK is low, and it must also come a select setup before the rising edge of CLK, which is longer than the 50 ps low phase of a 10 GHz clock. While CLK is high the master holds its bit through the shared hold pair, whose current comes from whichever half is on. If SE and SE_N change then, the current passes from one half to the other, and a skew between the two edges either starves the hold pair (SE_N falling before SE rises) or doubles its current (the opposite order), as the design review's finding R4 describes. Once sf_sdff_1 is characterised, its Liberty will therefore give SE and SE_N a setup to the rising edge and a hold to the falling edge of CLK, and a timing tool will hold a scan-enable path to both.
 
 .. list-table:: Function at the rising edge of CLK
    :header-rows: 1

@@ -49,7 +49,7 @@ sf_bias has no logic. Its bench, ``benches/sf_bias.sp``, hangs one reference tre
 Liberty and Verilog
 -------------------
 
-``characterize/liberty.py`` characterises the extracted netlists of sf_buf_1, sf_lat_1 and sf_dff_1 in ngspice at tt, ss and ff and writes ``lib/slipflop_CORNER.lib``. Delay thresholds are 50 % and slew thresholds 20 % and 80 %, as shares of each pin's own swing (VCC - 0.30 V to VCC at an input, the settled levels before and after the edge at an output), because a CML pair switches where true and complement cross. ``characterize/verilog.py`` writes the Verilog models from the tt Liberty, with specify delays, setup and hold from its tables. signoff re-simulates every arc, and the rebuilt check compares the committed Liberty and Verilog with fresh ones. The delay and slew tables have 8 input slews (3 to 60 ps) and 6 loads (1 to 60 fF). The characteriser also runs every point midway between grid points and fails if a timer's reading there misses ngspice by more than 5 % and 2 ps, at every corner. A coarser slew index was tried and missed that check at ss (a fall transition of sf_buf_1 at 24.5 ps and 20 fF read 19.8 ps against 17.3 ps), so the slew index keeps its 8 points. Setup and hold are searched to 0.5 ps at 10 and 40 ps of data and clock slew.
+``characterize/liberty.py`` characterises the extracted netlists of sf_buf_1, sf_lat_1 and sf_dff_1 in ngspice at tt, ss and ff and writes ``lib/slipflop_CORNER.lib``. Delay thresholds are 50 % and slew thresholds 20 % and 80 %, as shares of each pin's own swing (VCC - 0.30 V to VCC at an input, the settled levels before and after the edge at an output), because a CML pair switches where true and complement cross. ``characterize/verilog.py`` writes the Verilog models from the tt Liberty, with specify delays, setup and hold from its tables. signoff re-simulates every arc, and the rebuilt check compares the committed Liberty and Verilog with fresh ones. The delay and slew tables have 8 input slews (3 to 60 ps) and 6 loads (1 to 60 fF). The characteriser also runs every point midway between grid points and fails if a timer's reading there misses ngspice by more than 5 % and 2 ps, at every corner. A coarser slew index was tried and missed that check at ss (a fall transition of sf_buf_1 at 24.5 ps and 20 fF read 19.8 ps against 17.3 ps), so the slew index keeps its 8 points. Setup and hold are searched to 0.5 ps at 10 and 40 ps of data and clock slew. A setup or hold is the offset at which clock-to-Q (D-to-Q for the latch's setup) is 10 % longer than with the data 60 ps clear of the clock edge, except the latch's hold, which is the offset at which the held output dips by 20 % of its swing more than the clock edge alone dips it.
 
 The energy of an input edge that leaves the outputs as they are (a clock edge that finds D equal to Q, a data edge into a closed latch) is the supply energy over 3 ns after the edge, beyond the static power before and after it. The edge follows the opposite edge of the same pin by 2 ns, as it would on a toggling clock. Such an edge moves current between trees, whose HBTs then warm or cool, so the supply current settles only after about a nanosecond, and how far it moves depends on how long the state before the edge had lasted. The characteriser fails if the current still moves by more than 0.2 uA in the last nanosecond of the window. This energy hardly depends on slew, so it is taken at 3 and 60 ps only. An earlier revision took it over 300 ps from a cell at rest, before the current had settled, and gave -4.8 fJ for the latch's clock edges (rise plus fall) where signoff's own runs gave -1.2 fJ. Taken from rest over 3 ns it gave -4.1 fJ for the latch and -6.0 fJ for the flip-flop, against signoff's -1.2 and -1.7 fJ. The present definition gives -1.3 fJ and -1.7 fJ at tt in the Liberty files of this revision (``make lib``, 2026-12-21), and signoff's arcs check passes every energy item.
 
