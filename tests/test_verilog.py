@@ -180,6 +180,20 @@ def tool(name):
     return found
 
 
+def icarus_lines(tmp_path, bench, files, word):
+    """Lines holding WORD that Icarus Verilog prints when it runs BENCH with the model FILES."""
+    (tmp_path / "bench.v").write_text(bench)
+    compiled = subprocess.run([tool("iverilog"), "-gspecify", "-o", str(tmp_path / "bench.vvp"),
+                               str(tmp_path / "bench.v")] + files, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    lines = [line for line in run.stdout.splitlines() if word in line.split()]
+    for line in lines:
+        print(f"  {line}")
+    return lines
+
+
 BENCH = """`timescale 1ps / 10fs
 module bench;
   reg a, clk, d;
@@ -214,15 +228,8 @@ def test_icarus_runs_the_models(tmp_path):
     print("check: Icarus Verilog compiles the models with their specify blocks, and the buffer follows A, "
           "the latch is transparent while CLK is high and the flop takes D on the rising edge")
     models(tmp_path)
-    (tmp_path / "bench.v").write_text(BENCH)
     files = [str(tmp_path / "verilog" / f"{cell}.v") for cell in ("sf_buf_1", "sf_lat_1", "sf_dff_1", "sf_bias")]
-    compiled = subprocess.run([tool("iverilog"), "-gspecify", "-o", str(tmp_path / "bench.vvp"),
-                               str(tmp_path / "bench.v")] + files, capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
-    lines = [line for line in run.stdout.splitlines() if line.startswith("buffer")]
-    for line in lines:
-        print(f"  {line}")
+    lines = icarus_lines(tmp_path, BENCH, files, "buffer")
     assert lines == ["buffer 01 latch 01 flop 01",
                      "buffer 10 latch 10 flop 01",
                      "buffer 10 latch 10 flop 01",
@@ -304,15 +311,8 @@ endmodule
 def test_icarus_runs_the_scan_model(tmp_path):
     print("check: Icarus Verilog runs sf_sdff_1's model: D with SE low, SI with SE high, on each rising edge")
     models(tmp_path)
-    (tmp_path / "bench.v").write_text(SCAN_BENCH)
     files = [str(tmp_path / "verilog" / f"{cell}.v") for cell in ("sf_sdff_1", "sf_bias")]
-    compiled = subprocess.run([tool("iverilog"), "-gspecify", "-o", str(tmp_path / "bench.vvp"),
-                               str(tmp_path / "bench.v")] + files, capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
-    lines = [line for line in run.stdout.splitlines() if line.startswith("scan")]
-    for line in lines:
-        print(f"  {line}")
+    lines = icarus_lines(tmp_path, SCAN_BENCH, files, "scan")
     assert lines == ["scan 10", "scan 01", "scan 10", "scan 01", "scan 10"]
 
 
@@ -401,15 +401,8 @@ endmodule
 def test_committed_models_give_ones_with_the_tree_shut_off(tmp_path):
     print("check: the committed models of sf_buf_1, sf_lat_1 and sf_dff_1 give 1 on both outputs with EN low "
           "and EN_N high, as the transistors do, through a new input and a clock pulse")
-    (tmp_path / "bench.v").write_text(SHUT_OFF_BENCH)
     files = [str(ROOT / "verilog" / f"{cell}.v") for cell in ("sf_buf_1", "sf_lat_1", "sf_dff_1", "sf_bias")]
-    compiled = subprocess.run([tool("iverilog"), "-gspecify", "-o", str(tmp_path / "bench.vvp"),
-                               str(tmp_path / "bench.v")] + files, capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
-    lines = [line for line in run.stdout.splitlines() if line.startswith("buffer")]
-    for line in lines:
-        print(f"  {line}")
+    lines = icarus_lines(tmp_path, SHUT_OFF_BENCH, files, "buffer")
     assert lines == ["buffer 01 latch 01 flop 01"] + ["buffer 11 latch 11 flop 11"] * 3
 
 
@@ -457,15 +450,8 @@ def test_icarus_runs_the_enable_of_each_model(tmp_path):
           "on both outputs and lose the stored bit until the latch is transparent or the flop is clocked again; "
           "an unknown EN_N with EN low gives x")
     models(tmp_path)
-    (tmp_path / "bench.v").write_text(ENABLE_BENCH)
     files = [str(tmp_path / "verilog" / f"{cell}.v") for cell in MODELS]
-    compiled = subprocess.run([tool("iverilog"), "-gspecify", "-o", str(tmp_path / "bench.vvp"),
-                               str(tmp_path / "bench.v")] + files, capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
-    lines = [line for line in run.stdout.splitlines() if " buffer " in line]
-    for line in lines:
-        print(f"  {line}")
+    lines = icarus_lines(tmp_path, ENABLE_BENCH, files, "buffer")
     assert lines == ["low buffer 10 latch 10 flop 10 scan 10",
                      "on buffer 01 latch 01 flop 01 scan 01",
                      "high buffer x1 latch xx flop xx scan xx",
