@@ -367,18 +367,21 @@ def test_functionless_cell_with_a_state_fails(tmp_path):
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SHUT_OFF_BENCH = """`timescale 1ps / 10fs
-module bench;
-  reg a, clk, d, en, en_n;
-  wire z, z_n, lq, lq_n, fq, fq_n;
-  wire vbias, vcas;
-  sf_bias reference (.VBIAS(vbias), .VCAS(vcas));
+# buffer, latch and flop on one EN pair
+ENABLED_CELLS = """  sf_bias reference (.VBIAS(vbias), .VCAS(vcas));
   sf_buf_1 buffer (.A(a), .A_N(~a), .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas), .Z(z), .Z_N(z_n));
   sf_lat_1 latch (.D(d), .D_N(~d), .CLK(clk), .CLK_N(~clk), .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas),
                   .Q(lq), .Q_N(lq_n));
   sf_dff_1 flop (.D(d), .D_N(~d), .CLK(clk), .CLK_N(~clk), .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas),
                  .Q(fq), .Q_N(fq_n));
-  task show;
+"""
+
+SHUT_OFF_BENCH = """`timescale 1ps / 10fs
+module bench;
+  reg a, clk, d, en, en_n;
+  wire z, z_n, lq, lq_n, fq, fq_n;
+  wire vbias, vcas;
+""" + ENABLED_CELLS + """  task show;
     $display("buffer %b%b latch %b%b flop %b%b", z, z_n, lq, lq_n, fq, fq_n);
   endtask
   initial begin
@@ -411,13 +414,7 @@ module bench;
   reg a, clk, d, en, en_n;
   wire z, z_n, lq, lq_n, fq, fq_n, sq, sq_n;
   wire vbias, vcas;
-  sf_bias reference (.VBIAS(vbias), .VCAS(vcas));
-  sf_buf_1 buffer (.A(a), .A_N(~a), .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas), .Z(z), .Z_N(z_n));
-  sf_lat_1 latch (.D(d), .D_N(~d), .CLK(clk), .CLK_N(~clk), .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas),
-                  .Q(lq), .Q_N(lq_n));
-  sf_dff_1 flop (.D(d), .D_N(~d), .CLK(clk), .CLK_N(~clk), .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas),
-                 .Q(fq), .Q_N(fq_n));
-  sf_sdff_1 scan (.D(d), .D_N(~d), .SI(1'b0), .SI_N(1'b1), .SE(1'b0), .SE_N(1'b1), .CLK(clk), .CLK_N(~clk),
+""" + ENABLED_CELLS + """  sf_sdff_1 scan (.D(d), .D_N(~d), .SI(1'b0), .SI_N(1'b1), .SE(1'b0), .SE_N(1'b1), .CLK(clk), .CLK_N(~clk),
                   .EN(en), .EN_N(en_n), .VBIAS(vbias), .VCAS(vcas), .Q(sq), .Q_N(sq_n));
   task show(input [8*8-1:0] label);
     $display("%0s buffer %b%b latch %b%b flop %b%b scan %b%b", label, z, z_n, lq, lq_n, fq, fq_n, sq, sq_n);
