@@ -255,11 +255,6 @@ def enable_pair(name, inputs):
     return pair
 
 
-def gated(expression_text, enabled):
-    """EXPRESSION_TEXT while the tree is on, else 1."""
-    return f"{expression_text} | ~{enabled}" if enabled else expression_text
-
-
 def module(library, cell, source):
     """Behavioural Verilog of one Liberty cell, with its specify block."""
     name = cell.arguments[0]
@@ -296,15 +291,14 @@ def module(library, cell, source):
         return "\n".join(lines)
 
     # tree on or shut off
-    enabled = None
-    if enable:
-        true, complement = enable
-        enabled = "tree_on"
-        lost = " and the stored bit is lost" if latches or flops else ""
-        lines += [f"  // {true} low with {complement} high shuts the tree off: both outputs sit at VCC, a 1{lost}.",
-                  "  // Both high is x. Both low leaves the mirror gates floating and is taken as on.",
-                  f"  wire {enabled};",
-                  f"  assign {enabled} = ({true} & {complement}) ? 1'bx : {true} | ~{complement};", ""]
+    if not enable:
+        raise LibertyError(f"{name}: a cell with logic needs an enable pair in the catalogue")
+    true, complement = enable
+    lost = " and the stored bit is lost" if latches or flops else ""
+    lines += [f"  // {true} low with {complement} high shuts the tree off: both outputs sit at VCC, a 1{lost}.",
+              "  // Both high is x. Both low leaves the mirror gates floating and is taken as on.",
+              "  wire tree_on;",
+              f"  assign tree_on = ({true} & {complement}) ? 1'bx : {true} | ~{complement};", ""]
 
     # stored bit
     state = None
@@ -318,22 +312,14 @@ def module(library, cell, source):
             clock, data = group.attributes.get("enable"), group.attributes.get("data_in")
             if not clock or not data:
                 raise LibertyError(f"{name}: the latch group needs enable and data_in")
-            if enabled:
-                lines += [f"  always @({clock} or {data} or {enabled})", f"    if ({enabled} !== 1'b1)",
-                          "      stored = 1'bx;", f"    else if ({expression(clock)})",
-                          f"      stored = {expression(data)};"]
-            else:
-                lines += [f"  always @({clock} or {data})", f"    if ({expression(clock)})",
-                          f"      stored = {expression(data)};"]
+            lines += [f"  always @({clock} or {data} or tree_on)", "    if (tree_on !== 1'b1)",
+                      "      stored = 1'bx;", f"    else if ({expression(clock)})", f"      stored = {expression(data)};"]
         else:
             clock, data = group.attributes.get("clocked_on"), group.attributes.get("next_state")
             if not clock or not re.fullmatch(r"\w+", clock) or not data:
                 raise LibertyError(f"{name}: the ff group needs a plain clocked_on pin and next_state")
-            if enabled:
-                lines += [f"  always @(posedge {clock} or negedge {enabled})", f"    if ({enabled} !== 1'b1)",
-                          "      stored <= 1'bx;", "    else", f"      stored <= {expression(data)};"]
-            else:
-                lines += [f"  always @(posedge {clock})", f"    stored <= {expression(data)};"]
+            lines += [f"  always @(posedge {clock} or negedge tree_on)", "    if (tree_on !== 1'b1)",
+                      "      stored <= 1'bx;", "    else", f"      stored <= {expression(data)};"]
         lines.append("")
 
     # outputs
@@ -341,24 +327,14 @@ def module(library, cell, source):
         if not function:
             raise LibertyError(f"{name}: output {pin} has no function")
         if state and function in state:
-            source_bit = "stored" if function == state[0] else "~stored"
-            if enabled:
-                lines.append(f"  assign {pin} = {gated(source_bit, enabled)};")
-            else:
-                lines.append(f"  {'buf' if function == state[0] else 'not'} ({pin}, stored);")
+            logic = "stored" if function == state[0] else "~stored"
         elif state:
             raise LibertyError(f"{name}: output {pin} follows {function!r}, not the stored bit")
-        elif enabled:
-            text_of = expression(function)
-            if not re.fullmatch(r"~?\w+", text_of):
-                text_of = f"({text_of})"
-            lines.append(f"  assign {pin} = {gated(text_of, enabled)};")
-        elif re.fullmatch(r"\w+", function):
-            lines.append(f"  buf ({pin}, {function});")
-        elif re.fullmatch(r"!\w+", function):
-            lines.append(f"  not ({pin}, {function[1:]});")
         else:
-            lines.append(f"  assign {pin} = {expression(function)};")
+            logic = expression(function)
+            if not re.fullmatch(r"~?\w+", logic):
+                logic = f"({logic})"
+        lines.append(f"  assign {pin} = {logic} | ~tree_on;")
 
     # specify block from the tables
     lines += ["", "  specify"]

@@ -459,7 +459,7 @@ def test_icarus_runs_the_enable_of_each_model(tmp_path):
 
 
 def test_enable_pins_missing_from_the_liberty_cell_fail(tmp_path):
-    print("check: a Liberty sf_buf_1 without EN_N, and a Liberty cell the catalogue lacks, give no model")
+    print("check: a Liberty sf_buf_1 without EN_N, and a Liberty cell that the catalogue lacks, give no model")
     path = library(tmp_path)
     text = path.read_text()
     start = text.index("    pin (EN_N) {")
@@ -470,3 +470,8 @@ def test_enable_pins_missing_from_the_liberty_cell_fail(tmp_path):
         verilog.module(library_read, library_read.find("cell", "sf_buf_1")[0], "bare.lib")
     (tmp_path / "other.lib").write_text(text.replace("cell (sf_buf_1)", "cell (sf_nocell_1)"))
     assert verilog.main(["--lib", str(tmp_path / "other.lib"), "--out", str(tmp_path / "other")]) == 1
+    print("check: a Liberty cell with a function, named as a catalogue cell without an enable pair, fails")
+    (tmp_path / "tap.lib").write_text(text.replace("cell (sf_buf_1)", "cell (sf_tap)"))
+    tap = verilog.read_liberty(tmp_path / "tap.lib")
+    with pytest.raises(LibertyError, match="a cell with logic needs an enable pair"):
+        verilog.module(tap, tap.find("cell", "sf_tap")[0], "tap.lib")
