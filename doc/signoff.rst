@@ -126,7 +126,7 @@ On one HBT row the clock-to-Q, divide and area rows were not met. On the two-row
 Run time and the CI budget
 --------------------------
 
-The whole ``.ci/run`` must end within 60 minutes once the first release is built, and the project aims at 45 minutes on an 8-core machine. ``.ci/run`` prints the time of each of its stages at the end. The table gives the stages of a clean clone of commit 6d50491 (the central cells on two HBT rows) under ``.ci/run`` on 2026-12-21, with an empty HOME, while two ngspice jobs of other work ran on the same machine. Its figures are therefore a little longer than a quiet machine gives.
+The whole ``.ci/run`` must end within 60 minutes once the first release is built, and the project aims at 45 minutes on an 8-core machine. ``.ci/run`` prints the time of each of its stages at the end. The table gives the stages of a clean clone of commit bea4a7a under ``.ci/run``, started at 23:22 UTC on 2026-12-21 with an empty HOME, on a machine that ran nothing else of note.
 
 .. list-table:: Stage times of this revision (8 cores)
    :header-rows: 1
@@ -135,23 +135,25 @@ The whole ``.ci/run`` must end within 60 minutes once the first release is built
      - time
      - run and note
    * - unit tests
-     - 72 s
-     - ``make test``, 667 tests
+     - 65 s
+     - ``make test``, 1010 tests and one expected failure
    * - characterisation
-     - 1212 s
-     - ``make lib`` on 8 workers: 69 rest runs, 507 decks with 2139 transients (about 875 s), then 96 setup and hold searches in 10 rounds (about 320 s); on a quieter machine with 6 workers it took 1395 s
+     - 882 s
+     - ``make lib`` on 8 workers, without sf_sdff_1: 87 rest runs, 507 decks with 2139 transients (about 600 s), then 96 setup and hold searches in 11 rounds (about 270 s)
    * - signoff
-     - about 700 s
-     - ``signoff run signoff/slipflop.toml``; its checks run side by side, and spec (679 s, with the speed bench of sf_dff_1) and arcs (616 s) set the time, with logic 79 s, abutment 53 s and drc 27 s
+     - about 1590 s
+     - ``signoff run signoff/slipflop.toml``; its checks run side by side, and spec (1551 s, with sf_sdff_1's benches and the speed bench of sf_dff_1) sets the time, with arcs 210 s, logic 90 s, routed 84 s, abutment 76 s and drc 23 s
    * - views and sign-off together
-     - 1928 s
-     - ``make all``: GDS, LEF, extraction, characterisation, Verilog and signoff
+     - 2511 s
+     - ``make all``: GDS, LEF, the routed block (about 35 s), extraction, characterisation, Verilog and signoff
    * - own checks
-     - 673 s
-     - ``make checks``: the review case, the cross-check, the bench comparison, the toggle table (373 s, its reference run now at 0.5 ps steps) and the temperature table at 27 and 125 C with its clock searches
+     - 546 s
+     - ``make checks``: the review case, the cross-check, the bench comparison, the toggle table (about 350 s) and the temperature table at 27 and 125 C with its clock searches (about 175 s)
    * - whole run
-     - 2673 s
-     - 44 min 33 s
+     - 3122 s
+     - 52 min 2 s
+
+The previous table, from a clean clone of commit 6d50491 before sf_sdff_1, the fill and tap cells and the routed block, gave 44 min 33 s for the whole run, with characterisation 1212 s, signoff about 700 s (spec 679 s) and own checks 673 s. sf_sdff_1's benches have since more than doubled the spec group, and its characterisation, which ``make lib`` leaves out (``plan:lib:sf_sdff_1``), would not fit in what remains of the 60 minutes.
 
 The revision before the compact floorplan ran the whole ``.ci/run`` in 37 min 13 s on a quiet machine: unit tests 72 s, views and sign-off 1631 s (characterisation 1003 s, signoff's arcs 596 s and spec 354 s side by side), own checks 530 s.
 
